@@ -1,0 +1,10 @@
+* supply and reference
+.include ../spice/phalanxpad.spice
+
+* supply through its source resistance
+vsupply supply 0 dc {vdd}
+rsupply supply vdd 1
+
+* buffered 0.5 V reference
+vref_source ref_source 0 dc 0.5
+rref ref_source vref 100

@@ -1,0 +1,94 @@
+Design notes
+============
+
+Each note is a failure met while the first cut of the channel was built, with its cause
+and the fix that was taken. The run that showed each one is named beside it.
+
+Preamplifier flicker noise from the mirror
+------------------------------------------
+
+The first preamplifier had an nfet_01v8 mirror of W=8, L=4 um a device. A .noise run at
+tt gave 8.7 uVrms at the input from 0.5 to 100 Hz, and 8.5 uVrms of that came from the
+four mirror devices (about 4.3 uVrms each), against 1.3 uVrms from the input pair. The
+mirror's flicker noise is referred to the input by (gm,n / gm,p) squared, and a short,
+wide NMOS has both a high gm and a small area. The mirror was lengthened to L=16 um, which
+lowers its gm and raises its area, and the figure fell to 3.5 uVrms. Preamplifier test
+bench at tt, outside the sign-off.
+
+Preamplifier input pair in triode at fs, 85 C
+---------------------------------------------
+
+With the L=16 um mirror in nfet_01v8, the mirror's VGS rose to 0.68 V while the lvt input
+pair's VSG fell to 0.22 V at the kit's fs section (slow NMOS, fast PMOS) and 85 C. The
+pair's drain then sat 0.04 V under its source and the output stuck at 0.11 V. The mirror
+and the second stage were moved to nfet_01v8_lvt, and the pair to W=12.5, L=4 um for a
+higher VSG at the same area. The pair now keeps 0.29 V of VSD at fs and 85 C. Preamplifier
+test bench at the four corners, outside the sign-off.
+
+Bias start-up device outside its model bin
+------------------------------------------
+
+A single pfet_01v8 of W=0.42, L=20 um as the start-up pull-up stopped the ss run with
+"Pclm is not positive" from the model's parameter check. Four W=0.42, L=8 um devices in
+series replace it. With their gates on VSS the chain still drew 0.28 uA after start-up,
+so the gates were moved to VN. The chain now conducts fully while the core is off and
+draws under 0.03 uA once it runs. Bias start-up bench at the four corners and with 10 us,
+1 ms and 100 ms ramps, outside the sign-off.
+
+Electrode not charged at power-up
+---------------------------------
+
+The startup bench set only the pad with .ic, and the pad began at 0.99 V in place of
+0.5 V. With uic, ngspice takes a capacitor's initial voltage from the initial values of
+both of its nodes, and the electrode source's node counted as zero. Both ends of the
+electrode now get an initial value. One-capacitor deck in ngspice, then the startup bench.
+
+Gmin across reverse-biased junctions
+------------------------------------
+
+With gmin at 1e-15 S, ngspice puts that conductance across every junction. The plain
+pad's pnp emitter-base junctions sit 1.3 V reverse biased, so gmin added about 1.3 fA a
+cell out of the pad and nearly cancelled the N+ diodes' leakage into it. The plain pad
+read 3.1 fA at 27 C against 29.9 fA at 1e-18 S, and the compare ratio read 8.5 in place
+of about 100. The guarded junctions sit near zero bias and barely move. Every bench now
+runs at gmin of 1e-18 S. Strings test bench and compare bench at tt.
+
+Leakage read over the pad voltage
+---------------------------------
+
+The first extraction took the input range from the pad's own voltage. With the pad-side
+pnps turned round, the pad leaked 22.8 pA at 85 C and sat 22 mV under the electrode's
+source, so the sweep no longer reached 0.3 V and the run failed without a figure. The
+input range is set by the electrode's source, so the extraction now reads every figure
+over the source voltage. Such a pad now reads 22.8 pA against the 2 pA limit. dc bench at
+ff_hot and fs_hot with the pnps turned round.
+
+Noise bench without an input
+----------------------------
+
+The first noise deck named the electrode source as the .noise input, but the source had
+no AC value, so ngspice ran no analysis. An AC value on the shared electrode source would
+also have driven the loop bench. The noise deck now sets the source's AC magnitude with
+alter before its run. noise bench at tt.
+
+Diode current lost in the series resistance
+-------------------------------------------
+
+The kit's diode_pw2nd_05v5 carries an internal series resistance of about 1e-11 ohm. Its
+internal node differs from the pin by less than the resolution of a double, so with the
+anode away from 0 V the branch current came out as zero or noise (0 A in place of 42 nA at
+0.4 V forward) while the diode's own current was right. Every pw2nd diode now has
+rs_int=0, the instance parameter that the kit's own ESD wrapper uses. The ps2dn diodes have
+no such parameter, and their anode is always on VSS here. Strings test bench at tt,
+outside the sign-off.
+
+Guard buffer gain under the plan's figure
+-----------------------------------------
+
+The plan asked for a guard buffer open-loop gain of 200 or more. Every model bin of the
+1.8 V devices with L of 8 um or more is the same, so a longer device gains nothing, and the
+mirror's gds/ID caps the gain near 100 at tt and near 70 when hot. The headroom rules at the
+bottom of the range (fs, 85 C) and at the top (ss, 0 C) then hold the pair in moderate
+inversion. The buffer stands at a gain of 63 to 98 and a systematic error of 2.2 to 3.7 mV
+over the input range, which is inside the 10 mV tracking limit and costs about 20 fA of
+leakage at 85 C. Guard buffer test bench at the four corners, outside the sign-off.

@@ -1,0 +1,66 @@
+# Offset statistics over a mismatch run
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from phalanxpad import leakage
+
+
+class StatisticsError(Exception):
+    pass
+
+
+def summary(values):
+    """Mean, sample standard deviation and the value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise StatisticsError(f"{values.size} samples: a spread needs two or more")
+    if not np.all(np.isfinite(values)):
+        raise StatisticsError("a sample is not finite")
+    worst = values[int(np.argmax(np.abs(values)))]
+    return {"count": len(values), "mean": float(values.mean()), "sigma": float(values.std(ddof=1)), "worst": float(worst)}
+
+
+def sample_groups(folder):
+    """The dc waveform of each mismatch sample under a sign-off run folder, by corner."""
+    groups = {}
+    for path in sorted(Path(folder).glob("**/*_sample_*/dc.txt")):
+        groups.setdefault(path.parent.name.rsplit("_sample_", 1)[0], []).append(path)
+    if not groups:
+        raise StatisticsError(f"{folder}: no dc waveform of a mismatch sample")
+    return groups
+
+
+def mismatch_figures(paths):
+    columns = leakage.BENCHES["dc"][0]
+    figures = [leakage.dc_figures(leakage.read_table(path, columns)) for path in paths]
+    return {name: summary([one[name] for one in figures]) for name in figures[0]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Offset, tracking and leakage statistics of a mismatch run.")
+    parser.add_argument("folder", help="the run folder that signoff sim left")
+    args = parser.parse_args(argv)
+    try:
+        groups = sample_groups(args.folder)
+        tables = {}
+        for corner, paths in groups.items():
+            print(f"reading {len(paths)} samples at {corner}")
+            tables[corner] = mismatch_figures(paths)
+    except (StatisticsError, leakage.ExtractionError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for corner, table in tables.items():
+        print(f"\n{corner}, {table['offset_mv']['count']} samples")
+        print(f"{'figure':<14}{'mean':>12}{'sigma':>12}{'worst':>12}")
+        for name, row in table.items():
+            print(f"{name:<14}{row['mean']:>12.5g}{row['sigma']:>12.5g}{row['worst']:>12.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

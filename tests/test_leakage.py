@@ -1,0 +1,127 @@
+# Leakage extraction tests
+
+import math
+from pathlib import Path
+
+import pytest
+
+from phalanxpad import leakage
+
+CASES = Path(__file__).resolve().parent / "cases"
+DC_COLUMNS = leakage.BENCHES["dc"][0]
+STARTUP_COLUMNS = leakage.BENCHES["startup"][0]
+
+
+def dc(name):
+    return leakage.dc_figures(leakage.read_table(CASES / name, DC_COLUMNS))
+
+
+def test_worst_leakage_at_the_top_of_the_range():
+    figures = dc("dc_worst_high.txt")
+    assert figures["leak_max_fa"] == pytest.approx(5.0, rel=1e-9)
+    assert figures["offset_mv"] == pytest.approx(2.0, rel=1e-9)
+    assert figures["track_mv"] == pytest.approx(12.0, rel=1e-9)
+    assert figures["track_low_mv"] == pytest.approx(8.0, rel=1e-9)
+    assert figures["track_high_mv"] == pytest.approx(12.0, rel=1e-9)
+    assert figures["gain"] == pytest.approx(10.0, rel=1e-9)
+
+
+def test_worst_leakage_at_the_bottom_of_the_range():
+    figures = dc("dc_worst_low.txt")
+    assert figures["leak_max_fa"] == pytest.approx(5.0, rel=1e-9)
+    assert figures["offset_mv"] == pytest.approx(-2.0, rel=1e-9)
+    assert figures["track_mv"] == pytest.approx(12.0, rel=1e-9)
+    assert figures["track_low_mv"] == pytest.approx(12.0, rel=1e-9)
+    assert figures["track_high_mv"] == pytest.approx(8.0, rel=1e-9)
+
+
+def test_mean_leakage_is_of_magnitudes():
+    # -3 fA rising to +5 fA in 81 steps: the mean magnitude, not the signed mean of 1 fA
+    figures = dc("dc_worst_high.txt")
+    currents = [abs(-3 + 20 * (0.3 + 0.005 * k - 0.3)) for k in range(81)]
+    assert figures["leak_mean_fa"] == pytest.approx(sum(currents) / len(currents), rel=1e-6)
+
+
+def test_junction_orientation_is_told_apart():
+    reverse = 10 * (1 - math.exp(-20e-3 / 0.025852))
+    forward = 10 * (math.exp(20e-3 / 0.025852) - 1)
+    assert dc("diode_p_on_pad.txt")["leak_max_fa"] == pytest.approx(reverse, rel=1e-6)
+    assert dc("diode_n_on_pad.txt")["leak_max_fa"] == pytest.approx(forward, rel=1e-6)
+
+
+def test_compare_ratio():
+    table = leakage.read_table(CASES / "compare_known.txt", leakage.BENCHES["compare"][0])
+    figures = leakage.compare_figures(table)
+    assert figures["plain_mean_fa"] == pytest.approx(120.0, rel=1e-6)
+    assert figures["pad_mean_fa"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["ratio"] == pytest.approx(60.0, rel=1e-6)
+
+
+def test_startup_ready_time_and_current():
+    figures = leakage.startup_figures(leakage.read_table(CASES / "startup_settles.txt", STARTUP_COLUMNS), 1.8)
+    assert figures["ready_ms"] == pytest.approx(1.5, abs=0.02)
+    assert figures["idd_ua"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["bias_ready_ms"] == pytest.approx(1.1, abs=0.02)
+
+
+@pytest.mark.parametrize("name", ["startup_dead.txt", "startup_leaves.txt"])
+def test_startup_fails_when_the_guard_never_settles(name):
+    table = leakage.read_table(CASES / name, STARTUP_COLUMNS)
+    with pytest.raises(leakage.ExtractionError, match="never settled"):
+        leakage.startup_figures(table, 1.8)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(leakage.ExtractionError, match="no such waveform"):
+        leakage.read_table(tmp_path / "dc.txt", DC_COLUMNS)
+    assert leakage.main(["dc", str(tmp_path / "dc.txt")]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "dc.txt"
+    text = (CASES / "dc_worst_high.txt").read_text().replace("i(vleak)", "i(vother)")
+    path.write_text(text)
+    with pytest.raises(leakage.ExtractionError, match="no column i\\(vleak\\)"):
+        leakage.read_table(path, DC_COLUMNS)
+
+
+@pytest.mark.parametrize("damage", ["word", "short", "nan", "empty"])
+def test_garbled_waveform_fails(tmp_path, damage):
+    lines = (CASES / "dc_worst_high.txt").read_text().splitlines()
+    if damage == "word":
+        lines[10] = lines[10].replace("e-15", "e-1x", 1)
+    elif damage == "short":
+        lines[10] = " ".join(lines[10].split()[:-1])
+    elif damage == "nan":
+        lines[10] = lines[10].replace(lines[10].split()[2], "nan")
+    else:
+        lines = lines[:2]
+    path = tmp_path / "dc.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(leakage.ExtractionError):
+        leakage.read_table(path, DC_COLUMNS)
+
+
+def test_sweep_short_of_the_range_fails(tmp_path):
+    lines = (CASES / "dc_worst_high.txt").read_text().splitlines()
+    path = tmp_path / "dc.txt"
+    path.write_text("\n".join(lines[:60]) + "\n")
+    with pytest.raises(leakage.ExtractionError, match="does not"):
+        dc_table = leakage.read_table(path, DC_COLUMNS)
+        leakage.dc_figures(dc_table)
+
+
+def test_command_prints_figures(capsys):
+    assert leakage.main(["dc", str(CASES / "dc_worst_high.txt")]) == 0
+    printed = capsys.readouterr().out
+    assert "leak_max_fa = 5\n" in printed
+    assert "gain = 10\n" in printed
+
+
+def test_range_is_the_electrode_source():
+    # the pad sits 20 mV low, yet leakage, offset and gain are read over the source's range
+    figures = dc("dc_pad_pulled.txt")
+    assert figures["leak_max_fa"] == pytest.approx(20000.0, rel=1e-9)
+    assert figures["leak_mean_fa"] == pytest.approx(20000.0, rel=1e-9)
+    assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["gain"] == pytest.approx(10.0, rel=1e-9)
