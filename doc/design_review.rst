@@ -84,4 +84,4 @@ was taken and the run or test that now covers it. No limit of the specification 
    * - The CI time left out the planted faults and rested on an unmeasured time a run.
      - minor
      - One whole-channel dc run is timed and the whole CI run is quoted in the README.
-     - README, CI time
+     - README (one dc run and the whole CI run are timed there)

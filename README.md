@@ -86,7 +86,14 @@ open items:
 
 One whole-channel dc sweep (81 points) takes about 1.1 s of ngspice with the kit's models
 loaded, timed on the dc deck that the sign-off wrote at tt. The whole `signoff run` took
-38 s on 8 cores in the run above.
+38 s on 8 cores in the run above, and the whole of .ci/run, from the package installs to the
+pending list, took 42 s on 8 cores in a fresh clone with an empty HOME on 2026-12-23.
+
+![Pad leakage at tt, 27 C and 85 C](doc/leakage_tt.png)
+
+The plot of pad leakage against the pad voltage at tt, 27 C and 85 C, is made by `make typ`
+(phalanxpad/plots.py) and copied to doc/leakage_tt.png. At 27 C the pad current stays under
+0.5 fA and changes sign with the guard's tracking error, so its magnitude shows dips.
 
 ## Blocks
 
@@ -129,5 +136,5 @@ read through the dc bench's own method.
 
 signoff/pending lists, with reasons, every row, block and fault of the specification that
 is not met or not built yet. `make check` prints it. The design review's findings and
-their coverage are kept in doc/design_review.rst, and the failures met while the circuits
-were built in doc/design_notes.rst.
+their coverage are kept in doc/design_review.rst, the failures met while the circuits were
+built in doc/design_notes.rst, and the strings' own figures in doc/strings.rst.
