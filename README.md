@@ -93,7 +93,9 @@ pending list, took 42 s on 8 cores in a fresh clone with an empty HOME on 2026-1
 
 The plot of pad leakage against the pad voltage at tt, 27 C and 85 C, is made by `make typ`
 (phalanxpad/plots.py) and copied to doc/leakage_tt.png. At 27 C the pad current stays under
-0.5 fA and changes sign with the guard's tracking error, so its magnitude shows dips.
+0.5 fA and changes sign several times across the range, so its magnitude shows dips. Its
+steps of about 0.4 fA did not move when reltol and vntol were tightened a hundredfold, and
+their cause is not known yet.
 
 ## Blocks
 
