@@ -88,4 +88,10 @@ Xgpad_up1 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
 Xgpad_up2 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
 Xgpad_lo VSS GPAD sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20 rs_int=0
 
+* wire loads of the centres
+cwire_cpu CPU VSS 10f
+cwire_cpl CPL VSS 10f
+cwire_csu CSU VSS 5f
+cwire_csl CSL VSS 5f
+
 .ends esd_strings
