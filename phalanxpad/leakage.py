@@ -12,7 +12,7 @@ BAND_V = 1e-3
 RANGE_V = (0.3, 0.7)
 GAIN_WINDOW_V = (0.47, 0.53)
 OFFSET_AT_V = 0.5
-EDGE_TOLERANCE_V = 2e-3
+EDGE_TOLERANCE_V = 1e-6
 
 
 class ExtractionError(Exception):
@@ -109,9 +109,13 @@ def compare_figures(table):
 
 
 def _last_crossing(time, outside):
-    """The time at which a signal last leaves its band, interpolated to the next sample."""
+    """The time of the first sample after the last one outside a band; none outside gives the first."""
+    if not np.any(outside):
+        return float(time[0])
     last = int(np.flatnonzero(outside)[-1])
-    return float(time[last + 1]) if last + 1 < len(time) else math.inf
+    if last + 1 == len(time):
+        raise ExtractionError("a signal is still outside its band at the end of the run")
+    return float(time[last + 1])
 
 
 def startup_figures(table, vdd):
@@ -129,9 +133,11 @@ def startup_figures(table, vdd):
     if time[-1] - start < 2e-3:
         raise ExtractionError("the run ends less than 2 ms after the supply passes 90 %, too short for a settled current")
     idd = float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
-    ready = _last_crossing(time[after], error[after] > BAND_V) - start if np.any(error[after] > BAND_V) else 0.0
+    ready = _last_crossing(time[after], error[after] > BAND_V) - start
     wander = np.abs(current - idd) > 0.05 * abs(idd)
-    bias_ready = _last_crossing(time[after], wander[after]) - start if np.any(wander[after]) else 0.0
+    if wander[-1]:
+        raise ExtractionError("the supply current is still more than 5 % off its mean of the last 1 ms at the end of the run")
+    bias_ready = _last_crossing(time[after], wander[after]) - start
     return {"ready_ms": ready * 1e3, "bias_ready_ms": bias_ready * 1e3, "idd_ua": idd * 1e6}
 
 

@@ -125,3 +125,11 @@ def test_range_is_the_electrode_source():
     assert figures["leak_mean_fa"] == pytest.approx(20000.0, rel=1e-9)
     assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["gain"] == pytest.approx(10.0, rel=1e-9)
+
+
+def test_startup_fails_when_the_current_never_settles():
+    table = leakage.read_table(CASES / "startup_settles.txt", STARTUP_COLUMNS)
+    table["i(vsupply)"] = -20e-6 * (1 + 10 * table["time"])
+    table["i(vsupply)"][-1] *= 1.2
+    with pytest.raises(leakage.ExtractionError, match="supply current"):
+        leakage.startup_figures(table, 1.8)
