@@ -108,13 +108,13 @@ def compare_figures(table):
     return {"plain_mean_fa": plain, "pad_mean_fa": guarded, "ratio": plain / guarded}
 
 
-def _last_crossing(time, outside):
+def _last_crossing(time, outside, what):
     """The time of the first sample after the last one outside a band; none outside gives the first."""
     if not np.any(outside):
         return float(time[0])
     last = int(np.flatnonzero(outside)[-1])
     if last + 1 == len(time):
-        raise ExtractionError("a signal is still outside its band at the end of the run")
+        raise ExtractionError(f"{what} at the end of the run")
     return float(time[last + 1])
 
 
@@ -127,17 +127,15 @@ def startup_figures(table, vdd):
         raise ExtractionError(f"the supply never passes 90 % of {vdd:g} V")
     start = time[powered[0]]
     after = time >= start
-    if error[-1] > BAND_V:
-        raise ExtractionError(f"the guard is still {error[-1] * 1e3:.3g} mV from the pad at the end of the run, so it never settled")
     window = time >= time[-1] - 1e-3
     if time[-1] - start < 2e-3:
         raise ExtractionError("the run ends less than 2 ms after the supply passes 90 %, too short for a settled current")
     idd = float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
-    ready = _last_crossing(time[after], error[after] > BAND_V) - start
+    unsettled = f"the guard never settled: it is still {error[-1] * 1e3:.3g} mV from the pad"
+    ready = _last_crossing(time[after], error[after] > BAND_V, unsettled) - start
     wander = np.abs(current - idd) > 0.05 * abs(idd)
-    if wander[-1]:
-        raise ExtractionError("the supply current is still more than 5 % off its mean of the last 1 ms at the end of the run")
-    bias_ready = _last_crossing(time[after], wander[after]) - start
+    drifting = "the supply current is still more than 5 % off its mean of the last 1 ms"
+    bias_ready = _last_crossing(time[after], wander[after], drifting) - start
     return {"ready_ms": ready * 1e3, "bias_ready_ms": bias_ready * 1e3, "idd_ua": idd * 1e6}
 
 
