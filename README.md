@@ -87,7 +87,7 @@ open items:
 One whole-channel dc sweep (81 points) takes about 1.1 s of ngspice with the kit's models
 loaded, timed on the dc deck that the sign-off wrote at tt. The whole `signoff run` took
 38 s on 8 cores in the run above, and the whole of .ci/run, from the package installs to the
-pending list, took 42 s on 8 cores in its last run in a fresh clone with an empty HOME on 2026-12-23.
+pending list, took 37 s on 8 cores in its last run in a fresh clone with an empty HOME on 2026-12-23.
 
 ![Pad leakage at tt, 27 C and 85 C](doc/leakage_tt.png)
 
