@@ -6,7 +6,7 @@ phalanxpad against the plain double-diode pad
 xelectrode_plain el eln_plain electrode
 vleak_plain eln_plain pad_plain dc 0
 xplain pad_plain in_plain vdd 0 plain_pad
-cwire_in_plain in_plain 0 20f
+cw_in_plain in_plain 0 20f
 
 .dc vel 0.3 0.7 5m
 

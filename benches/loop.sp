@@ -1,57 +1,55 @@
 phalanxpad loop gains
 .include electrode.inc
-.include supply.inc
+.include blocks.inc
+.include ../spice/phalanxpad.spice
 
-* channel with the guard loop open at the guard OTA's inverting input
-.subckt channel_guard_open PAD GPAD VREF OUT GUARD INN VDD VSS
-xesd PAD IN GUARD GPAD VDD VSS esd_strings
-xota IN INN GUARD IB_GUARD VDD VSS guard_ota
-xpreamp IN VREF OUT IB_PRE VDD VSS preamp
-xbias IB_GUARD IB_PRE VDD VSS bias
-cwire_in IN VSS 20f
-cwire_guard GUARD VSS 50f
-.ends channel_guard_open
+* guard buffer with its loop broken at the OTA's inverting input
+.subckt guard_buffer IN GUARD IB VDD VSS
+XOta IN INN GUARD IB VDD VSS guard_ota
+Vinject INN GUARD dc 0 ac 0
+.ends guard_buffer
 
-* channel with the preamp loop open at the preamp OTA's inverting input
-.subckt channel_preamp_open PAD GPAD VREF OUT FB INN VDD VSS
-xesd PAD IN GUARD GPAD VDD VSS esd_strings
-xguard IN GUARD IB_GUARD VDD VSS guard_buffer
-xota IN INN OUT IB_PRE VDD VSS preamp_ota
-xfeedback OUT FB VREF VSS preamp_feedback
-xbias IB_GUARD IB_PRE VDD VSS bias
-cwire_in IN VSS 20f
-cwire_guard GUARD VSS 50f
-.ends channel_preamp_open
+* preamplifier with its loop broken at the OTA's inverting input
+.subckt preamp IN VREF OUT IB VDD VSS
+XOta IN INN OUT IB VDD VSS preamp_ota
+Vinject INN FB dc 0 ac 0
+XFeedback OUT FB VREF VSS preamp_feedback
+CWfb FB VSS 10f
+.ends preamp
 
-* guard loop into the guard pad load
-xelectrode_guard el pad_guard electrode
-xguard_open pad_guard gpad_guard vref out_guard guard_guard inn_guard vdd 0 channel_guard_open
-vinject_guard inn_guard guard_guard dc 0 ac 1
-cgpad_guard gpad_guard 0 20p
-cout_guard out_guard 0 10p
+* supply and buffered reference
+vsupply supply 0 dc {vdd}
+rsupply supply vdd 1
+vref_source ref_source 0 dc 0.5
+rref ref_source vref 100
 
-* guard loop with the guard pad left open
+* channel into the guard pad load
+xelectrode el pad electrode
+xchip pad gpad vref out vdd 0 phalanxpad
+cgpad gpad 0 20p
+cout out 0 10p
+
+* channel with the guard pad left open
 xelectrode_open el pad_open electrode
-xguard_nopad pad_open gpad_open vref out_open guard_open inn_open vdd 0 channel_guard_open
-vinject_open inn_open guard_open dc 0 ac 1
+xopen pad_open gpad_open vref out_open vdd 0 phalanxpad
 cout_open out_open 0 10p
-
-* preamp loop at a closed-loop gain of 10
-xelectrode_preamp el pad_preamp electrode
-xpreamp_open pad_preamp gpad_preamp vref out_preamp fb_preamp inn_preamp vdd 0 channel_preamp_open
-vinject_preamp inn_preamp fb_preamp dc 0 ac 1
-cgpad_preamp gpad_preamp 0 20p
-cout_preamp out_preamp 0 10p
 
 .ac dec 40 1 1g
 
 .control
+* run the guard loops, then the preamp loop, so that no injection reaches the other loop
+alter @v.xchip.xguard.vinject[acmag]=1
+alter @v.xopen.xguard.vinject[acmag]=1
+run
+alter @v.xchip.xguard.vinject[acmag]=0
+alter @v.xopen.xguard.vinject[acmag]=0
+alter @v.xchip.xpreamp.vinject[acmag]=1
 run
 
 * return ratio T = -v(driving side) / v(gate side) at each break
-let loop_guard = -v(guard_guard) / v(inn_guard)
-let loop_open = -v(guard_open) / v(inn_open)
-let loop_preamp = -v(fb_preamp) / v(inn_preamp)
+let loop_guard = -ac1.v(xchip.guard) / ac1.v(xchip.xguard.inn)
+let loop_open = -ac1.v(xopen.guard) / ac1.v(xopen.xguard.inn)
+let loop_preamp = -ac2.v(xchip.xpreamp.fb) / ac2.v(xchip.xpreamp.inn)
 let mag_guard = db(loop_guard)
 let mag_open = db(loop_open)
 let mag_preamp = db(loop_preamp)

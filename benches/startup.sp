@@ -1,5 +1,8 @@
 phalanxpad power-up
 .include electrode.inc
+.include blocks.inc
+.include ../spice/guard_buffer.spice
+.include ../spice/preamp.spice
 .include ../spice/phalanxpad.spice
 
 * supply ramp of 1 ms through its source resistance

@@ -1,6 +1,7 @@
 phalanxpad strings-only noise at the pad
 .include electrode.inc
 .include ../spice/esd_strings.spice
+.include ../spice/esd_wells.spice
 
 * supply through its source resistance
 vsupply supply 0 dc {vdd}
@@ -10,11 +11,12 @@ rsupply supply vdd 1
 vguard guard 0 dc {vpad}
 
 xelectrode el pad electrode
-xstrings pad in guard gpad vdd 0 esd_strings
+xstrings pad in guard gpad cpl csl vdd 0 esd_strings
+xwells cpl csl 0 esd_wells
 cgpad gpad 0 20p
 cwire_in in 0 20f
 
-* KLU gives wrong .noise results, so the sparse solver is used
+* sparse solver, as in the noise bench
 .option sparse
 
 .noise v(pad) vel dec 50 0.5 100 1

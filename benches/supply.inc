@@ -1,4 +1,7 @@
 * supply and reference
+.include blocks.inc
+.include ../spice/guard_buffer.spice
+.include ../spice/preamp.spice
 .include ../spice/phalanxpad.spice
 
 * supply through its source resistance

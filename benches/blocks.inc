@@ -1,0 +1,7 @@
+* channel blocks
+.include ../spice/esd_strings.spice
+.include ../spice/esd_wells.spice
+.include ../spice/guard_ota.spice
+.include ../spice/preamp_ota.spice
+.include ../spice/preamp_feedback.spice
+.include ../spice/bias.spice

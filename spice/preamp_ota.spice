@@ -1,0 +1,65 @@
+* preamplifier OTA
+
+.subckt preamp_ota INP INN OUT IB VDD VSS
+
+* bias diode
+* Strong inversion (gm/ID 6.5 at 1 uA) so that its copies in the tail and load match.
+XMbias IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* first-stage tail, six units
+XMtail1 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtail2 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtail3 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtail4 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtail5 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtail6 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, fingers ABBA BAAB
+* 50 um2 a finger sets the flicker noise (gm/ID 13.4 at 3 uA a side). L = 4 um keeps Vsg high
+* enough that the pair stays saturated over the mirror at fs and 85 C.
+XMinp1 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMinn1 D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMinn2 D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMinp2 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMinn3 D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMinp3 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMinp4 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMinn4 D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+
+* mirror load
+* lvt for headroom at fs and 85 C. L = 16 um refers its flicker noise to the input at about
+* a third of the pair's.
+XMdiode1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMout1 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMout2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMdiode2 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* second stage, 10 uA
+* Wide (gm/ID 15.2) so that OUT can reach 0.2 V in saturation.
+XMstage1 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMstage2 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* second-stage load, ten units
+XMload1 OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload2 OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload3 OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload4 OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload5 OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload6 OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload7 OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload8 OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload9 OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload10 OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Miller compensation
+* About 1.8 pF, with a nulling resistor near 1/gm of the second stage.
+XCmiller D2 MILLER sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRnull MILLER OUT VSS sky130_fd_pr__res_high_po w=1 l=15
+
+* wire loads
+CWtail TAIL VSS 10f
+CWd1 D1 VSS 5f
+CWd2 D2 VSS 5f
+CWib IB VSS 5f
+CWmiller MILLER VSS 2f
+.ends preamp_ota
