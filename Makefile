@@ -3,12 +3,15 @@
 PYTHON ?= python3
 CONFIG := signoff/phalanxpad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := signoff/esd_strings.toml signoff/guard_buffer.toml
+LAYOUTS := esd_strings guard_ota
 RUNS := build/signoff/phalanxpad
 VDD ?= 1.62
 SEED ?= 7
 SAMPLES ?= 30
+CORNER ?=
 
-.PHONY: all typ check test signoff pending corners mc compare gmid layout model datasheet clean
+.PHONY: all typ check test gds signoff pending corners mc compare crossings gmid layout model datasheet clean
 
 all: check
 
@@ -16,10 +19,17 @@ typ:
 	signoff sim $(CONFIG) dc --corner tt --samples 0
 	$(PYTHON) -m phalanxpad.plots leakage $(RUNS).sim.dc/spec/dc build/typ_leakage.png
 
-check: test signoff pending
+# Print the open items whatever the sign-off ends in, and keep its status.
+check: test gds
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 test:
 	$(PYTHON) -m pytest -v tests
+
+gds:
+	@mkdir -p build/gds
+	@set -e; for cell in $(LAYOUTS); do $(PYTHON) layout/$$cell.py; done
 
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
@@ -28,11 +38,14 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+layout: gds
+	@set -e; for config in $(DRAWN); do echo "signoff run $$config"; signoff run $$config; done
+
 corners:
 	signoff sim $(CONFIG) dc noise loop startup --samples 0
 
 mc:
-	signoff sim $(CONFIG) dc --samples $(SAMPLES) --seed $(SEED) --at vdd=$(VDD)
+	signoff sim $(CONFIG) dc $(if $(CORNER),--corner $(CORNER)) --samples $(SAMPLES) --seed $(SEED) --at vdd=$(VDD)
 	$(PYTHON) -m phalanxpad.stats $(RUNS).sim.dc/spec/dc
 
 compare:
@@ -41,7 +54,7 @@ compare:
 gmid:
 	$(PYTHON) -m phalanxpad.gmid
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

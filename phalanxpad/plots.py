@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from phalanxpad import leakage
+from phalanxpad import measure
 
 
 def _axes():
@@ -23,11 +23,11 @@ def leakage_plot(folder, output):
     """Pad leakage magnitude against the pad voltage, one curve a run folder."""
     paths = sorted(Path(folder).glob("**/dc.txt"))
     if not paths:
-        raise leakage.ExtractionError(f"{folder}: no dc waveform")
+        raise measure.ExtractionError(f"{folder}: no dc waveform")
     pyplot, figure, axes = _axes()
     for path in paths:
-        table = leakage.read_table(path, ["v(pad)", "i(vleak)"])
-        axes.semilogy(table["v(pad)"], np.abs(table["i(vleak)"]) * leakage.FEMTO, label=path.parent.name[:40])
+        table = measure.read_table(path, ["v(pad)", "i(vleak)"])
+        axes.semilogy(table["v(pad)"], np.abs(table["i(vleak)"]) * measure.FEMTO, label=path.parent.name[:40])
     axes.set_xlabel("pad voltage (V)")
     axes.set_ylabel("|pad current| (fA)")
     axes.grid(True, which="both", alpha=0.3)
@@ -48,7 +48,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         leakage_plot(args.folder, args.output)
-    except leakage.ExtractionError as error:
+    except measure.ExtractionError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from phalanxpad import leakage
+from phalanxpad import measure
 
 
 class StatisticsError(Exception):
@@ -36,8 +36,8 @@ def sample_groups(folder):
 
 
 def mismatch_figures(paths):
-    columns = leakage.BENCHES["dc"][0]
-    figures = [leakage.dc_figures(leakage.read_table(path, columns)) for path in paths]
+    columns = measure.BENCHES["dc"][0]
+    figures = [measure.dc_figures(measure.read_table(path, columns)) for path in paths]
     return {name: summary([one[name] for one in figures]) for name in figures[0]}
 
 
@@ -51,7 +51,7 @@ def main(argv=None):
         for corner, paths in groups.items():
             print(f"reading {len(paths)} samples at {corner}")
             tables[corner] = mismatch_figures(paths)
-    except (StatisticsError, leakage.ExtractionError) as error:
+    except (StatisticsError, measure.ExtractionError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for corner, table in tables.items():

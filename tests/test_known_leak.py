@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from phalanxpad import leakage
+from phalanxpad import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 RESISTANCE = 100e12
@@ -34,7 +34,7 @@ def test_100_tohm_reads_within_5_percent(tmp_path):
     print("running ngspice on the 100 Tohm fixture")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT / "benches", capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
-    figures = leakage.leak_figures(leakage.read_table(waveform, leakage.BENCHES["leak"][0]))
+    figures = measure.leak_figures(measure.read_table(waveform, measure.BENCHES["leak"][0]))
     print(figures)
     assert figures["leak_max_fa"] == pytest.approx(0.7 / RESISTANCE * 1e15, rel=0.05)
     assert figures["leak_mean_fa"] == pytest.approx(0.5 / RESISTANCE * 1e15, rel=0.05)

@@ -1,4 +1,4 @@
-# Leakage extraction
+# Bench measurements
 
 import argparse
 import math

@@ -1,19 +1,19 @@
-# Leakage extraction tests
+# Bench measurement tests
 
 import math
 from pathlib import Path
 
 import pytest
 
-from phalanxpad import leakage
+from phalanxpad import measure
 
 CASES = Path(__file__).resolve().parent / "cases"
-DC_COLUMNS = leakage.BENCHES["dc"][0]
-STARTUP_COLUMNS = leakage.BENCHES["startup"][0]
+DC_COLUMNS = measure.BENCHES["dc"][0]
+STARTUP_COLUMNS = measure.BENCHES["startup"][0]
 
 
 def dc(name):
-    return leakage.dc_figures(leakage.read_table(CASES / name, DC_COLUMNS))
+    return measure.dc_figures(measure.read_table(CASES / name, DC_COLUMNS))
 
 
 def test_worst_leakage_at_the_top_of_the_range():
@@ -50,15 +50,15 @@ def test_junction_orientation_is_told_apart():
 
 
 def test_compare_ratio():
-    table = leakage.read_table(CASES / "compare_known.txt", leakage.BENCHES["compare"][0])
-    figures = leakage.compare_figures(table)
+    table = measure.read_table(CASES / "compare_known.txt", measure.BENCHES["compare"][0])
+    figures = measure.compare_figures(table)
     assert figures["plain_mean_fa"] == pytest.approx(120.0, rel=1e-6)
     assert figures["pad_mean_fa"] == pytest.approx(2.0, rel=1e-6)
     assert figures["ratio"] == pytest.approx(60.0, rel=1e-6)
 
 
 def test_startup_ready_time_and_current():
-    figures = leakage.startup_figures(leakage.read_table(CASES / "startup_settles.txt", STARTUP_COLUMNS), 1.8)
+    figures = measure.startup_figures(measure.read_table(CASES / "startup_settles.txt", STARTUP_COLUMNS), 1.8)
     assert figures["ready_ms"] == pytest.approx(1.5, abs=0.02)
     assert figures["idd_ua"] == pytest.approx(20.0, rel=1e-6)
     assert figures["bias_ready_ms"] == pytest.approx(1.1, abs=0.02)
@@ -66,23 +66,23 @@ def test_startup_ready_time_and_current():
 
 @pytest.mark.parametrize("name", ["startup_dead.txt", "startup_leaves.txt"])
 def test_startup_fails_when_the_guard_never_settles(name):
-    table = leakage.read_table(CASES / name, STARTUP_COLUMNS)
-    with pytest.raises(leakage.ExtractionError, match="never settled"):
-        leakage.startup_figures(table, 1.8)
+    table = measure.read_table(CASES / name, STARTUP_COLUMNS)
+    with pytest.raises(measure.ExtractionError, match="never settled"):
+        measure.startup_figures(table, 1.8)
 
 
 def test_missing_waveform_fails(tmp_path):
-    with pytest.raises(leakage.ExtractionError, match="no such waveform"):
-        leakage.read_table(tmp_path / "dc.txt", DC_COLUMNS)
-    assert leakage.main(["dc", str(tmp_path / "dc.txt")]) == 1
+    with pytest.raises(measure.ExtractionError, match="no such waveform"):
+        measure.read_table(tmp_path / "dc.txt", DC_COLUMNS)
+    assert measure.main(["dc", str(tmp_path / "dc.txt")]) == 1
 
 
 def test_missing_column_fails(tmp_path):
     path = tmp_path / "dc.txt"
     text = (CASES / "dc_worst_high.txt").read_text().replace("i(vleak)", "i(vother)")
     path.write_text(text)
-    with pytest.raises(leakage.ExtractionError, match="no column i\\(vleak\\)"):
-        leakage.read_table(path, DC_COLUMNS)
+    with pytest.raises(measure.ExtractionError, match="no column i\\(vleak\\)"):
+        measure.read_table(path, DC_COLUMNS)
 
 
 @pytest.mark.parametrize("damage", ["word", "short", "nan", "empty"])
@@ -98,21 +98,21 @@ def test_garbled_waveform_fails(tmp_path, damage):
         lines = lines[:2]
     path = tmp_path / "dc.txt"
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(leakage.ExtractionError):
-        leakage.read_table(path, DC_COLUMNS)
+    with pytest.raises(measure.ExtractionError):
+        measure.read_table(path, DC_COLUMNS)
 
 
 def test_sweep_short_of_the_range_fails(tmp_path):
     lines = (CASES / "dc_worst_high.txt").read_text().splitlines()
     path = tmp_path / "dc.txt"
     path.write_text("\n".join(lines[:60]) + "\n")
-    with pytest.raises(leakage.ExtractionError, match="does not"):
-        dc_table = leakage.read_table(path, DC_COLUMNS)
-        leakage.dc_figures(dc_table)
+    with pytest.raises(measure.ExtractionError, match="does not"):
+        dc_table = measure.read_table(path, DC_COLUMNS)
+        measure.dc_figures(dc_table)
 
 
 def test_command_prints_figures(capsys):
-    assert leakage.main(["dc", str(CASES / "dc_worst_high.txt")]) == 0
+    assert measure.main(["dc", str(CASES / "dc_worst_high.txt")]) == 0
     printed = capsys.readouterr().out
     assert "leak_max_fa = 5\n" in printed
     assert "gain = 10\n" in printed
@@ -128,8 +128,8 @@ def test_range_is_the_electrode_source():
 
 
 def test_startup_fails_when_the_current_never_settles():
-    table = leakage.read_table(CASES / "startup_settles.txt", STARTUP_COLUMNS)
+    table = measure.read_table(CASES / "startup_settles.txt", STARTUP_COLUMNS)
     table["i(vsupply)"] = -20e-6 * (1 + 10 * table["time"])
     table["i(vsupply)"][-1] *= 1.2
-    with pytest.raises(leakage.ExtractionError, match="supply current"):
-        leakage.startup_figures(table, 1.8)
+    with pytest.raises(measure.ExtractionError, match="supply current"):
+        measure.startup_figures(table, 1.8)
