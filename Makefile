@@ -11,13 +11,19 @@ SEED ?= 7
 SAMPLES ?= 30
 CORNER ?=
 
-.PHONY: all typ check test gds signoff pending corners mc compare crossings gmid layout model datasheet clean
+.PHONY: all typ plots check test gds signoff pending corners mc compare crossings gmid layout model datasheet clean
 
 all: check
 
 typ:
 	signoff sim $(CONFIG) dc --corner tt --samples 0
-	$(PYTHON) -m phalanxpad.plots leakage $(RUNS).sim.dc/spec/dc build/typ_leakage.png
+	$(PYTHON) -m phalanxpad.plots leakage $(RUNS).sim.dc/spec/dc build/typ_leakage.png --floor $(FLOOR_FA)
+
+# Remake the committed plots in doc/.
+plots: gds
+	signoff sim $(CONFIG) dc --corner tt --samples 0
+	signoff sim $(CONFIG) compare --corner tt --at temp=27,85
+	$(PYTHON) -m phalanxpad.plots leakage $(RUNS).sim.dc/spec/dc doc/leakage_tt.png --compare $(RUNS).sim.compare/spec/compare --floor $(FLOOR_FA)
 
 # Print the open items whatever the sign-off ends in, and keep its status.
 check: test gds
@@ -50,6 +56,11 @@ mc:
 
 compare:
 	signoff sim $(CONFIG) compare --corner tt --at temp=0,27,85
+
+# Run each block's shortest bench at the crossings outside the locked corners.
+crossings: gds
+	signoff sim crossings/crossings.toml dc loop noise --samples 0
+	signoff sim crossings/crossings.toml startup --samples 0 --at ramp=10u,100m
 
 gmid:
 	$(PYTHON) -m phalanxpad.gmid

@@ -14,14 +14,28 @@ class StatisticsError(Exception):
     pass
 
 
-def summary(values):
-    """Mean, sample standard deviation and the value of largest magnitude, with its sign."""
+GAIN_TARGET = 10.0
+
+# worst case of each figure: the value furthest from this centre, and the figure's unit
+FIGURES = {
+    "leak_max_fa": (0.0, "fA"),
+    "leak_mean_fa": (0.0, "fA"),
+    "offset_mv": (0.0, "mV"),
+    "track_mv": (0.0, "mV"),
+    "track_low_mv": (0.0, "mV"),
+    "track_high_mv": (0.0, "mV"),
+    "gain": (GAIN_TARGET, "V/V"),
+}
+
+
+def summary(values, centre=0.0):
+    """Mean, sample standard deviation and the value furthest from the centre, with its sign."""
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or len(values) < 2:
         raise StatisticsError(f"{values.size} samples: a spread needs two or more")
     if not np.all(np.isfinite(values)):
         raise StatisticsError("a sample is not finite")
-    worst = values[int(np.argmax(np.abs(values)))]
+    worst = values[int(np.argmax(np.abs(values - centre)))]
     return {"count": len(values), "mean": float(values.mean()), "sigma": float(values.std(ddof=1)), "worst": float(worst)}
 
 
@@ -38,7 +52,7 @@ def sample_groups(folder):
 def mismatch_figures(paths):
     columns = measure.BENCHES["dc"][0]
     figures = [measure.dc_figures(measure.read_table(path, columns)) for path in paths]
-    return {name: summary([one[name] for one in figures]) for name in figures[0]}
+    return {name: summary([one[name] for one in figures], FIGURES[name][0]) for name in figures[0]}
 
 
 def main(argv=None):
@@ -56,9 +70,9 @@ def main(argv=None):
         return 1
     for corner, table in tables.items():
         print(f"\n{corner}, {table['offset_mv']['count']} samples")
-        print(f"{'figure':<14}{'mean':>12}{'sigma':>12}{'worst':>12}")
+        print(f"{'figure':<16}{'unit':<6}{'mean':>12}{'sigma':>12}{'worst':>12}")
         for name, row in table.items():
-            print(f"{name:<14}{row['mean']:>12.5g}{row['sigma']:>12.5g}{row['worst']:>12.5g}")
+            print(f"{name:<16}{FIGURES[name][1]:<6}{row['mean']:>12.5g}{row['sigma']:>12.5g}{row['worst']:>12.5g}")
     return 0
 
 

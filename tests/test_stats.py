@@ -22,6 +22,16 @@ def test_positive_worst():
     assert stats.summary([-1.0, 4.0, -2.0])["worst"] == 4.0
 
 
+@pytest.mark.parametrize("values", [[10.002, 9.9505, 10.001], [9.9505, 10.002, 10.001]])
+def test_gain_worst_is_furthest_from_ten(values):
+    assert stats.summary(values, stats.GAIN_TARGET)["worst"] == 9.9505
+
+
+@pytest.mark.parametrize("values", [[9.99, 10.03, 9.98], [10.03, 9.98, 9.99]])
+def test_gain_worst_above_ten(values):
+    assert stats.summary(values, stats.GAIN_TARGET)["worst"] == 10.03
+
+
 def test_sigma_is_the_sample_deviation():
     # two samples 2 mV apart: sample deviation sqrt(2), population deviation 1
     assert stats.summary([1.0, 3.0])["sigma"] == pytest.approx(2 ** 0.5, rel=1e-12)
