@@ -94,6 +94,12 @@ def dc_figures(table):
     }
 
 
+def follower_figures(table):
+    source, error = table["v-sweep"], table["v(guard)"] - table["v(pad)"]
+    track = max(abs(_at(source, error, point)) for point in RANGE_V) * 1e3
+    return {"track_mv": track, "offset_mv": _at(source, error, OFFSET_AT_V) * 1e3}
+
+
 def leak_figures(table):
     leak_max, leak_mean = leakage(table["v-sweep"], table["i(vleak)"])
     return {"leak_max_fa": leak_max, "leak_mean_fa": leak_mean}
@@ -143,6 +149,7 @@ BENCHES = {
     "leak": (["v-sweep", "i(vleak)"], leak_figures),
     "dc": (["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)", "v(out)"], dc_figures),
     "compare": (["v-sweep", "i(vleak_plain)", "i(vleak)"], compare_figures),
+    "follower": (["v-sweep", "v(pad)", "v(guard)"], follower_figures),
     "startup": (["time", "v(vdd)", "v(pad)", "v(xchip.guard)", "i(vsupply)"], startup_figures),
 }
 

@@ -10,6 +10,7 @@ from phalanxpad import measure
 CASES = Path(__file__).resolve().parent / "cases"
 DC_COLUMNS = measure.BENCHES["dc"][0]
 STARTUP_COLUMNS = measure.BENCHES["startup"][0]
+FOLLOWER_COLUMNS = measure.BENCHES["follower"][0]
 
 
 def dc(name):
@@ -133,3 +134,19 @@ def test_startup_fails_when_the_current_never_settles():
     table["i(vsupply)"][-1] *= 1.2
     with pytest.raises(measure.ExtractionError, match="supply current"):
         measure.startup_figures(table, 1.8)
+
+
+@pytest.mark.parametrize("name", ["follower_lag_high.txt", "follower_lag_low.txt"])
+def test_follower_tracking_is_the_worst_magnitude(name):
+    # +4 mV at one end and -9 mV at the other, so a signed maximum would read 4 mV
+    figures = measure.follower_figures(measure.read_table(CASES / name, FOLLOWER_COLUMNS))
+    assert figures["track_mv"] == pytest.approx(9.0, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(-2.5, rel=1e-6)
+
+
+def test_follower_without_the_guard_fails(tmp_path):
+    path = tmp_path / "follower.txt"
+    path.write_text((CASES / "follower_lag_high.txt").read_text().replace("v(guard)", "v(other)"))
+    with pytest.raises(measure.ExtractionError, match="no column v\\(guard\\)"):
+        measure.read_table(path, FOLLOWER_COLUMNS)
+    assert measure.main(["follower", str(path)]) == 1

@@ -65,6 +65,13 @@ def main():
     source = sweep()
     write("dc_pad_pulled.txt", columns, [source, source - 20e-3, np.full_like(source, 20e-12), source - 20e-3, 0.5 + 10 * (source - 20e-3 - 0.5)])
 
+    # follower: guard above the pad at one end and further below it at the other, in both orders
+    follower_columns = ["v-sweep", "v(pad)", "i(vleak)", "v(guard)"]
+    pad = sweep()
+    rising = 4e-3 - 13e-3 * (pad - 0.3) / 0.4
+    write("follower_lag_high.txt", follower_columns, [pad, pad, np.full_like(pad, 1e-15), pad + rising])
+    write("follower_lag_low.txt", follower_columns, [pad, pad, np.full_like(pad, 1e-15), pad + rising[::-1]])
+
     # plain pad against the guarded pad
     pad = sweep()
     write("compare_known.txt", ["v-sweep", "v(pad)", "i(vleak_plain)", "i(vleak)"],
