@@ -201,8 +201,9 @@ mirror = [("sd", "MIRROR"), ("gate", "MIRROR", DUMMY_L), ("sd", "MIRROR"), ("gat
           ("sd", "VSS"), ("gate", "MIRROR", MIRROR_L), ("sd", "OUT"), ("gate", "MIRROR", MIRROR_L),
           ("sd", "VSS"), ("gate", "MIRROR", MIRROR_L), ("sd", "MIRROR"), ("gate", "MIRROR", DUMMY_L),
           ("sd", "MIRROR")]
-stubs, _, contact_top = finger_row(X0, 0.0, [("tap", "VSS"), (MIRROR_W, mirror), ("tap", "VSS")], "n",
-                                   tap_strip=True)
+islands = [("tap", "VSS"), (MIRROR_W, mirror), ("tap", "VSS")]
+stubs, mirror_right, contact_top = finger_row(X0, 0.0, islands, "n", tap_strip=True)
+print(f"drew the mirror row, {mirror_right - X0:.2f} um wide")
 mirror_levels, y = strap(stubs, ["VSS", "MIRROR", "OUT"], contact_top + 0.4, trunks)
 connect(mirror_levels)
 
@@ -217,8 +218,9 @@ for order in [("INN", "INP"), ("INP", "INN")]:
     connect(row_levels)
     y += 0.6
 rect(NWELL, X0 - WELL_MARGIN, pair_bottom - WELL_MARGIN, pair_right + WELL_MARGIN, pair_top + WELL_MARGIN)
+print(f"drew the input pair, {pair_right - X0:.2f} um wide, INP {PAIR_W['INP']:g} um and INN {PAIR_W['INN']:g} um")
 
-# tail units and bias diode in one row, N-well tied to VDD
+# dummy, bias diode and tail units in one row, N-well tied to VDD
 tail = [("sd", "IB"), ("gate", "IB", TAIL_L), ("sd", "IB"), ("gate", "IB", TAIL_L)]
 for unit in range(TAIL_UNITS):
     tail += [("sd", "VDD" if unit % 2 == 0 else "TAIL"), ("gate", "IB", TAIL_L)]
@@ -227,6 +229,7 @@ y += 1.0
 stubs, tail_right, contact_top = finger_row(X0, y, [("tap", "VDD"), (TAIL_W, tail), ("tap", "VDD")], "p")
 rect(NWELL, X0 - WELL_MARGIN, y - WELL_MARGIN, tail_right + WELL_MARGIN, y + TAIL_W + WELL_MARGIN)
 tail_levels, y = strap(stubs, ["IB", "VDD", "TAIL"], contact_top + 0.4, trunks)
+print(f"drew the tail row, {tail_right - X0:.2f} um wide")
 connect(tail_levels)
 
 # trunks between the rows

@@ -63,7 +63,7 @@ def layout_plot(gds, output):
     cell = top[0]
     pyplot, figure, axes = _axes()
     (x0, y0), (x1, y1) = cell.bounding_box()
-    figure.set_size_inches(4.2, 4.2 * (y1 - y0) / (x1 - x0) + 0.4)
+    figure.set_size_inches(4.5, 4.5 * (y1 - y0) / (x1 - x0))
     for layer, name, colour in LAYOUT_LAYERS:
         polygons = [polygon for polygon in cell.get_polygons() if (polygon.layer, polygon.datatype) == layer]
         for polygon in polygons:
@@ -76,9 +76,8 @@ def layout_plot(gds, output):
     axes.set_ylabel("y (um)")
     axes.legend(fontsize=5, loc="upper left", bbox_to_anchor=(1.0, 1.0))
     axes.set_title(cell.name, fontsize=8)
-    figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
+    figure.savefig(output, bbox_inches="tight")
     pyplot.close(figure)
     print(f"wrote {output} from {gds}")
 

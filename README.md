@@ -56,6 +56,14 @@ guard is still outside that band at the end of its 8 ms run.
 The sign-off's verdict for this run is SIGNOFF OPEN: the model's agreement is the one
 failing item, and it stands in signoff/pending with everything else not built yet.
 
+The guard OTA is drawn (layout/guard_ota.py, 44.45 x 64.32 um), and signoff/guard_buffer.toml
+signs the guard buffer off on its own. That run takes the OTA from its extracted layout and
+the bias block and ESD strings from their schematics. It passes Magic's and KLayout's DRC
+with no error and the LVS match, and its follower bench reads a worst tracking error of
+5.99 mV over 30 mismatch samples at ss_cold against the limit of 10 mV. The channel's rows
+above still run the schematic OTA. The layout and its failures are described in
+doc/layout_notes_ota.rst.
+
 ## Using the project
 
 You need the machine's `signoff` command, which is the project's sign-off. It simulates
@@ -127,6 +135,7 @@ across the plain pad's reverse-biased junctions hides most of its leakage at 27 
 | loop | .ac with each loop opened at an OTA's inverting input | pm_guard_deg, pm_guard_open_deg (guard pad left open), pm_preamp_deg |
 | startup | 1 ms supply ramp from zero, electrode charged | ready_ms, bias_ready_ms, idd_ua |
 | compare | plain pad and phalanxpad on one sweep, 27 C | plain_mean_fa, pad_mean_fa, ratio |
+| follower | the guard buffer alone with the bias, the strings and the guard pad, electrode swept from 0.3 to 0.7 V | track_mv, offset_mv |
 
 The figures of the dc, startup and compare benches are computed by phalanxpad/leakage.py
 from the waveforms that each deck writes. Every range and worst case is taken over the
