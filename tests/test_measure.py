@@ -133,3 +133,19 @@ def test_startup_fails_when_the_current_never_settles():
     table["i(vsupply)"][-1] *= 1.2
     with pytest.raises(measure.ExtractionError, match="supply current"):
         measure.startup_figures(table, 1.8)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["above_first", "below_first"])
+def test_strings_leakage_is_the_worst_of_both_sweeps(tmp_path, order):
+    # the strings bench stacks the sweeps with the guard 10 mV above and 10 mV below the pad
+    above = [-30e-15] * 81
+    below = [(100 + 50 * k / 80) * 1e-15 for k in range(81)]
+    lines = [" v-sweep i(vleak)"]
+    for sweep in [above, below][::order]:
+        lines += [f" {0.3 + 0.005 * k:.10e} {current:.10e}" for k, current in enumerate(sweep)]
+    path = tmp_path / "strings.txt"
+    path.write_text("\n".join(lines) + "\n")
+    figures = measure.leak_figures(measure.read_table(path, measure.BENCHES["leak"][0]))
+    print(f"order {order}: {figures}")
+    assert figures["leak_max_fa"] == pytest.approx(150.0, rel=1e-9)
+    assert figures["leak_mean_fa"] == pytest.approx((30 * 81 + 125 * 81) / 162, rel=1e-9)
