@@ -21,3 +21,13 @@ cell's polygons, and the polygons alone end 0.41 um inside the cell. The outline
 taken from `get_polygons`, which includes the paths, and gives 8.62 x 9.62 um for
 W1p00L2p00 and 8.62 x 8.62 um for W1p00L1p00, as in spice/esd_wells.spice.
 `tests/test_esd_wells.py`, and the script's `deep_well_junctions` called by hand before it.
+
+Second secondary npn cell left off IN
+-------------------------------------
+
+A resize trial with two W1p00L1p00 cells in the secondary lower string stopped the script
+with "no room for a via1", because IN came down as a single vertical spine that reached
+only the first cell's emitter. IN now runs on its own met2 bus across every secondary npn
+emitter, under the GUARD shield, and the spine lands on that bus. The layout script in a
+copy with every cell count raised (24, 6, 7, 2 and 3 cells) and RES_L of 4.5 um, followed by
+`signoff run signoff/esd_strings.toml --only drc`, which reported no error.

@@ -20,6 +20,7 @@ SEC_LO_DIODE = (2.0, 2.0)
 GPAD_DIODE = (5.0, 5.0)
 RES_W = 2.85
 RES_L = 3.13
+RES_HEAD = 2.08
 
 KIT = "sky130_fd_pr__"
 PAD_PNP = KIT + "rf_pnp_05v5_W0p68L0p68"
@@ -135,9 +136,9 @@ def strap_down(patch, bus, width=STRAP):
     box("met1", middle - width / 2, bus[1], middle + width / 2, patch[3])
 
 
-def strap_up(patch, bus, width=STRAP):
+def strap_up(patch, top_y, width=STRAP):
     middle = (patch[0] + patch[2]) / 2
-    box("met1", middle - width / 2, patch[1], middle + width / 2, bus[3])
+    box("met1", middle - width / 2, patch[1], middle + width / 2, top_y)
 
 
 def pnp_base_side(x, y):
@@ -189,7 +190,7 @@ def diode(x, y, width, length):
 
 def resistor(cx, cy, horizontal):
     """res_high_po_2p85 body and heads; returns the head met1 on the positive side, then the negative."""
-    head = 2.08
+    head = RES_HEAD
     half_w, half_l = RES_W / 2, RES_L / 2
 
     def local(layer, x0, y0, x1, y1):
@@ -262,8 +263,9 @@ def build():
     # Bands are spaced for the 4.5 um between N-well and deep N-well (nwell.7).
     y_a = 0.0
     y_b = y_a - 14.5
-    y_series = y_b - 7.345
-    y_s = y_b - 17.49
+    res_half = RES_L / 2 + RES_HEAD + 0.2
+    y_series = y_b - 3.5 - res_half
+    y_s = y_series - res_half - 1.3 - (PAD_PNP_SIZE + PNP_GAP + RING)
     y_s2 = y_s - 13.0
     y_g = y_s2 - 13.0
     bus_left = -4.0
@@ -272,8 +274,6 @@ def build():
     # place the primary upper string
     outer_x = pnp_row(PRI_UP_CELLS, BIG_PNP, y_a)
     ring_a = ring(-PNP_GAP, y_a - PNP_GAP, outer_x + BIG_PNP_SIZE + PNP_GAP, y_a + BIG_PNP_SIZE + PNP_GAP)
-    x_vdd = ring_a[3][2] + 1.7
-    x_vss = x_vdd + 3.0
     pad_bus = box("met2", 0.5, y_a + 1.575, (PRI_UP_CELLS - 1) * PAD_PNP_SIZE + 3.0, y_a + 2.405)
     cpu_bus = box("met1", bus_left, y_a - 2.0, outer_x + 4.0, y_a - 1.5)
     for index in range(PRI_UP_CELLS):
@@ -283,8 +283,8 @@ def build():
         drop(emitter, pad_bus)
         strap_down(base, cpu_bus)
     strap_down(shift(BIG_PNP_EMITTER, outer_x, y_a), cpu_bus)
-    vdd_a = box("met1", outer_x + 2.0, y_a + 8.21, x_vdd + 1.0, y_a + 8.71)
-    strap_up(pnp_base_top(outer_x, y_a, BIG_PNP_SIZE), vdd_a)
+    vdd_stubs = [(outer_x + 2.0, y_a + 8.21, y_a + 8.71)]
+    strap_up(pnp_base_top(outer_x, y_a, BIG_PNP_SIZE), y_a + 8.71)
 
     # place the primary lower string
     origins, npn_width, npn_height = npn_row(PRI_NPN, PRI_LO_CELLS, y_b)
@@ -319,8 +319,8 @@ def build():
         drop(emitter, in_bus)
         strap_down(base, csu_bus)
     strap_down(shift(PAD_PNP_EMITTER, outer_s, y_s), csu_bus)
-    vdd_s = box("met1", outer_s + 1.5, y_s + 5.5, x_vdd + 1.0, y_s + 6.0)
-    strap_up(pnp_base_top(outer_s, y_s, PAD_PNP_SIZE), vdd_s)
+    vdd_stubs.append((outer_s + 1.5, y_s + 5.5, y_s + 6.0))
+    strap_up(pnp_base_top(outer_s, y_s, PAD_PNP_SIZE), y_s + 6.0)
 
     # place the secondary lower string
     origins_s, npn_width_s, npn_height_s = npn_row(SEC_NPN, SEC_LO_CELLS, y_s2)
@@ -336,10 +336,12 @@ def build():
     strap_down(diode(diode_xs, y_s2 + centre_y(NPN_EMITTER[SEC_NPN]) - length_s / 2, width_s, length_s), csl_bus, 1.0)
 
     # run IN from the series resistor to the secondary strings
-    in_spine = box("met2", spine[0], y_s2 + NPN_EMITTER[SEC_NPN][1], spine[1], in_head[3])
+    emitter_s = NPN_EMITTER[SEC_NPN]
+    in_bus_s2 = box("met2", 0.5, y_s2 + emitter_s[1], npn_end_s - 0.5, y_s2 + emitter_s[3])
+    in_spine = box("met2", spine[0], in_bus_s2[1], spine[1], in_head[3])
     drop(in_head, in_spine)
     for x in origins_s:
-        drop(shift(NPN_EMITTER[SEC_NPN], x, y_s2), in_spine)
+        drop(shift(emitter_s, x, y_s2), in_bus_s2)
 
     # place the guard pad's double diode
     for index in range(GPAD_UP_CELLS):
@@ -351,21 +353,21 @@ def build():
     diode_xg = bar_g + RING / 2 + PNP_GAP
     ring_g = ring(-PNP_GAP, y_g - PNP_GAP, diode_xg + width_g + PNP_GAP, y_g + BIG_PNP_SIZE + PNP_GAP, [bar_g])
     gpad_bus = box("met1", bus_left, y_g - 2.0, diode_xg + width_g, y_g - 1.5)
-    vdd_g = box("met1", 2.0, y_g + 8.2, x_vdd + 1.0, y_g + 8.7)
+    vdd_stubs.append((2.0, y_g + 8.2, y_g + 8.7))
     for index in range(GPAD_UP_CELLS):
         x = index * BIG_PNP_SIZE
         strap_down(shift(BIG_PNP_EMITTER, x, y_g), gpad_bus)
-        strap_up(pnp_base_top(x, y_g, BIG_PNP_SIZE), vdd_g)
+        strap_up(pnp_base_top(x, y_g, BIG_PNP_SIZE), y_g + 8.7)
     strap_down(diode(diode_xg, y_g + BIG_PNP_SIZE / 2 - length_g / 2, width_g, length_g), gpad_bus, 1.0)
 
     # draw the guard feeds with GUARD on their far heads
-    x_res = bus_left + 1.0 - 3.585
+    x_res = bus_left + 1.0 - (RES_L / 2 + 2.02)
     cpu_head, guard_pri_up = resistor(x_res, centre_y(cpu_bus), horizontal=True)
     cpl_head, guard_pri_lo = resistor(x_res, centre_y(cpl_bus), horizontal=True)
     csu_head, guard_sec_up = resistor(x_res, centre_y(csu_bus), horizontal=True)
     csl_head, guard_sec_lo = resistor(x_res, centre_y(csl_bus), horizontal=True)
     gpad_head, guard_gpad = resistor(x_res, centre_y(gpad_bus), horizontal=True)
-    guard_spine = box("met2", -10.0, guard_gpad[1], -8.5, ring_a[0][3] + 3.0)
+    guard_spine = box("met2", guard_gpad[0] + 0.17, guard_gpad[1], guard_gpad[0] + 1.67, ring_a[0][3] + 3.0)
     drop(guard_pri_up, guard_spine)
     drop(guard_pri_lo, guard_spine)
     drop(guard_sec_up, guard_spine)
@@ -380,13 +382,17 @@ def build():
     box("met3", guard_spine[0], in_bus[1] - 0.5, in_bus[2] + 0.5, in_bus[3] + 0.5)
     box("met3", spine[0] - 0.6, pad_spine[1] - 0.5, spine[1] + 0.6, pad_bus[3] + 0.5)
     box("met3", spine[0] - 0.6, in_spine[1] - 0.5, spine[1] + 0.6, in_spine[3] + 0.5)
+    box("met3", in_bus_s2[0] - 0.5, in_bus_s2[1] - 0.5, in_bus_s2[2] + 0.5, in_bus_s2[3] + 0.5)
 
     # run the supply and substrate spines
-    vdd_spine = box("met2", x_vdd, vdd_g[1], x_vdd + 1.0, vdd_a[3])
-    for stub in (vdd_a, vdd_s, vdd_g):
-        drop(stub, vdd_spine)
+    rings = (ring_a, ring_b, ring_s, ring_s2, ring_g)
+    x_vdd = max(sides[3][2] for sides in rings) + 1.7
+    x_vss = x_vdd + 3.0
+    vdd_spine = box("met2", x_vdd, min(stub[1] for stub in vdd_stubs), x_vdd + 1.0, max(stub[2] for stub in vdd_stubs))
+    for x, bottom, top_y in vdd_stubs:
+        drop(box("met1", x, bottom, x_vdd + 1.0, top_y), vdd_spine)
     vss_spine = box("met1", x_vss, ring_g[0][1], x_vss + 1.0, ring_a[1][3])
-    for sides in (ring_a, ring_b, ring_s, ring_s2, ring_g):
+    for sides in rings:
         right = sides[3]
         middle = centre_y(right)
         tie = (right[0], middle - 0.5, right[2], middle + 0.5)
@@ -396,7 +402,7 @@ def build():
     # label the ports
     label("met2", "PAD", 2.0, centre_y(pad_bus))
     label("met2", "IN", 2.0, centre_y(in_bus))
-    label("met3", "GUARD", -9.25, centre_y(shield))
+    label("met3", "GUARD", (shield[0] + shield[2]) / 2, centre_y(shield))
     label("met1", "GPAD", 1.0, centre_y(gpad_bus))
     label("met1", "CPL", 1.0, centre_y(cpl_bus))
     label("met1", "CSL", 1.0, centre_y(csl_bus))
