@@ -150,3 +150,19 @@ def test_follower_without_the_guard_fails(tmp_path):
     with pytest.raises(measure.ExtractionError, match="no column v\\(guard\\)"):
         measure.read_table(path, FOLLOWER_COLUMNS)
     assert measure.main(["follower", str(path)]) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["above_first", "below_first"])
+def test_strings_leakage_is_the_worst_of_both_sweeps(tmp_path, order):
+    # the strings bench stacks the sweeps with the guard 10 mV above and 10 mV below the pad
+    above = [-30e-15] * 81
+    below = [(100 + 50 * k / 80) * 1e-15 for k in range(81)]
+    lines = [" v-sweep i(vleak)"]
+    for sweep in [above, below][::order]:
+        lines += [f" {0.3 + 0.005 * k:.10e} {current:.10e}" for k, current in enumerate(sweep)]
+    path = tmp_path / "strings.txt"
+    path.write_text("\n".join(lines) + "\n")
+    figures = measure.leak_figures(measure.read_table(path, measure.BENCHES["leak"][0]))
+    print(f"order {order}: {figures}")
+    assert figures["leak_max_fa"] == pytest.approx(150.0, rel=1e-9)
+    assert figures["leak_mean_fa"] == pytest.approx((30 * 81 + 125 * 81) / 162, rel=1e-9)
