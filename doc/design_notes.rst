@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note is a failure met while the first cut of the channel was built, with its cause
-and the fix that was taken. The run that showed each one is named beside it.
+Each note is a failure met while the channel was built or drawn, with its cause and the fix
+that was taken. The run that showed each one is named beside it.
 
 Preamplifier flicker noise from the mirror
 ------------------------------------------
@@ -92,3 +92,65 @@ bottom of the range (fs, 85 C) and at the top (ss, 0 C) then hold the pair in mo
 inversion. The buffer stands at a gain of 63 to 98 and a systematic error of 2.2 to 3.7 mV
 over the input range, which is inside the 10 mV tracking limit and costs about 20 fA of
 leakage at 85 C. Guard buffer test bench at the four corners, outside the sign-off.
+
+Contact cuts off the manufacturing grid
+---------------------------------------
+
+The first drawing of esd_strings failed DRC in both decks. KLayout found 1920 vertices off
+the 5 nm grid on mcon, 96 on via and 1896 on via2, with cuts of 169 and 171 nm against
+the 170 nm rule and cut spacings under the minimum. Magic flagged six via1 cuts under its
+0.26 um rule for a via with its enclosure. The contact arrays were centred in floating
+point and rounded to 1 nm, so an array whose spare width was no multiple of 10 nm put
+its cuts between grid points. The cut arrays
+are now laid out in whole nanometres, with each array's origin snapped to the 5 nm grid
+inside its margin, and both decks report no error. `signoff run signoff/esd_strings.toml
+--only drc`, before and after the change.
+
+N-well ring of the kit's npn cells held as a path
+-------------------------------------------------
+
+The junction sizes that esd_wells must carry are read from the kit's rf_npn cells, and the
+script's own check that the N-well ring covers the deep N-well failed on the first read.
+The kit draws the outer edge of that ring as a GDS path, which gdstk keeps apart from the
+cell's polygons, and the polygons alone end 0.41 um inside the cell. The outline is now
+taken from `get_polygons`, which includes the paths, and gives 8.62 x 9.62 um for
+W1p00L2p00 and 8.62 x 8.62 um for W1p00L1p00, as in spice/esd_wells.spice.
+`tests/test_esd_wells.py`, and the script's `deep_well_junctions` called by hand before it.
+
+Second secondary npn cell left off IN
+-------------------------------------
+
+A resize trial with two W1p00L1p00 cells in the secondary lower string stopped the script
+with "no room for a via1", because IN came down as a single vertical spine that reached
+only the first cell's emitter. IN now runs on its own met2 bus across every secondary npn
+emitter, under the GUARD shield, and the spine lands on that bus. The layout script in a
+copy with every cell count raised (24, 6, 7, 2 and 3 cells) and RES_L of 4.5 um, followed by
+`signoff run signoff/esd_strings.toml --only drc`, which reported no error.
+
+Via enclosure on two adjacent edges
+-----------------------------------
+
+The first met1 stubs and met2 buses were 0.30 um wide. The kit's rule via.5a asks for
+0.085 um of met1 around a via on two adjacent edges, and a 0.30 um strip leaves 0.075 um on
+each side, so every via at the end of a stub failed. KLayout reported 54 via.5a errors and
+Magic 216 of its via.5a - via.4a rule. Stubs, trunks and buses are now 0.32 um wide.
+`signoff run signoff/guard_buffer.toml --only drc`.
+
+Mirror diffusion too far from a substrate tap
+---------------------------------------------
+
+The mirror row is 39.45 um wide and had p-taps only at its two ends, so its centre lay
+more than 15 um from a tap and Magic reported LU.2 at the middle of the row. A p-tap strip
+now runs under the row and joins the end taps into a U, which places every point of the
+13 um tall diffusion within 13.3 um of a tap. The same run as above.
+
+Pair sides sharing one diffusion
+--------------------------------
+
+The first draft put both devices of a pair row on one diffusion with a shared TAIL source.
+Such a row has one width, so an unequal pair could be drawn in the schematic but not in the
+layout, and the planted pair fault could not be made in both views alike. Each pair device
+is now an island of its own with its dummy on the outer side, and the two sources face each
+other across a 0.3 um gap. Every device then sees the same neighbours, and the widths of the
+INP and INN sides are set apart at the top of the script. This was found while the fault's
+patch was written, before any run.

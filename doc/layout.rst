@@ -1,5 +1,49 @@
-Guard OTA layout notes
-======================
+Layout
+======
+
+Two leaves of the channel are drawn, the ESD strings and the guard OTA. Each is written by
+a short gdstk script under layout/ that you run from the project's root, and `make gds`
+runs both into build/gds. The bias block and the preamplifier are not drawn, and every
+channel run takes them from their schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Script
+     - Size
+     - Sign-off of the drawing
+   * - esd_strings
+     - layout/esd_strings.py
+     - 103.44 x 70.06 um
+     - signoff/esd_strings.toml
+   * - guard_ota
+     - layout/guard_ota.py
+     - 44.45 x 64.32 um
+     - signoff/guard_buffer.toml
+
+ESD strings
+-----------
+
+The script places the kit's fixed-layout bipolar cells (rf_pnp_05v5_W0p68L0p68,
+rf_pnp_05v5_W3p40L3p40, rf_npn_05v5_W1p00L2p00 and rf_npn_05v5_W1p00L1p00), read from the
+kit's GDS when it runs, and draws the three pw2nd diodes and the six res_high_po resistors
+itself. Each row of wells has its own p+ ring tied to VSS. PAD and IN run on met2 under a
+GUARD shield on met3. Cell counts and device sizes are set at the top of the script.
+
+Magic extracts no ps2dn diode outside the photodiode marker, so the deep-N-well junctions
+of the npn cells are kept in spice/esd_wells.spice, a level above the leaf. Their area and
+perimeter are the outline of each cell's N-well ring over its deep N-well (82.92 um2 and
+36.48 um for W1p00L2p00, 74.30 um2 and 34.48 um for W1p00L1p00), which the script reads
+from the kit's cells and tests/test_esd_wells.py holds equal to the schematic. Magic
+extracts the resistors as res_high_po_2p85 with l = 3.13 um and the diodes with the
+schematic's area and perimeter. The extracted diodes carry no rs_int=0, which is harmless
+because every pw2nd anode sits on VSS.
+
+.. image:: esd_strings_layout.png
+
+Guard OTA
+---------
 
 The guard OTA is drawn by layout/guard_ota.py, which writes build/gds/guard_ota.gds when
 you run it from the project's root. The cell is 44.45 x 64.32 um. It contains four rows,
@@ -27,38 +71,12 @@ and five met1 trunks on the left edge join the rows.
 
 Every dummy has its gate, source and drain on one net, so the LVS drops it. The LVS
 compared W and L only and did not ask for the drawn junction areas, so the schematic keeps
-its ad, as, pd and ps. Each failure below was met while the cell was drawn.
+its ad, as, pd and ps.
 
-Via enclosure on two adjacent edges
------------------------------------
+.. image:: guard_ota_layout.png
 
-The first met1 stubs and met2 buses were 0.30 um wide. The kit's rule via.5a asks for
-0.085 um of met1 around a via on two adjacent edges, and a 0.30 um strip leaves 0.075 um on
-each side, so every via at the end of a stub failed. KLayout reported 54 via.5a errors and
-Magic 216 of its via.5a - via.4a rule. Stubs, trunks and buses are now 0.32 um wide.
-`signoff run signoff/guard_buffer.toml --only drc`.
-
-Mirror diffusion too far from a substrate tap
----------------------------------------------
-
-The mirror row is 39.45 um wide and had p-taps only at its two ends, so its centre lay
-more than 15 um from a tap and Magic reported LU.2 at the middle of the row. A p-tap strip
-now runs under the row and joins the end taps into a U, which places every point of the
-13 um tall diffusion within 13.3 um of a tap. The same run as above.
-
-Pair sides sharing one diffusion
---------------------------------
-
-The first draft put both devices of a pair row on one diffusion with a shared TAIL source.
-Such a row has one width, so an unequal pair could be drawn in the schematic but not in the
-layout, and the planted pair fault could not be made in both views alike. Each pair device
-is now an island of its own with its dummy on the outer side, and the two sources face each
-other across a 0.3 um gap. Every device then sees the same neighbours, and the widths of the
-INP and INN sides are set apart at the top of the script. This was found while the fault's
-patch was written, before any run.
-
-Unequal pair
-------------
+Planted pair fault
+------------------
 
 The planted fault narrows the INN side, whose narrower devices need more gate drive for
 their half of the tail current, so the guard settles further below the pad. Narrowing the
