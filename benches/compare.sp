@@ -3,10 +3,10 @@ phalanxpad against the plain double-diode pad
 .include ../spice/plain_pad.spice
 
 * plain pad on its own electrode, swept by the same source
-xelectrode_plain el eln_plain electrode
+xelectrode_plain 0 eln_plain electrode
 vleak_plain eln_plain pad_plain dc 0
-xplain pad_plain in_plain vdd 0 plain_pad
-cw_in_plain in_plain 0 20f
+xplain pad_plain in_plain vdd vss plain_pad
+cw_in_plain in_plain vss 20f
 
 .dc vel 0.3 0.7 5m
 
@@ -14,5 +14,8 @@ cw_in_plain in_plain 0 20f
 set wr_singlescale
 set wr_vecnames
 run
+
+* refer the written voltage to the chip ground
+let v(pad) = v(pad) - v(vss)
 wrdata compare.txt v(pad) i(vleak_plain) i(vleak)
 .endc

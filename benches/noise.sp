@@ -4,7 +4,7 @@ phalanxpad input-referred noise
 * KLU gives wrong .noise results, so the sparse solver is used
 .option sparse
 
-.noise v(out) vel dec 50 0.5 100 1
+.noise v(out,vss) vel dec 50 0.5 100 1
 
 .control
 * drive the electrode source for .noise alone, so that no other bench sees an AC input

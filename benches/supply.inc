@@ -5,9 +5,9 @@
 .include ../spice/phalanxpad.spice
 
 * supply through its source resistance
-vsupply supply 0 dc {vdd}
+vsupply supply vss dc {vdd}
 rsupply supply vdd 1
 
 * buffered 0.5 V reference
-vref_source ref_source 0 dc 0.5
+vref_source ref_source vss dc 0.5
 rref ref_source vref 100

@@ -92,10 +92,10 @@ pending list, took 37 s on 8 cores in its last run in a fresh clone with an empt
 ![Pad leakage at tt, 27 C and 85 C](doc/leakage_tt.png)
 
 The plot of pad leakage against the pad voltage at tt, 27 C and 85 C, is made by `make typ`
-(phalanxpad/plots.py) and copied to doc/leakage_tt.png. At 27 C the pad current stays under
-0.5 fA and changes sign several times across the range, so its magnitude shows dips. Its
-steps of about 0.4 fA did not move when reltol and vntol were tightened a hundredfold, and
-their cause is not known yet.
+(phalanxpad/plots.py) and copied to doc/leakage_tt.png. At 27 C the pad current follows the
+guard error and changes sign near 0.45 V, so its magnitude shows a dip there. The channel
+benches place node 0 at the electrode, because rounding at the pad otherwise added up to
+0.4 fA at 27 C (doc/floor_note.rst). They resolve better than 0.001 fA at 27 C and 0 C.
 
 ## Blocks
 
