@@ -6,7 +6,8 @@ phalanxpad power-up
 .include ../spice/phalanxpad.spice
 
 * supply ramp of 1 ms through its source resistance
-vsupply supply 0 pwl(0 0 1m {vdd})
+.param ramp=1m
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 1
 
 * buffered 0.5 V reference
@@ -18,12 +19,20 @@ cgpad gpad 0 20p
 cout out 0 10p
 xchip pad gpad vref out vdd 0 phalanxpad
 
+* hold the core in its zero-current state until the supply is up
+* Under uic the rising supply alone turns the PMOS mirror on and starts the core. VN is held
+* at VSS and VP at VDD until the ramp ends, so that only the start-up branch can start it.
+vhold hold 0 pwl(0 1 {ramp} 1 {ramp + 1u} 0)
+shold_vn xchip.xbias.vn 0 hold 0 hold_switch
+shold_vp vdd xchip.xbias.vp hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
+
 * start the electrode charged and every circuit node at zero
 * Both ends of the electrode get an initial value, because uic takes a capacitor's
 * initial voltage from its nodes and a source node counts as zero without one.
 .ic v(el)={vpad} v(pad)={vpad}
 
-.tran 1u 8m uic
+.tran 1u 14m uic
 
 .control
 set wr_singlescale

@@ -35,6 +35,18 @@ so the gates were moved to VN. The chain now conducts fully while the core is of
 draws under 0.03 uA once it runs. Bias start-up bench at the four corners and with 10 us,
 1 ms and 100 ms ramps, outside the sign-off.
 
+Bias core started by the supply ramp
+------------------------------------
+
+With every node at zero under uic, the core started at tt and ss_cold with the start-up
+injector (XMstart_inject) removed, on both the 1 ms and the 100 ms ramp, so the startup
+bench did not show the start-up branch at work. The rising supply turns the PMOS mirror
+on while VP still sits at zero. The bench now holds VN at VSS and VP at VDD through two
+switches until the ramp ends. Without the injector the guard then settles 8.7 ms after the
+supply passes 90 % at tt and not within the run at ss_cold, against 0.11 ms with it. At
+85 C the core still starts on its own within 0.12 ms of its release. Startup bench at the
+four corners with and without the injector, and at tt and ss_cold on the 100 ms ramp.
+
 Electrode not charged at power-up
 ---------------------------------
 

@@ -49,9 +49,10 @@ names fewer.
 | Plain pad over phalanxpad, mean leakage, 27 C (stretch) | at least 7.5 | 183 | tt | met on the schematic |
 | Model against transistors, mean leakage at 85 C | within 25 % | none | | open: the model is not built |
 
-A start-up time of 0 ms means that the guard is already within 1 mV of the pad when the
-supply passes 90 % of its final value, and stays there. The bench fails outright when the
-guard is still outside that band at the end of its 8 ms run.
+The startup bench holds the bias core in its zero-current state (VN at VSS, VP at VDD)
+until the ramp ends, because under uic the ramp alone starts the core. The start-up time
+therefore includes the last 0.1 ms of the ramp. The bench fails outright when the guard is
+still outside the 1 mV band at the end of its 14 ms run.
 
 The sign-off's verdict for this run is SIGNOFF OPEN: the model's agreement is the one
 failing item, and it stands in signoff/pending with everything else not built yet.
@@ -125,7 +126,7 @@ across the plain pad's reverse-biased junctions hides most of its leakage at 27 
 | dc | electrode swept from 0.3 to 0.7 V in 5 mV steps | leak_max_fa, leak_mean_fa, offset_mv, track_mv, track_low_mv, track_high_mv, gain |
 | noise | .noise at 0.5 V, 0.5 to 100 Hz | vn_uvrms |
 | loop | .ac with each loop opened at an OTA's inverting input | pm_guard_deg, pm_guard_open_deg (guard pad left open), pm_preamp_deg |
-| startup | 1 ms supply ramp from zero, electrode charged | ready_ms, bias_ready_ms, idd_ua |
+| startup | 1 ms supply ramp from zero, bias core held off until the ramp ends, electrode charged | ready_ms, bias_ready_ms, idd_ua |
 | compare | plain pad and phalanxpad on one sweep, 27 C | plain_mean_fa, pad_mean_fa, ratio |
 
 The figures of the dc, startup and compare benches are computed by phalanxpad/leakage.py
