@@ -25,7 +25,8 @@ The channel fixture (benches/channel.inc) places node 0 at the electrode's sourc
 chip ground (vss) vel below it, so the circuit and every device voltage are those of
 before, but the pad solves within a microvolt of 0 V. The dc and compare decks refer the
 voltages they write to vss, and the noise bench takes its output as v(out,vss). Gain,
-offset, tracking, noise and loop figures at tt are unchanged in their printed digits.
+offset and tracking at tt agree with those of before to 0.1 uV, and the noise and loop
+figures are unchanged in their printed digits.
 
 Runs
 ----
