@@ -49,9 +49,10 @@ names fewer.
 | Plain pad over phalanxpad, mean leakage, 27 C (stretch) | at least 7.5 | 183 | tt | met on the schematic |
 | Model against transistors, mean leakage at 85 C | within 25 % | none | | open: the model is not built |
 
-A start-up time of 0 ms means that the guard is already within 1 mV of the pad when the
-supply passes 90 % of its final value, and stays there. The bench fails outright when the
-guard is still outside that band at the end of its 8 ms run.
+The startup bench holds the bias core in its zero-current state (VN at VSS, VP at VDD)
+until the ramp ends, because under uic the ramp alone starts the core. The start-up time
+therefore includes the last 0.1 ms of the ramp. The bench fails outright when the guard is
+still outside the 1 mV band at the end of its 14 ms run.
 
 The sign-off's verdict for this run is SIGNOFF OPEN: the model's agreement is the one
 failing item, and it stands in signoff/pending with everything else not built yet.
@@ -100,10 +101,10 @@ pending list, took 37 s on 8 cores in its last run in a fresh clone with an empt
 ![Pad leakage at tt, 27 C and 85 C](doc/leakage_tt.png)
 
 The plot of pad leakage against the pad voltage at tt, 27 C and 85 C, is made by `make typ`
-(phalanxpad/plots.py) and copied to doc/leakage_tt.png. At 27 C the pad current stays under
-0.5 fA and changes sign several times across the range, so its magnitude shows dips. Its
-steps of about 0.4 fA did not move when reltol and vntol were tightened a hundredfold, and
-their cause is not known yet.
+(phalanxpad/plots.py) and copied to doc/leakage_tt.png. At 27 C the pad current follows the
+guard error and changes sign near 0.45 V, so its magnitude shows a dip there. The channel
+benches place node 0 at the electrode, because rounding at the pad otherwise added up to
+0.4 fA at 27 C (doc/floor_note.rst). They resolve better than 0.001 fA at 27 C and 0 C.
 
 ## Blocks
 
@@ -133,7 +134,7 @@ across the plain pad's reverse-biased junctions hides most of its leakage at 27 
 | dc | electrode swept from 0.3 to 0.7 V in 5 mV steps | leak_max_fa, leak_mean_fa, offset_mv, track_mv, track_low_mv, track_high_mv, gain |
 | noise | .noise at 0.5 V, 0.5 to 100 Hz | vn_uvrms |
 | loop | .ac with each loop opened at an OTA's inverting input | pm_guard_deg, pm_guard_open_deg (guard pad left open), pm_preamp_deg |
-| startup | 1 ms supply ramp from zero, electrode charged | ready_ms, bias_ready_ms, idd_ua |
+| startup | 1 ms supply ramp from zero, bias core held off until the ramp ends, electrode charged | ready_ms, bias_ready_ms, idd_ua |
 | compare | plain pad and phalanxpad on one sweep, 27 C | plain_mean_fa, pad_mean_fa, ratio |
 | follower | the guard buffer alone with the bias, the strings and the guard pad, electrode swept from 0.3 to 0.7 V | track_mv, offset_mv |
 
