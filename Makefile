@@ -59,8 +59,8 @@ compare:
 
 # Run each block's shortest bench at the crossings outside the locked corners.
 crossings: gds
-	signoff sim crossings/crossings.toml dc loop noise --samples 0
-	signoff sim crossings/crossings.toml startup --samples 0 --at ramp=10u,100m
+	signoff sim crossings/crossings.toml strings follower dc loop noise --samples 0 --out build/signoff/crossings.benches
+	signoff sim crossings/crossings.toml startup --samples 0 --at ramp=10u,100m --out build/signoff/crossings.startup
 
 gmid:
 	$(PYTHON) -m phalanxpad.gmid

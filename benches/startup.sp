@@ -5,7 +5,7 @@ phalanxpad power-up
 .include ../spice/preamp.spice
 .include ../spice/phalanxpad.spice
 
-* supply ramp of 1 ms through its source resistance
+* supply ramp through its source resistance
 .param ramp=1m
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 1
@@ -19,10 +19,11 @@ cgpad gpad 0 20p
 cout out 0 10p
 xchip pad gpad vref out vdd 0 phalanxpad
 
-* hold the core in its zero-current state until the supply is up
+* hold the core in its zero-current state until the supply passes 90 %
 * Under uic the rising supply alone turns the PMOS mirror on and starts the core. VN is held
-* at VSS and VP at VDD until the ramp ends, so that only the start-up branch can start it.
-vhold hold 0 pwl(0 1 {ramp} 1 {ramp + 1u} 0)
+* at VSS and VP at VDD until then, so that only the start-up branch can start it.
+.param hold=1
+vhold hold 0 pwl(0 {hold} {0.9 * ramp} {hold} {0.9 * ramp + 1u} 0)
 shold_vn xchip.xbias.vn 0 hold 0 hold_switch
 shold_vp vdd xchip.xbias.vp hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
@@ -32,7 +33,8 @@ shold_vp vdd xchip.xbias.vp hold 0 hold_switch
 * initial voltage from its nodes and a source node counts as zero without one.
 .ic v(el)={vpad} v(pad)={vpad}
 
-.tran 1u 14m uic
+* observe 13 ms after the ramp
+.tran 1u {ramp + 13m} 0 {max(1u, ramp / 10000)} uic
 
 .control
 set wr_singlescale

@@ -114,13 +114,25 @@ def compare_figures(table):
     return {"plain_mean_fa": plain, "pad_mean_fa": guarded, "ratio": plain / guarded}
 
 
-def _last_crossing(time, outside, what):
-    """The time of the first sample after the last one outside a band; none outside gives the first."""
+# start-up observation
+SUPPLY_READY_FRACTION = 0.9
+CURRENT_WINDOW_S = 1e-3
+CURRENT_WANDER = 0.05
+# A guard still outside its band at the end reads as the whole observed time, so the run must
+# outlast the specification's 5 ms by a wide margin for that lower bound to fail the row.
+OBSERVED_AFTER_SUPPLY_S = 10e-3
+
+
+def _last_crossing(time, outside):
+    """The time of the first sample after the last one outside a band; none outside gives the first.
+
+    None when the last sample is still outside.
+    """
     if not np.any(outside):
         return float(time[0])
     last = int(np.flatnonzero(outside)[-1])
     if last + 1 == len(time):
-        raise ExtractionError(f"{what} at the end of the run")
+        return None
     return float(time[last + 1])
 
 
@@ -128,21 +140,35 @@ def startup_figures(table, vdd):
     time, supply = table["time"], table["v(vdd)"]
     error = np.abs(table["v(xchip.guard)"] - table["v(pad)"])
     current = -table["i(vsupply)"]
-    powered = np.flatnonzero(supply >= 0.9 * vdd)
+
+    # find the moment the supply is up
+    powered = np.flatnonzero(supply >= SUPPLY_READY_FRACTION * vdd)
     if not len(powered):
         raise ExtractionError(f"the supply never passes 90 % of {vdd:g} V")
     start = time[powered[0]]
     after = time >= start
-    window = time >= time[-1] - 1e-3
-    if time[-1] - start < 2e-3:
-        raise ExtractionError("the run ends less than 2 ms after the supply passes 90 %, too short for a settled current")
+    if time[-1] - start < OBSERVED_AFTER_SUPPLY_S:
+        raise ExtractionError(f"the run ends {(time[-1] - start) * 1e3:.3g} ms after the supply passes 90 %, "
+                              f"under the {OBSERVED_AFTER_SUPPLY_S * 1e3:g} ms that a start-up needs")
+
+    # average the settled supply current
+    window = time >= time[-1] - CURRENT_WINDOW_S
     idd = float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
-    unsettled = f"the guard never settled: it is still {error[-1] * 1e3:.3g} mV from the pad"
-    ready = _last_crossing(time[after], error[after] > BAND_V, unsettled) - start
-    wander = np.abs(current - idd) > 0.05 * abs(idd)
-    drifting = "the supply current is still more than 5 % off its mean of the last 1 ms"
-    bias_ready = _last_crossing(time[after], wander[after], drifting) - start
-    return {"ready_ms": ready * 1e3, "bias_ready_ms": bias_ready * 1e3, "idd_ua": idd * 1e6}
+
+    # time the guard's last exit from its band, or the whole run as a lower bound
+    ready = _last_crossing(time[after], error[after] > BAND_V)
+    settled = ready is not None
+    if not settled:
+        print(f"the guard never settled: it is still {error[-1] * 1e3:.3g} mV from the pad at the end", file=sys.stderr)
+        ready = float(time[-1])
+
+    # time the supply current's last exit from its band
+    wander = np.abs(current - idd) > CURRENT_WANDER * abs(idd)
+    bias_ready = _last_crossing(time[after], wander[after])
+    if bias_ready is None:
+        raise ExtractionError("the supply current is still more than 5 % off its mean of the last 1 ms")
+    return {"ready_ms": (ready - start) * 1e3, "bias_ready_ms": (bias_ready - start) * 1e3,
+            "idd_ua": idd * 1e6, "guard_settled": float(settled)}
 
 
 BENCHES = {

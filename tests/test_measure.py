@@ -3,6 +3,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from phalanxpad import measure
@@ -66,9 +67,21 @@ def test_startup_ready_time_and_current():
 
 
 @pytest.mark.parametrize("name", ["startup_dead.txt", "startup_leaves.txt"])
-def test_startup_fails_when_the_guard_never_settles(name):
+def test_a_guard_that_never_settles_reads_the_whole_run(name):
     table = measure.read_table(CASES / name, STARTUP_COLUMNS)
-    with pytest.raises(measure.ExtractionError, match="never settled"):
+    figures = measure.startup_figures(table, 1.8)
+    start = table["time"][np.flatnonzero(table["v(vdd)"] >= 0.9 * 1.8)[0]]
+    print(name, figures)
+    assert figures["guard_settled"] == 0.0
+    assert figures["ready_ms"] == pytest.approx((table["time"][-1] - start) * 1e3, rel=1e-9)
+    assert figures["ready_ms"] > 2 * 5.0
+
+
+def test_startup_run_too_short_fails():
+    table = measure.read_table(CASES / "startup_dead.txt", STARTUP_COLUMNS)
+    short = table["time"] <= 8e-3
+    table = {name: values[short] for name, values in table.items()}
+    with pytest.raises(measure.ExtractionError, match="under the 10 ms"):
         measure.startup_figures(table, 1.8)
 
 

@@ -47,7 +47,7 @@ def main():
     write("diode_n_on_pad.txt", columns, [pad, pad, np.full_like(pad, forward), guard, out])
 
     # power-up: supply ramp of 1 ms, guard settles 1.5 ms after the supply passes 90 %
-    time = np.round(np.arange(0, 8e-3 + 1e-9, 1e-5), 9)
+    time = np.round(np.arange(0, 14e-3 + 1e-9, 1e-5), 9)
     supply = np.minimum(time / 1e-3, 1) * 1.8
     pad = np.full_like(time, 0.5)
     settle = 0.9e-3 + 1.5e-3
