@@ -61,6 +61,8 @@ compare:
 crossings: gds
 	signoff sim crossings/crossings.toml strings follower dc loop noise --samples 0 --out build/signoff/crossings.benches
 	signoff sim crossings/crossings.toml startup --samples 0 --at ramp=10u,100m --out build/signoff/crossings.startup
+	$(PYTHON) -m phalanxpad.crossings crossings/crossings.toml build/signoff/crossings.benches/spec/values.csv \
+		build/signoff/crossings.startup/spec/values.csv --date $$(date +%F) --output doc/crossings.rst
 
 gmid:
 	$(PYTHON) -m phalanxpad.gmid

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan of phalanxpad was read against the specification before circuit work, once by
-three readers who each hunted one kind of fault and once more by a second reading of the
-plan. Neither reading ran a simulation. The table keeps each case that held, the fix that
-was taken and the run or test that now covers it. No limit of the specification was eased.
+The design of phalanxpad was read against the specification three times: before circuit
+work, by three readers who each hunted one kind of fault; before the core was drawn, by one
+reader of the drawing and model phase; and after the first cut landed, by a reading of its
+netlists and waveforms with three short runs of its dc deck. The first two readings ran no
+simulation. The table keeps each case that held, the fix that was taken and the run or test
+that now covers it. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -79,9 +81,82 @@ was taken and the run or test that now covers it. No limit of the specification 
      - minor
      - Budget at 3.3 sigma with the mirror referred one to one, larger weak-inversion
        mirror.
-     - rows offset_sigma and track_slow_cold; make mc at 200 samples is not run yet and
-       stands in the pending list
+     - rows offset_sigma and track_slow_cold; `make mc VDD=1.62 SEED=7 SAMPLES=200
+       CORNER=ss_cold` (worst tracking 6.85 mV, offset sigma 1.38 mV)
    * - The CI time left out the planted faults and rested on an unmeasured time a run.
      - minor
      - One whole-channel dc run is timed and the whole CI run is quoted in the README.
      - README (one dc run and the whole CI run are timed there)
+   * - A row reads "met on the schematic" while any cell of its bench is schematic, and bias
+       and preamp stay schematic, so leak_hot could never read as met on the layout.
+     - serious
+     - leak_hot counts as met on the extracted layout when signoff/phalanxpad.toml takes
+       esd_strings and guard_ota from their layouts and strings_leak_hot is met on the drawn
+       strings. The README names the blocks that each run took from the layout.
+     - rows leak_hot (phalanxpad) and strings_leak_hot (esd_strings); the sign-off's note of
+       schematic cells
+   * - A fault is planted in a copy of the project. The layout key points at a built GDS, so a
+       patch to a layout script without a rebuild simulates the clean drawing.
+     - serious
+     - Every fault that touches a layout script has build = "make gds", and both scripts
+       write build/gds by a path relative to the project's root.
+     - faults pnp_emitter_base_swapped and guard_pair_unequal (phalanxpad) and
+       guard_resistor_open (esd_strings)
+   * - The model's rows are stretch and a goal cannot catch a fault, so no fault could be
+       caught by a model figure. An unequal pair narrowed on the wrong side lowers the 85 C
+       leakage.
+     - serious
+     - The pair fault narrows the INN side, which makes the guard lag below the pad, and
+       fails track_slow_cold. The model's own row model_leak_hot is not built yet.
+     - fault guard_pair_unequal; the model and its fault entry stand in the pending list
+   * - About 70 % of the 85 C mean is the pnp transport, so the model's agreement passes with
+       the offset term halved. Forcing GUARD alone cannot separate pnp from npn.
+     - serious
+     - A goal on the offset-dependent part, and a junction fit with CPL and CSL forced apart
+       from GUARD.
+     - not built yet (model, pending)
+   * - A command bench's own decks are not filtered, so a model deck that includes the
+       schematic leaves simulates them while the run records them as extracted.
+     - serious
+     - The model's decks take every listed cell from $SIGNOFF_NETLIST and only the levels
+       above from spice/.
+     - not built yet (model, pending). The channel benches now include the leaves through
+       benches/blocks.inc and the levels above apart, so a deck can leave the leaves out.
+   * - The deep N-well junction was sized as the 7.82 x 8.82 um well, but the cell's N-well
+       ring over it reaches 8.62 x 9.62 um. Magic extracts no ps2dn outside the photodiode
+       marker, so a ps2dn inside the drawn leaf fails LVS.
+     - minor
+     - The junctions sit in esd_wells, a level above the leaf, with the outline of the N-well
+       ring (82.92 um2, 36.48 um; 74.30 um2, 34.48 um) that the layout script reads from the
+       kit's cells. Every pw2nd anode stays on VSS, because extracted diodes lose rs_int=0.
+     - tests/test_esd_wells.py; LVS of signoff/esd_strings.toml
+   * - Start-up is not shown. Under uic with every node at zero, the rising supply turns the
+       PMOS mirror on and starts the core without its start-up branch (ready_ms 0 to 0.08 ms
+       at tt and ss_cold with the injector removed).
+     - serious
+     - The startup bench holds the core in its zero-current state (VN at VSS, VP at VDD)
+       until the supply passes 90 %. Without the injector the core then stays off at
+       ss_cold and takes 3.7 ms at tt. At 85 C it starts on leakage alone.
+     - row startup; fault startup_injector_removed (13.1 ms at ss_cold against 5 ms)
+   * - At 27 C the pad current wandered by plus and minus 0.3 fA with steps, so leak_typ and
+       the compare ratio measured the bench. The cause was rounding in the kit's emitter
+       resistances with the pad 0.3 to 0.7 V off node 0.
+     - minor
+     - The channel fixture places node 0 at the electrode's source, so the pad solves near
+       0 V. The bench now resolves better than 0.001 fA at 27 C and 0 C.
+     - dc and compare benches at tt (Leakage floor of the channel benches, in the design
+       notes)
+   * - The loop bench copied the top level's wiring twice, and both copies had drifted (no wire
+       loads on IB_GUARD and IB_PRE), so it would not follow the extracted OTA.
+     - minor
+     - The loop bench keeps spice/phalanxpad.spice and supplies its own guard_buffer and
+       preamp levels with the injection source inside. It runs the guard loops and then the
+       preamp loop, so that no injection reaches the other loop.
+     - row pm_guard and pm_preamp with guard_ota extracted
+   * - The ESD strings are sized for leakage and noise, and nothing checks their pulse
+       current. The pad-side pnp has 9.2 um2 of emitter against 120 um2 for the standard pad
+       in Ultra-low Leakage ESD Protection Achieving 10.5 fA Leakage (section IV, Table I).
+     - minor
+     - Cell counts sit at the top of the layout script, so a resize is one line. ESD
+       robustness is not simulated.
+     - HBM bench (later work of the specification, pending)
