@@ -10,6 +10,8 @@ VDD ?= 1.62
 SEED ?= 7
 SAMPLES ?= 30
 CORNER ?=
+# resolution of the channel benches at 27 C and 0 C, from the leakage floor runs in doc/design_notes.rst
+FLOOR_FA := 0.001
 
 .PHONY: all typ plots check test gds signoff pending corners mc compare crossings gmid layout model datasheet clean
 

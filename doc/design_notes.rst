@@ -40,70 +40,14 @@ Bias core started by the supply ramp
 
 With every node at zero under uic, the core started at tt and ss_cold with the start-up
 injector (XMstart_inject) removed, on both the 1 ms and the 100 ms ramp, so the startup
-bench did not show the start-up branch at work. The rising supply turns the PMOS mirror
-on while VP still sits at zero. The bench now holds VN at VSS and VP at VDD through two
-switches until the ramp ends. Without the injector the guard then settles 8.7 ms after the
-supply passes 90 % at tt and not within the run at ss_cold, against 0.11 ms with it. At
-85 C the core still starts on its own within 0.12 ms of its release. Startup bench at the
-four corners with and without the injector, and at tt and ss_cold on the 100 ms ramp.
-
-Electrode not charged at power-up
----------------------------------
-
-The startup bench set only the pad with .ic, and the pad began at 0.99 V in place of
-0.5 V. With uic, ngspice takes a capacitor's initial voltage from the initial values of
-both of its nodes, and the electrode source's node counted as zero. Both ends of the
-electrode now get an initial value. One-capacitor deck in ngspice, then the startup bench.
-
-Gmin across reverse-biased junctions
-------------------------------------
-
-With gmin at 1e-15 S, ngspice puts that conductance across every junction. The plain
-pad's pnp emitter-base junctions sit 1.3 V reverse biased, so gmin added about 1.3 fA a
-cell out of the pad and nearly cancelled the N+ diodes' leakage into it. The plain pad
-read 3.1 fA at 27 C against 29.9 fA at 1e-18 S, and the compare ratio read 8.5 in place
-of about 100. The guarded junctions sit near zero bias and barely move. Every bench now
-runs at gmin of 1e-18 S. Strings test bench and compare bench at tt.
-
-Leakage read over the pad voltage
----------------------------------
-
-The first extraction took the input range from the pad's own voltage. With the pad-side
-pnps turned round, the pad leaked 22.8 pA at 85 C and sat 22 mV under the electrode's
-source, so the sweep no longer reached 0.3 V and the run failed without a figure. The
-input range is set by the electrode's source, so the extraction now reads every figure
-over the source voltage. Such a pad now reads 22.8 pA against the 2 pA limit. dc bench at
-ff_hot and fs_hot with the pnps turned round.
-
-Noise bench without an input
-----------------------------
-
-The first noise deck named the electrode source as the .noise input, but the source had
-no AC value, so ngspice ran no analysis. An AC value on the shared electrode source would
-also have driven the loop bench. The noise deck now sets the source's AC magnitude with
-alter before its run. noise bench at tt.
-
-Diode current lost in the series resistance
--------------------------------------------
-
-The kit's diode_pw2nd_05v5 carries an internal series resistance of about 1e-11 ohm. Its
-internal node differs from the pin by less than the resolution of a double, so with the
-anode away from 0 V the branch current came out as zero or noise (0 A in place of 42 nA at
-0.4 V forward) while the diode's own current was right. Every pw2nd diode now has
-rs_int=0, the instance parameter that the kit's own ESD wrapper uses. The ps2dn diodes have
-no such parameter, and their anode is always on VSS here. Strings test bench at tt,
-outside the sign-off.
-
-Guard buffer gain under the plan's figure
------------------------------------------
-
-The plan asked for a guard buffer open-loop gain of 200 or more. Every model bin of the
-1.8 V devices with L of 8 um or more is the same, so a longer device gains nothing, and the
-mirror's gds/ID caps the gain near 100 at tt and near 70 when hot. The headroom rules at the
-bottom of the range (fs, 85 C) and at the top (ss, 0 C) then hold the pair in moderate
-inversion. The buffer stands at a gain of 63 to 98 and a systematic error of 2.2 to 3.7 mV
-over the input range, which is inside the 10 mV tracking limit and costs about 20 fA of
-leakage at 85 C. Guard buffer test bench at the four corners, outside the sign-off.
+bench did not show the start-up branch at work. The rising supply turns the PMOS mirror on
+while VP still sits at zero. The bench now holds VN at VSS and VP at VDD through two
+switches until the supply passes 90 %. Without the injector the guard then settles 3.65 ms
+later at tt and never within the run at ss_cold, against 0.009 ms with it. At 85 C the core
+starts on leakage alone within 0.1 ms of its release. A guard that never settles now reads
+as the whole time observed after the supply passes 90 % (13.1 ms), so the row fails in
+place of the run giving no figure. `signoff sim signoff/phalanxpad.toml startup` at the four
+corners, with and without the injector.
 
 Contact cuts off the manufacturing grid
 ---------------------------------------
@@ -166,3 +110,109 @@ is now an island of its own with its dummy on the outer side, and the two source
 other across a 0.3 um gap. Every device then sees the same neighbours, and the widths of the
 INP and INN sides are set apart at the top of the script. This was found while the fault's
 patch was written, before any run.
+
+Leakage floor at 27 C
+---------------------
+
+The dc and compare benches read pad leakage as the current of a 0 V source (vleak) between
+the electrode and PAD. At 27 C the pad conducts well under 1 fA, so the bench must resolve
+far less than that.
+
+
+ngspice solves for absolute node voltages, and it solves for the whole solution at every
+Newton step rather than for a correction. The pad reaches the internal emitter nodes of the
+kit's bipolar cells through their emitter resistances, 15 ohm in each of the four
+npn_05v5_W1p00L2p00 cells and 219 ohm in each of the twenty pnp_05v5_W0p68L0p68 cells. With
+the pad at 0.3 to 0.7 V from node 0, a rounding of 1e-16 V in one of these branches is
+already 7e-18 A, and the rounding summed at the pad's row reached 0.4 fA of i(vleak) that no
+device conducts. It is a fixed point of the iteration, so tighter reltol and vntol leave it in
+place. A 1 mohm electrode leaves it too, because the source current is taken from the same
+row.
+
+
+The channel fixture (benches/channel.inc) places node 0 at the electrode's source and the
+chip ground (vss) vel below it, so the circuit and every device voltage are those of
+before, but the pad solves within a microvolt of 0 V. The dc and compare decks refer the
+voltages they write to vss, and the noise bench takes its output as v(out,vss). Gain,
+offset and tracking at tt agree with those of before to 0.1 uV, and the noise and loop
+figures are unchanged in their printed digits.
+
+
+Each run is a copy of the dc deck that the sign-off wrote at tt, 27 C, run with ngspice -b
+and num_threads=1. Where the guard is ideal, the guard buffer is replaced by a unity
+follower. The figure is i(vleak) over 0.3 to 0.7 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - i(vleak)
+   * - As signed off
+     - -0.29 to 0.41 fA, with steps of 0.4 to 0.6 fA at 0.35, 0.47 and 0.585 V
+   * - reltol 1e-9, vntol 1e-13
+     - the same within 0.03 fA
+   * - bypass=0
+     - identical
+   * - KLU in place of the sparse solver
+     - the same pattern, 0.45 fA at most
+   * - A separate .op at every point
+     - the same pattern, so the sweep's history plays no part
+   * - esd_wells removed
+     - the same
+   * - Ideal guard
+     - 0.15 to 0.37 fA, where the devices at the pad sum to 0.02 fA
+   * - Ideal guard, Rseries as a plain 500 ohm resistor
+     - 0.17 to 0.40 fA
+   * - Ideal guard, the four pad-side npn cells removed
+     - 0.01 fA, smooth
+   * - npn emitter resistance set to 0 in a copy of the card
+     - within 0.044 fA of the fixed bench
+   * - Node 0 at the electrode
+     - -0.152 to 0.235 fA, smooth
+   * - Node 0 at the electrode, 1 mohm electrode
+     - the same
+
+At 0.5 V the emitter currents of the twenty pnp and four npn cells and the current of
+Rseries sum to 0.048 fA. Before the fix i(vleak) read 0.183 fA there, and after it
+0.0504 fA, within 1e-8 fA of the device sum.
+
+
+The 27 C sweep now departs from a fifth-order fit by at most 5e-5 fA, and the 0 C sweep by
+at most 3e-6 fA. You can take the bench's resolution as better than 0.001 fA at 27 C and
+0 C. The 27 C current follows the guard error at about 0.087 fA/mV (the guard is 2.0 mV
+above the pad at 0.3 V and 2.5 mV below it at 0.7 V), against the 0.09 fA/mV that the kit's
+cards predict, on top of about 0.02 fA with the guard equal to the pad.
+
+.. list-table:: Figures at tt before and after the fix
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - leak_max_fa, 27 C
+     - 0.396 fA
+     - 0.235 fA
+   * - leak_mean_fa, 27 C
+     - 0.153 fA
+     - 0.103 fA
+   * - leak_max_fa, 85 C
+     - 68.96 fA
+     - 68.84 fA
+   * - leak_mean_fa, 85 C
+     - 51.50 fA
+     - 51.52 fA
+   * - leak_max_fa, worst of 30 mismatch samples, 27 C
+     - 0.616 fA
+     - 0.580 fA
+   * - Compare ratio, 0 C
+     - 2.95
+     - 90.8
+   * - Compare ratio, 27 C
+     - 183
+     - 262
+   * - Compare ratio, 85 C
+     - 289
+     - 289
+
+Note that any new bench which reads a pad current below 1 fA must keep the pad near node 0
+in the same way.

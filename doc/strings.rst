@@ -21,8 +21,8 @@ Devices
      - 1 pnp_05v5_W3p40L3p40, base on VDD
      - 1 pnp_05v5_W0p68L0p68, base on VDD
    * - Lower, pad side
-     - 4 npn_05v5_W1p00L2p00, base and collector on CPL, each with a ps2dn diode
-     - 1 npn_05v5_W1p00L1p00, base and collector on CSL, with a ps2dn diode
+     - 4 npn_05v5_W1p00L2p00, base and collector on CPL, each with its deep-N-well junction in esd_wells
+     - 1 npn_05v5_W1p00L1p00, base and collector on CSL, with its deep-N-well junction in esd_wells
    * - Lower, outer
      - diode_pw2nd_05v5 of 50 um2
      - diode_pw2nd_05v5 of 4 um2
@@ -87,7 +87,7 @@ ff, 1.98 V, 85 C are in the table. The fs figures at 85 C agree within 1 %.
 The whole pad conducts about 8 fA for each millivolt of guard error at 85 C, on top of the
 47 fA of pnp transport. With the guard equal to the pad the pad leaks 47 fA at 85 C and
 0.02 fA at 27 C. Note that the pnp cell's conductance is about a tenth of the first
-estimate of the plan, which took the W3p40L3p40 cell's 1.5 pS.
+estimate, which took the W3p40L3p40 cell's 1.5 pS.
 
 The guard supplies 250 pA into the centres at 85 C, nearly all of it the outer pw2nd
 diodes' leakage, and 0.3 pA at 27 C.
