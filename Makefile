@@ -26,6 +26,7 @@ plots: gds
 	signoff sim $(CONFIG) dc --corner tt --samples 0
 	signoff sim $(CONFIG) compare --corner tt --at temp=27,85
 	$(PYTHON) -m phalanxpad.plots leakage $(RUNS).sim.dc/spec/dc doc/leakage_tt.png --compare $(RUNS).sim.compare/spec/compare --floor $(FLOOR_FA)
+	@set -e; for cell in $(LAYOUTS); do $(PYTHON) -m phalanxpad.plots layout build/gds/$$cell.gds doc/$${cell}_layout.png 2>/dev/null; done
 
 # Print the open items whatever the sign-off ends in, and keep its status.
 check: test gds

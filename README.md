@@ -25,8 +25,9 @@ The channel is continuous-time and always on, so it contains no logic.
 
 ## Results
 
-Every channel figure below comes from one run of `make check` on 2026-12-23, whose
-`signoff run signoff/phalanxpad.toml` wrote spec/table.md. That run takes the two drawn
+Every channel figure below comes from one run of `bash .ci/run` (its `make check`) in a fresh
+clone with an empty HOME on 2026-12-23, whose `signoff run signoff/phalanxpad.toml` wrote
+spec/table.md. That run takes the two drawn
 leaves, esd_strings and guard_ota, from their extracted layouts, and the bias block and the
 preamplifier from their schematics with estimated wire loads. The sign-off therefore labels
 each channel row "on the schematic", as it does while any cell of a bench is schematic. Each
@@ -53,12 +54,12 @@ Corners column names fewer.
 
 The two drawn leaves are also signed off on their own, each in a configuration of kind
 analog that simulates only its extracted layout with schematic neighbours. Both end in
-SIGNOFF PASS in the same `make check` run, with no DRC error in Magic or KLayout and an LVS
+SIGNOFF PASS in the same run, with no DRC error in Magic or KLayout and an LVS
 match.
 
 | Configuration | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| signoff/esd_strings.toml | Strings leakage, centres forced 10 mV above and below the pad, 85 C | at most 2000 fA | 143.6 fA | ff_hot | met on the extracted layout |
+| signoff/esd_strings.toml | Strings leakage, centres forced 10 mV above and below the pad, 85 C | at most 2000 fA | 143.3 fA | ff_hot | met on the extracted layout |
 | signoff/guard_buffer.toml | Drawn buffer tracking error, 30 samples, ss_cold | at most 10 mV | 5.99 mV | ss_cold | met on the extracted layout |
 
 Because the channel runs both drawn leaves extracted and the strings' own row is met on their
@@ -93,13 +94,14 @@ the planted fault is caught. At 85 C the pad droops while the guard is still low
 ramp: to 483.5 mV at ff_hot and 486.7 mV at fs_hot, from 0.5 V. It then recovers through
 the electrode's 1 Gohm and 1 nF, a time constant of 1 s, and is within 1 mV of 0.5 V after
 about 2.8 s (ff_hot) and 2.5 s (fs_hot), extrapolated from the 14 ms startup runs of the
-same `make check`.
+same run.
 
 ## Layout
 
 The ESD strings and the guard OTA are drawn by two short gdstk scripts, layout/esd_strings.py
 and layout/guard_ota.py, which write build/gds. No GDS is committed. The drawings, their
-extraction and their failures are described in doc/layout.rst.
+extraction and their failures are described in doc/layout.rst. The two pictures below are
+drawn from build/gds by `make plots` (phalanxpad/plots.py).
 
 | Cell | Size | Area | Extracted wiring capacitance |
 |---|---|---|---|
@@ -141,13 +143,14 @@ target keeps the sign-off's status:
 | `make mc VDD=1.62 SEED=7` | dc bench over SAMPLES mismatch samples (30 unless set) at that supply and seed, at tt and ss_cold (the corners of the mismatch rows) or at CORNER=name alone, then the statistics |
 | `make compare` | compare bench at tt, at 0, 27 and 85 C |
 | `make crossings` | the crossings of doc/crossings.rst, and that table |
-| `make plots` | doc/leakage_tt.png, from the dc bench at tt and the compare bench at 27 and 85 C |
+| `make plots` | doc/leakage_tt.png, from the dc bench at tt and the compare bench at 27 and 85 C, and the two layout PNGs in doc/ |
 | `make gmid` | gm/ID tables of nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt under build/gmid |
 | `make model`, `make datasheet` | not built yet, exit non-zero |
 
 One whole-channel dc sweep (81 points) takes about 0.6 s of ngspice with the kit's models
 loaded, timed on the dc deck that the sign-off wrote at tt with the drawn leaves extracted.
-The whole `make check` took 1 min 56 s on 8 cores in the run above.
+The whole of .ci/run, from the package installs to the open items, took 1 min 55 s on
+8 cores in the run above.
 
 ![Pad leakage at tt, 27 C and 85 C](doc/leakage_tt.png)
 
