@@ -76,28 +76,29 @@ def leakage(source, current):
     return float(magnitude.max()), float(magnitude.mean())
 
 
+def tracking(source, error):
+    """Signed offset at mid-range and the tracking error's magnitude at each end of the range, in mV."""
+    track_low, track_high = (abs(_at(source, error, point)) * 1e3 for point in RANGE_V)
+    return {"offset_mv": _at(source, error, OFFSET_AT_V) * 1e3, "track_mv": max(track_low, track_high),
+            "track_low_mv": track_low, "track_high_mv": track_high}
+
+
 def dc_figures(table):
     source, pad, current = table["v-sweep"], table["v(pad)"], table["i(vleak)"]
     guard, out = table["v(xchip.guard)"], table["v(out)"]
     leak_max, leak_mean = leakage(source, current)
-    error = guard - pad
     low, high = GAIN_WINDOW_V
-    track_low, track_high = (abs(_at(source, error, point)) * 1e3 for point in RANGE_V)
     return {
         "leak_max_fa": leak_max,
         "leak_mean_fa": leak_mean,
-        "offset_mv": _at(source, error, OFFSET_AT_V) * 1e3,
-        "track_mv": max(track_low, track_high),
-        "track_low_mv": track_low,
-        "track_high_mv": track_high,
+        **tracking(source, guard - pad),
         "gain": (_at(source, out, high) - _at(source, out, low)) / (_at(source, pad, high) - _at(source, pad, low)),
     }
 
 
 def follower_figures(table):
-    source, error = table["v-sweep"], table["v(guard)"] - table["v(pad)"]
-    track = max(abs(_at(source, error, point)) for point in RANGE_V) * 1e3
-    return {"track_mv": track, "offset_mv": _at(source, error, OFFSET_AT_V) * 1e3}
+    figures = tracking(table["v-sweep"], table["v(guard)"] - table["v(pad)"])
+    return {"track_mv": figures["track_mv"], "offset_mv": figures["offset_mv"]}
 
 
 def leak_figures(table):
