@@ -55,7 +55,7 @@ def leakage_plot(dc_folder, compare_folder, output, floor_fa):
                 continue
             table = measure.read_table(path, ["v-sweep", "i(vleak_plain)"])
             axes.semilogy(table["v-sweep"], np.abs(table["i(vleak_plain)"]) * measure.FEMTO, linestyle="--",
-                          color=colours.get(temperature), label=f"plain pad, {temperature:g} °C")
+                          color=colours[temperature], label=f"plain pad, {temperature:g} °C")
     for temperature, limit in LEAKAGE_LIMITS_FA.items():
         axes.axhline(limit, color=colours.get(temperature, "grey"), linestyle=":", linewidth=1)
         axes.annotate(f"limit at {temperature} °C", (0.7, limit), xytext=(-4, 2), textcoords="offset points",
@@ -99,9 +99,11 @@ def layout_plot(gds, output):
     pyplot, figure, axes = _axes()
     (x0, y0), (x1, y1) = cell.bounding_box()
     figure.set_size_inches(4.5, 4.5 * (y1 - y0) / (x1 - x0))
+    by_layer = {}
+    for polygon in cell.get_polygons():
+        by_layer.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
     for layer, name, colour in LAYOUT_LAYERS:
-        polygons = [polygon for polygon in cell.get_polygons() if (polygon.layer, polygon.datatype) == layer]
-        for polygon in polygons:
+        for polygon in by_layer.get(layer, []):
             axes.fill(*polygon.points.T, color=colour, alpha=0.55, linewidth=0)
         axes.plot([], [], color=colour, linewidth=6, label=name)
     for text in cell.get_labels(depth=0):
