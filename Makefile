@@ -12,6 +12,8 @@ SAMPLES ?= 30
 CORNER ?=
 # resolution of the channel benches at 27 C and 0 C, from the leakage floor runs in doc/design_notes.rst
 FLOOR_FA := 0.001
+MODEL_TEMPS := 0,10,20,27,40,50,60,70,85
+MODEL_RUNS := build/signoff/model
 
 .PHONY: all typ plots check test gds signoff pending corners mc compare crossings gmid layout model datasheet clean
 
@@ -70,7 +72,14 @@ crossings: gds
 gmid:
 	$(PYTHON) -m phalanxpad.gmid
 
-model datasheet:
+# Run the model over temperature and offset draws, beside the transistors' own figures.
+model: gds
+	signoff sim $(CONFIG) model --corner tt --samples 0 --at temp=$(MODEL_TEMPS) --out $(MODEL_RUNS).temperature
+	signoff sim $(CONFIG) model --corner tt --samples 30 --seed $(SEED) --at temp=85 --out $(MODEL_RUNS).mismatch
+	$(PYTHON) -m phalanxpad.model_report $(MODEL_RUNS).temperature/spec/model $(MODEL_RUNS).mismatch/spec/model \
+		--output build/model
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

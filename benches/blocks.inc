@@ -1,6 +1,5 @@
-* channel blocks
+* channel leaf blocks
 .include ../spice/esd_strings.spice
-.include ../spice/esd_wells.spice
 .include ../spice/guard_ota.spice
 .include ../spice/preamp_ota.spice
 .include ../spice/preamp_feedback.spice

@@ -1,6 +1,7 @@
 phalanxpad loop gains
 .include electrode.inc
 .include blocks.inc
+.include ../spice/esd_wells.spice
 .include ../spice/phalanxpad.spice
 
 * guard buffer with its loop broken at the OTA's inverting input

@@ -1,9 +1,7 @@
 phalanxpad power-up
 .include electrode.inc
 .include blocks.inc
-.include ../spice/guard_buffer.spice
-.include ../spice/preamp.spice
-.include ../spice/phalanxpad.spice
+.include levels.inc
 
 * supply ramp through its source resistance
 .param ramp=1m

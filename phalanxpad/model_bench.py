@@ -1,0 +1,201 @@
+# Model bench
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from phalanxpad import measure, model
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# levels above the leaves, always from spice/
+LEVELS = ("esd_wells", "guard_buffer", "preamp", "phalanxpad")
+FIXTURES = ("benches/electrode_model.inc", "benches/fixture.inc")
+
+# forced sweeps: the source that moves each group's centre, and the sign of its forward bias
+# The pnp is forward biased by PAD - GUARD, the npn by its centre over the pad.
+SWEEPS = {
+    "pnp": ("vforce_guard", -1),
+    "npn_primary": ("vforce_cpl", 1),
+    "npn_secondary": ("vforce_csl", 1),
+}
+REVERSE_V = -0.05
+FORWARD_V = 0.3
+STEP_V = 0.005
+LINK_CLOSED_OHM = 1e-3
+
+
+def write_deck(header, netlist, root=ROOT):
+    """One deck for one sample: the channel's dc sweep, then the strings with their centres forced.
+
+    Both runs share one parse, so the strings see the same mismatch draw in each. The leaves
+    come from the sign-off's netlist alone and only the levels above from spice/.
+    """
+    root = Path(root)
+    lines = ["phalanxpad model runs, the channel and then its strings with their centres forced",
+             f".include {header}", f".include {netlist}"]
+    lines += [f".include {root / 'spice' / (level + '.spice')}" for level in LEVELS]
+    lines += [f".include {root / fixture}" for fixture in FIXTURES]
+    lines += [
+        "",
+        "* forcing links, open for the channel's sweep",
+        "* Each link is 1e30 ohm while the channel runs and is closed to 1 mohm for the forced",
+        "* sweeps. Node 0 is the electrode's source, so a source at 0 V holds its net at the pad's level.",
+        "vforce_pad 0 force_pad dc 0",
+        "rlink_pad force_pad pad 1e30",
+        "vforce_guard force_guard 0 dc 0",
+        "rlink_guard force_guard xchip.guard 1e30",
+        "vforce_cpl force_cpl 0 dc 0",
+        "rlink_cpl force_cpl xchip.cpl 1e30",
+        "vforce_csl force_csl 0 dc 0",
+        "rlink_csl force_csl xchip.csl 1e30",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "",
+        "* sweep the channel over the input range",
+        "dc vel 0.3 0.7 5m",
+        "let v(pad) = v(pad) - v(vss)",
+        "let v(xchip.guard) = v(xchip.guard) - v(vss)",
+        "wrdata channel.txt v(pad) i(vleak) v(xchip.guard)",
+        "",
+        "* close the links",
+    ]
+    lines += [f"alter rlink_{name} {LINK_CLOSED_OHM:g}" for name in ("pad", "guard", "cpl", "csl")]
+    for group, (source, sign) in SWEEPS.items():
+        low, high = sorted((sign * REVERSE_V, sign * FORWARD_V))
+        lines += ["", f"* step the {group} centre, the others at the pad",
+                  f"dc {source} {low:g} {high:g} {STEP_V:g}",
+                  f"wrdata {group}.txt i(vleak) i(vforce_pad)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def subcircuits(path, seen=None):
+    """Every .subckt name defined in a deck and the files it includes, with the file of each."""
+    path = Path(path)
+    seen = [] if seen is None else seen
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            seen.append((words[1].lower(), path))
+        elif keyword in (".include", ".inc") and len(words) > 1:
+            included = Path(words[1].strip("'\""))
+            if not included.is_absolute():
+                included = path.parent / included
+            subcircuits(included, seen)
+    return seen
+
+
+def definition_faults(deck_path, netlist):
+    """Subcircuits that the deck defines more than once, and leaves that it takes from spice/."""
+    definitions = subcircuits(deck_path)
+    leaves = {name for name, _ in subcircuits(netlist)}
+    faults = []
+    names = [name for name, _ in definitions]
+    for name in sorted(set(names)):
+        files = [str(path) for defined, path in definitions if defined == name]
+        if len(files) > 1:
+            faults.append(f"{name} is defined {len(files)} times ({', '.join(files)})")
+    spice = (ROOT / "spice").resolve()
+    for name, path in definitions:
+        if name in leaves and Path(path).resolve().parent == spice:
+            faults.append(f"leaf {name} is taken from {path}, not from the sign-off's netlist")
+    return faults
+
+
+def _run(deck_path, folder):
+    log = folder / "model.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    errors = [line for line in text.splitlines() if re.search(r"\berror\b|doAnalyses|aborted", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise model.ModelError(f"ngspice failed on {deck_path} (exit {result.returncode}): "
+                               + ("; ".join(errors[:3]) or f"see {log}"))
+
+
+def _forced(folder, group):
+    table = measure.read_table(folder / f"{group}.txt", ["v-sweep", "i(vleak)", "i(vforce_pad)"])
+    return table["v-sweep"], table["i(vleak)"] + table["i(vforce_pad)"]
+
+
+def fit(folder, temp_c):
+    """The junction groups from the forced sweeps, and each fit's worst error in %."""
+    junctions, errors = {}, {}
+
+    # pnp: P+ on the pad, its current into the pad, transport included
+    step, current = _forced(folder, "pnp")
+    transport = float(np.interp(0.0, step, current))
+    junctions["pnp"], errors["pnp"] = model.fit_junction(-step, current, transport, temp_c, p_on_pad=True)
+
+    # npn: N+ on the pad, its current out of the pad, the pnp's transport taken off
+    for group in ("npn_primary", "npn_secondary"):
+        step, current = _forced(folder, group)
+        at_zero = float(np.interp(0.0, step, current))
+        junctions[group], errors[group] = model.fit_junction(step, -(current - at_zero), 0.0, temp_c, p_on_pad=False)
+    return junctions, errors
+
+
+def run(folder, header, netlist, temp_c):
+    folder = Path(folder)
+    deck = folder / "model.sp"
+    deck.write_text(write_deck(header, netlist))
+    faults = definition_faults(deck, netlist)
+    if faults:
+        raise model.ModelError("; ".join(faults))
+    _run(deck, folder)
+
+    channel = measure.read_table(folder / "channel.txt", ["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)"])
+    source = channel["v-sweep"]
+    offset = channel["v(xchip.guard)"] - channel["v(pad)"]
+    junctions, errors = fit(folder, temp_c)
+
+    # pair the model with the transistors of the same run
+    predicted = model.pad_current(junctions, offset, temp_c)
+    transport = model.transport_current(junctions)
+    spice = channel["i(vleak)"]
+    figures = {
+        "mean_fa": model.mean_magnitude(source, predicted),
+        "spice_mean_fa": model.mean_magnitude(source, spice),
+        "offset_part_fa": model.mean_magnitude(source, predicted - transport),
+        "spice_offset_part_fa": model.mean_magnitude(source, spice - transport),
+        "transport_fa": transport * model.FEMTO,
+        "offset_mv": float(np.interp(0.5, source, offset)) * 1e3,
+        "fit_error_pct": max(errors.values()),
+    }
+    model.save_parameters(folder / "model_parameters.json", temp_c, junctions, (source, offset),
+                          {"fit_error_pct": errors, "figures": figures})
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="One model run of the sign-off: channel, forced strings, model.")
+    parser.parse_args(argv)
+    try:
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+                   if not os.environ.get(name)]
+        if missing:
+            raise model.ModelError(f"{', '.join(missing)} not set: the model bench runs under the sign-off")
+        figures = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                      float(os.environ["SIGNOFF_TEMP"]))
+    except (model.ModelError, measure.ExtractionError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

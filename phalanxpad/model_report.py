@@ -1,0 +1,159 @@
+# Model over temperature and mismatch
+
+import argparse
+import json
+import sys
+from datetime import date
+from pathlib import Path
+
+import numpy as np
+
+from phalanxpad import model
+
+DRAWS = 10000
+DRAW_SEED = 7
+LIMIT_FA = 2000.0
+YIELD_TEMP_C = 85.0
+
+
+def _parameter_files(folder):
+    paths = sorted(Path(folder).glob("*/model_parameters.json"))
+    if not paths:
+        raise model.ModelError(f"{folder}: no model_parameters.json under it; run the model bench first")
+    return paths
+
+
+def _figures(path):
+    content = json.loads(Path(path).read_text())
+    if "figures" not in content:
+        raise model.ModelError(f"{path}: no figures")
+    return content["figures"]
+
+
+def paired(folder):
+    """The model against the transistors over one mismatch run, sample by sample."""
+    runs = [(model.load_parameters(path)[0], _figures(path)) for path in _parameter_files(folder)]
+    temperatures = {temp_c for temp_c, _ in runs}
+    if len(temperatures) != 1:
+        raise model.ModelError(f"{folder}: the mismatch run holds several temperatures {sorted(temperatures)}")
+    figures = {key: np.array([run[key] for _, run in runs]) for key in runs[0][1]}
+    result = {"corner": "tt", "temp_c": temperatures.pop(), "samples": len(runs),
+              "model_mean_fa": float(figures["mean_fa"].mean()),
+              "spice_mean_fa": float(figures["spice_mean_fa"].mean()),
+              "model_offset_part_fa": float(figures["offset_part_fa"].mean()),
+              "spice_offset_part_fa": float(figures["spice_offset_part_fa"].mean())}
+    result["agreement_pct"] = abs(result["model_mean_fa"] / result["spice_mean_fa"] - 1) * 100
+    result["offset_agreement_pct"] = abs(result["model_offset_part_fa"] / result["spice_offset_part_fa"] - 1) * 100
+    if len(runs) < 2:
+        raise model.ModelError(f"{folder}: one sample gives no spread of the offset")
+    offset_sigma_mv = float(figures["offset_mv"].std(ddof=1))
+    return result, offset_sigma_mv
+
+
+def over_draws(temp_c, junctions, tracking, deltas_v):
+    """Mean and largest |I| over the range for each drawn offset, in fA."""
+    source, offset = tracking
+    currents = model.pad_current(junctions, offset[None, :] + deltas_v[:, None], temp_c)
+    inside = model.in_range(source)
+    magnitude = np.abs(currents[:, inside]) * model.FEMTO
+    return magnitude.mean(axis=1), magnitude.max(axis=1)
+
+
+def by_junction(temp_c, junctions, tracking):
+    """Mean |I| of each junction group at the nominal offset, in fA."""
+    source, offset = tracking
+    return {name: model.mean_magnitude(source, junction.pad_current(offset, temp_c))
+            for name, junction in junctions.items()}
+
+
+def temperature_sweep(folder, offset_sigma_mv):
+    generator = np.random.default_rng(DRAW_SEED)
+    deltas_v = generator.normal(0.0, offset_sigma_mv * 1e-3, DRAWS)
+    rows = []
+    for path in _parameter_files(folder):
+        temp_c, junctions, tracking = model.load_parameters(path)
+        means, largest = over_draws(temp_c, junctions, tracking, deltas_v)
+        spice = _figures(path)
+        rows.append({"temp_c": temp_c, "mean_fa": float(np.mean(means)),
+                     "max_fa_median": float(np.median(largest)), "max_fa_p99": float(np.percentile(largest, 99)),
+                     "spice_mean_fa": spice["spice_mean_fa"], "transport_fa": spice["transport_fa"],
+                     "by_junction_fa": by_junction(temp_c, junctions, tracking),
+                     "yield_pct": float(np.mean(largest <= LIMIT_FA) * 100)})
+    return sorted(rows, key=lambda row: row["temp_c"])
+
+
+def temperature_plot(rows, output):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.8), dpi=110)
+    temps = [row["temp_c"] for row in rows]
+    axes.semilogy(temps, [row["mean_fa"] for row in rows], marker="o", label="model, mean over draws")
+    axes.semilogy(temps, [row["max_fa_p99"] for row in rows], marker="^", label="model, largest |I|, 99th percentile")
+    axes.semilogy(temps, [row["spice_mean_fa"] for row in rows], linestyle="none", marker="x", color="black",
+                  label="transistors, nominal")
+    axes.semilogy(temps, [row["transport_fa"] for row in rows], linestyle=":", color="grey", label="pnp transport")
+    axes.axhline(LIMIT_FA, color="red", linestyle="--", linewidth=1, label="2 pA at 85 C")
+    axes.set_xlabel("temperature (°C)")
+    axes.set_ylabel("pad leakage (fA)")
+    axes.set_title(f"phalanxpad pad leakage, model, {DRAWS} offset draws, tt")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Leakage from the model over temperature and offset draws.")
+    parser.add_argument("temperatures", help="model bench folder of the nominal runs over temperature")
+    parser.add_argument("mismatch", help="model bench folder of the mismatch run at 85 C")
+    parser.add_argument("--output", default="build/model", help="folder for summary.json and the plots")
+    parser.add_argument("--generator", default="make model", help="the command that ran this, for the summary")
+    args = parser.parse_args(argv)
+    output = Path(args.output)
+    output.mkdir(parents=True, exist_ok=True)
+    try:
+        print(f"reading the mismatch run in {args.mismatch}")
+        pairing, offset_sigma_mv = paired(args.mismatch)
+        print(f"reading the runs over temperature in {args.temperatures}, {DRAWS} offset draws of "
+              f"sigma {offset_sigma_mv:.3g} mV")
+        rows = temperature_sweep(args.temperatures, offset_sigma_mv)
+    except (model.ModelError, ValueError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    hot = [row for row in rows if row["temp_c"] == YIELD_TEMP_C]
+    if not hot:
+        print(f"model: no run at {YIELD_TEMP_C:g} C for the yield", file=sys.stderr)
+        return 1
+
+    temperature_plot(rows, output / "leakage_temperature.png")
+    summary = {
+        "generator": "python3 -m phalanxpad.model_report " + " ".join(argv if argv is not None else sys.argv[1:]),
+        "run": f"{args.generator}, {date.today().isoformat()}",
+        "paired": pairing,
+        "temperature": rows,
+        "yield": {"temp_c": YIELD_TEMP_C, "limit_fa": LIMIT_FA, "draws": DRAWS, "offset_sigma_mv": offset_sigma_mv,
+                  "yield_pct": hot[0]["yield_pct"]},
+        "plots": {"temperature": str(output / "leakage_temperature.png")},
+    }
+    (output / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+    # print the model's figures
+    print("\nFrom the model (junctions fitted on the forced strings, offset drawn from the mismatch run):")
+    print(f"{'temp (C)':>9} {'mean (fA)':>11} {'largest, median':>16} {'largest, p99':>13} {'transistors':>12}")
+    for row in rows:
+        print(f"{row['temp_c']:9.0f} {row['mean_fa']:11.4g} {row['max_fa_median']:16.4g} {row['max_fa_p99']:13.4g} "
+              f"{row['spice_mean_fa']:12.4g}")
+    print(f"yield against {LIMIT_FA:g} fA at {YIELD_TEMP_C:g} C over {DRAWS} draws: {hot[0]['yield_pct']:.2f} %")
+    print(f"paired with the transistors over {pairing['samples']} samples at {pairing['temp_c']:g} C: model "
+          f"{pairing['model_mean_fa']:.4g} fA against {pairing['spice_mean_fa']:.4g} fA "
+          f"({pairing['agreement_pct']:.2g} %), offset part {pairing['model_offset_part_fa']:.4g} fA against "
+          f"{pairing['spice_offset_part_fa']:.4g} fA ({pairing['offset_agreement_pct']:.2g} %)")
+    print(f"wrote {output / 'summary.json'} and {output / 'leakage_temperature.png'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

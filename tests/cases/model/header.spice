@@ -1,0 +1,3 @@
+* corner header stand-in
+.param vdd=1.8
+.temp 27
