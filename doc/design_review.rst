@@ -42,8 +42,9 @@ that now covers it. No limit of the specification was eased.
      - serious
      - The model bench pairs model and transistors sample by sample. The leakage read is
        held to a known 100 Tohm resistor within 5 %, with abstol at 1e-18 A.
-     - known-answer test of the dc bench's method (tests of the leakage extraction); the
-       model bench itself is not built yet and stands in the pending list
+     - goal model_agreement_pct on the model bench, whose deck runs the channel and then its
+       strings with their centres forced in one parse, so both see one mismatch draw;
+       known-answer test of the dc bench's method (tests of the leakage extraction)
    * - Start-up. The first budget was a thousand times off, so ready_ms could read zero
        and show nothing. An empty electrode capacitor leaves the pad near zero for about
        0.9 s, and at 85 C the unpowered guard lets the pad droop during the ramp.
@@ -67,8 +68,10 @@ that now covers it. No limit of the specification was eased.
      - extraction tests with the worst value at either end of the range and of either sign
    * - The model biased every pad-side junction at -V_os, mirroring the npn's curvature.
      - minor
-     - Each junction type gets its own bias sign.
-     - not built yet (model)
+     - Each junction type gets its own bias sign, -V_os for P+ on the pad and +V_os for N+
+       on the pad, and its own current sign.
+     - tests/test_model.py: a pnp and an npn at plus and minus 10 mV against currents worked
+       by hand, and the sum of both
    * - Leakage arithmetic used the pnp's growth from 30 C and left out the npn's offset
        term.
      - minor
@@ -107,21 +110,25 @@ that now covers it. No limit of the specification was eased.
        leakage.
      - serious
      - The pair fault narrows the INN side, which makes the guard lag below the pad, and
-       fails track_slow_cold. The model's own row model_leak_hot is not built yet.
-     - fault guard_pair_unequal; the model and its fault entry stand in the pending list
+       fails track_slow_cold. The project row model_leak_hot holds the model's own mean at
+       85 C to 2 pA, and a second entry of the pnp swap fails it.
+     - faults pnp_emitter_base_swapped (leak_hot), pnp_emitter_base_swapped_model
+       (model_leak_hot) and guard_pair_unequal (track_slow_cold)
    * - About 70 % of the 85 C mean is the pnp transport, so the model's agreement passes with
        the offset term halved. Forcing GUARD alone cannot separate pnp from npn.
      - serious
      - A goal on the offset-dependent part, and a junction fit with CPL and CSL forced apart
-       from GUARD.
-     - not built yet (model, pending)
+       from GUARD, swept to 0.3 V of forward bias so that I_S and I_SE separate.
+     - project goal model_offset_agreement_pct; tests/test_model.py (a fit that recovers
+       known I_S, n, I_SE and n_E, a transport-only case)
    * - A command bench's own decks are not filtered, so a model deck that includes the
        schematic leaves simulates them while the run records them as extracted.
      - serious
      - The model's decks take every listed cell from $SIGNOFF_NETLIST and only the levels
        above from spice/.
-     - not built yet (model, pending). The channel benches now include the leaves through
-       benches/blocks.inc and the levels above apart, so a deck can leave the leaves out.
+     - tests/test_model.py (the deck defines each cell once and takes no leaf from spice/,
+       and the check finds a leaf included from spice/); the model bench runs the same check
+       before it simulates and fails on a find
    * - The deep N-well junction was sized as the 7.82 x 8.82 um well, but the cell's N-well
        ring over it reaches 8.62 x 9.62 um. Magic extracts no ps2dn outside the photodiode
        marker, so a ps2dn inside the drawn leaf fails LVS.

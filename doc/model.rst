@@ -1,0 +1,172 @@
+Model of leakage and noise
+==========================
+
+The model writes the pad current as the sum over the pad-side junctions of the strings, each
+at its own forward bias. The guard error V_os = GUARD - PAD forward biases the pnp cells (P+
+on the pad, N-well on the centre) by -V_os and the npn cells (p-well on the centre, N+ on the
+pad) by +V_os. A pnp's current flows into the pad and an npn's flows out of it:
+
+.. code-block:: text
+
+   I_k(v) = I_T,k + I_S,k (1 + 1/beta_k) (exp(v / n_k V_T) - 1) + I_SE,k (exp(v / n_E,k V_T) - 1)
+
+   I_pad(V) = I_pnp(-V_os(V)) - I_npn,primary(+V_os(V)) - I_npn,secondary(+V_os(V))
+
+I_T is the pnp's transport into the substrate at zero bias, which is its I_S. The npn has
+none, because its collector sits on its base, and its diffusion term is I_S / beta. The
+equations are in phalanxpad/model.py.
+
+Parameters
+----------
+
+Every parameter comes from a run of the same corner and mismatch sample, never from a typed
+constant. The model bench (phalanxpad/model_bench.py) writes one deck a sample that first
+sweeps the channel over 0.3 to 0.7 V and then closes four links that force PAD, GUARD, CPL
+and CSL. The guard and the two lower centres are then stepped apart from the pad in turn,
+from 50 mV of reverse bias to 0.3 V of forward bias, so that the pnp cells, the primary npn
+cells and the secondary npn cell each have a sweep of their own. Both runs share one parse,
+so the strings carry the same mismatch draw in each. The fit takes I_T from the zero point
+and fits I_S (1 + 1/beta), n, I_SE and n_E to the rest, on residuals relative to each point.
+V_os(V) is the channel run's own GUARD - PAD.
+
+The deck takes every leaf (esd_strings, guard_ota, preamp_ota, preamp_feedback, bias) from
+the sign-off's netlist, so the drawn leaves are simulated from their extraction, and only the
+levels above (esd_wells, guard_buffer, preamp, phalanxpad) from spice/. The bench checks
+before it simulates that no subcircuit is defined twice and that no leaf comes from spice/.
+
+At tt and 85 C the nominal fit gives the following for each group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - I_T (fA)
+     - Diffusion term (fA)
+     - n
+     - I_SE (fA)
+     - n_E
+   * - 24 pnp cells (PAD and IN)
+     - 46.85
+     - 48.8
+     - 1.034
+     - 128
+     - 1.645
+   * - 4 primary npn cells
+     - 0
+     - 38.2
+     - 1.042
+     - 126
+     - 1.79
+   * - 1 secondary npn cell
+     - 0
+     - 5.26
+     - 1.041
+     - 17.9
+     - 1.79
+
+The fit's worst error over each sweep is 0.002 % at 85 C and 0.02 % at 27 C. At 27 C the
+I_SE terms carry 98 % of the pad's conductance (0.085 of 0.087 fA/mV), so a model without
+them would read about fifty times low there. The pad's 0.087 fA/mV agrees with the slope of
+the dc bench at 27 C. These figures come from `signoff sim signoff/phalanxpad.toml model
+--corner tt --samples 0 --at temp=85` and `--at temp=27`, run on 2026-12-23 with both drawn
+leaves extracted.
+
+Model and transistors
+---------------------
+
+The model's mean leakage, the mean of |I| over 0.3 to 0.7 V, is paired with the transistors'
+own from the same channel run. Over the 30 samples of `make model` (seed 7) at tt and 85 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+     - Difference
+   * - Mean leakage
+     - 54.74 fA
+     - 54.74 fA
+     - 0.008 %
+   * - Part set by the guard error, mean of |I - I_T|
+     - 12.62 fA
+     - 12.65 fA
+     - 0.22 %
+
+The transport is 46.6 to 47.4 fA of the 85 C mean in every sample, so the second line is the
+one that tests the offset terms. The sign-off holds the first to 25 % (goal
+model_agreement_pct) and the second to 25 % (goal model_offset_agreement_pct), and the
+project row model_leak_hot holds the model's mean to the specification's 2 pA.
+
+Planted faults seen by the model
+--------------------------------
+
+Each line is a 30-sample run of the model bench at tt and 85 C (seed 7) in a copy of the
+project with the fault's patch applied and `make gds` rerun, on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Model mean
+     - Transistors' mean
+     - Part set by the guard error, model and transistors
+   * - Clean
+     - 54.74 fA
+     - 54.74 fA
+     - 12.62 fA and 12.65 fA
+   * - Pad-side pnp cells with emitter and base swapped
+     - 22690 fA
+     - 22690 fA
+     - 9.4 fA and 16.2 fA
+   * - Guard input pair drawn unequal (INN side narrowed)
+     - 140.3 fA
+     - 140.3 fA
+     - 93.45 fA and 93.45 fA
+
+With the pnp cells swapped, the N-well sits on the pad and its junction to the substrate
+leaks about 22.7 pA, which the model reads as transport at zero bias. The junction form no
+longer fits those cells (a 53 % worst error), so the model's offset part is off, but the
+mean fails model_leak_hot by a factor of eleven. The unequal pair lags the guard by about
+11 mV below the pad, which forward biases every pnp cell and nearly triples the mean.
+
+Over temperature
+----------------
+
+`make model` fits the junctions at nine temperatures from 0 to 85 C without mismatch, draws
+10,000 offsets from a normal distribution with the spread of the mismatch run's offsets at
+0.5 V, and adds each to the nominal V_os(V). It writes build/model/summary.json and a plot of
+the leakage against temperature. The run of 2026-12-23 (offset sigma 1.02 mV over the 30
+samples at 85 C) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Mean over draws
+     - Largest |I|, median
+     - Largest |I|, 99th percentile
+     - Transistors, nominal
+   * - 0 C
+     - 0.0093 fA
+     - 0.020 fA
+     - 0.033 fA
+     - 0.0078 fA
+   * - 27 C
+     - 0.123 fA
+     - 0.260 fA
+     - 0.440 fA
+     - 0.103 fA
+   * - 50 C
+     - 1.04 fA
+     - 2.07 fA
+     - 3.39 fA
+     - 0.93 fA
+   * - 85 C
+     - 51.6 fA
+     - 68.9 fA
+     - 87.7 fA
+     - 51.5 fA
+
+Every draw lies under 2 pA at 85 C, so the yield against the leakage limit is 100 % of the
+10,000 draws. The figures in this section are the model's, except the last column.
