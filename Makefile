@@ -76,8 +76,9 @@ gmid:
 model: gds
 	signoff sim $(CONFIG) model --corner tt --samples 0 --at temp=$(MODEL_TEMPS) --out $(MODEL_RUNS).temperature
 	signoff sim $(CONFIG) model --corner tt --samples 30 --seed $(SEED) --at temp=85 --out $(MODEL_RUNS).mismatch
+	signoff sim $(CONFIG) model noise --samples 0 --out $(MODEL_RUNS).corners
 	$(PYTHON) -m phalanxpad.model_report $(MODEL_RUNS).temperature/spec/model $(MODEL_RUNS).mismatch/spec/model \
-		--output build/model
+		$(MODEL_RUNS).corners/spec --output build/model
 
 datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

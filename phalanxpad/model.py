@@ -18,6 +18,10 @@ EDGE_TOLERANCE_V = 1e-6
 # pad-side junction groups of the strings, each swept with its own centre forced
 JUNCTIONS = ("pnp", "npn_primary", "npn_secondary")
 
+# input-referred noise band and terms
+BAND_HZ = (0.5, 100.0)
+TERMS = ("electrode", "pnp_flicker", "pnp_shot", "guard", "preamp")
+
 
 class ModelError(Exception):
     pass
@@ -191,3 +195,89 @@ def predicted_leakage(junctions, tracking, temp_c, delta_v=0.0):
     """Pad current over the range with the guard error V_os(V) = V_os,sys(V) + delta."""
     source, offset = tracking
     return source, pad_current(junctions, offset + delta_v, temp_c)
+
+
+# noise at the pad
+def electrode_impedance(frequency, resistance, capacitance):
+    return resistance / (1 + 2j * np.pi * frequency * resistance * capacitance)
+
+
+def spectrum(frequency, inputs, conductance_s, temp_c):
+    """Input-referred power densities at the pad (V^2/Hz), by term, and their total.
+
+    inputs holds the electrode's resistance and capacitance, pnp_count, the pnp cell's
+    base_current, collector_current, kf and af, and the preamp and guard densities (V/rtHz)
+    on the frequency grid. conductance_s is the pad-side junctions' conductance to the guard.
+    """
+    f = np.asarray(frequency, dtype=float)
+    kt = BOLTZMANN * (temp_c + KELVIN)
+    z_e = electrode_impedance(f, inputs["resistance"], inputs["capacitance"])
+    cells, i_b, i_c = inputs["pnp_count"], inputs["base_current"], inputs["collector_current"]
+    e_n, e_g = np.asarray(inputs["preamp"], dtype=float), np.asarray(inputs["guard"], dtype=float)
+
+    # sum the current noise into the pad (A^2/Hz)
+    # ngspice puts shot noise of 2q|I_B| between the internal base and emitter and of 2q|I_C|
+    # between the internal collector and emitter. With the emitter at the base's level both
+    # currents are the N-well leakage, so both land on the pad.
+    flicker = cells * inputs["kf"] * i_b ** inputs["af"] / f
+    shot = cells * 2 * CHARGE * (i_b + i_c) * np.ones_like(f)
+    guard = (e_g * conductance_s) ** 2
+
+    # Each current is taken through Z_e alone. The pad's own admittance (pS of junction and a
+    # few pF of junction, wiring and gate) is far below the electrode's 1 nS and 1 nF in the band.
+    terms = {
+        "electrode": 4 * kt * z_e.real,
+        "pnp_flicker": abs(z_e) ** 2 * flicker,
+        "pnp_shot": abs(z_e) ** 2 * shot,
+        "guard": abs(z_e) ** 2 * guard,
+        "preamp": e_n ** 2,
+    }
+    terms["total"] = sum(terms[name] for name in TERMS)
+    return terms
+
+
+def _power_law_segments(frequency, density):
+    """Integral of each interval, taking the density as a power of frequency across it."""
+    f0, f1, s0, s1 = frequency[:-1], frequency[1:], density[:-1], density[1:]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        slope = np.log(s1 / s0) / np.log(f1 / f0)
+        power = np.where(np.isclose(slope, -1.0), s0 * f0 * np.log(f1 / f0),
+                         s0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1))
+    trapezoid = 0.5 * (s0 + s1) * (f1 - f0)
+    usable = (s0 > 0) & (s1 > 0) & np.isfinite(power)
+    return np.where(usable, power, trapezoid)
+
+
+def _interpolate(frequency, density, point):
+    """Density at point, as a power law between the grid points either side of it."""
+    upper = int(np.clip(np.searchsorted(frequency, point), 1, len(frequency) - 1))
+    f0, f1, s0, s1 = frequency[upper - 1], frequency[upper], density[upper - 1], density[upper]
+    if s0 > 0 and s1 > 0:
+        return s0 * (point / f0) ** (np.log(s1 / s0) / np.log(f1 / f0))
+    return s0 + (s1 - s0) * (point - f0) / (f1 - f0)
+
+
+def band_rms(frequency, density, low=BAND_HZ[0], high=BAND_HZ[1]):
+    """RMS over low to high of a power density in V^2/Hz, on a grid that must span the band."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.ndim != 1 or len(frequency) < 2:
+        raise ModelError("the frequency and density must be one-dimensional, of one length, with two points or more")
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ModelError("the frequency must rise and the density must be finite and not negative")
+    tolerance = 1e-9 * high
+    if frequency[0] > low + tolerance or frequency[-1] < high - tolerance:
+        raise ModelError(f"the grid from {frequency[0]:g} to {frequency[-1]:g} Hz does not span {low:g} to {high:g} Hz")
+
+    # cut the grid at the band's edges
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate([[low], frequency[inside], [high]])
+    values = np.concatenate([[_interpolate(frequency, density, low)], density[inside], [_interpolate(frequency, density, high)]])
+    return float(np.sqrt(np.sum(_power_law_segments(grid, values))))
+
+
+def noise_budget(frequency, inputs, conductance_s, temp_c):
+    """The model's spectrum, each term's RMS over the band and its share of the total power."""
+    terms = spectrum(frequency, inputs, conductance_s, temp_c)
+    rms = {name: band_rms(frequency, density) for name, density in terms.items()}
+    share = {name: rms[name] ** 2 / rms["total"] ** 2 for name in TERMS}
+    return {"frequency": np.asarray(frequency, dtype=float), "density": terms, "rms": rms, "share": share}

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from phalanxpad import measure, model
+from phalanxpad import measure, model, model_noise
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -114,15 +114,31 @@ def definition_faults(deck_path, netlist):
     return faults
 
 
-def _run(deck_path, folder):
-    log = folder / "model.log"
+ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                        r"no such (vector|device)|unable to open|undefined parameter|too (few|many) parameters", re.I)
+
+
+def simulate(folder, name, text):
+    """Run one deck in folder with ngspice, and fail on any error in its log."""
+    folder = Path(folder)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    errors = [line for line in text.splitlines() if re.search(r"\berror\b|doAnalyses|aborted", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise model.ModelError(f"ngspice failed on {deck_path} (exit {result.returncode}): "
-                               + ("; ".join(errors[:3]) or f"see {log}"))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    found = [line.strip() for line in log.read_text().splitlines() if ERROR_LINE.search(line)]
+    if done.returncode != 0 or found:
+        reason = found[0] if found else f"exit code {done.returncode}"
+        raise model.ModelError(f"ngspice failed on {deck} ({reason}); see {log}")
+
+
+def checked_simulate(folder, name, text, netlist):
+    """Simulate a deck once it is shown to define every cell once and no leaf from spice/."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    faults = definition_faults(path, netlist)
+    if faults:
+        raise model.ModelError(f"{path}: " + "; ".join(faults))
+    simulate(folder, name, text)
 
 
 def _forced(folder, group):
@@ -149,12 +165,7 @@ def fit(folder, temp_c):
 
 def run(folder, header, netlist, temp_c):
     folder = Path(folder)
-    deck = folder / "model.sp"
-    deck.write_text(write_deck(header, netlist))
-    faults = definition_faults(deck, netlist)
-    if faults:
-        raise model.ModelError("; ".join(faults))
-    _run(deck, folder)
+    checked_simulate(folder, "model", write_deck(header, netlist), netlist)
 
     channel = measure.read_table(folder / "channel.txt", ["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)"])
     source = channel["v-sweep"]
@@ -165,17 +176,33 @@ def run(folder, header, netlist, temp_c):
     predicted = model.pad_current(junctions, offset, temp_c)
     transport = model.transport_current(junctions)
     spice = channel["i(vleak)"]
+    offset_mid = float(np.interp(0.5, source, offset))
     figures = {
         "mean_fa": model.mean_magnitude(source, predicted),
         "spice_mean_fa": model.mean_magnitude(source, spice),
         "offset_part_fa": model.mean_magnitude(source, predicted - transport),
         "spice_offset_part_fa": model.mean_magnitude(source, spice - transport),
         "transport_fa": transport * model.FEMTO,
-        "offset_mv": float(np.interp(0.5, source, offset)) * 1e3,
+        "offset_mv": offset_mid * 1e3,
         "fit_error_pct": max(errors.values()),
     }
+
+    # run the noise blocks and take the junctions' conductance at mid-range
+    for name, text in model_noise.block_decks(header, netlist).items():
+        checked_simulate(folder, name, text, netlist)
+    inputs = model_noise.model_inputs(folder, netlist)
+    conductance = model.conductance(junctions, offset_mid, temp_c)
+    budget = model.noise_budget(inputs["frequency"], inputs, conductance, temp_c)
+    figures["noise_model_uvrms"] = budget["rms"]["total"] * 1e6
+    terms = list(model.TERMS) + ["total"]
+    np.savetxt(folder / "noise_model.txt", np.column_stack([budget["frequency"]] + [budget["density"][term] for term in terms]),
+               header="frequency " + " ".join(terms), comments="", fmt="%.6e")
+
     model.save_parameters(folder / "model_parameters.json", temp_c, junctions, (source, offset),
-                          {"fit_error_pct": errors, "figures": figures})
+                          {"fit_error_pct": errors, "figures": figures,
+                           "noise": {"conductance_s": conductance, "pnp_cells": inputs["pnp_count"],
+                                     "base_current_a": inputs["base_current"],
+                                     "rms_uv": {term: budget["rms"][term] * 1e6 for term in terms}}})
     return figures
 
 

@@ -1,35 +1,26 @@
-# Channel noise model
+# Noise block runs
 
-import argparse
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from phalanxpad.measure import ExtractionError, read_table
+from phalanxpad.model import ModelError
 
-BOLTZMANN = 1.380649e-23
-ELECTRON = 1.602176634e-19
-KELVIN = 273.15
-BAND_HZ = (0.5, 100.0)
 SWEEP = "dec 50 0.4 125"
 PAD_BIAS_V = 0.5
-JUNCTION_STEP_V = 5e-3
 PNP_CELL = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 PAD_NODES = ("pad", "in")
 ROOT = Path(__file__).resolve().parent.parent
 ELECTRODE = ROOT / "benches" / "electrode_model.inc"
 SPICE = ROOT / "spice"
-MICRO = 1e6
 
-FILES = {"preamp": "preamp_noise.txt", "guard": "guard_noise.txt", "pnp": "pnp_op.txt", "junctions": "junctions.txt"}
-TERMS = ("electrode", "pnp_flicker", "pnp_shot", "guard", "preamp")
+FILES = {"preamp": "preamp_noise.txt", "guard": "guard_noise.txt", "pnp": "pnp_op.txt"}
 
 
-class NoiseModelError(Exception):
+class NoiseModelError(ModelError):
     pass
 
 
@@ -226,38 +217,6 @@ print base_current collector_current kf af > {FILES["pnp"]}
 """
 
 
-def junction_deck(header, netlist, spice_dir):
-    """The drawn strings with the pad stepped either side of the guard."""
-    return f"""phalanxpad pad-side junction conductance
-.include "{header}"
-.include "{netlist}"
-.include "{spice_dir}/esd_wells.spice"
-
-* guard at node 0, chip ground 0.5 V below it
-* Node 0 is placed at the guard so that the pad solves near 0 V, as in the channel benches.
-vchip 0 vss dc {PAD_BIAS_V}
-vsupply supply vss dc {{vdd}}
-rsupply supply vdd 1
-
-* strings with the pad stepped about the guard
-vpad pad 0 dc 0
-xstrings pad in 0 gpad cpl csl vdd vss esd_strings
-xwells cpl csl vss esd_wells
-cgpad gpad vss 20p
-
-.dc vpad {-JUNCTION_STEP_V:.4f} {JUNCTION_STEP_V:.4f} {JUNCTION_STEP_V:.4f}
-
-.control
-set num_threads=1
-run
-set wr_vecnames
-set wr_singlescale
-wrdata {FILES["junctions"]} i(vpad)
-.endc
-.end
-"""
-
-
 def block_decks(header, netlist, spice_dir=SPICE):
     """The decks of the block runs that the noise model reads, by name.
 
@@ -318,182 +277,8 @@ def read_block_noise(folder):
             "kf": pnp["kf"], "af": pnp["af"]}
 
 
-def read_conductance(folder):
-    """Small-signal conductance from the pad to the guard (S), from the stepped junction run."""
-    path = Path(folder) / FILES["junctions"]
-    try:
-        table = read_table(str(path), ["v-sweep", "i(vpad)"])
-    except ExtractionError as error:
-        raise NoiseModelError(str(error)) from None
-    slope = np.polyfit(table["v-sweep"], table["i(vpad)"], 1)[0]
-
-    # The source's current is taken out of the pad, so a conductance reads as a negative slope.
-    if slope >= 0:
-        raise NoiseModelError(f"{path}: the pad current does not fall as the pad rises ({slope:.3g} S)")
-    return -slope
-
-
-# model the noise
-
-def electrode_impedance(frequency, resistance, capacitance):
-    return resistance / (1 + 2j * np.pi * frequency * resistance * capacitance)
-
-
-def spectrum(frequency, inputs, conductance_s, temp_c):
-    """Input-referred power densities at the pad (V^2/Hz), by term, and their total.
-
-    inputs holds the electrode's resistance and capacitance, pnp_count, the pnp cell's
-    base_current, collector_current, kf and af, and the preamp and guard densities (V/rtHz)
-    on the frequency grid. conductance_s is the pad-side junctions' conductance to the guard.
-    """
-    f = np.asarray(frequency, dtype=float)
-    kt = BOLTZMANN * (temp_c + KELVIN)
-    z_e = electrode_impedance(f, inputs["resistance"], inputs["capacitance"])
-    cells, i_b, i_c = inputs["pnp_count"], inputs["base_current"], inputs["collector_current"]
-    e_n, e_g = np.asarray(inputs["preamp"], dtype=float), np.asarray(inputs["guard"], dtype=float)
-
-    # sum the current noise into the pad (A^2/Hz)
-    # ngspice puts shot noise of 2q|I_B| between the internal base and emitter and of 2q|I_C|
-    # between the internal collector and emitter. With the emitter at the base's level both
-    # currents are the N-well leakage, so both land on the pad.
-    flicker = cells * inputs["kf"] * i_b ** inputs["af"] / f
-    shot = cells * 2 * ELECTRON * (i_b + i_c) * np.ones_like(f)
-    guard = (e_g * conductance_s) ** 2
-
-    # Each current is taken through Z_e alone. The pad's own admittance (pS of junction and a
-    # few pF of junction, wiring and gate) is far below the electrode's 1 nS and 1 nF in the band.
-    terms = {
-        "electrode": 4 * kt * z_e.real,
-        "pnp_flicker": abs(z_e) ** 2 * flicker,
-        "pnp_shot": abs(z_e) ** 2 * shot,
-        "guard": abs(z_e) ** 2 * guard,
-        "preamp": e_n ** 2,
-    }
-    terms["total"] = sum(terms[name] for name in TERMS)
-    return terms
-
-
-def _power_law_segments(frequency, density):
-    """Integral of each interval, taking the density as a power of frequency across it."""
-    f0, f1, s0, s1 = frequency[:-1], frequency[1:], density[:-1], density[1:]
-    with np.errstate(divide="ignore", invalid="ignore"):
-        slope = np.log(s1 / s0) / np.log(f1 / f0)
-        power = np.where(np.isclose(slope, -1.0), s0 * f0 * np.log(f1 / f0),
-                         s0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1))
-    trapezoid = 0.5 * (s0 + s1) * (f1 - f0)
-    usable = (s0 > 0) & (s1 > 0) & np.isfinite(power)
-    return np.where(usable, power, trapezoid)
-
-
-def _interpolate(frequency, density, point):
-    """Density at point, as a power law between the grid points either side of it."""
-    upper = int(np.clip(np.searchsorted(frequency, point), 1, len(frequency) - 1))
-    f0, f1, s0, s1 = frequency[upper - 1], frequency[upper], density[upper - 1], density[upper]
-    if s0 > 0 and s1 > 0:
-        return s0 * (point / f0) ** (np.log(s1 / s0) / np.log(f1 / f0))
-    return s0 + (s1 - s0) * (point - f0) / (f1 - f0)
-
-
-def band_rms(frequency, density, low=BAND_HZ[0], high=BAND_HZ[1]):
-    """RMS over low to high of a power density in V^2/Hz, on a grid that must span the band."""
-    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
-    if frequency.shape != density.shape or frequency.ndim != 1 or len(frequency) < 2:
-        raise NoiseModelError("the frequency and density must be one-dimensional, of one length, with two points or more")
-    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(density < 0):
-        raise NoiseModelError("the frequency must rise and the density must be finite and not negative")
-    tolerance = 1e-9 * high
-    if frequency[0] > low + tolerance or frequency[-1] < high - tolerance:
-        raise NoiseModelError(f"the grid from {frequency[0]:g} to {frequency[-1]:g} Hz does not span {low:g} to {high:g} Hz")
-
-    # cut the grid at the band's edges
-    inside = (frequency > low) & (frequency < high)
-    grid = np.concatenate([[low], frequency[inside], [high]])
-    values = np.concatenate([[_interpolate(frequency, density, low)], density[inside], [_interpolate(frequency, density, high)]])
-    return float(np.sqrt(np.sum(_power_law_segments(grid, values))))
-
-
-def noise_budget(frequency, inputs, conductance_s, temp_c):
-    """The model's spectrum, each term's RMS over the band and its share of the total power."""
-    terms = spectrum(frequency, inputs, conductance_s, temp_c)
-    rms = {name: band_rms(frequency, density) for name, density in terms.items()}
-    share = {name: rms[name] ** 2 / rms["total"] ** 2 for name in TERMS}
-    return {"frequency": np.asarray(frequency, dtype=float), "density": terms, "rms": rms, "share": share}
-
-
 def model_inputs(folder, netlist, electrode_path=ELECTRODE):
     inputs = read_block_noise(folder)
     inputs.update(electrode(electrode_path))
     inputs["pnp_count"] = pad_side_pnp(netlist)
     return inputs
-
-
-# run a trial in the sign-off's folder
-
-ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                        r"no such (vector|device)|unable to open|undefined parameter|too (few|many) parameters", re.I)
-
-
-def simulate(folder, name, text):
-    """Run one deck in folder with ngspice, and fail on any error in its log."""
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    found = [line.strip() for line in log.read_text().splitlines() if ERROR_LINE.search(line)]
-    if done.returncode != 0 or found:
-        reason = found[0] if found else f"exit code {done.returncode}"
-        raise NoiseModelError(f"ngspice failed on {deck} ({reason}); see {log}")
-
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise NoiseModelError(f"${name} is not set")
-    return value
-
-
-def run():
-    folder = Path(_environment("SIGNOFF_DIR"))
-    header, netlist = _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST")
-    temp_c = float(_environment("SIGNOFF_TEMP"))
-    for path in (header, netlist):
-        if not os.path.isfile(path):
-            raise NoiseModelError(f"{path}: no such file")
-
-    # run the block decks
-    decks = block_decks(header, netlist, SPICE)
-    decks["junctions"] = junction_deck(Path(header).resolve(), Path(netlist).resolve(), SPICE)
-    for name, text in decks.items():
-        print(f"running {name}.sp", file=sys.stderr)
-        simulate(folder, name, text)
-
-    # evaluate the model
-    inputs = model_inputs(folder, netlist)
-    conductance = read_conductance(folder)
-    budget = noise_budget(inputs["frequency"], inputs, conductance, temp_c)
-
-    # report the terms
-    lines = [f"pad-side pnp cells {inputs['pnp_count']}, I_B {inputs['base_current']:.4g} A and I_C {inputs['collector_current']:.4g} A a cell, "
-             f"KF {inputs['kf']:.6g}, AF {inputs['af']:.6g}, junction conductance {conductance:.4g} S, {temp_c:g} C"]
-    lines += [f"term {name:12s} {budget['rms'][name] * MICRO:10.4g} uVrms {budget['share'][name] * 100:8.3g} % of the power"
-              for name in TERMS]
-    (folder / "noise_model.txt").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines), file=sys.stderr)
-    print(f"noise_model_uvrms = {budget['rms']['total'] * MICRO:.6g}")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="noise model of the phalanxpad channel")
-    commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("run", help="run the block decks in $SIGNOFF_DIR and print noise_model_uvrms")
-    parser.parse_args(argv)
-    try:
-        run()
-    except (NoiseModelError, OSError, ValueError) as error:
-        print(f"model_noise: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

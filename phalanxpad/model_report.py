@@ -82,6 +82,52 @@ def temperature_sweep(folder, offset_sigma_mv):
     return sorted(rows, key=lambda row: row["temp_c"])
 
 
+def corner_noise(model_folder, values_csv):
+    """The model's noise at each corner beside the noise bench's, and the model's spectrum of each."""
+    import csv
+
+    bench = {}
+    with open(values_csv) as stream:
+        for row in csv.DictReader(stream):
+            if row["row"] == "noise":
+                bench[row["where"]] = float(row["value"])
+    rows, spectra = [], {}
+    for path in _parameter_files(model_folder):
+        corner = path.parent.name
+        figures = _figures(path)
+        if corner not in bench:
+            raise model.ModelError(f"{values_csv}: no noise figure at {corner}")
+        rows.append({"corner": corner, "model_uvrms": figures["noise_model_uvrms"], "bench_uvrms": bench[corner],
+                     "terms_uvrms": json.loads(path.read_text())["noise"]["rms_uv"]})
+        spectra[corner] = np.loadtxt(path.parent / "noise_model.txt", skiprows=1)
+    missing = sorted(set(bench) - {row["corner"] for row in rows})
+    if missing:
+        raise model.ModelError(f"{model_folder}: no model run at {', '.join(missing)}")
+    return rows, spectra
+
+
+def noise_plot(spectra, corner, output):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.8), dpi=110)
+    data = spectra[corner]
+    frequency = data[:, 0]
+    for index, term in enumerate(list(model.TERMS) + ["total"], start=1):
+        axes.loglog(frequency, np.sqrt(data[:, index]) * 1e9, label=term.replace("_", " "),
+                    linewidth=2 if term == "total" else 1, color="black" if term == "total" else None)
+    axes.axvspan(*model.BAND_HZ, color="grey", alpha=0.08)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (nV/rtHz)")
+    axes.set_title(f"phalanxpad input noise by term, model, {corner}")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def temperature_plot(rows, output):
     import matplotlib
 
@@ -109,6 +155,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Leakage from the model over temperature and offset draws.")
     parser.add_argument("temperatures", help="model bench folder of the nominal runs over temperature")
     parser.add_argument("mismatch", help="model bench folder of the mismatch run at 85 C")
+    parser.add_argument("corners", help="sim folder of the model and noise benches at the four corners")
     parser.add_argument("--output", default="build/model", help="folder for summary.json and the plots")
     parser.add_argument("--generator", default="make model", help="the command that ran this, for the summary")
     args = parser.parse_args(argv)
@@ -120,6 +167,8 @@ def main(argv=None):
         print(f"reading the runs over temperature in {args.temperatures}, {DRAWS} offset draws of "
               f"sigma {offset_sigma_mv:.3g} mV")
         rows = temperature_sweep(args.temperatures, offset_sigma_mv)
+        print(f"reading the model and noise benches at the corners in {args.corners}")
+        noise, spectra = corner_noise(Path(args.corners) / "model", Path(args.corners) / "values.csv")
     except (model.ModelError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -129,6 +178,8 @@ def main(argv=None):
         return 1
 
     temperature_plot(rows, output / "leakage_temperature.png")
+    worst = max(noise, key=lambda row: row["model_uvrms"])["corner"]
+    noise_plot(spectra, worst, output / "noise_spectrum.png")
     summary = {
         "generator": "python3 -m phalanxpad.model_report " + " ".join(argv if argv is not None else sys.argv[1:]),
         "run": f"{args.generator}, {date.today().isoformat()}",
@@ -136,7 +187,8 @@ def main(argv=None):
         "temperature": rows,
         "yield": {"temp_c": YIELD_TEMP_C, "limit_fa": LIMIT_FA, "draws": DRAWS, "offset_sigma_mv": offset_sigma_mv,
                   "yield_pct": hot[0]["yield_pct"]},
-        "plots": {"temperature": str(output / "leakage_temperature.png")},
+        "noise": noise,
+        "plots": {"temperature": str(output / "leakage_temperature.png"), "noise": str(output / "noise_spectrum.png")},
     }
     (output / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
 
@@ -151,7 +203,13 @@ def main(argv=None):
           f"{pairing['model_mean_fa']:.4g} fA against {pairing['spice_mean_fa']:.4g} fA "
           f"({pairing['agreement_pct']:.2g} %), offset part {pairing['model_offset_part_fa']:.4g} fA against "
           f"{pairing['spice_offset_part_fa']:.4g} fA ({pairing['offset_agreement_pct']:.2g} %)")
-    print(f"wrote {output / 'summary.json'} and {output / 'leakage_temperature.png'}")
+    print("\nInput-referred noise, 0.5 to 100 Hz, the model (block runs at each corner) beside the noise bench:")
+    print(f"{'corner':>8} {'model (uVrms)':>14} {'bench (uVrms)':>14}  largest terms of the model")
+    for row in noise:
+        terms = sorted(model.TERMS, key=lambda term: -row["terms_uvrms"][term])[:2]
+        print(f"{row['corner']:>8} {row['model_uvrms']:14.4g} {row['bench_uvrms']:14.4g}  "
+              + ", ".join(f"{term} {row['terms_uvrms'][term]:.3g}" for term in terms))
+    print(f"wrote {output / 'summary.json'}, {output / 'leakage_temperature.png'} and {output / 'noise_spectrum.png'}")
     return 0
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from phalanxpad import model_noise
+from phalanxpad import model, model_bench, model_noise
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/block_noise"
@@ -17,7 +17,7 @@ LEAVES = ["esd_strings", "guard_ota", "preamp_ota", "preamp_feedback", "bias"]
 KIT_PREFIX = "sky130_fd_pr__"
 RESISTANCE = 1e9
 CAPACITANCE = 1e-9
-LOW, HIGH = model_noise.BAND_HZ
+LOW, HIGH = model.BAND_HZ
 
 
 def load_cases():
@@ -51,7 +51,7 @@ def white_through_electrode(current_a2):
 
 def electrode_thermal(temp_c):
     """The kT/C result cut to the band: (2 kT / pi C) (atan(2 pi f_high R C) - atan(2 pi f_low R C))."""
-    return white_through_electrode(4 * model_noise.BOLTZMANN * (temp_c + model_noise.KELVIN) / RESISTANCE)
+    return white_through_electrode(4 * model.BOLTZMANN * (temp_c + model.KELVIN) / RESISTANCE)
 
 
 def flicker_through_electrode(coefficient):
@@ -69,7 +69,7 @@ def flicker_through_electrode(coefficient):
 @pytest.mark.parametrize("frequency", [CASE.grid(), np.linspace(0.5, 100, 7)], ids=["decade grid", "band edges on the grid"])
 def test_band_rms_of_a_flat_density(frequency):
     density = np.full_like(frequency, 4e-14)
-    rms = model_noise.band_rms(frequency, density)
+    rms = model.band_rms(frequency, density)
     expected = math.sqrt(4e-14 * (HIGH - LOW))
     print(f"flat 200 nV/rtHz over {LOW} to {HIGH} Hz: {rms * 1e6:.5f} uVrms, expected {expected * 1e6:.5f}")
     assert rms == pytest.approx(expected, rel=1e-9)
@@ -77,7 +77,7 @@ def test_band_rms_of_a_flat_density(frequency):
 
 def test_band_rms_of_a_flicker_density():
     frequency = CASE.grid()
-    rms = model_noise.band_rms(frequency, 1e-12 / frequency)
+    rms = model.band_rms(frequency, 1e-12 / frequency)
     expected = math.sqrt(1e-12 * math.log(HIGH / LOW))
     print(f"1 uV/rtHz at 1 Hz, 1/f: {rms * 1e6:.5f} uVrms, expected {expected * 1e6:.5f}")
     assert rms == pytest.approx(expected, rel=1e-9)
@@ -86,16 +86,16 @@ def test_band_rms_of_a_flicker_density():
 def test_band_rms_needs_a_grid_over_the_band():
     frequency = np.linspace(1, 100, 10)
     print("a grid from 1 Hz must not serve a band from 0.5 Hz")
-    with pytest.raises(model_noise.NoiseModelError, match="does not span"):
-        model_noise.band_rms(frequency, np.ones_like(frequency))
+    with pytest.raises(model.ModelError, match="does not span"):
+        model.band_rms(frequency, np.ones_like(frequency))
 
 
 def test_band_rms_refuses_a_negative_density():
     frequency = CASE.grid()
     density = np.ones_like(frequency)
     density[10] = -1
-    with pytest.raises(model_noise.NoiseModelError, match="not negative"):
-        model_noise.band_rms(frequency, density)
+    with pytest.raises(model.ModelError, match="not negative"):
+        model.band_rms(frequency, density)
 
 
 # terms with known answers
@@ -103,18 +103,18 @@ def test_band_rms_refuses_a_negative_density():
 @pytest.mark.parametrize("temp_c", [27, 85])
 def test_electrode_term_against_kt_over_c(temp_c):
     frequency, inputs = quiet_inputs()
-    terms = model_noise.spectrum(frequency, inputs, 0.0, temp_c)
-    rms = model_noise.band_rms(frequency, terms["electrode"])
+    terms = model.spectrum(frequency, inputs, 0.0, temp_c)
+    rms = model.band_rms(frequency, terms["electrode"])
     expected = electrode_thermal(temp_c)
     print(f"electrode at {temp_c} C: {rms * 1e6:.5f} uVrms, closed form {expected * 1e6:.5f}")
     assert rms == pytest.approx(expected, rel=1e-3)
-    assert model_noise.band_rms(frequency, terms["total"]) == pytest.approx(rms, rel=1e-12)
+    assert model.band_rms(frequency, terms["total"]) == pytest.approx(rms, rel=1e-12)
 
 
 def test_flicker_current_through_the_electrode():
     frequency, inputs = quiet_inputs(pnp_count=24, base_current=CASE.BASE_CURRENT_A)
-    terms = model_noise.spectrum(frequency, inputs, 0.0, 85)
-    rms = model_noise.band_rms(frequency, terms["pnp_flicker"])
+    terms = model.spectrum(frequency, inputs, 0.0, 85)
+    rms = model.band_rms(frequency, terms["pnp_flicker"])
     expected = flicker_through_electrode(24 * CASE.KF * CASE.BASE_CURRENT_A ** CASE.AF)
     print(f"24 cells of KF {CASE.KF}, AF {CASE.AF} at 1 pA: {rms * 1e6:.5f} uVrms, closed form {expected * 1e6:.5f}")
     assert rms == pytest.approx(expected, rel=1e-3)
@@ -122,17 +122,17 @@ def test_flicker_current_through_the_electrode():
 
 def test_shot_current_through_the_electrode():
     frequency, inputs = quiet_inputs(pnp_count=24, base_current=1e-12, collector_current=1e-12)
-    terms = model_noise.spectrum(frequency, inputs, 0.0, 85)
-    rms = model_noise.band_rms(frequency, terms["pnp_shot"])
-    expected = white_through_electrode(24 * 2 * model_noise.ELECTRON * 2e-12)
+    terms = model.spectrum(frequency, inputs, 0.0, 85)
+    rms = model.band_rms(frequency, terms["pnp_shot"])
+    expected = white_through_electrode(24 * 2 * model.CHARGE * 2e-12)
     print(f"shot noise of 24 cells at 1 pA each way: {rms * 1e6:.5f} uVrms, closed form {expected * 1e6:.5f}")
     assert rms == pytest.approx(expected, rel=1e-3)
 
 
 def test_guard_noise_through_the_junctions():
     frequency, inputs = quiet_inputs(guard=np.full(len(CASE.grid()), CASE.GUARD_V))
-    terms = model_noise.spectrum(frequency, inputs, 8e-12, 85)
-    rms = model_noise.band_rms(frequency, terms["guard"])
+    terms = model.spectrum(frequency, inputs, 8e-12, 85)
+    rms = model.band_rms(frequency, terms["guard"])
     expected = white_through_electrode((CASE.GUARD_V * 8e-12) ** 2)
     print(f"1 uV/rtHz on the guard through 8 pS: {rms * 1e6:.6f} uVrms, closed form {expected * 1e6:.6f}")
     assert rms == pytest.approx(expected, rel=1e-3)
@@ -142,11 +142,11 @@ def test_whole_model_from_the_block_case():
     inputs = model_noise.read_block_noise(CASES)
     inputs.update(model_noise.electrode())
     inputs["pnp_count"] = 24
-    budget = model_noise.noise_budget(inputs["frequency"], inputs, 8e-12, 85)
+    budget = model.noise_budget(inputs["frequency"], inputs, 8e-12, 85)
     parts = {
         "electrode": electrode_thermal(85),
         "pnp_flicker": flicker_through_electrode(24 * CASE.KF * CASE.BASE_CURRENT_A ** CASE.AF),
-        "pnp_shot": white_through_electrode(24 * 2 * model_noise.ELECTRON * (CASE.BASE_CURRENT_A - CASE.COLLECTOR_CURRENT_A)),
+        "pnp_shot": white_through_electrode(24 * 2 * model.CHARGE * (CASE.BASE_CURRENT_A - CASE.COLLECTOR_CURRENT_A)),
         "guard": white_through_electrode((CASE.GUARD_V * 8e-12) ** 2),
         "preamp": CASE.PREAMP_V * math.sqrt(HIGH - LOW),
     }
@@ -218,7 +218,7 @@ def test_a_missing_or_garbled_block_file_fails(tmp_path, name, spoil, message):
 def test_run_fails_without_its_environment(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
-    assert model_noise.main(["run"]) != 0
+    assert model_bench.main([]) != 0
     error = capsys.readouterr().err
     print(error.strip())
     assert "SIGNOFF_DIR" in error
@@ -226,8 +226,8 @@ def test_run_fails_without_its_environment(monkeypatch, capsys):
 
 def test_a_simulation_error_fails(tmp_path):
     print("a deck that names an unknown subcircuit")
-    with pytest.raises(model_noise.NoiseModelError, match="ngspice failed"):
-        model_noise.simulate(tmp_path, "broken", "broken deck\nxmissing a b nothing_here\n.op\n.end\n")
+    with pytest.raises(model.ModelError, match="ngspice failed"):
+        model_bench.simulate(tmp_path, "broken", "broken deck\nxmissing a b nothing_here\n.op\n.end\n")
 
 
 # netlist reading
@@ -306,7 +306,6 @@ def test_the_decks_define_no_leaf_twice(tmp_path):
     header.write_text("* corner\n")
     spice_dir = ROOT / "spice"
     decks = model_noise.block_decks(header, netlist, spice_dir)
-    decks["junctions"] = model_noise.junction_deck(header.resolve(), netlist.resolve(), spice_dir.resolve())
     leaves = set(definitions(netlist.read_text()))
     assert leaves == set(LEAVES)
 
