@@ -130,6 +130,82 @@ longer fits those cells (a 53 % worst error), so the model's offset part is off,
 mean fails model_leak_hot by a factor of eleven. The unequal pair lags the guard by about
 11 mV below the pad, which forward biases every pnp cell and nearly triples the mean.
 
+Noise
+-----
+
+The model's input-referred noise at the pad is the sum of five terms. Each current noise
+reaches the pad through the electrode's impedance Z_e (1 Gohm parallel with 1 nF), because
+the pad's own admittance is far below the electrode's in the band:
+
+.. code-block:: text
+
+   S(f) = 4kT Re(Z_e) + |Z_e|^2 [ N KF I_B^AF / f + 2q N (I_B + I_C) + e_g(f)^2 g_j^2 ] + e_n(f)^2
+
+e_n is the preamplifier's input noise density from its own .noise run, with the bias block
+and the input held at 0.5 V. e_g is the guard buffer's output noise as a unity follower
+into 20 pF, from a run of its own, and g_j the pad-side junctions' conductance to the guard,
+from the leakage model at the sample's offset. KF and AF are read from the kit's card for
+pnp_05v5_W0p68L0p68, and I_B and I_C from a one-cell operating point with the emitter and
+base at 0.5 V. N is the number of pnp cells with the emitter on PAD or IN, counted in the
+extracted strings (24). ngspice places the base current's flicker and its shot noise between
+the internal base and emitter and the collector's shot noise between the internal collector
+and emitter. With the emitter at the base's level both currents are the N-well's leakage, so
+every one of these terms lands on the pad. The block decks are written by
+phalanxpad/model_noise.py and run by the model bench. The band is 0.5 to 100 Hz.
+
+The model bench at the four corners, beside the noise bench of the same `make model` run on
+2026-12-23 (uVrms):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Noise bench
+     - Model
+     - Preamplifier
+     - pnp flicker
+     - Electrode
+     - pnp shot
+     - Guard
+   * - tt
+     - 3.574
+     - 3.573
+     - 3.46
+     - 0.005
+     - 0.90
+     - 0.024
+     - 0.00006
+   * - ss_cold
+     - 3.297
+     - 3.296
+     - 3.18
+     - 0.0002
+     - 0.86
+     - 0.003
+     - 0.000004
+   * - ff_hot
+     - 4.589
+     - 4.588
+     - 3.95
+     - 1.90
+     - 0.98
+     - 0.92
+     - 0.008
+   * - fs_hot
+     - 4.525
+     - 4.524
+     - 3.88
+     - 1.90
+     - 0.98
+     - 0.92
+     - 0.007
+
+The preamplifier carries 74 % of the noise power at ff_hot and over 93 % at tt and ss_cold. At 85 C each pad-side
+pnp cell draws about 1.13 pA of base current, and its flicker and shot terms then add
+2.1 uVrms over the 24 cells. Without the shot term the model reads 2.1 % low at ff_hot and
+fs_hot. The guard's noise reaches the pad only through g_j (8.7 pS at ff_hot), so it is
+negligible. The model's spectrum at the noisiest corner is in build/model/noise_spectrum.png.
+
 Over temperature
 ----------------
 
