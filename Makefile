@@ -22,10 +22,13 @@ typ:
 	$(PYTHON) -m phalanxpad.plots leakage $(RUNS).sim.dc/spec/dc build/typ_leakage.png --floor $(FLOOR_FA)
 
 # Remake the committed plots in doc/.
-plots: gds
-	signoff sim $(CONFIG) dc --corner tt --samples 0
-	signoff sim $(CONFIG) compare --corner tt --at temp=27,85
+plots: gds compare
+	signoff sim $(CONFIG) dc --corner tt --samples 0 $(if $(JOBS),-j $(JOBS))
+	signoff sim $(CONFIG) noise loop --samples 0 --out build/signoff/plots.noise_loop $(if $(JOBS),-j $(JOBS))
 	$(PYTHON) -m phalanxpad.plots leakage $(RUNS).sim.dc/spec/dc doc/leakage_tt.png --compare $(RUNS).sim.compare/spec/compare --floor $(FLOOR_FA)
+	$(PYTHON) -m phalanxpad.plots temperature $(RUNS).sim.compare/spec/compare doc/leakage_temperature.png --floor $(FLOOR_FA)
+	$(PYTHON) -m phalanxpad.plots noise build/signoff/plots.noise_loop/spec/noise doc/noise_spectrum.png
+	$(PYTHON) -m phalanxpad.plots loop build/signoff/plots.noise_loop/spec/loop doc/guard_loop.png
 	@set -e; for cell in $(LAYOUTS); do $(PYTHON) -m phalanxpad.plots layout build/gds/$$cell.gds doc/$${cell}_layout.png 2>/dev/null; done
 
 # Print the open items whatever the sign-off ends in, and keep its status.
@@ -57,8 +60,10 @@ mc:
 	signoff sim $(CONFIG) dc $(if $(CORNER),--corner $(CORNER)) --samples $(SAMPLES) --seed $(SEED) --at vdd=$(VDD)
 	$(PYTHON) -m phalanxpad.stats $(RUNS).sim.dc/spec/dc
 
+# Run the plain pad beside phalanxpad across temperature and plot both.
 compare:
-	signoff sim $(CONFIG) compare --corner tt --at temp=0,27,85
+	signoff sim $(CONFIG) compare --corner tt --at temp=0,27,50,85 $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) -m phalanxpad.plots temperature $(RUNS).sim.compare/spec/compare build/compare_temperature.png --floor $(FLOOR_FA)
 
 # Run each block's shortest bench at the crossings outside the locked corners.
 crossings: gds
@@ -70,8 +75,13 @@ crossings: gds
 gmid:
 	$(PYTHON) -m phalanxpad.gmid
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# Write doc/datasheet.md from the last sign-off run and the model's summary.
+datasheet:
+	$(PYTHON) -m phalanxpad.datasheet --config $(CONFIG) --spec $(RUNS)/spec --summary build/model/summary.json \
+		--floor $(FLOOR_FA) --output doc/datasheet.md
 
 clean:
 	rm -rf build

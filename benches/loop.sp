@@ -70,4 +70,9 @@ let pm_guard_deg = 180 + phase_at_ugf_guard
 let pm_guard_open_deg = 180 + phase_at_ugf_open
 let pm_preamp_deg = 180 + phase_at_ugf_preamp
 print pm_guard_deg pm_guard_open_deg pm_preamp_deg
+
+* write both guard loops and the preamp loop against frequency
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt mag_guard phase_guard mag_open phase_open mag_preamp phase_preamp
 .endc

@@ -10,6 +10,13 @@ phalanxpad input-referred noise
 * drive the electrode source for .noise alone, so that no other bench sees an AC input
 alter @vel[acmag]=1
 run
+
+* write the spectra, input-referred and at the output
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise.txt inoise_spectrum onoise_spectrum
+
 setplot noise2
 let vn_uvrms = inoise_total * 1e6
 print vn_uvrms

@@ -179,3 +179,18 @@ def test_strings_leakage_is_the_worst_of_both_sweeps(tmp_path, order):
     print(f"order {order}: {figures}")
     assert figures["leak_max_fa"] == pytest.approx(150.0, rel=1e-9)
     assert figures["leak_mean_fa"] == pytest.approx((30 * 81 + 125 * 81) / 162, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, droop_mv", [("startup_droop.txt", 16.5), ("startup_rise.txt", 7.0)])
+def test_pad_droop_is_the_largest_excursion_either_way(name, droop_mv):
+    figures = measure.startup_figures(measure.read_table(CASES / name, STARTUP_COLUMNS), 1.8)
+    print(name, figures)
+    assert figures["pad_droop_mv"] == pytest.approx(droop_mv, rel=1e-6)
+    assert figures["guard_settled"] == 1.0
+    assert figures["ready_ms"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["idd_ua"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_pad_droop_is_printed(capsys):
+    assert measure.main(["startup", str(CASES / "startup_droop.txt"), "--vdd", "1.8"]) == 0
+    assert "pad_droop_mv = 16.5\n" in capsys.readouterr().out

@@ -1,0 +1,484 @@
+# Datasheet generator
+
+import argparse
+import csv
+import datetime
+import json
+import math
+import shutil
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class DatasheetError(Exception):
+    pass
+
+
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# blocks of each bench, in the words of the datasheet
+CHANNEL_CELLS = ["esd_strings", "guard_ota", "bias", "preamp_ota", "preamp_feedback"]
+BENCH_CELLS = {"compare": CHANNEL_CELLS + ["plain_pad"]}
+BLOCK_WORDS = {"preamp_ota": "preamp", "preamp_feedback": "preamp", "plain_pad": "the plain pad"}
+
+
+@dataclass
+class Entry:
+    row: str
+    parameter: str
+    conditions: str
+
+
+SECTIONS = [
+    ("Pad", [
+        Entry("leak_hot", "Pad leakage", "worst over 0.3 to 0.7 V, 85 C"),
+        Entry("leak_typ", "Pad leakage", "worst over 0.3 to 0.7 V, 27 C, 30 mismatch samples"),
+        Entry("leak_ratio", "Plain pad over phalanxpad, mean leakage", "27 C, plain pad of equal diode area"),
+        Entry("cpad", "Pad capacitance, guard following", "10 Hz, electrode at 0.5 V"),
+        Entry("cpad_held", "Pad capacitance, guard held (for reference)", "10 Hz, electrode at 0.5 V"),
+        Entry("noise", "Input-referred noise", "0.5 to 100 Hz, electrode and ESD network included, .noise estimate"),
+    ]),
+    ("Guard buffer", [
+        Entry("offset_sigma", "Offset, standard deviation", "GUARD - PAD at 0.5 V, 30 mismatch samples, untrimmed"),
+        Entry("track_slow_cold", "Tracking error", "|GUARD - PAD| at 0.3 V and 0.7 V, 30 mismatch samples"),
+        Entry("track_low_hot", "Tracking error", "|GUARD - PAD| at 0.3 V"),
+        Entry("pm_guard", "Phase margin", "20 pF guard pad load"),
+        Entry("gpad_source", "Guard pad drive, sourced", "DC current out of GPAD with GPAD within 10 mV of the pad at 0.5 V"),
+        Entry("gpad_sink", "Guard pad drive, sunk", "DC current into GPAD with GPAD within 10 mV of the pad at 0.5 V"),
+    ]),
+    ("Preamplifier", [
+        Entry("gain_typ", "Gain", "pad within 30 mV of the 0.5 V reference"),
+        Entry("gain", "Gain", "pad within 30 mV of the 0.5 V reference"),
+        Entry("pm_preamp", "Phase margin", "closed-loop gain of 10, 10 pF load"),
+    ]),
+    ("Supply and start-up", [
+        Entry("idd", "Supply current", "whole channel, settled after start-up"),
+        Entry("startup", "Start-up time", "supply passing 90 % until the guard stays within 1 mV of the pad, 1 ms ramp"),
+        Entry("pad_droop", "Pad droop at power-up", "largest excursion of the pad from its starting level, 1 ms ramp, electrode charged"),
+    ]),
+]
+
+PLOTS = [
+    ("leakage_tt.png", "Pad leakage of phalanxpad and of the plain pad against the electrode voltage, tt, 27 C and 85 C"),
+    ("leakage_temperature.png", "Mean pad leakage of phalanxpad and of the plain pad, and their ratio, against temperature, tt"),
+    ("noise_spectrum.png", "Input-referred noise density of the channel at each corner (.noise estimate)"),
+    ("guard_loop.png", "Guard loop gain and phase at each corner, with the 20 pF guard pad and with GPAD open"),
+    ("esd_strings_layout.png", "Layout of esd_strings"),
+    ("guard_ota_layout.png", "Layout of guard_ota"),
+]
+MODEL_PLOTS = {
+    "temperature": ("model_leakage_temperature.png", "Pad leakage from the model against temperature"),
+    "noise": ("model_noise_spectrum.png", "Noise spectrum from the model"),
+}
+
+DESCRIPTION = """\
+# phalanxpad datasheet
+
+phalanxpad is the input pad and electrode channel of a dry-electrode biopotential chip on
+SKY130. The electrode lands on a pad protected by two-diode ESD strings. A unity-gain guard
+buffer follows the protected input and drives the centre of every string, so the pad-side
+diodes see only the buffer's tracking error and the pad leaks femtoamperes where a plain
+double-diode pad leaks picoamperes when hot. The same buffer drives the guard pad GPAD, which
+you connect to the board's guard trace around the electrode's input. A two-stage
+preamplifier amplifies the protected input by 10 about the reference VREF, and a
+beta-multiplier biases both amplifiers. The channel is continuous-time and always on.
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| PAD | input | 0.3 to 0.7 V in operation, clamped to VSS and VDD by the ESD strings | Electrode input |
+| GPAD | output | follows PAD, 20 pF load, drive as in the table below | Guard pad for the board's guard trace, 500 ohm from the guard buffer |
+| VREF | input | 0.5 V from a buffered reference | Reference of the preamplifier |
+| OUT | output | 0.2 to 0.8 V, 10 pF load | Preamplifier output, 10 x (PAD - VREF) + VREF |
+| VDD | supply | 1.62 to 1.98 V | Supply |
+| VSS | ground | 0 V | Ground and substrate |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | 0 to 85 C |
+| Electrode | 1 Gohm in parallel with 1 nF |
+| PAD, signal range | 0.3 to 0.7 V |
+| PAD, range of the gain figures | within 30 mV of VREF |
+| GPAD load | 20 pF |
+| OUT load | 10 pF |
+| VREF source | 0.5 V through 100 ohm |
+"""
+
+NOT_MODELLED = """\
+## What the figures do not include
+
+- Gate tunnelling current. The kit's 1.8 V MOSFET models have none (igcmod = igbmod = 0), so
+  the current into the gates of the buffer and preamplifier inputs on IN is not in any
+  leakage figure.
+- ESD robustness. No SPICE model here predicts the strings' survival of a zap, and the HBM
+  stress bench is later work.
+- The board's own leakage. Every figure is the chip's, with the electrode as its only
+  source. Leakage across the board's surface, and the guard trace's own leakage to other
+  nets, which GPAD must supply within its drive, are yours to add.
+"""
+
+
+def _fail(message):
+    raise DatasheetError(message)
+
+
+def read_config(path):
+    """A sign-off configuration with its included files merged, as the sign-off reads it."""
+    path = Path(path)
+    if not path.is_file():
+        _fail(f"{path}: no configuration")
+    root = path.resolve().parent.parent
+    config = tomllib.loads(path.read_text())
+    included = config.pop("include", None)
+    for name in [included] if isinstance(included, str) else included or []:
+        part = root / name
+        if not part.is_file():
+            _fail(f"{path}: included {name} is missing")
+        for key, value in tomllib.loads(part.read_text()).items():
+            if isinstance(value, list) and isinstance(config.get(key), list):
+                config[key] = value + config[key]
+            else:
+                config.setdefault(key, value)
+    return config
+
+
+def read_table(path):
+    """Limit, unit and status of each row of the sign-off's spec/table.md, by its about text."""
+    path = Path(path)
+    if not path.is_file():
+        _fail(f"{path}: no sign-off table")
+    rows = {}
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        _fail(f"{path}: no rows in the table")
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    if cells[0] != TABLE_HEADER:
+        _fail(f"{path}: the header is not {' | '.join(TABLE_HEADER)}")
+    for number, row in enumerate(cells[2:], 3):
+        if len(row) != len(TABLE_HEADER) or not lines[number - 1].startswith("|"):
+            _fail(f"{path}:{number}: {len(row)} cells where the header names {len(TABLE_HEADER)}")
+        rows[row[0]] = dict(zip(TABLE_HEADER, row))
+    return rows
+
+
+def read_values(path):
+    """Every value of the sign-off's spec/values.csv, by row, in the order written."""
+    path = Path(path)
+    if not path.is_file():
+        _fail(f"{path}: no values file")
+    values = {}
+    with open(path, newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header != VALUES_HEADER:
+            _fail(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+        for number, record in enumerate(reader, 2):
+            if len(record) != len(VALUES_HEADER):
+                _fail(f"{path}:{number}: {len(record)} fields where the header names {len(VALUES_HEADER)}")
+            row, where, text, unit, netlist = record
+            try:
+                value = float(text)
+            except ValueError:
+                _fail(f"{path}:{number}: '{text}' is not a number")
+            if not math.isfinite(value):
+                _fail(f"{path}:{number}: the value is not finite")
+            values.setdefault(row, []).append({"where": where, "value": value, "unit": unit, "netlist": netlist})
+    if not values:
+        _fail(f"{path}: no values")
+    return values
+
+
+def _number(data, key, where):
+    value = data.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        _fail(f"{where}: {key} must be a finite number, not {value!r}")
+    return float(value)
+
+
+def _text(data, key, where):
+    value = data.get(key)
+    if not isinstance(value, str) or not value.strip():
+        _fail(f"{where}: {key} must be a text")
+    return value
+
+
+def _object(data, key, where):
+    value = data.get(key)
+    if not isinstance(value, dict):
+        _fail(f"{where}: {key} must be an object")
+    return value
+
+
+def _records(data, key, where, fields, texts=()):
+    value = data.get(key)
+    if not isinstance(value, list) or not value:
+        _fail(f"{where}: {key} must be a list of one or more entries")
+    for index, record in enumerate(value):
+        if not isinstance(record, dict):
+            _fail(f"{where}: {key}[{index}] must be an object")
+        for field in texts:
+            _text(record, field, f"{where}: {key}[{index}]")
+        for field in fields:
+            _number(record, field, f"{where}: {key}[{index}]")
+    return value
+
+
+def read_summary(path):
+    """build/model/summary.json, every key checked."""
+    path = Path(path)
+    if not path.is_file():
+        _fail(f"{path}: no model summary (make model writes it)")
+    try:
+        summary = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        _fail(f"{path}: not JSON ({error})")
+    if not isinstance(summary, dict):
+        _fail(f"{path}: not a JSON object")
+    where = str(path)
+    _text(summary, "generator", where)
+    _text(summary, "run", where)
+    paired = _object(summary, "paired", where)
+    _text(paired, "corner", f"{where}: paired")
+    for key in ["temp_c", "samples", "model_mean_fa", "spice_mean_fa", "agreement_pct", "model_offset_part_fa",
+                "spice_offset_part_fa", "offset_agreement_pct"]:
+        _number(paired, key, f"{where}: paired")
+    _records(summary, "temperature", where, ["temp_c", "mean_fa", "max_fa_median", "max_fa_p99"])
+    expected = _object(summary, "yield", where)
+    for key in ["temp_c", "limit_fa", "draws", "offset_sigma_mv", "yield_pct"]:
+        _number(expected, key, f"{where}: yield")
+    _records(summary, "noise", where, ["model_uvrms", "bench_uvrms"], texts=["corner"])
+    plots = _object(summary, "plots", where)
+    for key in MODEL_PLOTS:
+        _text(plots, key, f"{where}: plots")
+    return summary
+
+
+def _format(value):
+    if value is None:
+        return "–"
+    return f"{value:.4g}"
+
+
+def _corner_of(where):
+    return where.replace(",", " ").split()[0]
+
+
+def _corner_words(corners):
+    if len(corners) == 4:
+        return "every corner"
+    if len(corners) == 1:
+        return corners[0]
+    return ", ".join(corners[:-1]) + " and " + corners[-1]
+
+
+def spread(records):
+    """Least, typical (tt) and greatest value of a row over its corners or samples.
+
+    A row of mismatch samples at tt takes the samples' mean as its typical value. A row with a
+    single value shows it as typical when it is at tt, and as least and greatest otherwise.
+    """
+    values = [record["value"] for record in records]
+    at_typical = [record["value"] for record in records if _corner_of(record["where"]) == "tt"]
+    typical = sum(at_typical) / len(at_typical) if at_typical else None
+    if len(values) == 1:
+        return (None, typical, None) if typical is not None else (values[0], None, values[0])
+    return min(values), typical, max(values)
+
+
+def views(config, bench, netlist):
+    """Which blocks of a bench's runs came from the extracted layout and which from the schematic."""
+    if netlist not in ("schematic", "extracted", "layout"):
+        _fail(f"netlist '{netlist}' is neither schematic nor extracted")
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    cells = BENCH_CELLS.get(bench, CHANNEL_CELLS)
+    listed = set(config.get("library", {}).get("cells", []))
+    unknown = [cell for cell in cells if cell not in listed]
+    if unknown:
+        _fail(f"the configuration lists no cell {', '.join(unknown)}")
+    extracted = _join_blocks([cell for cell in cells if cell in drawn])
+    schematic = _join_blocks([cell for cell in cells if cell not in drawn])
+    if netlist != "schematic" or not schematic:
+        return "extracted layout"
+    if not extracted:
+        return "schematic"
+    return f"extracted {extracted}, schematic {schematic}"
+
+
+def _join_blocks(cells):
+    words = []
+    for cell in cells:
+        word = BLOCK_WORDS.get(cell, cell)
+        if word not in words:
+            words.append(word)
+    if len(words) <= 1:
+        return "".join(words)
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def characteristics(config, table, values):
+    """Lines of the electrical characteristics, one table a section."""
+    specs = {spec["name"]: spec for spec in config.get("spec", [])}
+    lines = []
+    for title, entries in SECTIONS:
+        lines += [f"### {title}", "",
+                  "| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | Source |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for entry in entries:
+            spec = specs.get(entry.row)
+            if spec is None:
+                _fail(f"the configuration has no row {entry.row}")
+            row = table.get(spec["about"])
+            if row is None:
+                _fail(f"the sign-off table has no row '{spec['about']}' ({entry.row})")
+            records = values.get(entry.row)
+            if not records:
+                _fail(f"the values file has no value of row {entry.row}")
+            unit = spec.get("unit", "")
+            for record in records:
+                if record["unit"] != unit:
+                    _fail(f"row {entry.row} is in {record['unit']} in the values file and in {unit} in the configuration")
+            if row["Unit"] != unit:
+                _fail(f"row {entry.row} is in {row['Unit']} in the sign-off table and in {unit} in the configuration")
+            if len({record["netlist"] for record in records}) != 1:
+                _fail(f"row {entry.row} mixes netlists")
+            least, typical, greatest = spread(records)
+            corners = list(dict.fromkeys(_corner_of(record["where"]) for record in records))
+            conditions = f"{entry.conditions}, {_corner_words(corners)}"
+            if "samples" in spec and typical is not None and len(records) > 1:
+                conditions += ", typical is the mean of the samples"
+            limit = "none" if row["Limit"] == "no limit" else row["Limit"]
+            if spec.get("stretch") and limit != "none":
+                limit += " (stretch)"
+            status = row["Status"]
+            if not (status.startswith("met") or status.startswith("measured")):
+                limit += f" ({status})"
+            bench = spec["figure"].split(".")[0]
+            lines.append(f"| {entry.parameter} | {conditions} | {_format(least)} | {_format(typical)} | "
+                         f"{_format(greatest)} | {unit} | {limit} | A | {views(config, bench, records[0]['netlist'])} |")
+        lines.append("")
+    return lines
+
+
+def agreement_limit(config):
+    """The bound of the model's agreement goal, in percent."""
+    for goal in config.get("goal", []):
+        if goal.get("figure") == "model_agreement_pct" and "max" in goal:
+            return goal["max"]
+    _fail("the configuration has no goal model_agreement_pct with a max")
+
+
+def model_section(summary, limit_pct):
+    paired, expected = summary["paired"], summary["yield"]
+    lines = [
+        "### Model of leakage and noise", "",
+        f"The model is paired with the transistors sample by sample over {paired['samples']:g} mismatch samples at "
+        f"{paired['corner']}, {paired['temp_c']:g} C. Its figures come from run B.", "",
+        "| Parameter | Model | Transistors | Agreement | Limit | Unit | Run | Source |",
+        "|---|---|---|---|---|---|---|---|",
+        f"| Mean pad leakage over 0.3 to 0.7 V | {_format(paired['model_mean_fa'])} | {_format(paired['spice_mean_fa'])} | "
+        f"{_format(paired['agreement_pct'])} % | within {limit_pct:g} % | fA | B | model against the transistors |",
+        f"| Part of the mean leakage that depends on the offset | {_format(paired['model_offset_part_fa'])} | "
+        f"{_format(paired['spice_offset_part_fa'])} | {_format(paired['offset_agreement_pct'])} % | none | fA | B | "
+        "model against the transistors |",
+        "",
+        f"At {expected['temp_c']:g} C the model draws {expected['draws']:g} channels with an offset sigma of "
+        f"{_format(expected['offset_sigma_mv'])} mV, and {_format(expected['yield_pct'])} % of them leak at most "
+        f"{expected['limit_fa']:g} fA over the input range.", "",
+        "| Temperature (C) | Mean leakage (fA) | Worst over the range, median (fA) | Worst over the range, 99th percentile (fA) | Run | Source |",
+        "|---|---|---|---|---|---|",
+    ]
+    for point in summary["temperature"]:
+        lines.append(f"| {point['temp_c']:g} | {_format(point['mean_fa'])} | {_format(point['max_fa_median'])} | "
+                     f"{_format(point['max_fa_p99'])} | B | model |")
+    lines += ["", "| Corner | Noise, model (uVrms) | Noise, .noise bench (uVrms) | Run | Source |", "|---|---|---|---|---|"]
+    for point in summary["noise"]:
+        lines.append(f"| {point['corner']} | {_format(point['model_uvrms'])} | {_format(point['bench_uvrms'])} | B | model |")
+    return lines + [""]
+
+
+def run_date(path):
+    stamp = Path(path).stat().st_mtime
+    return datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
+
+
+def corners_table(config):
+    lines = ["| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |", "|---|---|---|---|---|"]
+    for corner in config.get("corner", []):
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
+                     f"{corner.get('res', 'typical')} |")
+    return lines
+
+
+def write_datasheet(config_path, spec_folder, summary_path, output, command, floor_fa=None):
+    config = read_config(config_path)
+    spec_folder = Path(spec_folder)
+    table = read_table(spec_folder / "table.md")
+    values = read_values(spec_folder / "values.csv")
+    summary = read_summary(summary_path)
+    output = Path(output)
+    folder = output.parent
+
+    # check every plot before anything is written
+    missing = [name for name, _ in PLOTS if not (folder / name).is_file()]
+    missing += [summary["plots"][key] for key in MODEL_PLOTS if not Path(summary["plots"][key]).is_file()]
+    if missing:
+        _fail(f"no plot {', '.join(missing)}")
+
+    date = run_date(spec_folder / "values.csv")
+    signoff_command = f"signoff run {config_path}"
+    lines = [f"<!-- Generated by {command}. Do not edit: run make datasheet again. -->", "", DESCRIPTION]
+    lines += ["## Electrical characteristics", "",
+              "The sign-off figures are taken at the corners below. Min and Max are the least and greatest "
+              "value over the corners or mismatch samples of a row, and Typ is the value at tt. A dash stands "
+              "where a row has no such value, for example a row held at a single corner. The Source column "
+              "names the blocks that the row's runs took from the extracted layout and those taken from the "
+              "schematic with estimated wire loads.", ""]
+    lines += corners_table(config) + [""]
+    lines += ["| Run | Command | Date | Tables |", "|---|---|---|---|",
+              f"| A | `{signoff_command}` | {date} | {spec_folder}/table.md, values.csv |",
+              f"| B | `{summary['generator']}` | {summary['run']} | {summary_path} |", ""]
+    lines += characteristics(config, table, values)
+    lines += model_section(summary, agreement_limit(config))
+    if floor_fa:
+        lines += [f"At 0 C and 27 C the leakage benches resolve better than {floor_fa:g} fA, so every leakage "
+                  "figure there is the pad's own.", ""]
+    lines += [NOT_MODELLED, "## Plots", ""]
+    for name, caption in PLOTS:
+        lines += [f"![{caption}]({name})", "", caption + ".", ""]
+
+    # copy the model's plots beside the datasheet
+    for key, (name, caption) in MODEL_PLOTS.items():
+        shutil.copyfile(summary["plots"][key], folder / name)
+        print(f"copied {summary['plots'][key]} to {folder / name}")
+        lines += [f"![{caption}]({name})", "", f"{caption} (run B).", ""]
+    output.write_text("\n".join(lines).rstrip() + "\n")
+    print(f"wrote {output} from run A of {date} and run B ({summary['run']})")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(description="Datasheet of phalanxpad from the latest sign-off and model runs.")
+    parser.add_argument("--config", default="signoff/phalanxpad.toml")
+    parser.add_argument("--spec", default="build/signoff/phalanxpad/spec", help="spec folder of the sign-off run")
+    parser.add_argument("--summary", default="build/model/summary.json")
+    parser.add_argument("--floor", type=float, default=None, help="resolution of the leakage benches, in fA")
+    parser.add_argument("--output", default="doc/datasheet.md")
+    args = parser.parse_args(argv)
+    command = "make datasheet (python3 -m phalanxpad.datasheet " + " ".join(argv) + ")"
+    try:
+        write_datasheet(args.config, args.spec, args.summary, args.output, command, args.floor)
+    except (DatasheetError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
