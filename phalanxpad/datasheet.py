@@ -5,6 +5,7 @@ import csv
 import datetime
 import json
 import math
+import re
 import shutil
 import sys
 import tomllib
@@ -34,17 +35,17 @@ class Entry:
 
 SECTIONS = [
     ("Pad", [
-        Entry("leak_hot", "Pad leakage", "worst over 0.3 to 0.7 V, 85 C"),
-        Entry("leak_typ", "Pad leakage", "worst over 0.3 to 0.7 V, 27 C, 30 mismatch samples"),
+        Entry("leak_hot", "Pad leakage", "worst over 0.3 to 0.7 V, 85 C with the process and supply of {corners}"),
+        Entry("leak_typ", "Pad leakage", "worst over 0.3 to 0.7 V, 27 C"),
         Entry("leak_ratio", "Plain pad over phalanxpad, mean leakage", "27 C, plain pad of equal diode area"),
         Entry("cpad", "Pad capacitance, guard following", "10 Hz, electrode at 0.5 V"),
         Entry("cpad_held", "Pad capacitance, guard held (for reference)", "10 Hz, electrode at 0.5 V"),
         Entry("noise", "Input-referred noise", "0.5 to 100 Hz, electrode and ESD network included, .noise estimate"),
     ]),
     ("Guard buffer", [
-        Entry("offset_sigma", "Offset, standard deviation", "GUARD - PAD at 0.5 V, 30 mismatch samples, untrimmed"),
-        Entry("track_slow_cold", "Tracking error", "|GUARD - PAD| at 0.3 V and 0.7 V, 30 mismatch samples"),
-        Entry("track_low_hot", "Tracking error", "|GUARD - PAD| at 0.3 V"),
+        Entry("offset_sigma", "Offset, standard deviation", "GUARD - PAD at 0.5 V, untrimmed"),
+        Entry("track_slow_cold", "Tracking error", "GUARD - PAD, magnitude at 0.3 V and 0.7 V"),
+        Entry("track_low_hot", "Tracking error", "GUARD - PAD, magnitude at 0.3 V"),
         Entry("pm_guard", "Phase margin", "20 pF guard pad load"),
         Entry("gpad_source", "Guard pad drive, sourced", "DC current out of GPAD with GPAD within 10 mV of the pad at 0.5 V"),
         Entry("gpad_sink", "Guard pad drive, sunk", "DC current into GPAD with GPAD within 10 mV of the pad at 0.5 V"),
@@ -292,6 +293,16 @@ def spread(records):
     return min(values), typical, max(values)
 
 
+def sample_count(row, records):
+    """Mismatch samples behind a row: one value a sample, or a statistic that names its count."""
+    found = re.search(r"of (\d+) samples", records[0]["where"])
+    if len(records) == 1 and found:
+        return int(found.group(1))
+    if not all(re.search(r" sample \d+$", record["where"]) for record in records):
+        _fail(f"row {row} holds mismatch samples, but its values are not one a sample")
+    return len(records)
+
+
 def views(config, bench, netlist):
     """Which blocks of a bench's runs came from the extracted layout and which from the schematic."""
     if netlist not in ("schematic", "extracted", "layout"):
@@ -350,9 +361,13 @@ def characteristics(config, table, values):
                 _fail(f"row {entry.row} mixes netlists")
             least, typical, greatest = spread(records)
             corners = list(dict.fromkeys(_corner_of(record["where"]) for record in records))
-            conditions = f"{entry.conditions}, {_corner_words(corners)}"
-            if "samples" in spec and typical is not None and len(records) > 1:
-                conditions += ", typical is the mean of the samples"
+            conditions = entry.conditions.format(corners=_corner_words(corners))
+            if "{corners}" not in entry.conditions:
+                conditions += f", at {_corner_words(corners)}"
+            if "samples" in spec:
+                conditions += f" over {sample_count(entry.row, records)} mismatch samples"
+                if typical is not None and len(records) > 1:
+                    conditions += ", Typ is their mean"
             limit = "none" if row["Limit"] == "no limit" else row["Limit"]
             if spec.get("stretch") and limit != "none":
                 limit += " (stretch)"
@@ -450,14 +465,16 @@ def write_datasheet(config_path, spec_folder, summary_path, output, command, flo
         lines += [f"At 0 C and 27 C the leakage benches resolve better than {floor_fa:g} fA, so every leakage "
                   "figure there is the pad's own.", ""]
     lines += [NOT_MODELLED, "## Plots", ""]
+    lines += ["The plots in this folder are made by `make plots` from its own runs of the benches, with the same "
+              "blocks extracted as in run A. The model's plots are copied from run B.", ""]
     for name, caption in PLOTS:
-        lines += [f"![{caption}]({name})", "", caption + ".", ""]
+        lines += [f"![{caption}]({name})", "", f"*{caption}.*", ""]
 
     # copy the model's plots beside the datasheet
     for key, (name, caption) in MODEL_PLOTS.items():
         shutil.copyfile(summary["plots"][key], folder / name)
         print(f"copied {summary['plots'][key]} to {folder / name}")
-        lines += [f"![{caption}]({name})", "", f"{caption} (run B).", ""]
+        lines += [f"![{caption}]({name})", "", f"*{caption} (run B).*", ""]
     output.write_text("\n".join(lines).rstrip() + "\n")
     print(f"wrote {output} from run A of {date} and run B ({summary['run']})")
 

@@ -1,0 +1,22 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Pad leakage, worst over 0.3 to 0.7 V, at 85 C | at most 2000 | 80 | fA | ff_hot temp=85 | 50 | 80 | met on the schematic |
+| Pad leakage, worst over 0.3 to 0.7 V and 30 mismatch samples, 27 C | at most 100 | 0.4 | fA | tt sample 1 | 0.1 | 0.4 | met on the schematic |
+| Guard buffer offset at 0.5 V, standard deviation over 30 mismatch samples, untrimmed | at most 2.5 | 1.25 | mV | tt, sigma of 3 samples | 1.25 | 1.25 | met on the schematic |
+| Guard tracking error at 0.3 V and 0.7 V, every mismatch sample, ss 1.62 V 0 C | at most 10 | 5.5 | mV | ss_cold sample 2 | 2.5 | 5.5 | met on the schematic |
+| Channel input-referred noise, 0.5 to 100 Hz, electrode and ESD network included (.noise estimate) | at most 8 | 4.5 | uVrms | ff_hot | 3.25 | 4.5 | met on the schematic |
+| Guard buffer phase margin into the 20 pF guard pad load | at least 60 | 89.5 | deg | ss_cold | 89.5 | 90.5 | met on the schematic |
+| Preamplifier phase margin at a closed-loop gain of 10 | at least 60 | 82 | deg | ff_hot | 82 | 86.5 | met on the schematic |
+| Time after the supply passes 90 % until the guard stays within 1 mV of the pad, 1 ms supply ramp, electrode charged | at most 5 | 0.0095 | ms | ss_cold | 0.0042 | 0.0095 | met on the schematic |
+| Supply current, whole channel, settled after start-up | at most 50 | 24.5 | uA | tt | 24.5 | 24.5 | met on the schematic |
+| Channel gain, pad within 30 mV of the 0.5 V reference, typical | at least 9.9, at most 10.1 | 9.975 | V/V | tt | 9.975 | 9.975 | met on the schematic |
+| Channel gain, pad within 30 mV of the 0.5 V reference | at least 9.8, at most 10.2 | 9.95 | V/V | fs_hot | 9.95 | 9.98 | met on the schematic |
+| Mean leakage of the plain double-diode pad of equal diode area over that of phalanxpad, 27 C | at least 7.5 | 262 | x | tt | 262 | 262 | met on the schematic (stretch) |
+| Mean pad leakage over 0.3 to 0.7 V from the model, mean of 30 mismatch samples, 85 C | no limit |  | fA |  |  |  | not measured (stretch) |
+| Mean pad leakage over 0.3 to 0.7 V from the transistors, paired with the model sample by sample, 85 C | no limit |  | fA |  |  |  | not measured (stretch) |
+| Guard tracking error at 0.3 V, fs and ff at 85 C (project row) | at most 10 | 4 | mV | fs_hot | 2 | 4 | met on the schematic |
+| Pad capacitance at 10 Hz with the guard following, electrode at 0.5 V (project row) | no limit | 66 | fF | tt | 66 | 82 | measured on the schematic (stretch) |
+| Pad capacitance at 10 Hz with the guard held at its operating point, electrode at 0.5 V (project row) | no limit | 575 | fF | tt | 531 | 649 | measured on the schematic (stretch) |
+| Guard pad drive, the DC current out of GPAD at which GPAD leaves 10 mV of the pad at 0.5 V, load ramped over 2 ms (project row) | no limit | 0.2 | uA | tt | 0.18 | 0.205 | measured on the schematic (stretch) |
+| Guard pad drive, the DC current into GPAD at which GPAD leaves 10 mV of the pad at 0.5 V, load ramped over 2 ms (project row) | no limit | 0.215 | uA | tt | 0.19 | 0.24 | measured on the schematic (stretch) |
+| Largest excursion of the pad from its starting level during power-up, 1 ms supply ramp, electrode charged (project row) | no limit | 1.75 | mV | tt | 0.75 | 16.25 | measured on the schematic (stretch) |
