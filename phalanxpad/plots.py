@@ -155,7 +155,7 @@ def temperature_plot(compare_folder, output, floor_fa):
 
 def _corner_runs(folder, name):
     """Waveform files of a bench by corner, named by their run folders."""
-    paths = sorted(Path(folder).glob(f"*/{name}"))
+    paths = sorted(Path(folder).glob(f"*/{name}"), key=lambda path: (path.parent.name != "tt", path.parent.name))
     if not paths:
         raise measure.ExtractionError(f"{folder}: no {name}")
     return [(path.parent.name, path) for path in paths]
@@ -167,6 +167,10 @@ def noise_plot(noise_folder, output):
     for corner, path in _corner_runs(noise_folder, "noise.txt"):
         table = measure.read_table(path, ["frequency", "inoise_spectrum"])
         axes.loglog(table["frequency"], table["inoise_spectrum"] * 1e9, label=corner)
+    from matplotlib.ticker import FuncFormatter
+
+    axes.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    axes.yaxis.set_minor_formatter(FuncFormatter(lambda value, _: f"{value:g}" if f"{value:g}"[0] in "25" else ""))
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (nV/√Hz)")
     axes.set_title("channel noise, electrode at 0.5 V (.noise estimate)", fontsize=8)

@@ -1,0 +1,48 @@
+# Plot tests
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from phalanxpad import measure, plots
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def compare_runs(folder, temperatures):
+    for temperature in temperatures:
+        run = folder / f"tt_temp_{temperature}"
+        run.mkdir(parents=True)
+        (run / "run.sp").write_text(f"* run at tt, 1.8 V, {temperature} C\n.temp {temperature}\n")
+        shutil.copyfile(CASES / "compare_known.txt", run / "compare.txt")
+
+
+def test_temperature_points_are_sorted_and_read_by_the_bench_method(tmp_path):
+    compare_runs(tmp_path, [85, 0, 27])
+    points = plots.compare_points(tmp_path)
+    print(points)
+    assert [temperature for temperature, _ in points] == [0.0, 27.0, 85.0]
+    assert points[0][1]["ratio"] == pytest.approx(60.0, rel=1e-6)
+
+
+def test_temperature_plot_is_written(tmp_path, capsys):
+    compare_runs(tmp_path / "runs", [0, 85])
+    output = tmp_path / "leakage_temperature.png"
+    plots.temperature_plot(tmp_path / "runs", output, 5.0)
+    assert output.stat().st_size > 1000
+    printed = capsys.readouterr().out
+    assert "ratio" in printed and "wrote" in printed
+
+
+def test_temperature_plot_needs_two_temperatures(tmp_path):
+    compare_runs(tmp_path, [27])
+    with pytest.raises(measure.ExtractionError, match="two or more"):
+        plots.temperature_plot(tmp_path, tmp_path / "out.png", 0.001)
+
+
+@pytest.mark.parametrize("kind, name", [("noise", "noise.txt"), ("loop", "loop.txt")])
+def test_a_spectrum_plot_without_waveforms_fails(tmp_path, kind, name):
+    (tmp_path / "tt").mkdir()
+    assert plots.main([kind, str(tmp_path), str(tmp_path / "out.png")]) == 1
+    assert not (tmp_path / "out.png").exists()
