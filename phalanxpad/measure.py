@@ -168,6 +168,7 @@ def startup_figures(table, vdd):
     bias_ready = _last_crossing(time[after], wander[after])
     if bias_ready is None:
         raise ExtractionError("the supply current is still more than 5 % off its mean of the last 1 ms")
+
     # take the pad's largest excursion from its starting level, either way
     pad = table["v(pad)"]
     droop = float(np.abs(pad - pad[0]).max())
