@@ -91,7 +91,7 @@ beta-multiplier biases both amplifiers. The channel is continuous-time and alway
 
 | Pin | Direction | Range | Function |
 |---|---|---|---|
-| PAD | input | 0.3 to 0.7 V in operation, clamped to VSS and VDD by the ESD strings | Electrode input |
+| PAD | input | 0.3 to 0.7 V in operation, protected to VDD and VSS by the ESD strings | Electrode input |
 | GPAD | output | follows PAD, 20 pF load, drive as in the table below | Guard pad for the board's guard trace, 500 ohm from the guard buffer |
 | VREF | input | 0.5 V from a buffered reference | Reference of the preamplifier |
 | OUT | output | 0.2 to 0.8 V, 10 pF load | Preamplifier output, 10 x (PAD - VREF) + VREF |
@@ -315,11 +315,28 @@ def views(config, bench, netlist):
         _fail(f"the configuration lists no cell {', '.join(unknown)}")
     extracted = _join_blocks([cell for cell in cells if cell in drawn])
     schematic = _join_blocks([cell for cell in cells if cell not in drawn])
-    if netlist != "schematic" or not schematic:
+    if netlist != "schematic":
         return "extracted layout"
-    if not extracted:
+    if not extracted or not schematic:
         return "schematic"
     return f"extracted {extracted}, schematic {schematic}"
+
+
+def check_run_views(config, run_folder):
+    """Hold the drawn cells of the configuration to the netlists that the run simulated, where it kept them."""
+    netlists = Path(run_folder) / "netlists"
+    if not netlists.is_dir():
+        return
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    for cell in config.get("library", {}).get("cells", []):
+        if (netlists / f"{cell}.schematic.spice").is_file():
+            took = "schematic"
+        elif (netlists / f"{cell}.spice").is_file():
+            took = "layout"
+        else:
+            _fail(f"{netlists}: no netlist of {cell}")
+        if (took == "layout") != (cell in drawn):
+            _fail(f"the run took {cell} from its {took}, which the configuration no longer does: run the sign-off again")
 
 
 def _join_blocks(cells):
@@ -436,6 +453,7 @@ def write_datasheet(config_path, spec_folder, summary_path, output, command, flo
     spec_folder = Path(spec_folder)
     table = read_table(spec_folder / "table.md")
     values = read_values(spec_folder / "values.csv")
+    check_run_views(config, spec_folder.parent)
     summary = read_summary(summary_path)
     output = Path(output)
     folder = output.parent

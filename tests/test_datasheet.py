@@ -241,3 +241,20 @@ def test_a_mismatch_row_without_its_samples_fails(inputs, capsys):
     path = inputs["spec"] / "values.csv"
     path.write_text(path.read_text().replace("leak_typ,tt sample 2,", "leak_typ,tt,"))
     fails(inputs, capsys, "row leak_typ holds mismatch samples")
+
+
+def run_netlists(inputs, schematic):
+    netlists = inputs["spec"].parent / "netlists"
+    netlists.mkdir()
+    for cell in ["esd_strings", "guard_ota", "bias", "preamp_ota", "preamp_feedback", "plain_pad"]:
+        (netlists / (f"{cell}.schematic.spice" if cell in schematic else f"{cell}.spice")).write_text("")
+
+
+def test_the_run_netlists_agree_with_the_configuration(inputs):
+    run_netlists(inputs, ["bias", "preamp_ota", "preamp_feedback", "plain_pad"])
+    assert generate(inputs) == 0
+
+
+def test_a_run_on_other_views_fails(inputs, capsys):
+    run_netlists(inputs, ["esd_strings", "bias", "preamp_ota", "preamp_feedback", "plain_pad"])
+    fails(inputs, capsys, "the run took esd_strings from its schematic")
