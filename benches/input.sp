@@ -10,7 +10,7 @@ igpad gpad vss dc 0 pwl(0 0 2m {load_ua * 1u})
 .option noinit
 
 * guard held at its operating point for the second ac run
-* 1 F is far below the buffer's output impedance at 10 Hz, and open at dc.
+* At 10 Hz 1 F is a short beside the buffer's output impedance, and it is open at dc.
 chold xchip.guard vss 1e-30
 
 .control

@@ -216,3 +216,27 @@ cards predict, on top of about 0.02 fA with the guard equal to the pad.
 
 Note that any new bench which reads a pad current below 1 fA must keep the pad near node 0
 in the same way.
+
+Guard pad drive on a dc sweep
+-----------------------------
+
+The first input bench swept a dc current source at GPAD and read the current at which GPAD
+left 10 mV of the pad. At ff_hot the sink figure read 0.035 uA against 0.24 uA at the other
+corners. Past the first few points the sweep had jumped to a second solution of the channel,
+with the pad pulled above VDD through the lower string, and stayed there. The bench now
+ramps the load from zero over 2 ms in a transient run, far slower than the guard loop, so
+that the channel follows its operating point. At tt the ramp gives 0.1989 uA against
+0.1984 uA on the sweep's correct branch. `signoff sim signoff/phalanxpad.toml input` at the
+four corners.
+
+Noise model without the pnp shot terms
+--------------------------------------
+
+The first noise model took the pad-side pnp cells' flicker alone and read 2.1 % under the
+noise bench at ff_hot and fs_hot, while it matched at tt and ss_cold. A run of the
+strings_noise bench at ff_hot that printed each device's noise showed two shot terms of
+0.133 uVrms a cell beside the 0.389 uVrms of flicker: 2q|I_B| between the internal base and
+emitter, and 2q|I_C| between the internal collector and emitter. With the emitter at the
+base's level both currents are the N-well's leakage, so both land on the pad. The model now
+carries the term, and it agrees with the bench within 0.03 % at the four corners.
+`make model`.

@@ -94,7 +94,7 @@ beta-multiplier biases both amplifiers. The channel is continuous-time and alway
 | PAD | input | 0.3 to 0.7 V in operation, protected to VDD and VSS by the ESD strings | Electrode input |
 | GPAD | output | follows PAD, 20 pF load, drive as in the table below | Guard pad for the board's guard trace, 500 ohm from the guard buffer |
 | VREF | input | 0.5 V from a buffered reference | Reference of the preamplifier |
-| OUT | output | 0.2 to 0.8 V, 10 pF load | Preamplifier output, 10 x (PAD - VREF) + VREF |
+| OUT | output | 0.2 to 0.8 V with PAD within 30 mV of VREF, 10 pF load | Preamplifier output, 10 x (PAD - VREF) + VREF |
 | VDD | supply | 1.62 to 1.98 V | Supply |
 | VSS | ground | 0 V | Ground and substrate |
 
@@ -159,7 +159,9 @@ def read_table(path):
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3:
         _fail(f"{path}: no rows in the table")
-    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    # split on the pipes between cells, not on a pipe escaped inside one (|I - I_T|)
+    cells = [[cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+             for line in lines]
     if cells[0] != TABLE_HEADER:
         _fail(f"{path}: the header is not {' | '.join(TABLE_HEADER)}")
     for number, row in enumerate(cells[2:], 3):
@@ -398,15 +400,15 @@ def characteristics(config, table, values):
     return lines
 
 
-def agreement_limit(config):
-    """The bound of the model's agreement goal, in percent."""
+def agreement_limit(config, figure="model_agreement_pct"):
+    """The bound of one of the model's agreement goals, in percent."""
     for goal in config.get("goal", []):
-        if goal.get("figure") == "model_agreement_pct" and "max" in goal:
+        if goal.get("figure") == figure and "max" in goal:
             return goal["max"]
-    _fail("the configuration has no goal model_agreement_pct with a max")
+    _fail(f"the configuration has no goal {figure} with a max")
 
 
-def model_section(summary, limit_pct):
+def model_section(summary, limit_pct, offset_limit_pct):
     paired, expected = summary["paired"], summary["yield"]
     lines = [
         "### Model of leakage and noise", "",
@@ -417,7 +419,7 @@ def model_section(summary, limit_pct):
         f"| Mean pad leakage over 0.3 to 0.7 V | {_format(paired['model_mean_fa'])} | {_format(paired['spice_mean_fa'])} | "
         f"{_format(paired['agreement_pct'])} % | within {limit_pct:g} % | fA | B | model against the transistors |",
         f"| Part of the mean leakage that depends on the offset | {_format(paired['model_offset_part_fa'])} | "
-        f"{_format(paired['spice_offset_part_fa'])} | {_format(paired['offset_agreement_pct'])} % | none | fA | B | "
+        f"{_format(paired['spice_offset_part_fa'])} | {_format(paired['offset_agreement_pct'])} % | within {offset_limit_pct:g} % | fA | B | "
         "model against the transistors |",
         "",
         f"At {expected['temp_c']:g} C the model draws {expected['draws']:g} channels with an offset sigma of "
@@ -478,7 +480,7 @@ def write_datasheet(config_path, spec_folder, summary_path, output, command, flo
               f"| A | `{signoff_command}` | {date} | {spec_folder}/table.md, values.csv |",
               f"| B | `{summary['generator']}` | {summary['run']} | {summary_path} |", ""]
     lines += characteristics(config, table, values)
-    lines += model_section(summary, agreement_limit(config))
+    lines += model_section(summary, agreement_limit(config), agreement_limit(config, "model_offset_agreement_pct"))
     if floor_fa:
         lines += [f"At 0 C and 27 C the leakage benches resolve better than {floor_fa:g} fA, so every leakage "
                   "figure there is the pad's own.", ""]

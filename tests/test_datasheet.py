@@ -258,3 +258,13 @@ def test_the_run_netlists_agree_with_the_configuration(inputs):
 def test_a_run_on_other_views_fails(inputs, capsys):
     run_netlists(inputs, ["esd_strings", "bias", "preamp_ota", "preamp_feedback", "plain_pad"])
     fails(inputs, capsys, "the run took esd_strings from its schematic")
+
+
+def test_a_pipe_escaped_inside_a_cell_stays_in_its_cell(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text((CASES / "datasheet_table.md").read_text()
+                     + "| Mean of \\|I - I_T\\| from the model | no limit | 12.9 | fA | tt temp=85 | 12.9 | 12.9 "
+                       "| measured on the schematic (stretch) |\n")
+    rows = datasheet.read_table(table)
+    print(list(rows)[-1])
+    assert rows["Mean of |I - I_T| from the model"]["Worst"] == "12.9"
