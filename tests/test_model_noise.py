@@ -188,8 +188,8 @@ def drop_kf(path):
 
 def shift_grid(path):
     lines = path.read_text().splitlines()
-    rows = [line.split() for line in lines[1:]]
-    path.write_text(lines[0] + "\n" + "".join(f" {float(f) * 1.01:.10e}  {value} \n" for f, value in rows))
+    rows = [line.split() for line in lines[2:]]
+    path.write_text("\n".join(lines[:2]) + "\n" + "".join(f" {float(f) * 1.01:.10e}  {value} \n" for f, value in rows))
 
 
 def nan_value(path):
