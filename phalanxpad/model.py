@@ -1,4 +1,4 @@
-# Pad leakage model
+# Leakage and noise model
 
 import json
 import math
