@@ -59,7 +59,7 @@ def _at(x, y, point):
     return float(np.interp(point, x, y))
 
 
-def _in_range(source):
+def in_range(source):
     low, high = RANGE_V
     if source.min() > low + EDGE_TOLERANCE_V or source.max() < high - EDGE_TOLERANCE_V:
         raise ExtractionError(f"the sweep from {source.min():.4g} to {source.max():.4g} V does not cover {low} to {high} V")
@@ -72,7 +72,7 @@ def leakage(source, current):
     The range is that of the electrode's source, so a pad pulled off it by a large
     current is still measured where the electrode sets it.
     """
-    magnitude = np.abs(current[_in_range(source)]) * FEMTO
+    magnitude = np.abs(current[in_range(source)]) * FEMTO
     return float(magnitude.max()), float(magnitude.mean())
 
 

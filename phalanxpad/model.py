@@ -8,12 +8,12 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from phalanxpad import measure
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 FEMTO = 1e15
-RANGE_V = (0.3, 0.7)
-EDGE_TOLERANCE_V = 1e-6
 
 # pad-side junction groups of the strings, each swept with its own centre forced
 JUNCTIONS = ("pnp", "npn_primary", "npn_secondary")
@@ -87,10 +87,11 @@ def conductance(junctions, offset_v, temp_c):
 
 
 def in_range(source):
-    low, high = RANGE_V
-    if source.min() > low + EDGE_TOLERANCE_V or source.max() < high - EDGE_TOLERANCE_V:
-        raise ModelError(f"the sweep from {source.min():.4g} to {source.max():.4g} V does not cover {low} to {high} V")
-    return (source >= low - EDGE_TOLERANCE_V) & (source <= high + EDGE_TOLERANCE_V)
+    """Points of the input range, by the leakage extraction's own rule."""
+    try:
+        return measure.in_range(source)
+    except measure.ExtractionError as error:
+        raise ModelError(str(error)) from None
 
 
 def mean_magnitude(source, current):
@@ -189,12 +190,6 @@ def load_parameters(path):
             or not np.all(np.isfinite(offset)):
         raise ModelError(f"{path}: the tracking error is empty, uneven or not finite")
     return temp_c, junctions, (source, offset)
-
-
-def predicted_leakage(junctions, tracking, temp_c, delta_v=0.0):
-    """Pad current over the range with the guard error V_os(V) = V_os,sys(V) + delta."""
-    source, offset = tracking
-    return source, pad_current(junctions, offset + delta_v, temp_c)
 
 
 # noise at the pad

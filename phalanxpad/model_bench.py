@@ -82,10 +82,8 @@ def subcircuits(path, seen=None):
     """Every .subckt name defined in a deck and the files it includes, with the file of each."""
     path = Path(path)
     seen = [] if seen is None else seen
-    for line in path.read_text().splitlines():
+    for line in model_noise.logical_lines(path.read_text()):
         words = line.split()
-        if not words:
-            continue
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1:
             seen.append((words[1].lower(), path))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from phalanxpad import model
+from phalanxpad import model, plots
 
 DRAWS = 10000
 DRAW_SEED = 7
@@ -107,12 +107,7 @@ def corner_noise(model_folder, values_csv):
 
 
 def noise_plot(spectra, corner, output):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-
-    figure, axes = pyplot.subplots(figsize=(5.5, 3.8), dpi=110)
+    _, figure, axes = plots.new_axes()
     data = spectra[corner]
     frequency = data[:, 0]
     for index, term in enumerate(list(model.TERMS) + ["total"], start=1):
@@ -129,12 +124,7 @@ def noise_plot(spectra, corner, output):
 
 
 def temperature_plot(rows, output):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-
-    figure, axes = pyplot.subplots(figsize=(5.5, 3.8), dpi=110)
+    _, figure, axes = plots.new_axes()
     temps = [row["temp_c"] for row in rows]
     axes.semilogy(temps, [row["mean_fa"] for row in rows], marker="o", label="model, mean over draws")
     axes.semilogy(temps, [row["max_fa_p99"] for row in rows], marker="^", label="model, largest |I|, 99th percentile")

@@ -13,7 +13,7 @@ from phalanxpad import measure
 LEAKAGE_LIMITS_FA = {85: 2000.0, 27: 100.0}
 
 
-def _axes():
+def new_axes():
     import matplotlib
 
     matplotlib.use("Agg")
@@ -43,7 +43,7 @@ def _waveforms(folder, name):
 
 def leakage_plot(dc_folder, compare_folder, output, floor_fa):
     """Pad leakage magnitude against the electrode voltage, phalanxpad and the plain pad, by temperature."""
-    pyplot, figure, axes = _axes()
+    pyplot, figure, axes = new_axes()
     colours = {}
     for temperature, path in _waveforms(dc_folder, "dc.txt"):
         table = measure.read_table(path, ["v-sweep", "i(vleak)"])
@@ -163,7 +163,7 @@ def _corner_runs(folder, name):
 
 def noise_plot(noise_folder, output):
     """Input-referred noise density of the channel against frequency, by corner."""
-    pyplot, figure, axes = _axes()
+    pyplot, figure, axes = new_axes()
     for corner, path in _corner_runs(noise_folder, "noise.txt"):
         table = measure.read_table(path, ["frequency", "inoise_spectrum"])
         axes.loglog(table["frequency"], table["inoise_spectrum"] * 1e9, label=corner)
@@ -232,7 +232,7 @@ def layout_plot(gds, output):
     if len(top) != 1:
         raise measure.ExtractionError(f"{gds}: {len(top)} top cells where one is expected")
     cell = top[0]
-    pyplot, figure, axes = _axes()
+    pyplot, figure, axes = new_axes()
     (x0, y0), (x1, y1) = cell.bounding_box()
     figure.set_size_inches(4.5, 4.5 * (y1 - y0) / (x1 - x0))
     by_layer = {}
