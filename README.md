@@ -162,7 +162,7 @@ target keeps the sign-off's status:
 
 One whole-channel dc sweep (81 points) takes about 0.6 s of ngspice with the kit's models
 loaded, timed on the dc deck that the sign-off wrote at tt with the drawn leaves extracted.
-The whole of .ci/run, from the package installs to the open items, took 2 min 13 s on
+The whole of .ci/run, from the package installs to the open items, took 2 min 11 s on
 8 cores in the run above.
 
 ![Pad leakage at tt, 27 C and 85 C](doc/leakage_tt.png)
