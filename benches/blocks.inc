@@ -4,3 +4,4 @@
 .include ../spice/preamp_ota.spice
 .include ../spice/preamp_feedback.spice
 .include ../spice/bias.spice
+.include ../spice/rail_clamp.spice

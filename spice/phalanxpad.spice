@@ -6,6 +6,7 @@ XWells CPL CSL VSS esd_wells
 XGuard IN GUARD IB_GUARD VDD VSS guard_buffer
 XPreamp IN VREF OUT IB_PRE VDD VSS preamp
 XBias IB_GUARD IB_PRE VDD VSS bias
+XClamp VDD VSS rail_clamp
 
 * wire loads of the top-level nets
 CWin IN VSS 20f
