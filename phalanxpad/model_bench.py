@@ -78,26 +78,69 @@ def write_deck(header, netlist, root=ROOT):
     return "\n".join(lines)
 
 
-def subcircuits(path, seen=None):
-    """Every .subckt name defined in a deck and the files it includes, with the file of each."""
-    path = Path(path)
-    seen = [] if seen is None else seen
-    for line in model_noise.logical_lines(path.read_text()):
-        words = line.split()
+def _included(path, words):
+    included = Path(words[1].strip("'\""))
+    return included if included.is_absolute() else path.parent / included
+
+
+def _instanced(words):
+    """The subcircuit that an X line instances: its last word that is not a parameter."""
+    names = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+    return names[-1].lower() if len(names) > 1 else None
+
+
+def _walk(path, structure, stack):
+    """Read a deck and its includes in order into definitions, subcircuit bodies and top-level instances."""
+    if not Path(path).is_file():
+        raise model.ModelError(f"{path}: no such file to include")
+    for line in model_noise.logical_lines(Path(path).read_text()):
+        words = re.sub(r"\s*=\s*", "=", line).split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1:
-            seen.append((words[1].lower(), path))
+            name = words[1].lower()
+            structure["definitions"].append((name, path))
+            structure["bodies"].setdefault(name, set())
+            stack.append(name)
+        elif keyword == ".ends" and stack:
+            stack.pop()
         elif keyword in (".include", ".inc") and len(words) > 1:
-            included = Path(words[1].strip("'\""))
-            if not included.is_absolute():
-                included = path.parent / included
-            subcircuits(included, seen)
-    return seen
+            _walk(_included(path, words), structure, stack)
+        elif keyword.startswith("x"):
+            name = _instanced(words)
+            if name:
+                (structure["bodies"][stack[-1]] if stack else structure["top"]).add(name)
+    return structure
+
+
+def structure(path):
+    """Definitions (name, file) in order, the subcircuits that each body instances, and the top level's."""
+    return _walk(Path(path), {"definitions": [], "bodies": {}, "top": set()}, [])
+
+
+def subcircuits(path):
+    """Every .subckt name defined in a deck and the files it includes, with the file of each."""
+    return structure(path)["definitions"]
+
+
+def undefined(found):
+    """Subcircuits reached from the top level that have no definition."""
+    missing, reached, waiting = set(), set(), list(found["top"])
+    while waiting:
+        name = waiting.pop()
+        if name in reached:
+            continue
+        reached.add(name)
+        if name in found["bodies"]:
+            waiting.extend(found["bodies"][name])
+        else:
+            missing.add(name)
+    return sorted(missing)
 
 
 def definition_faults(deck_path, netlist):
-    """Subcircuits that the deck defines more than once, and leaves that it takes from spice/."""
-    definitions = subcircuits(deck_path)
+    """Subcircuits that the deck defines more than once or uses with no definition, and leaves taken from spice/."""
+    found = structure(deck_path)
+    definitions = found["definitions"]
     leaves = {name for name, _ in subcircuits(netlist)}
     faults = []
     names = [name for name, _ in definitions]
@@ -105,6 +148,7 @@ def definition_faults(deck_path, netlist):
         files = [str(path) for defined, path in definitions if defined == name]
         if len(files) > 1:
             faults.append(f"{name} is defined {len(files)} times ({', '.join(files)})")
+    faults += [f"{name} is instanced but never defined" for name in undefined(found)]
     spice = (ROOT / "spice").resolve()
     for name, path in definitions:
         if name in leaves and Path(path).resolve().parent == spice:
@@ -130,7 +174,7 @@ def simulate(folder, name, text):
 
 
 def checked_simulate(folder, name, text, netlist):
-    """Simulate a deck once it is shown to define every cell once and no leaf from spice/."""
+    """Simulate a deck once it is shown to define every cell in use once and no leaf from spice/."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     faults = definition_faults(path, netlist)

@@ -100,7 +100,7 @@ def test_deck_defines_no_leaf_twice(tmp_path):
     names = [name for name, _ in model_bench.subcircuits(deck)]
     print("defined:", ", ".join(names))
     assert len(names) == len(set(names))
-    for leaf in ("esd_strings", "guard_ota", "preamp_ota", "preamp_feedback", "bias"):
+    for leaf in ("esd_strings", "guard_ota", "preamp_ota", "preamp_feedback", "bias", "rail_clamp"):
         assert names.count(leaf) == 1
     for level in ("esd_wells", "guard_buffer", "preamp", "phalanxpad", "electrode"):
         assert names.count(level) == 1
@@ -115,3 +115,34 @@ def test_deck_check_finds_a_leaf_from_spice(tmp_path):
     print("\n".join(faults))
     assert any("esd_strings is defined 2 times" in fault for fault in faults)
     assert any("taken from" in fault for fault in faults)
+
+
+def test_deck_check_finds_a_leaf_that_the_netlist_lacks(tmp_path):
+    deck = tmp_path / "model.sp"
+    deck.write_text(model_bench.write_deck(CASES / "header.spice", CASES / "leaves_without_clamp.spice", ROOT))
+    faults = model_bench.definition_faults(deck, CASES / "leaves_without_clamp.spice")
+    print("\n".join(faults))
+    assert faults == ["rail_clamp is instanced but never defined"]
+
+
+def write_netlist(tmp_path, text):
+    path = tmp_path / "deck.sp"
+    path.write_text("nested use\n" + text)
+    return path
+
+
+def test_deck_check_follows_use_through_the_levels(tmp_path):
+    # the missing cell is used only inside a level that the top instances
+    deck = write_netlist(tmp_path, ".subckt level A B\nx1 A B inner w = 2\n.ends level\n"
+                                   ".subckt spare A B\nx1 A B absent\n.ends spare\n"
+                                   "xtop a b level params: w=1\n")
+    print(model_bench.definition_faults(deck, CASES / "leaves.spice"))
+    assert model_bench.definition_faults(deck, CASES / "leaves.spice") == ["inner is instanced but never defined"]
+    deck.write_text(deck.read_text() + ".subckt inner A B\nr1 A B 1k\n.ends inner\n")
+    assert model_bench.definition_faults(deck, CASES / "leaves.spice") == []
+
+
+def test_deck_check_fails_on_a_missing_include(tmp_path):
+    deck = write_netlist(tmp_path, f".include {tmp_path / 'absent.spice'}\n")
+    with pytest.raises(model.ModelError, match="no such file"):
+        model_bench.definition_faults(deck, CASES / "leaves.spice")

@@ -14,3 +14,6 @@ r1 OUT FB 1k
 .subckt bias IB_GUARD IB_PRE VDD VSS
 r1 VDD IB_GUARD 1meg
 .ends bias
+.subckt rail_clamp VDD VSS
+r1 VDD VSS 1g
+.ends rail_clamp
