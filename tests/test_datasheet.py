@@ -246,17 +246,17 @@ def test_a_mismatch_row_without_its_samples_fails(inputs, capsys):
 def run_netlists(inputs, schematic):
     netlists = inputs["spec"].parent / "netlists"
     netlists.mkdir()
-    for cell in ["esd_strings", "guard_ota", "bias", "preamp_ota", "preamp_feedback", "plain_pad"]:
+    for cell in ["esd_strings", "guard_ota", "bias", "preamp_ota", "preamp_feedback", "rail_clamp", "plain_pad"]:
         (netlists / (f"{cell}.schematic.spice" if cell in schematic else f"{cell}.spice")).write_text("")
 
 
 def test_the_run_netlists_agree_with_the_configuration(inputs):
-    run_netlists(inputs, ["bias", "preamp_ota", "preamp_feedback", "plain_pad"])
+    run_netlists(inputs, ["bias", "preamp_ota", "preamp_feedback", "rail_clamp", "plain_pad"])
     assert generate(inputs) == 0
 
 
 def test_a_run_on_other_views_fails(inputs, capsys):
-    run_netlists(inputs, ["esd_strings", "bias", "preamp_ota", "preamp_feedback", "plain_pad"])
+    run_netlists(inputs, ["esd_strings", "bias", "preamp_ota", "preamp_feedback", "rail_clamp", "plain_pad"])
     fails(inputs, capsys, "the run took esd_strings from its schematic")
 
 
