@@ -240,3 +240,56 @@ emitter, and 2q|I_C| between the internal collector and emitter. With the emitte
 base's level both currents are the N-well's leakage, so both land on the pad. The model now
 carries the term, and it agrees with the bench within 0.03 % at the four corners.
 `make model`.
+
+Rail clamp pull-up leaking when hot
+-----------------------------------
+
+The first inverter of rail_clamp had five pfet_01v8 fingers of W=20, L=0.15 um as its
+pull-up. A transient of the clamp alone, supply ramped to 1.98 V over 1 ms at ff and 85 C,
+read 4.26 uA of idle current against the clamp's own 1 uA row. Each pull-up finger leaked
+0.85 uA at VSG = 0 into the conducting pull-down, while the 2000 um clamp device leaked only
+5.4 nA in all. The pull-up is now pfet_01v8_hvt of the same size, and the clamp draws 6.8 nA
+at ff_hot and 0.17 nA at tt. The hvt pull-up starts to conduct later in a zap, so VDD rises
+to about 1.95 V for 0.2 ns before the gate follows (tt, 1.33 A forced into VDD, 20 ps time
+step). At 2000 um that lies below the 2.12 V that the clamp holds at the pulse's peak.
+`signoff sim signoff/phalanxpad.toml clamp --samples 0` at the four corners, after the change.
+
+Clamp idle current read as lacking its unit
+-------------------------------------------
+
+At tt the clamp bench prints idle_ua = 0.00017, and the sign-off refused the row clamp_idle
+as a figure that seems not to be printed in uA, because it lies so far below the row's 1 uA.
+The figure is right (0.17 nA, mostly the clamp device's subthreshold leakage), so the bench
+now lists idle_ua under as_printed. `signoff sim signoff/phalanxpad.toml clamp --corner tt`.
+
+Rail clamp voltage at 1.33 A
+----------------------------
+
+With 1.33 A forced into VDD (6 ns rise, 150 ns decay, VSS grounded, tt, 27 C), the clamp of
+2000 um holds VDD - VSS at 2.12 V at the pulse's peak, above the 2.05 V first estimated
+from the card and above the 2 V aimed for. Wider clamps are cheap in idle current, because
+the thin-oxide nfet leaks about 3 pA/um at ff and 85 C. The width stays at 2000 um until the
+HBM benches set it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clamp width
+     - VDD - VSS at the pulse's peak
+     - Highest VDD - VSS, first 0.3 ns included
+     - Idle current at ff, 1.98 V, 85 C
+   * - 2000 um
+     - 2.12 V
+     - 2.12 V
+     - 6.8 nA
+   * - 3000 um
+     - 1.70 V
+     - 1.98 V
+     - 9.9 nA
+   * - 4000 um
+     - 1.49 V
+     - 2.00 V
+     - 13.0 nA
+
+Each figure is from a one-deck trial of the clamp alone with the fingers repeated, and the
+inverter kept at 100 um.

@@ -4,7 +4,7 @@
 
 * trigger, about 1 us
 * 533 kohm and 2.0 pF hold TRIGGER near VSS through an HBM pulse (6 ns rise, 150 ns decay) and
-* let it follow a 10 us supply ramp 0.18 V behind, short of the pull-up's |Vth|.
+* let it follow a 10 us supply ramp 0.17 to 0.21 V behind, short of the pull-up's |Vth|.
 XRtrigger VDD TRIGGER VSS sky130_fd_pr__res_high_po w=0.35 l=535
 XCtrigger TRIGGER VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

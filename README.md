@@ -184,6 +184,7 @@ current changes sign near 0.45 V, so its magnitude dips there.
 | Preamplifier feedback | spice/preamp_feedback.spice | OUT FB VREF VSS | schematic |
 | Preamplifier (level above) | spice/preamp.spice | IN VREF OUT IB VDD VSS | joins the OTA and its feedback |
 | Bias | spice/bias.spice | IB_GUARD IB_PRE VDD VSS | schematic |
+| Rail clamp | spice/rail_clamp.spice | VDD VSS | schematic |
 | Plain pad (reference) | spice/plain_pad.spice | PAD IN VDD VSS | schematic |
 | Channel | spice/phalanxpad.spice | PAD GPAD VREF OUT VDD VSS | top level, never a cell |
 
@@ -213,6 +214,7 @@ pad solves near 0 V, because rounding at the pad otherwise adds up to 0.4 fA at 
 | compare | phalanxpad | plain pad and phalanxpad on one sweep | plain_mean_fa, pad_mean_fa, ratio |
 | strings_noise | phalanxpad | .noise of the strings alone with the guard held at the pad (no row, so the sign-off does not run it) | strings_uvrms |
 | input | phalanxpad | .ac at 10 Hz with the guard following and then held, and a load at GPAD ramped over 2 ms each way | cpad_ff, cpad_held_ff, gpad_source_ua, gpad_sink_ua |
+| clamp | phalanxpad | the rail clamp alone, supply ramped over 1 ms, idle current averaged over the last 0.5 ms of a 2 ms transient | idle_ua, gate_peak_mv |
 | model | phalanxpad | command: the channel's dc sweep, then the strings with PAD, GUARD, CPL and CSL forced, in one parse a sample; the preamplifier, guard buffer and pnp cell noise runs; the model | mean_fa, spice_mean_fa, offset_part_fa, spice_offset_part_fa, transport_fa, offset_mv, fit_error_pct, noise_model_uvrms |
 | strings | esd_strings | the strings alone, guard forced 10 mV above and then below the pad, electrode swept from 0.3 to 0.7 V | leak_max_fa, leak_mean_fa |
 | follower | guard_buffer | the guard buffer with the bias block, the strings and the guard pad, electrode swept from 0.3 to 0.7 V | track_mv, offset_mv |
