@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := signoff/esd_strings.toml signoff/guard_buffer.toml
 LAYOUTS := esd_strings guard_ota
 RUNS := build/signoff/phalanxpad
+SIMS := build/signoff/sim
 VDD ?= 1.62
 SEED ?= 7
 SAMPLES ?= 30
@@ -14,24 +15,38 @@ CORNER ?=
 FLOOR_FA := 0.001
 MODEL_TEMPS := 0,10,20,27,40,50,60,70,85
 MODEL_RUNS := build/signoff/model
+# offset sigma of the longest mismatch run, for the model's yield
+MC_SIGMA_MV := 1.29
+MC_SIGMA_RUN := make mc VDD=1.62 SEED=7 SAMPLES=200 CORNER=ss_cold, 2026-12-23
 
-.PHONY: all typ plots check test gds signoff pending corners mc compare crossings gmid layout model datasheet clean
+.PHONY: all typ plots check test gds signoff pending corners mc compare crossings gmid layout model datasheet clean \
+	kit numbers
 
 all: check
 
-typ:
-	signoff sim $(CONFIG) dc --corner tt --samples 0
-	$(PYTHON) -m phalanxpad.plots leakage $(RUNS).sim.dc/spec/dc build/typ_leakage.png --floor $(FLOOR_FA)
+# Stop before anything is run or emptied when the kit is missing.
+kit:
+	@test -d "$$PDK_ROOT/sky130A" || { echo "error: no SKY130 PDK at \$$PDK_ROOT/sky130A ('$$PDK_ROOT/sky130A'): set PDK_ROOT to the folder that holds sky130A" >&2; exit 1; }
+
+# Refuse a mistyped VDD, SEED or SAMPLES before signoff sim empties its folder.
+numbers:
+	@echo '$(VDD)' | grep -Eqx '[0-9]+(\.[0-9]*)?|\.[0-9]+' || { echo "error: VDD='$(VDD)' is not a voltage in volts (for example VDD=1.62)" >&2; exit 1; }
+	@echo '$(SEED)' | grep -Eqx '[0-9]+' || { echo "error: SEED='$(SEED)' is not a whole number" >&2; exit 1; }
+	@echo '$(SAMPLES)' | grep -Eqx '[1-9][0-9]*' || { echo "error: SAMPLES='$(SAMPLES)' is not a whole number of one or more" >&2; exit 1; }
+
+typ: gds
+	signoff sim $(CONFIG) dc --corner tt --samples 0 --out $(SIMS)/typ
+	$(PYTHON) -m phalanxpad.plots leakage $(SIMS)/typ/spec/dc build/typ_leakage.png --floor $(FLOOR_FA)
 
 # Remake the committed plots in doc/.
 plots: gds compare
-	signoff sim $(CONFIG) dc --corner tt --samples 0 $(if $(JOBS),-j $(JOBS))
-	signoff sim $(CONFIG) noise loop --samples 0 --out build/signoff/plots.noise_loop $(if $(JOBS),-j $(JOBS))
-	$(PYTHON) -m phalanxpad.plots leakage $(RUNS).sim.dc/spec/dc doc/leakage_tt.png --compare $(RUNS).sim.compare/spec/compare --floor $(FLOOR_FA)
-	$(PYTHON) -m phalanxpad.plots temperature $(RUNS).sim.compare/spec/compare doc/leakage_temperature.png --floor $(FLOOR_FA)
-	$(PYTHON) -m phalanxpad.plots noise build/signoff/plots.noise_loop/spec/noise doc/noise_spectrum.png
-	$(PYTHON) -m phalanxpad.plots loop build/signoff/plots.noise_loop/spec/loop doc/guard_loop.png
-	@set -e; for cell in $(LAYOUTS); do $(PYTHON) -m phalanxpad.plots layout build/gds/$$cell.gds doc/$${cell}_layout.png 2>/dev/null; done
+	signoff sim $(CONFIG) dc --corner tt --samples 0 --out $(SIMS)/plots.dc $(if $(JOBS),-j $(JOBS))
+	signoff sim $(CONFIG) noise loop --samples 0 --out $(SIMS)/plots.noise_loop $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) -m phalanxpad.plots leakage $(SIMS)/plots.dc/spec/dc doc/leakage_tt.png --compare $(SIMS)/compare/spec/compare --floor $(FLOOR_FA)
+	$(PYTHON) -m phalanxpad.plots temperature $(SIMS)/compare/spec/compare doc/leakage_temperature.png --floor $(FLOOR_FA)
+	$(PYTHON) -m phalanxpad.plots noise $(SIMS)/plots.noise_loop/spec/noise doc/noise_spectrum.png
+	$(PYTHON) -m phalanxpad.plots loop $(SIMS)/plots.noise_loop/spec/loop doc/guard_loop.png
+	@set -e; for cell in $(LAYOUTS); do $(PYTHON) -m phalanxpad.plots layout build/gds/$$cell.gds doc/$${cell}_layout.png; done
 
 # Print the open items whatever the sign-off ends in, and keep its status.
 check: test gds
@@ -41,11 +56,11 @@ check: test gds
 test:
 	$(PYTHON) -m pytest -v tests
 
-gds:
+gds: kit
 	@mkdir -p build/gds
 	@set -e; for cell in $(LAYOUTS); do $(PYTHON) layout/$$cell.py; done
 
-signoff:
+signoff: kit
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 pending:
@@ -55,35 +70,40 @@ pending:
 layout: gds
 	@set -e; for config in $(DRAWN); do echo "signoff run $$config"; signoff run $$config; done
 
-corners:
-	signoff sim $(CONFIG) dc noise loop startup --samples 0
+corners: gds
+	signoff sim $(CONFIG) dc noise loop startup --samples 0 --out $(SIMS)/corners $(if $(JOBS),-j $(JOBS))
 
-mc:
-	signoff sim $(CONFIG) dc $(if $(CORNER),--corner $(CORNER)) --samples $(SAMPLES) --seed $(SEED) --at vdd=$(VDD)
-	$(PYTHON) -m phalanxpad.stats $(RUNS).sim.dc/spec/dc
+mc: numbers gds
+	signoff sim $(CONFIG) dc $(if $(CORNER),--corner $(CORNER)) --samples $(SAMPLES) --seed $(SEED) --at vdd=$(VDD) \
+		--out $(SIMS)/mc $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) -m phalanxpad.stats $(SIMS)/mc/spec/dc
 
 # Run the plain pad beside phalanxpad across temperature and plot both.
-compare:
-	signoff sim $(CONFIG) compare --corner tt --at temp=0,27,50,85 $(if $(JOBS),-j $(JOBS))
-	$(PYTHON) -m phalanxpad.plots temperature $(RUNS).sim.compare/spec/compare build/compare_temperature.png --floor $(FLOOR_FA)
+compare: gds
+	signoff sim $(CONFIG) compare --corner tt --at temp=0,27,50,85 --out $(SIMS)/compare $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) -m phalanxpad.plots temperature $(SIMS)/compare/spec/compare build/compare_temperature.png --floor $(FLOOR_FA)
 
 # Run each block's shortest bench at the crossings outside the locked corners.
 crossings: gds
-	signoff sim crossings/crossings.toml strings follower dc loop noise --samples 0 --out build/signoff/crossings.benches
-	signoff sim crossings/crossings.toml startup --samples 0 --at ramp=10u,100m --out build/signoff/crossings.startup
-	$(PYTHON) -m phalanxpad.crossings crossings/crossings.toml build/signoff/crossings.benches/spec/values.csv \
-		build/signoff/crossings.startup/spec/values.csv --date $$(date +%F) --output doc/crossings.rst
+	signoff sim crossings/crossings.toml strings follower dc loop noise --samples 0 --out $(SIMS)/crossings.benches \
+		$(if $(JOBS),-j $(JOBS))
+	signoff sim crossings/crossings.toml startup --samples 0 --at ramp=10u,100m --out $(SIMS)/crossings.startup \
+		$(if $(JOBS),-j $(JOBS))
+	$(PYTHON) -m phalanxpad.crossings crossings/crossings.toml $(SIMS)/crossings.benches/spec/values.csv \
+		$(SIMS)/crossings.startup/spec/values.csv --date $$(date +%F) --output doc/crossings.rst
 
-gmid:
+gmid: kit
 	$(PYTHON) -m phalanxpad.gmid
 
 # Run the model over temperature and offset draws, beside the transistors' own figures.
-model: gds
-	signoff sim $(CONFIG) model --corner tt --samples 0 --at temp=$(MODEL_TEMPS) --out $(MODEL_RUNS).temperature
-	signoff sim $(CONFIG) model --corner tt --samples 30 --seed $(SEED) --at temp=85 --out $(MODEL_RUNS).mismatch
-	signoff sim $(CONFIG) model noise --samples 0 --out $(MODEL_RUNS).corners
+model: numbers gds
+	signoff sim $(CONFIG) model --corner tt --samples 0 --at temp=$(MODEL_TEMPS) --out $(MODEL_RUNS).temperature \
+		$(if $(JOBS),-j $(JOBS))
+	signoff sim $(CONFIG) model --corner tt --samples 30 --seed $(SEED) --at temp=85 --out $(MODEL_RUNS).mismatch \
+		$(if $(JOBS),-j $(JOBS))
+	signoff sim $(CONFIG) model noise --samples 0 --out $(MODEL_RUNS).corners $(if $(JOBS),-j $(JOBS))
 	$(PYTHON) -m phalanxpad.model_report $(MODEL_RUNS).temperature/spec/model $(MODEL_RUNS).mismatch/spec/model \
-		$(MODEL_RUNS).corners/spec --output build/model
+		$(MODEL_RUNS).corners/spec --offset-sigma $(MC_SIGMA_MV) --offset-sigma-run "$(MC_SIGMA_RUN)" --output build/model
 
 # Write doc/datasheet.md from the last sign-off run and the model's summary.
 datasheet:

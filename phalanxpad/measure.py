@@ -13,6 +13,8 @@ RANGE_V = (0.3, 0.7)
 GAIN_WINDOW_V = (0.47, 0.53)
 OFFSET_AT_V = 0.5
 EDGE_TOLERANCE_V = 1e-6
+LINEAR_AT_V = 0.5
+LINEAR_TOLERANCE = 0.1
 
 
 class ExtractionError(Exception):
@@ -83,16 +85,57 @@ def tracking(source, error):
             "track_low_mv": track_low, "track_high_mv": track_high}
 
 
+def _edge(pad, deviation, inside, step):
+    """Pad voltage where the gain's deviation crosses the tolerance, walking from the inside point by step."""
+    index = inside
+    while 0 <= index + step < len(pad) and deviation[index + step] <= LINEAR_TOLERANCE:
+        index += step
+    if not 0 <= index + step < len(pad):
+        return float(pad[index])
+    outside = index + step
+    fraction = (LINEAR_TOLERANCE - deviation[index]) / (deviation[outside] - deviation[index])
+    return float(pad[index] + fraction * (pad[outside] - pad[index]))
+
+
+def linear_range(pad, out):
+    """Pad voltages, either side of 0.5 V, between which dOUT/dPAD stays within 10 % of its value at 0.5 V.
+
+    The gain is the central difference along the sweep and each edge is interpolated between
+    the last point within the tolerance and the first outside it. An edge that the gain never
+    leaves within the sweep reads as the sweep's end.
+    """
+    order = np.argsort(pad)
+    pad, out = pad[order], out[order]
+    if np.any(np.diff(pad) <= 0):
+        raise ExtractionError("the pad voltage repeats or falls along the sweep, so the gain has no slope")
+    if pad[0] > LINEAR_AT_V or pad[-1] < LINEAR_AT_V:
+        raise ExtractionError(f"the pad runs from {pad[0]:.4g} to {pad[-1]:.4g} V, not through {LINEAR_AT_V:g} V")
+    gain = np.gradient(out, pad)
+    centre = float(np.interp(LINEAR_AT_V, pad, gain))
+    if not centre > 0:
+        raise ExtractionError(f"the gain at {LINEAR_AT_V:g} V is {centre:.3g}, not positive, so it sets no linear range")
+    deviation = np.abs(gain / centre - 1)
+
+    # start from the sweep point nearest 0.5 V, which must itself be within the tolerance
+    inside = int(np.argmin(np.abs(pad - LINEAR_AT_V)))
+    if deviation[inside] > LINEAR_TOLERANCE:
+        raise ExtractionError(f"the gain changes by more than 10 % within one step of {LINEAR_AT_V:g} V")
+    return _edge(pad, deviation, inside, -1), _edge(pad, deviation, inside, 1)
+
+
 def dc_figures(table):
     source, pad, current = table["v-sweep"], table["v(pad)"], table["i(vleak)"]
     guard, out = table["v(xchip.guard)"], table["v(out)"]
     leak_max, leak_mean = leakage(source, current)
     low, high = GAIN_WINDOW_V
+    linear_low, linear_high = linear_range(pad, out)
     return {
         "leak_max_fa": leak_max,
         "leak_mean_fa": leak_mean,
         **tracking(source, guard - pad),
         "gain": (_at(source, out, high) - _at(source, out, low)) / (_at(source, pad, high) - _at(source, pad, low)),
+        "linear_low_v": linear_low,
+        "linear_high_v": linear_high,
     }
 
 
@@ -117,11 +160,36 @@ def compare_figures(table):
 
 # start-up observation
 SUPPLY_READY_FRACTION = 0.9
-CURRENT_WINDOW_S = 1e-3
+FINAL_WINDOW_S = 1e-3
 CURRENT_WANDER = 0.05
+# A guard that has come up follows the pad within the specification's tracking limit.
+TRACK_LIMIT_V = 10e-3
 # A guard still outside its band at the end reads as the whole observed time, so the run must
 # outlast the specification's 5 ms by a wide margin for that lower bound to fail the row.
 OBSERVED_AFTER_SUPPLY_S = 10e-3
+# The pad's recovery is extrapolated from the run's last 5 ms, which see the electrode's 1 s time constant alone.
+RECOVERY_FIT_S = 5e-3
+
+
+def pad_recovery(time, pad):
+    """Seconds until the pad stays within 1 mV of its starting level.
+
+    A pad still outside the band at the end is extrapolated with the exponential fitted to
+    its last 5 ms, because it recovers through the electrode's 1 s time constant, far beyond
+    any run.
+    """
+    deviation = pad - pad[0]
+    if abs(deviation[-1]) <= BAND_V:
+        outside = np.abs(deviation) > BAND_V
+        return _last_crossing(time, outside) if np.any(outside) else 0.0
+    fit = time >= time[-1] - RECOVERY_FIT_S
+    if np.any(np.sign(deviation[fit]) != np.sign(deviation[-1])):
+        raise ExtractionError("the pad crosses its starting level in the last 5 ms, so its recovery has no single rate")
+    slope = np.polyfit(time[fit], np.log(np.abs(deviation[fit])), 1)[0]
+    if not slope < 0:
+        raise ExtractionError(f"the pad is still moving away from its starting level at the end, "
+                              f"{deviation[-1] * 1e3:.3g} mV off")
+    return float(time[-1] + np.log(abs(deviation[-1]) / BAND_V) / -slope)
 
 
 def _last_crossing(time, outside):
@@ -137,9 +205,34 @@ def _last_crossing(time, outside):
     return float(time[last + 1])
 
 
+def _window_mean(time, values, window):
+    return float(np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def guard_ready(time, offset, after):
+    """Time at which the guard's offset from the pad last leaves 1 mV of its final value, or None.
+
+    The final value is the mean offset over the run's last 1 ms. The guard is taken against the
+    pad, because the pad itself still recovers from its power-up droop through the electrode's
+    1 s time constant. A guard that wanders by more than 1 mV within the last 1 ms, or that ends
+    further from the pad than the tracking limit, has not settled.
+    """
+    window = time >= time[-1] - FINAL_WINDOW_S
+    final = _window_mean(time, offset, window)
+    away = np.abs(offset - final) > BAND_V
+    if abs(final) > TRACK_LIMIT_V:
+        print(f"the guard never settled: it ends {final * 1e3:.3g} mV from the pad", file=sys.stderr)
+        return None
+    if np.any(away[window]):
+        print(f"the guard never settled: it still moves {np.ptp(offset[window]) * 1e3:.3g} mV in the last "
+              f"{FINAL_WINDOW_S * 1e3:g} ms", file=sys.stderr)
+        return None
+    return _last_crossing(time[after], away[after])
+
+
 def startup_figures(table, vdd):
     time, supply = table["time"], table["v(vdd)"]
-    error = np.abs(table["v(xchip.guard)"] - table["v(pad)"])
+    offset = table["v(xchip.guard)"] - table["v(pad)"]
     current = -table["i(vsupply)"]
 
     # find the moment the supply is up
@@ -153,14 +246,13 @@ def startup_figures(table, vdd):
                               f"under the {OBSERVED_AFTER_SUPPLY_S * 1e3:g} ms that a start-up needs")
 
     # average the settled supply current
-    window = time >= time[-1] - CURRENT_WINDOW_S
-    idd = float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
+    window = time >= time[-1] - FINAL_WINDOW_S
+    idd = _window_mean(time, current, window)
 
     # time the guard's last exit from its band, or the whole run as a lower bound
-    ready = _last_crossing(time[after], error[after] > BAND_V)
+    ready = guard_ready(time, offset, after)
     settled = ready is not None
     if not settled:
-        print(f"the guard never settled: it is still {error[-1] * 1e3:.3g} mV from the pad at the end", file=sys.stderr)
         ready = float(time[-1])
 
     # time the supply current's last exit from its band
@@ -173,7 +265,8 @@ def startup_figures(table, vdd):
     pad = table["v(pad)"]
     droop = float(np.abs(pad - pad[0]).max())
     return {"ready_ms": (ready - start) * 1e3, "bias_ready_ms": (bias_ready - start) * 1e3,
-            "idd_ua": idd * 1e6, "guard_settled": float(settled), "pad_droop_mv": droop * 1e3}
+            "idd_ua": idd * 1e6, "guard_settled": float(settled), "pad_droop_mv": droop * 1e3,
+            "pad_recovery_s": pad_recovery(time, pad)}
 
 
 BENCHES = {

@@ -14,6 +14,8 @@ DRAWS = 10000
 DRAW_SEED = 7
 LIMIT_FA = 2000.0
 YIELD_TEMP_C = 85.0
+# the specification's bound on the offset sigma, in mV
+SPEC_OFFSET_SIGMA_MV = 2.5
 
 
 def _parameter_files(folder):
@@ -66,9 +68,22 @@ def by_junction(temp_c, junctions, tracking):
             for name, junction in junctions.items()}
 
 
+def offset_draws(offset_sigma_mv):
+    """The model's offset draws about the nominal tracking error, in V, from a fixed seed."""
+    if not np.isfinite(offset_sigma_mv) or offset_sigma_mv <= 0:
+        raise model.ModelError(f"an offset sigma of {offset_sigma_mv} mV draws nothing: give a positive figure")
+    return np.random.default_rng(DRAW_SEED).normal(0.0, offset_sigma_mv * 1e-3, DRAWS)
+
+
+def leakage_yield(path, offset_sigma_mv):
+    """Percentage of offset draws whose largest |I| over the range meets the limit, from one parameter file."""
+    temp_c, junctions, tracking = model.load_parameters(path)
+    _, largest = over_draws(temp_c, junctions, tracking, offset_draws(offset_sigma_mv))
+    return float(np.mean(largest <= LIMIT_FA) * 100)
+
+
 def temperature_sweep(folder, offset_sigma_mv):
-    generator = np.random.default_rng(DRAW_SEED)
-    deltas_v = generator.normal(0.0, offset_sigma_mv * 1e-3, DRAWS)
+    deltas_v = offset_draws(offset_sigma_mv)
     rows = []
     for path in _parameter_files(folder):
         temp_c, junctions, tracking = model.load_parameters(path)
@@ -78,7 +93,7 @@ def temperature_sweep(folder, offset_sigma_mv):
                      "max_fa_median": float(np.median(largest)), "max_fa_p99": float(np.percentile(largest, 99)),
                      "spice_mean_fa": spice["spice_mean_fa"], "transport_fa": spice["transport_fa"],
                      "by_junction_fa": by_junction(temp_c, junctions, tracking),
-                     "yield_pct": float(np.mean(largest <= LIMIT_FA) * 100)})
+                     "yield_pct": float(np.mean(largest <= LIMIT_FA) * 100), "path": str(path)})
     return sorted(rows, key=lambda row: row["temp_c"])
 
 
@@ -111,12 +126,12 @@ def noise_plot(spectra, corner, output):
     data = spectra[corner]
     frequency = data[:, 0]
     for index, term in enumerate(list(model.TERMS) + ["total"], start=1):
-        axes.loglog(frequency, np.sqrt(data[:, index]) * 1e9, label=term.replace("_", " "),
-                    linewidth=2 if term == "total" else 1, color="black" if term == "total" else None)
+        style = {"linewidth": 2, "color": "black"} if term == "total" else plots.styled(index - 1)
+        axes.loglog(frequency, np.sqrt(data[:, index]) * 1e9, label=term.replace("_", " "), **style)
     axes.axvspan(*model.BAND_HZ, color="grey", alpha=0.08)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (nV/rtHz)")
-    axes.set_title(f"phalanxpad input noise by term, model, {corner}")
+    axes.set_title(f"Input noise by term from the model, {corner}", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -131,10 +146,14 @@ def temperature_plot(rows, output):
     axes.semilogy(temps, [row["spice_mean_fa"] for row in rows], linestyle="none", marker="x", color="black",
                   label="transistors, nominal")
     axes.semilogy(temps, [row["transport_fa"] for row in rows], linestyle=":", color="grey", label="pnp transport")
-    axes.axhline(LIMIT_FA, color="red", linestyle="--", linewidth=1, label="2 pA at 85 C")
+    # mark each leakage limit at its own temperature only
+    for temp_c, limit_fa in plots.LEAKAGE_LIMITS_FA.items():
+        axes.plot([temp_c], [limit_fa], linestyle="none", marker="_", markersize=18, markeredgewidth=2, color="red")
+        axes.annotate(f"limit at {temp_c} °C", (temp_c, limit_fa), xytext=(-8, 4), textcoords="offset points",
+                      ha="right", fontsize=7, color="red")
     axes.set_xlabel("temperature (°C)")
     axes.set_ylabel("pad leakage (fA)")
-    axes.set_title(f"phalanxpad pad leakage, model, {DRAWS} offset draws, tt")
+    axes.set_title(f"Pad leakage from the model, {DRAWS} offset draws, tt", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -146,6 +165,9 @@ def main(argv=None):
     parser.add_argument("temperatures", help="model bench folder of the nominal runs over temperature")
     parser.add_argument("mismatch", help="model bench folder of the mismatch run at 85 C")
     parser.add_argument("corners", help="sim folder of the model and noise benches at the four corners")
+    parser.add_argument("--offset-sigma", type=float, required=True,
+                        help="offset sigma to draw from, in mV, from the longest mismatch run")
+    parser.add_argument("--offset-sigma-run", required=True, help="the run that measured that sigma, for the summary")
     parser.add_argument("--output", default="build/model", help="folder for summary.json and the plots")
     parser.add_argument("--generator", default="make model", help="the command that ran this, for the summary")
     args = parser.parse_args(argv)
@@ -153,9 +175,11 @@ def main(argv=None):
     output.mkdir(parents=True, exist_ok=True)
     try:
         print(f"reading the mismatch run in {args.mismatch}")
-        pairing, offset_sigma_mv = paired(args.mismatch)
+        pairing, paired_sigma_mv = paired(args.mismatch)
+        offset_sigma_mv = args.offset_sigma
         print(f"reading the runs over temperature in {args.temperatures}, {DRAWS} offset draws of "
-              f"sigma {offset_sigma_mv:.3g} mV")
+              f"sigma {offset_sigma_mv:.3g} mV ({args.offset_sigma_run}); the paired run's own sigma is "
+              f"{paired_sigma_mv:.3g} mV")
         rows = temperature_sweep(args.temperatures, offset_sigma_mv)
         print(f"reading the model and noise benches at the corners in {args.corners}")
         noise, spectra = corner_noise(Path(args.corners) / "model", Path(args.corners) / "values.csv")
@@ -166,6 +190,9 @@ def main(argv=None):
     if not hot:
         print(f"model: no run at {YIELD_TEMP_C:g} C for the yield", file=sys.stderr)
         return 1
+    spec_yield_pct = leakage_yield(hot[0].pop("path"), SPEC_OFFSET_SIGMA_MV)
+    for row in rows:
+        row.pop("path", None)
 
     temperature_plot(rows, output / "leakage_temperature.png")
     worst = max(noise, key=lambda row: row["model_uvrms"])["corner"]
@@ -176,7 +203,9 @@ def main(argv=None):
         "paired": pairing,
         "temperature": rows,
         "yield": {"temp_c": YIELD_TEMP_C, "limit_fa": LIMIT_FA, "draws": DRAWS, "offset_sigma_mv": offset_sigma_mv,
-                  "yield_pct": hot[0]["yield_pct"]},
+                  "offset_sigma_run": args.offset_sigma_run, "paired_offset_sigma_mv": paired_sigma_mv,
+                  "yield_pct": hot[0]["yield_pct"], "spec_offset_sigma_mv": SPEC_OFFSET_SIGMA_MV,
+                  "spec_yield_pct": spec_yield_pct},
         "noise": noise,
         "plots": {"temperature": str(output / "leakage_temperature.png"), "noise": str(output / "noise_spectrum.png")},
     }
@@ -188,7 +217,8 @@ def main(argv=None):
     for row in rows:
         print(f"{row['temp_c']:9.0f} {row['mean_fa']:11.4g} {row['max_fa_median']:16.4g} {row['max_fa_p99']:13.4g} "
               f"{row['spice_mean_fa']:12.4g}")
-    print(f"yield against {LIMIT_FA:g} fA at {YIELD_TEMP_C:g} C over {DRAWS} draws: {hot[0]['yield_pct']:.2f} %")
+    print(f"yield against {LIMIT_FA:g} fA at {YIELD_TEMP_C:g} C over {DRAWS} draws: {hot[0]['yield_pct']:.2f} % at "
+          f"sigma {offset_sigma_mv:.3g} mV, {spec_yield_pct:.2f} % at the specification's {SPEC_OFFSET_SIGMA_MV:g} mV")
     print(f"paired with the transistors over {pairing['samples']} samples at {pairing['temp_c']:g} C: model "
           f"{pairing['model_mean_fa']:.4g} fA against {pairing['spice_mean_fa']:.4g} fA "
           f"({pairing['agreement_pct']:.2g} %), offset part {pairing['model_offset_part_fa']:.4g} fA against "

@@ -1,8 +1,10 @@
 # Datasheet plots
 
 import argparse
+import os
 import re
 import sys
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +13,16 @@ from phalanxpad import measure
 
 # limits of the specification, by temperature
 LEAKAGE_LIMITS_FA = {85: 2000.0, 27: 100.0}
+
+# styles for curves that lie on one another, one a corner or temperature
+LINE_STYLES = ["-", "--", "-.", ":"]
+MARKERS = ["o", "s", "^", "v", "D", "x"]
+
+
+def styled(index):
+    """Line style and marker of the index-th curve of a family, so that curves on top of one another stay apart."""
+    return {"linestyle": LINE_STYLES[index % len(LINE_STYLES)], "marker": MARKERS[index % len(MARKERS)],
+            "markevery": 0.1, "markersize": 3}
 
 
 def new_axes():
@@ -45,17 +57,20 @@ def leakage_plot(dc_folder, compare_folder, output, floor_fa):
     """Pad leakage magnitude against the electrode voltage, phalanxpad and the plain pad, by temperature."""
     pyplot, figure, axes = new_axes()
     colours = {}
-    for temperature, path in _waveforms(dc_folder, "dc.txt"):
+    for index, (temperature, path) in enumerate(_waveforms(dc_folder, "dc.txt")):
         table = measure.read_table(path, ["v-sweep", "i(vleak)"])
-        line, = axes.semilogy(table["v-sweep"], np.abs(table["i(vleak)"]) * measure.FEMTO, label=f"phalanxpad, {temperature:g} °C")
+        line, = axes.semilogy(table["v-sweep"], np.abs(table["i(vleak)"]) * measure.FEMTO, linestyle="-",
+                              marker=MARKERS[index % len(MARKERS)], markevery=0.1, markersize=3,
+                              label=f"phalanxpad, {temperature:g} °C")
         colours[temperature] = line.get_color()
     if compare_folder:
-        for temperature, path in _waveforms(compare_folder, "compare.txt"):
+        for index, (temperature, path) in enumerate(_waveforms(compare_folder, "compare.txt")):
             if temperature not in colours:
                 continue
             table = measure.read_table(path, ["v-sweep", "i(vleak_plain)"])
             axes.semilogy(table["v-sweep"], np.abs(table["i(vleak_plain)"]) * measure.FEMTO, linestyle="--",
-                          color=colours[temperature], label=f"plain pad, {temperature:g} °C")
+                          marker="x", markevery=0.1, markersize=3, color=colours[temperature],
+                          label=f"plain pad, {temperature:g} °C")
     for temperature, limit in LEAKAGE_LIMITS_FA.items():
         axes.axhline(limit, color=colours.get(temperature, "grey"), linestyle=":", linewidth=1)
         axes.annotate(f"limit at {temperature} °C", (0.7, limit), xytext=(-4, 2), textcoords="offset points",
@@ -63,6 +78,7 @@ def leakage_plot(dc_folder, compare_folder, output, floor_fa):
     if floor_fa:
         axes.axhspan(axes.get_ylim()[0], floor_fa, color="grey", alpha=0.15, linewidth=0)
         axes.annotate("bench floor", (0.3, floor_fa), xytext=(4, -2), textcoords="offset points", va="top", fontsize=7)
+    axes.set_title("Pad leakage against the electrode voltage, tt", fontsize=8)
     axes.set_xlabel("electrode voltage (V)")
     axes.set_ylabel("|pad current| (fA)")
     axes.grid(True, which="both", alpha=0.3)
@@ -142,6 +158,7 @@ def temperature_plot(compare_folder, output, floor_fa):
     ratio_axes.axhline(7.5, color="grey", linestyle=":", linewidth=1)
     ratio_axes.annotate("stretch row at 27 °C", (temperature[0], 7.5), xytext=(2, 2), textcoords="offset points",
                         fontsize=7)
+    leak_axes.set_title("Mean pad leakage against temperature, tt", fontsize=8)
     leak_axes.set_ylabel("mean |pad current| (fA)")
     ratio_axes.set_ylabel("plain / phalanxpad")
     ratio_axes.set_xlabel("temperature (°C)")
@@ -164,16 +181,16 @@ def _corner_runs(folder, name):
 def noise_plot(noise_folder, output):
     """Input-referred noise density of the channel against frequency, by corner."""
     pyplot, figure, axes = new_axes()
-    for corner, path in _corner_runs(noise_folder, "noise.txt"):
+    for index, (corner, path) in enumerate(_corner_runs(noise_folder, "noise.txt")):
         table = measure.read_table(path, ["frequency", "inoise_spectrum"])
-        axes.loglog(table["frequency"], table["inoise_spectrum"] * 1e9, label=corner)
+        axes.loglog(table["frequency"], table["inoise_spectrum"] * 1e9, label=corner, **styled(index))
     from matplotlib.ticker import FuncFormatter
 
     axes.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
     axes.yaxis.set_minor_formatter(FuncFormatter(lambda value, _: f"{value:g}" if f"{value:g}"[0] in "25" else ""))
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (nV/√Hz)")
-    axes.set_title("channel noise, electrode at 0.5 V (.noise estimate)", fontsize=8)
+    axes.set_title("Channel input noise, electrode at 0.5 V (.noise estimate)", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -188,17 +205,20 @@ def loop_plot(loop_folder, output):
     import matplotlib.pyplot as pyplot
 
     figure, (gain_axes, phase_axes) = pyplot.subplots(2, 1, sharex=True, figsize=(5.5, 3.8), dpi=110)
-    for corner, path in _corner_runs(loop_folder, "loop.txt"):
+    # mark each corner, because the corners lie almost on one another
+    for index, (corner, path) in enumerate(_corner_runs(loop_folder, "loop.txt")):
         table = measure.read_table(path, ["frequency", "mag_guard", "phase_guard", "mag_open", "phase_open"])
-        line, = gain_axes.semilogx(table["frequency"], table["mag_guard"], label=f"{corner}, 20 pF")
+        marker = {"marker": MARKERS[index % len(MARKERS)], "markevery": 0.1, "markersize": 3}
+        line, = gain_axes.semilogx(table["frequency"], table["mag_guard"], label=f"{corner}, 20 pF", **marker)
         gain_axes.semilogx(table["frequency"], table["mag_open"], linestyle="--", linewidth=0.8,
-                           color=line.get_color(), label=f"{corner}, guard pad open")
-        phase_axes.semilogx(table["frequency"], table["phase_guard"], color=line.get_color())
+                           color=line.get_color(), label=f"{corner}, guard pad open", markerfacecolor="none", **marker)
+        phase_axes.semilogx(table["frequency"], table["phase_guard"], color=line.get_color(), **marker)
         phase_axes.semilogx(table["frequency"], table["phase_open"], linestyle="--", linewidth=0.8,
-                            color=line.get_color())
+                            color=line.get_color(), markerfacecolor="none", **marker)
     gain_axes.axhline(0, color="grey", linewidth=0.8)
     phase_axes.axhline(-120, color="grey", linestyle=":", linewidth=1)
     phase_axes.annotate("60 deg margin", (1, -120), xytext=(2, 2), textcoords="offset points", fontsize=7)
+    gain_axes.set_title("Guard loop gain and phase, loop broken at the OTA's inverting input", fontsize=8)
     gain_axes.set_ylabel("loop gain (dB)")
     phase_axes.set_ylabel("phase (deg)")
     phase_axes.set_xlabel("frequency (Hz)")
@@ -223,11 +243,57 @@ LAYOUT_LAYERS = [
 ]
 
 
-def layout_plot(gds, output):
-    """Top cell of a GDS file, drawing layers only, with its labels."""
+def read_gds_quietly(path):
+    """A GDS library read with gdstk's warnings kept off the terminal.
+
+    gdstk complains once for every NODE record of the kit's cells, on stderr and as warnings,
+    so both are silenced while the file is read.
+    """
     import gdstk
 
-    library = gdstk.read_gds(gds)
+    if not Path(path).is_file():
+        raise measure.ExtractionError(f"{path}: no GDS file (make gds writes it)")
+    saved = os.dup(2)
+    with open(os.devnull, "w") as sink, warnings.catch_warnings():
+        warnings.simplefilter("ignore", RuntimeWarning)
+        os.dup2(sink.fileno(), 2)
+        try:
+            return gdstk.read_gds(str(path))
+        finally:
+            os.dup2(saved, 2)
+            os.close(saved)
+
+
+def overlaps(box, placed):
+    return any(box.x0 < other.x1 and other.x0 < box.x1 and box.y0 < other.y1 and other.y0 < box.y1 for other in placed)
+
+
+def place_labels(figure, axes, labels):
+    """Write each label at its origin, or stepped up or down beside it with a leader where that would overlap another."""
+    from matplotlib.text import Text
+
+    axes.apply_aspect()
+    renderer = figure.canvas.get_renderer()
+    placed = []
+    step_points = 7
+    for text, origin in sorted(labels, key=lambda label: (-label[1][1], label[1][0], label[0])):
+        for shift in [0] + [sign * count for count in range(1, 40) for sign in (1, -1)]:
+            annotation = axes.annotate(text, origin, xytext=(0, shift * step_points), textcoords="offset points",
+                                       fontsize=6, ha="center", va="center",
+                                       arrowprops={"arrowstyle": "-", "linewidth": 0.4} if shift else None)
+            annotation.update_positions(renderer)
+            box = Text.get_window_extent(annotation, renderer).expanded(1.1, 1.15)
+            if not overlaps(box, placed):
+                placed.append(box)
+                break
+            annotation.remove()
+        else:
+            raise measure.ExtractionError(f"no free place for the label {text}")
+
+
+def layout_plot(gds, output):
+    """Top cell of a GDS file, drawing layers only, with its labels."""
+    library = read_gds_quietly(gds)
     top = library.top_level()
     if len(top) != 1:
         raise measure.ExtractionError(f"{gds}: {len(top)} top cells where one is expected")
@@ -242,13 +308,13 @@ def layout_plot(gds, output):
         for polygon in by_layer.get(layer, []):
             axes.fill(*polygon.points.T, color=colour, alpha=0.55, linewidth=0)
         axes.plot([], [], color=colour, linewidth=6, label=name)
-    for text in cell.get_labels(depth=0):
-        axes.text(*text.origin, text.text, fontsize=6, ha="center", va="center")
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.legend(fontsize=5, loc="upper left", bbox_to_anchor=(1.0, 1.0))
-    axes.set_title(cell.name, fontsize=8)
+    axes.set_title(f"Layout of {cell.name}, drawing layers and port labels", fontsize=8)
+    axes.autoscale_view()
+    place_labels(figure, axes, [(text.text, tuple(text.origin)) for text in cell.get_labels(depth=0)])
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, bbox_inches="tight", metadata={"Description": "generated by phalanxpad/plots.py (make plots)"})
     pyplot.close(figure)

@@ -17,6 +17,7 @@ class StatisticsError(Exception):
 GAIN_TARGET = 10.0
 
 # worst case of each figure: the value furthest from this centre, and the figure's unit
+# The linear range's edges are worst furthest from the ends of the input range that they should reach.
 FIGURES = {
     "leak_max_fa": (0.0, "fA"),
     "leak_mean_fa": (0.0, "fA"),
@@ -25,6 +26,8 @@ FIGURES = {
     "track_low_mv": (0.0, "mV"),
     "track_high_mv": (0.0, "mV"),
     "gain": (GAIN_TARGET, "V/V"),
+    "linear_low_v": (measure.RANGE_V[0], "V"),
+    "linear_high_v": (measure.RANGE_V[1], "V"),
 }
 
 

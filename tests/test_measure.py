@@ -194,3 +194,111 @@ def test_pad_droop_is_the_largest_excursion_either_way(name, droop_mv):
 def test_pad_droop_is_printed(capsys):
     assert measure.main(["startup", str(CASES / "startup_droop.txt"), "--vdd", "1.8"]) == 0
     assert "pad_droop_mv = 16.5\n" in capsys.readouterr().out
+
+
+# soft saturation of gain 10, as a tanh with a swing of 0.45 V on one side of 0.5 V and 1.3 V on the other
+SOFT_EDGE_V = {0.45: 0.032745 * 0.45, 1.3: 0.032745 * 1.3}
+
+
+@pytest.mark.parametrize("name, low_swing, high_swing", [("dc_linear.txt", 0.45, 1.3), ("dc_linear_mirrored.txt", 1.3, 0.45)])
+def test_linear_range_edges(name, low_swing, high_swing):
+    # the gain 10 sech^2(10 d / swing) leaves 10 % of its value at 0.5 V where 10 d / swing = atanh(sqrt(0.1))
+    figures = dc(name)
+    print(name, figures["linear_low_v"], figures["linear_high_v"])
+    assert figures["linear_low_v"] == pytest.approx(0.5 - SOFT_EDGE_V[low_swing], abs=1e-3)
+    assert figures["linear_high_v"] == pytest.approx(0.5 + SOFT_EDGE_V[high_swing], abs=1e-3)
+
+
+def test_linear_range_of_a_hard_clip():
+    # OUT clips at 0.05 V and 1.75 V, so the pad leaves the linear range at 0.455 V and 0.625 V
+    figures = dc("dc_worst_high.txt")
+    assert figures["linear_low_v"] == pytest.approx(0.455, abs=5e-3)
+    assert figures["linear_high_v"] == pytest.approx(0.625, abs=5e-3)
+    assert figures["linear_low_v"] < 0.5 < figures["linear_high_v"]
+
+
+def test_linear_range_reaching_the_sweep_ends():
+    figures = dc("diode_p_on_pad.txt")
+    assert (figures["linear_low_v"], figures["linear_high_v"]) == pytest.approx((0.3, 0.7), abs=1e-9)
+
+
+def test_linear_range_is_read_against_the_pad():
+    # the pad sits 20 mV under the source, so the range is the pad's 0.28 to 0.68 V
+    figures = dc("dc_pad_pulled.txt")
+    assert (figures["linear_low_v"], figures["linear_high_v"]) == pytest.approx((0.28, 0.68), abs=1e-9)
+
+
+@pytest.mark.parametrize("damage, match", [("flat", "not positive"), ("inverted", "not positive"),
+                                           ("repeated", "repeats"), ("shifted", "not through")])
+def test_linear_range_of_a_broken_sweep_fails(damage, match):
+    table = measure.read_table(CASES / "dc_linear.txt", DC_COLUMNS)
+    pad = table["v(pad)"]
+    if damage == "flat":
+        table["v(out)"] = np.full_like(pad, 0.5)
+    elif damage == "inverted":
+        table["v(out)"] = 1.0 - table["v(out)"]
+    elif damage == "repeated":
+        pad[41] = pad[40]
+    else:
+        table["v(pad)"] = pad + 0.25
+    with pytest.raises(measure.ExtractionError, match=match):
+        measure.dc_figures(table)
+
+
+def test_linear_range_is_printed(capsys):
+    assert measure.main(["dc", str(CASES / "dc_linear.txt")]) == 0
+    printed = capsys.readouterr().out
+    assert "linear_low_v = 0.485" in printed
+    assert "linear_high_v = 0.542" in printed
+
+
+def test_a_guard_settled_off_the_pad_is_ready():
+    # 2 mV of steady tracking error on a pad that still recovers: ready once the guard stops moving
+    figures = measure.startup_figures(measure.read_table(CASES / "startup_offset.txt", STARTUP_COLUMNS), 1.8)
+    print(figures)
+    assert figures["guard_settled"] == 1.0
+    assert figures["ready_ms"] == pytest.approx(1.2, abs=0.02)
+    assert figures["pad_droop_mv"] == pytest.approx(80.0, rel=1e-3)
+
+
+def test_pad_recovery_is_extrapolated_with_its_own_time_constant():
+    # 80 mV recovering with a time constant of 1 s from 0.5 ms is within 1 mV after 0.5 ms + ln 80 s
+    figures = measure.startup_figures(measure.read_table(CASES / "startup_offset.txt", STARTUP_COLUMNS), 1.8)
+    assert figures["pad_recovery_s"] == pytest.approx(0.5e-3 + math.log(80), rel=1e-3)
+
+
+@pytest.mark.parametrize("name, recovery_s", [("startup_rise.txt", 4e-3), ("startup_settles.txt", 0.0)])
+def test_pad_recovery_within_the_run(name, recovery_s):
+    # the hand-written rise is last more than 1 mV off at 2 ms, and the steady pad never leaves its band
+    figures = measure.startup_figures(measure.read_table(CASES / name, STARTUP_COLUMNS), 1.8)
+    assert figures["pad_recovery_s"] == pytest.approx(recovery_s, abs=1e-9)
+
+
+@pytest.mark.parametrize("shape, match", [("away", "moving away"), ("crossing", "crosses")])
+def test_a_pad_that_does_not_recover_fails(shape, match):
+    table = measure.read_table(CASES / "startup_offset.txt", STARTUP_COLUMNS)
+    time = table["time"]
+    if shape == "away":
+        table["v(pad)"] = 0.7 - 0.1e-3 * time / 1e-3
+    else:
+        table["v(pad)"] = np.where(time > 0, 0.698 + 3e-3 * np.sin(2 * np.pi * 1e3 * time), 0.7)
+    table["v(xchip.guard)"] = table["v(pad)"] + 2e-3
+    with pytest.raises(measure.ExtractionError, match=match):
+        measure.startup_figures(table, 1.8)
+
+
+def test_a_wandering_guard_is_not_ready():
+    table = measure.read_table(CASES / "startup_wander.txt", STARTUP_COLUMNS)
+    figures = measure.startup_figures(table, 1.8)
+    print(figures)
+    assert figures["guard_settled"] == 0.0
+    assert figures["ready_ms"] > 2 * 5.0
+
+
+@pytest.mark.parametrize("offset_mv, settled", [(9.0, 1.0), (-9.0, 1.0), (11.0, 0.0), (-11.0, 0.0)])
+def test_a_guard_must_end_within_the_tracking_limit(offset_mv, settled):
+    # a guard that holds still far from the pad has not come up
+    table = measure.read_table(CASES / "startup_offset.txt", STARTUP_COLUMNS)
+    table["v(xchip.guard)"] = np.where(table["time"] < 2.1e-3, table["v(pad)"] - 50e-3, table["v(pad)"] + offset_mv * 1e-3)
+    figures = measure.startup_figures(table, 1.8)
+    assert figures["guard_settled"] == settled

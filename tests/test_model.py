@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from phalanxpad import model, model_bench
+from phalanxpad import model, model_bench, model_report
 
 CASES = Path(__file__).parent / "cases" / "model"
 ROOT = Path(__file__).parent.parent
@@ -115,3 +115,36 @@ def test_deck_check_finds_a_leaf_from_spice(tmp_path):
     print("\n".join(faults))
     assert any("esd_strings is defined 2 times" in fault for fault in faults)
     assert any("taken from" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("sigma_mv", [1.29, 2.5])
+def test_offset_draws_take_the_given_sigma(sigma_mv):
+    draws = model_report.offset_draws(sigma_mv)
+    assert len(draws) == model_report.DRAWS
+    assert draws.std() == pytest.approx(sigma_mv * 1e-3, rel=0.03)
+    assert abs(draws.mean()) < 0.05 * sigma_mv * 1e-3
+
+
+@pytest.mark.parametrize("sigma_mv", [0.0, -1.0, float("nan")])
+def test_offset_draws_refuse_a_sigma_that_draws_nothing(sigma_mv):
+    with pytest.raises(model.ModelError, match="positive"):
+        model_report.offset_draws(sigma_mv)
+
+
+def test_yield_is_the_share_of_draws_within_the_limit():
+    # the known junctions at 85 C reach 2 pA with the offset moved about 100 mV down or 105 mV up,
+    # so a sigma of 100 mV keeps the normal share between -1.0 and +1.05 sigma, 69 %
+    path = CASES / "known.json"
+    assert model_report.leakage_yield(path, 1.29) == 100.0
+    wide = model_report.leakage_yield(path, 100.0)
+    print(f"yield at a sigma of 100 mV: {wide:.2f} %")
+    assert wide == pytest.approx(69.4, abs=2.0)
+    assert model_report.leakage_yield(path, 200.0) < 50.0
+
+
+@pytest.mark.parametrize("arguments", [[], ["--offset-sigma", "abc", "--offset-sigma-run", "make mc"],
+                                       ["--offset-sigma", "1.29"]])
+def test_report_needs_the_offset_sigma_and_its_run(tmp_path, arguments):
+    with pytest.raises(SystemExit) as stop:
+        model_report.main([str(tmp_path), str(tmp_path), str(tmp_path), "--output", str(tmp_path / "out"), *arguments])
+    assert stop.value.code == 2

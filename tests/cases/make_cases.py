@@ -29,6 +29,12 @@ def dc_case(name, current, offset):
     write(name, ["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)", "v(out)"], [pad, pad, current(pad), pad + offset(pad), out])
 
 
+def soft_out(pad, low_swing, high_swing):
+    """Gain 10 about 0.5 V, saturating as a tanh with a different swing on each side."""
+    swing = np.where(pad < 0.5, low_swing, high_swing)
+    return 0.5 + swing * np.tanh(10 * (pad - 0.5) / swing)
+
+
 def main():
     # linear current through zero and tracking error, each worst at the top or at the bottom of the range
     dc_case("dc_worst_high.txt", lambda v: 1e-15 * (-3 + 20 * (v - 0.3)), lambda v: 2e-3 + 10e-3 * (v - 0.5) / 0.2)
@@ -61,6 +67,16 @@ def main():
     leaves = np.where((time > 0.95e-3) & (time < 1.0e-3), 0.5, 0.3)
     write("startup_leaves.txt", startup_columns, [time, supply, pad, leaves, current])
 
+    # at 0.7 V: the pad droops 80 mV in the first 0.5 ms and recovers with a time constant of 1 s,
+    # and the guard settles 2 mV above it 1.2 ms after the supply passes 90 %
+    pad = np.where(time < 0.5e-3, 0.7 - 0.08 * time / 0.5e-3, 0.7 - 0.08 * np.exp(-(time - 0.5e-3) / 1.0))
+    settle = 0.9e-3 + 1.2e-3
+    guard = np.where(time < settle, pad - 50e-3, pad + 2e-3)
+    write("startup_offset.txt", startup_columns, [time, supply, pad, guard, current])
+    # the same guard wandering 3 mV about its offset at 1 kHz to the end
+    wander = pad + 2e-3 + 3e-3 * np.sin(2 * np.pi * 1e3 * time)
+    write("startup_wander.txt", startup_columns, [time, supply, pad, wander, current])
+
     # 20 pA of leakage pulls the pad 20 mV under the electrode's source
     source = sweep()
     write("dc_pad_pulled.txt", columns, [source, source - 20e-3, np.full_like(source, 20e-12), source - 20e-3, 0.5 + 10 * (source - 20e-3 - 0.5)])
@@ -71,6 +87,11 @@ def main():
     rising = 4e-3 - 13e-3 * (pad - 0.3) / 0.4
     write("follower_lag_high.txt", follower_columns, [pad, pad, np.full_like(pad, 1e-15), pad + rising])
     write("follower_lag_low.txt", follower_columns, [pad, pad, np.full_like(pad, 1e-15), pad + rising[::-1]])
+
+    # preamplifier that saturates softly, sooner below 0.5 V and then above it
+    pad = sweep()
+    for name, low_swing, high_swing in [("dc_linear.txt", 0.45, 1.3), ("dc_linear_mirrored.txt", 1.3, 0.45)]:
+        write(name, columns, [pad, pad, np.full_like(pad, 1e-15), pad, soft_out(pad, low_swing, high_swing)])
 
     # plain pad against the guarded pad
     pad = sweep()
