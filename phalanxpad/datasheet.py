@@ -26,6 +26,9 @@ BENCH_CELLS = {"compare": CHANNEL_CELLS + ["plain_pad"]}
 BLOCK_WORDS = {"preamp_ota": "preamp", "preamp_feedback": "preamp", "plain_pad": "the plain pad"}
 
 
+NO_TUNNELLING = "gate tunnelling not modelled"
+
+
 @dataclass
 class Entry:
     row: str
@@ -35,9 +38,11 @@ class Entry:
 
 SECTIONS = [
     ("Pad", [
-        Entry("leak_hot", "Pad leakage", "worst over 0.3 to 0.7 V, 85 C with the process and supply of {corners}"),
-        Entry("leak_typ", "Pad leakage", "worst over 0.3 to 0.7 V, 27 C"),
-        Entry("leak_ratio", "Plain pad over phalanxpad, mean leakage", "27 C, plain pad of equal diode area"),
+        Entry("leak_hot", "Pad leakage", "worst over 0.3 to 0.7 V, 85 C with the process and supply of {corners}, "
+              + NO_TUNNELLING),
+        Entry("leak_typ", "Pad leakage", "worst over 0.3 to 0.7 V, 27 C, " + NO_TUNNELLING),
+        Entry("leak_ratio", "Plain pad over phalanxpad, mean leakage", "27 C, plain pad of equal diode area, "
+              + NO_TUNNELLING),
         Entry("cpad", "Pad capacitance, guard following", "10 Hz, electrode at 0.5 V"),
         Entry("cpad_held", "Pad capacitance, guard held (for reference)", "10 Hz, electrode at 0.5 V"),
         Entry("noise", "Input-referred noise", "0.5 to 100 Hz, electrode and ESD network included, .noise estimate"),
@@ -53,12 +58,19 @@ SECTIONS = [
     ("Preamplifier", [
         Entry("gain_typ", "Gain", "pad within 30 mV of the 0.5 V reference"),
         Entry("gain", "Gain", "pad within 30 mV of the 0.5 V reference"),
+        Entry("linear_low", "Linear input range, bottom", "pad voltage below 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V"),
+        Entry("linear_high", "Linear input range, top", "pad voltage above 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V"),
         Entry("pm_preamp", "Phase margin", "closed-loop gain of 10, 10 pF load"),
     ]),
     ("Supply and start-up", [
         Entry("idd", "Supply current", "whole channel, settled after start-up"),
-        Entry("startup", "Start-up time", "supply passing 90 % until the guard stays within 1 mV of the pad, 1 ms ramp"),
-        Entry("pad_droop", "Pad droop at power-up", "largest excursion of the pad from its starting level, 1 ms ramp, electrode charged"),
+        Entry("startup", "Start-up time", "supply passing 90 % until the guard's offset from the pad stays within 1 mV "
+              "of its final value, 1 ms ramp, electrode at 0.5 V"),
+        Entry("startup_ends", "Start-up time", "as above, electrode at 0.3 V and at 0.7 V"),
+        Entry("pad_droop", "Pad droop at power-up", "largest excursion of the pad from its starting level, 1 ms ramp, electrode charged to 0.5 V"),
+        Entry("pad_droop_high", "Pad droop at power-up", "as above, electrode charged to 0.7 V"),
+        Entry("pad_recovery_high", "Pad recovery after power-up", "from the start of the ramp until the pad stays within 1 mV of its "
+              "starting level, electrode charged to 0.7 V, extrapolated with the electrode's 1 s time constant"),
     ]),
 ]
 
@@ -115,9 +127,9 @@ beta-multiplier biases both amplifiers. The channel is continuous-time and alway
 NOT_MODELLED = """\
 ## What the figures do not include
 
-- Gate tunnelling current. The kit's 1.8 V MOSFET models have none (igcmod = igbmod = 0), so
-  the current into the gates of the buffer and preamplifier inputs on IN is not in any
-  leakage figure.
+- Gate tunnelling current. About 400 um2 of 1.8 V gate oxide sits on IN, the inputs of the
+  guard buffer and of the preamplifier. The kit's 1.8 V MOSFET models have no tunnelling
+  current (igcmod = igbmod = 0), so no leakage or input-current figure here includes it.
 - ESD robustness. No SPICE model here predicts the strings' survival of a zap, and the HBM
   stress bench is later work.
 - The board's own leakage. Every figure is the chip's, with the electrode as its only
@@ -254,8 +266,9 @@ def read_summary(path):
         _number(paired, key, f"{where}: paired")
     _records(summary, "temperature", where, ["temp_c", "mean_fa", "max_fa_median", "max_fa_p99"])
     expected = _object(summary, "yield", where)
-    for key in ["temp_c", "limit_fa", "draws", "offset_sigma_mv", "yield_pct"]:
+    for key in ["temp_c", "limit_fa", "draws", "offset_sigma_mv", "yield_pct", "spec_offset_sigma_mv", "spec_yield_pct"]:
         _number(expected, key, f"{where}: yield")
+    _text(expected, "offset_sigma_run", f"{where}: yield")
     _records(summary, "noise", where, ["model_uvrms", "bench_uvrms"], texts=["corner"])
     plots = _object(summary, "plots", where)
     for key in MODEL_PLOTS:
@@ -400,6 +413,28 @@ def characteristics(config, table, values):
     return lines
 
 
+def linear_range(values):
+    """The preamplifier's linear input range at tt and the narrowest over the corners, from run A."""
+    lows, highs = values.get("linear_low"), values.get("linear_high")
+    if not lows or not highs:
+        _fail("the values file has no linear_low or linear_high row")
+    typical = [(low["value"], high["value"]) for low, high in zip(lows, highs) if _corner_of(low["where"]) == "tt"]
+    if not typical:
+        _fail("the values file has no linear range at tt")
+    narrowest = (max(low["value"] for low in lows), min(high["value"] for high in highs))
+    return ["## Linear input range", "",
+            "The preamplifier amplifies about the fixed 0.5 V of VREF, so its output leaves the linear region "
+            f"well inside the pad's 0.3 to 0.7 V. The gain dOUT/dPAD stays within 10 % of its value at 0.5 V for a "
+            f"pad from {typical[0][0]:.3f} to {typical[0][1]:.3f} V at tt, and from {narrowest[0]:.3f} to "
+            f"{narrowest[1]:.3f} V at every corner (run A, dc bench in 5 mV steps). Outside that range the output "
+            "rails and the channel's gain and noise figures no longer apply. The guard buffer and the pad's leakage "
+            "figures hold over the whole 0.3 to 0.7 V.", ""]
+
+
+MISMATCH_SEEDS = ("The mismatch rows of run A use the sign-off's own fixed seeds. `make mc SEED=7` draws another set "
+                  "of samples, so its figures differ from these rows by the spread between sets of 30 samples.")
+
+
 def agreement_limit(config, figure="model_agreement_pct"):
     """The bound of one of the model's agreement goals, in percent."""
     for goal in config.get("goal", []):
@@ -408,23 +443,37 @@ def agreement_limit(config, figure="model_agreement_pct"):
     _fail(f"the configuration has no goal {figure} with a max")
 
 
-def model_section(summary, limit_pct, offset_limit_pct):
-    paired, expected = summary["paired"], summary["yield"]
+def _paired_value(values, row):
+    records = values.get(row)
+    if not records or len(records) != 1:
+        _fail(f"the values file needs one value of row {row}, the mean over the paired samples")
+    return records[0]["value"], sample_count(row, records)
+
+
+def model_section(summary, values, limit_pct, offset_limit_pct):
+    expected = summary["yield"]
+    model_mean, samples = _paired_value(values, "model_leak")
+    spice_mean, _ = _paired_value(values, "spice_leak")
+    model_part, _ = _paired_value(values, "model_offset_leak")
+    spice_part, _ = _paired_value(values, "spice_offset_leak")
     lines = [
         "### Model of leakage and noise", "",
-        f"The model is paired with the transistors sample by sample over {paired['samples']:g} mismatch samples at "
-        f"{paired['corner']}, {paired['temp_c']:g} C. Its figures come from run B.", "",
+        f"The model is paired with the transistors sample by sample over {samples} mismatch samples at tt, 85 C, "
+        f"in run A. The figures over temperature and the noise come from run B. Every leakage figure of the "
+        f"model leaves out gate tunnelling, as the transistors do.", "",
         "| Parameter | Model | Transistors | Agreement | Limit | Unit | Run | Source |",
         "|---|---|---|---|---|---|---|---|",
-        f"| Mean pad leakage over 0.3 to 0.7 V | {_format(paired['model_mean_fa'])} | {_format(paired['spice_mean_fa'])} | "
-        f"{_format(paired['agreement_pct'])} % | within {limit_pct:g} % | fA | B | model against the transistors |",
-        f"| Part of the mean leakage that depends on the offset | {_format(paired['model_offset_part_fa'])} | "
-        f"{_format(paired['spice_offset_part_fa'])} | {_format(paired['offset_agreement_pct'])} % | within {offset_limit_pct:g} % | fA | B | "
+        f"| Mean pad leakage over 0.3 to 0.7 V, {NO_TUNNELLING} | {_format(model_mean)} | {_format(spice_mean)} | "
+        f"{_format(abs(model_mean / spice_mean - 1) * 100)} % | within {limit_pct:g} % | fA | A | model against the transistors |",
+        f"| Part of the mean leakage that depends on the offset | {_format(model_part)} | {_format(spice_part)} | "
+        f"{_format(abs(model_part / spice_part - 1) * 100)} % | within {offset_limit_pct:g} % | fA | A | "
         "model against the transistors |",
         "",
-        f"At {expected['temp_c']:g} C the model draws {expected['draws']:g} channels with an offset sigma of "
-        f"{_format(expected['offset_sigma_mv'])} mV, and {_format(expected['yield_pct'])} % of them leak at most "
-        f"{expected['limit_fa']:g} fA over the input range.", "",
+        f"At {expected['temp_c']:g} C the model draws {expected['draws']:g} channels (run B). With the offset sigma of "
+        f"{_format(expected['offset_sigma_mv'])} mV measured by {expected['offset_sigma_run']}, "
+        f"{_format(expected['yield_pct'])} % of them leak at most {expected['limit_fa']:g} fA over the input range. "
+        f"With the specification's largest sigma of {_format(expected['spec_offset_sigma_mv'])} mV, "
+        f"{_format(expected['spec_yield_pct'])} % do.", "",
         "| Temperature (C) | Mean leakage (fA) | Worst over the range, median (fA) | Worst over the range, 99th percentile (fA) | Run | Source |",
         "|---|---|---|---|---|---|",
     ]
@@ -469,6 +518,7 @@ def write_datasheet(config_path, spec_folder, summary_path, output, command, flo
     date = run_date(spec_folder / "values.csv")
     signoff_command = f"signoff run {config_path}"
     lines = [f"<!-- Generated by {command}. Do not edit: run make datasheet again. -->", "", DESCRIPTION]
+    lines += linear_range(values)
     lines += ["## Electrical characteristics", "",
               "The sign-off figures are taken at the corners below. Min and Max are the least and greatest "
               "value over the corners or mismatch samples of a row, and Typ is the value at tt. A dash stands "
@@ -480,7 +530,8 @@ def write_datasheet(config_path, spec_folder, summary_path, output, command, flo
               f"| A | `{signoff_command}` | {date} | {spec_folder}/table.md, values.csv |",
               f"| B | `{summary['generator']}` | {summary['run']} | {summary_path} |", ""]
     lines += characteristics(config, table, values)
-    lines += model_section(summary, agreement_limit(config), agreement_limit(config, "model_offset_agreement_pct"))
+    lines += [MISMATCH_SEEDS, ""]
+    lines += model_section(summary, values, agreement_limit(config), agreement_limit(config, "model_offset_agreement_pct"))
     if floor_fa:
         lines += [f"At 0 C and 27 C the leakage benches resolve better than {floor_fa:g} fA, so every leakage "
                   "figure there is the pad's own.", ""]

@@ -27,8 +27,8 @@ XMinp4 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625
 XMinn4 D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
 * mirror load
-* lvt for headroom at fs and 85 C. L = 16 um refers its flicker noise to the input at about
-* a third of the pair's.
+* lvt for headroom at fs and 85 C. The mirror is the largest flicker source of the preamplifier,
+* about 3.5 uVrms at the input against 1.7 uVrms from the pair at ff_hot, 0.5 to 100 Hz.
 XMdiode1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMout1 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMout2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -66,11 +66,13 @@ def test_datasheet_from_small_tables(inputs):
     # least, typical at tt and greatest over the corners
     channel = "extracted esd_strings and guard_ota, schematic bias and preamp"
     assert row_of(text, "Pad leakage", "worst over 0.3 to 0.7 V, 85 C") == [
-        "Pad leakage", "worst over 0.3 to 0.7 V, 85 C with the process and supply of every corner", "50", "60", "80", "fA",
+        "Pad leakage", "worst over 0.3 to 0.7 V, 85 C with the process and supply of every corner, gate tunnelling not modelled",
+        "50", "60", "80", "fA",
         "at most 2000", "A", channel]
     leak_typ = row_of(text, "Pad leakage", "worst over 0.3 to 0.7 V, 27 C")
     assert leak_typ[2:6] == ["0.1", "0.25", "0.4", "fA"]
-    assert leak_typ[1] == "worst over 0.3 to 0.7 V, 27 C, at tt over 3 mismatch samples, Typ is their mean"
+    assert leak_typ[1] == ("worst over 0.3 to 0.7 V, 27 C, gate tunnelling not modelled, at tt over 3 mismatch samples, "
+                           "Typ is their mean")
     offset = row_of(text, "Offset, standard deviation", "GUARD - PAD")
     assert offset[1].endswith("at tt over 3 mismatch samples")
     assert offset[2:6] == ["–", "1.25", "–", "mV"]
@@ -81,6 +83,12 @@ def test_datasheet_from_small_tables(inputs):
     assert row_of(text, "Pad capacitance, guard following", "10 Hz")[2:6] == ["66", "66", "82", "fF"]
     assert row_of(text, "Pad droop at power-up", "largest")[2:6] == ["0.75", "1.75", "16.25", "mV"]
     assert row_of(text, "Start-up time", "supply")[2:5] == ["0.0042", "0.008", "0.0095"]
+    assert row_of(text, "Start-up time", "as above, electrode at 0.3 V and at 0.7 V")[2:5] == ["0.0037", "0.0075", "0.0105"]
+    assert row_of(text, "Pad droop at power-up", "as above, electrode charged to 0.7 V")[2:6] == ["19.75", "37.75", "103.5", "mV"]
+    assert row_of(text, "Pad recovery after power-up", "from the start")[2:6] == ["2.875", "3.5", "4.5", "s"]
+    assert row_of(text, "Linear input range, bottom", "pad voltage")[2:6] == ["0.457", "0.458", "0.4625", "V"]
+    assert row_of(text, "Linear input range, top", "pad voltage")[2:6] == ["0.605", "0.6225", "0.64", "V"]
+    assert "from 0.458 to 0.623 V at tt, and from 0.463 to 0.605 V at every corner (run A" in text
     assert row_of(text, "Supply current", "whole")[2:5] == ["–", "24.5", "–"]
     ratio = row_of(text, "Plain pad over phalanxpad, mean leakage", "27 C")
     assert ratio[6] == "at least 7.5 (stretch)"
@@ -89,13 +97,20 @@ def test_datasheet_from_small_tables(inputs):
         assert parameter in text
 
     # model figures
-    assert "| Mean pad leakage over 0.3 to 0.7 V | 66 | 60 | 10 % | within 25 % | fA | B |" in text
+    # the paired rows from run A, the rest of the model from run B
+    assert ("| Mean pad leakage over 0.3 to 0.7 V, gate tunnelling not modelled | 52.5 | 50 | 5 % | within 25 % | fA | A |"
+            in text)
+    assert "| Part of the mean leakage that depends on the offset | 12.5 | 12 | 4.167 % | within 25 % | fA | A |" in text
+    assert "over 3 mismatch samples at tt, 85 C, in run A" in text
     assert "| 85 | 55 | 75 | 120 | B | model |" in text
     assert "| ff_hot | 4.75 | 4.5 | B | model |" in text
     assert "10000 channels" in text and "100 % of them leak at most 2000 fA" in text
+    assert "offset sigma of 1.25 mV measured by make mc VDD=1.62 SEED=7 SAMPLES=200 CORNER=ss_cold, 2026-12-23" in text
+    assert "specification's largest sigma of 2.5 mV, 99.5 % do" in text
+    assert "fixed seeds" in text and "`make mc SEED=7` draws another set" in text
 
     # what is not modelled, and the plots
-    for words in ["Gate tunnelling current", "ESD robustness", "The board's own leakage", "better than 0.001 fA"]:
+    for words in ["Gate tunnelling current", "About 400 um2 of 1.8 V gate", "igcmod = igbmod = 0", "ESD robustness", "The board's own leakage", "better than 0.001 fA"]:
         assert words in text
     for name, _ in datasheet.PLOTS:
         assert f"]({name})" in text
@@ -268,3 +283,18 @@ def test_a_pipe_escaped_inside_a_cell_stays_in_its_cell(tmp_path):
     rows = datasheet.read_table(table)
     print(list(rows)[-1])
     assert rows["Mean of |I - I_T| from the model"]["Worst"] == "12.9"
+
+
+@pytest.mark.parametrize("key", ["offset_sigma_run", "spec_yield_pct", "spec_offset_sigma_mv"])
+def test_a_yield_without_its_sigma_or_run_fails(inputs, capsys, key):
+    summary = json.loads(inputs["summary"].read_text())
+    del summary["yield"][key]
+    inputs["summary"].write_text(json.dumps(summary))
+    fails(inputs, capsys, key)
+
+
+@pytest.mark.parametrize("row", ["linear_low", "model_leak"])
+def test_values_without_the_linear_range_or_the_paired_model_fail(inputs, capsys, row):
+    path = inputs["spec"] / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith(row + ",")))
+    fails(inputs, capsys, row)

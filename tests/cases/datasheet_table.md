@@ -12,11 +12,18 @@
 | Channel gain, pad within 30 mV of the 0.5 V reference, typical | at least 9.9, at most 10.1 | 9.975 | V/V | tt | 9.975 | 9.975 | met on the schematic |
 | Channel gain, pad within 30 mV of the 0.5 V reference | at least 9.8, at most 10.2 | 9.95 | V/V | fs_hot | 9.95 | 9.98 | met on the schematic |
 | Mean leakage of the plain double-diode pad of equal diode area over that of phalanxpad, 27 C | at least 7.5 | 262 | x | tt | 262 | 262 | met on the schematic (stretch) |
-| Mean pad leakage over 0.3 to 0.7 V from the model, mean of 30 mismatch samples, 85 C | no limit |  | fA |  |  |  | not measured (stretch) |
-| Mean pad leakage over 0.3 to 0.7 V from the transistors, paired with the model sample by sample, 85 C | no limit |  | fA |  |  |  | not measured (stretch) |
 | Guard tracking error at 0.3 V, fs and ff at 85 C (project row) | at most 10 | 4 | mV | fs_hot | 2 | 4 | met on the schematic |
 | Pad capacitance at 10 Hz with the guard following, electrode at 0.5 V (project row) | no limit | 66 | fF | tt | 66 | 82 | measured on the schematic (stretch) |
 | Pad capacitance at 10 Hz with the guard held at its operating point, electrode at 0.5 V (project row) | no limit | 575 | fF | tt | 531 | 649 | measured on the schematic (stretch) |
 | Guard pad drive, the DC current out of GPAD at which GPAD leaves 10 mV of the pad at 0.5 V, load ramped over 2 ms (project row) | no limit | 0.2 | uA | tt | 0.18 | 0.205 | measured on the schematic (stretch) |
 | Guard pad drive, the DC current into GPAD at which GPAD leaves 10 mV of the pad at 0.5 V, load ramped over 2 ms (project row) | no limit | 0.215 | uA | tt | 0.19 | 0.24 | measured on the schematic (stretch) |
 | Largest excursion of the pad from its starting level during power-up, 1 ms supply ramp, electrode charged (project row) | no limit | 1.75 | mV | tt | 0.75 | 16.25 | measured on the schematic (stretch) |
+| Bottom of the linear input range, the pad voltage below 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V (project row) | no limit | 0.4625 | V | fs_hot | 0.457 | 0.4625 | measured on the schematic |
+| Top of the linear input range, the pad voltage above 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V (project row) | no limit | 0.64 | V | ff_hot | 0.605 | 0.64 | measured on the schematic |
+| Time after the supply passes 90 % until the guard stays within 1 mV of its final offset from the pad, electrode charged to 0.3 V and to 0.7 V, 1 ms supply ramp (project row) | at most 5 | 0.0105 | ms | ss_cold vpad=0.7 | 0.0037 | 0.0105 | met on the schematic |
+| Largest excursion of the pad from its starting level during power-up, electrode charged to 0.7 V, 1 ms supply ramp (project row) | no limit | 103.5 | mV | fs_hot vpad=0.7 | 19.75 | 103.5 | measured on the schematic |
+| Time from the start of the supply ramp until the pad stays within 1 mV of its starting level, electrode charged to 0.7 V, extrapolated from the run's last 5 ms (project row) | no limit | 4.5 | s | fs_hot vpad=0.7 | 2.875 | 4.5 | measured on the schematic |
+| Mean pad leakage over 0.3 to 0.7 V from the model, mean of 30 mismatch samples, 85 C | no limit | 52.5 | fA | tt temp=85, mean of 3 samples | 52.5 | 52.5 | measured on the schematic |
+| Mean pad leakage over 0.3 to 0.7 V from the transistors, paired with the model sample by sample, 85 C | no limit | 50 | fA | tt temp=85, mean of 3 samples | 50 | 50 | measured on the schematic |
+| Mean of \|I - I_T\| over 0.3 to 0.7 V from the model, mean of 30 mismatch samples, 85 C (project row) | no limit | 12.5 | fA | tt temp=85, mean of 3 samples | 12.5 | 12.5 | measured on the schematic |
+| Mean of \|I - I_T\| over 0.3 to 0.7 V from the transistors, paired with the model, 85 C (project row) | no limit | 12 | fA | tt temp=85, mean of 3 samples | 12 | 12 | measured on the schematic |
