@@ -240,3 +240,69 @@ emitter, and 2q|I_C| between the internal collector and emitter. With the emitte
 base's level both currents are the N-well's leakage, so both land on the pad. The model now
 carries the term, and it agrees with the bench within 0.03 % at the four corners.
 `make model`.
+
+Start-up never settled at the ends of the input range
+-----------------------------------------------------
+
+The startup figure first timed the guard into a 1 mV band around the pad. With the electrode
+charged to 0.3 V, the tt run read 13.1 ms, the whole run, and called the guard unsettled,
+although the bias started in 0.001 ms. The guard's steady tracking error there is 2.0 mV, so
+it never enters a band of 1 mV around the pad. Ready now means the guard's offset from the
+pad within 1 mV of its final value, the mean over the last 1 ms. The offset is taken rather
+than the guard alone because at 0.7 V the pad still recovers by about 0.08 mV/ms from its
+power-up droop. A guard that still moves by more than 1 mV in the last 1 ms, or ends more
+than 10 mV from the pad, reads as unsettled, so the dead core of the planted fault is still
+caught. The same run now reads 0.0068 ms. `signoff sim signoff/phalanxpad.toml startup
+--corner tt,ff_hot,fs_hot,ss_cold --samples 0 --at vpad=0.3,0.7`.
+
+Pad droop at power-up at 0.7 V
+------------------------------
+
+In the same runs the pad charged to 0.7 V droops 77.3 mV at ff_hot and 103.4 mV at fs_hot,
+against 16.3 mV at 0.5 V in the sign-off run. While the supply ramps, the guard and the
+string centres are still low, so the pad discharges through its pad-side junctions, and
+more from 0.7 V than from 0.5 V. The pad
+then recovers through the electrode's 1 s time constant and is within 1 mV of its start
+after 4.27 s and 4.58 s, extrapolated from each run's last 5 ms. Nothing in the channel
+limits this, and it is stated in the datasheet as pad_droop_high and pad_recovery_high.
+
+Preamplifier linear only near the reference
+-------------------------------------------
+
+The preamplifier amplifies by 10 about a fixed 0.5 V, so its output rails for a pad more
+than about 45 mV below or 120 mV above it. The dc bench at tt shows dOUT/dPAD within 10 % of
+its value at 0.5 V only from 0.458 to 0.623 V, and at 1.62 V supply the top edge falls to
+0.605 V. The gain and noise rows are taken at 0.5 V and within 30 mV of it, as specified,
+so they were met while the channel read as working over the whole range. The dc bench now
+prints the range as linear_low_v and linear_high_v, and the datasheet and README state it.
+`signoff sim signoff/phalanxpad.toml dc --corner tt,ss_cold,ff_hot,fs_hot --samples 0`.
+
+Mirror noise comment against the noise run
+------------------------------------------
+
+The mirror's comment in the preamplifier OTA said that it referred its flicker noise to the
+input at about a third of the pair's. A .noise run of the noise bench's ff_hot deck that
+printed every device's integrated contribution gives 3.55 uVrms at the input from the four
+mirror devices and 1.69 uVrms from the eight pair devices, 0.5 to 100 Hz, nearly all of it
+flicker. The comment now gives those figures. The devices were not resized, because the
+channel's noise of 4.59 uVrms at ff_hot meets the 8 uVrms limit.
+
+`make typ` in a fresh clone
+---------------------------
+
+`make typ` stopped in a fresh clone with "layout of esd_strings: there is no file
+build/gds/esd_strings.gds", because the configuration takes both drawn leaves from
+build/gds and nothing had drawn them. Every target that simulates now draws the layouts
+first. The same clone showed that `make typ`, `make mc` and `make plots` all wrote
+build/signoff/phalanxpad.sim.dc, which `signoff sim` empties before it checks its
+arguments, so `make mc VDD=abc` lost the earlier results. Each target now writes its own
+folder, and make refuses a VDD, SEED or SAMPLES that is not a number before it runs
+anything. `git clone` of the project, then `make typ`.
+
+Model yield drawn from the short run's sigma
+--------------------------------------------
+
+The model's yield drew offsets with the sigma of its own 30-sample run at 85 C, 1.02 mV,
+while the offset row reads 1.28 mV and the 200-sample `make mc` run 1.29 mV. The yield now
+draws from the sigma of the longest mismatch run, given to the report with the run that
+measured it, and is also stated at the specification's 2.5 mV. `make model`.
