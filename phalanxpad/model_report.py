@@ -149,8 +149,8 @@ def temperature_plot(rows, output):
     # mark each leakage limit at its own temperature only
     for temp_c, limit_fa in plots.LEAKAGE_LIMITS_FA.items():
         axes.plot([temp_c], [limit_fa], linestyle="none", marker="_", markersize=18, markeredgewidth=2, color="red")
-        axes.annotate(f"limit at {temp_c} °C", (temp_c, limit_fa), xytext=(-8, 4), textcoords="offset points",
-                      ha="right", fontsize=7, color="red")
+        axes.annotate(f"limit at {temp_c} °C", (temp_c, limit_fa), xytext=(-8, 0), textcoords="offset points",
+                      ha="right", va="center", fontsize=7, color="red")
     axes.set_xlabel("temperature (°C)")
     axes.set_ylabel("pad leakage (fA)")
     axes.set_title(f"Pad leakage from the model, {DRAWS} offset draws, tt", fontsize=8)

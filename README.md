@@ -162,8 +162,8 @@ PDK_ROOT, GNU make and the Python packages in requirements.txt (numpy, scipy, ma
 pytest, gdstk). The sign-off's lock check compares signoff/*.limits.toml with the locked
 copies in ../shared/lock, so a clone needs the project's shared folder beside it.
 
-Run the whole channel at the typical corner, with the leakage sweep and the gain, and a
-plot in build/typ_leakage.png:
+Draw the two layouts, then run the whole channel at the typical corner, with the leakage
+sweep, the gain and the linear input range, and a plot in build/typ_leakage.png:
 
     make typ
 
@@ -272,9 +272,11 @@ recombination terms, and the input noise as the electrode's, the preamplifier's,
 cells' base-current flicker and shot noise and the guard's through the junctions. The model
 bench fits the junctions on the same parse as the channel run, so model and transistors
 share each mismatch draw. At 85 C the two means agree within 0.01 %, and the model's noise
-agrees with the noise bench within 0.03 % at every corner (`make model`, 2026-12-23). Over
-10,000 offset draws the model's worst leakage at 85 C is 87.7 fA at the 99th percentile, so
-every draw meets the 2 pA limit. The equations, the fit, the faults that the model sees and
+agrees with the noise bench within 0.03 % at every corner (`make model`, 2026-12-23). The
+same run draws 10,000 offsets with the sigma of the 200-sample `make mc` run, 1.29 mV, which
+the Makefile passes to the report as MC_SIGMA_MV with the run that measured it. The model's
+worst leakage at 85 C is then 92.8 fA at the 99th percentile, and every draw meets the 2 pA
+limit, as every draw also does with the specification's largest sigma of 2.5 mV. The equations, the fit, the faults that the model sees and
 the figures over temperature are in doc/model.rst.
 
 ## Open items
