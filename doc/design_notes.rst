@@ -251,9 +251,17 @@ it never enters a band of 1 mV around the pad. Ready now means the guard's offse
 pad within 1 mV of its final value, the mean over the last 1 ms. The offset is taken rather
 than the guard alone because at 0.7 V the pad still recovers by about 0.08 mV/ms from its
 power-up droop. A guard that still moves by more than 1 mV in the last 1 ms, or ends more
-than 10 mV from the pad, reads as unsettled, so the dead core of the planted fault is still
-caught. The same run now reads 0.0068 ms. `signoff sim signoff/phalanxpad.toml startup
---corner tt,ff_hot,fs_hot,ss_cold --samples 0 --at vpad=0.3,0.7`.
+than 10 mV from the pad, reads as unsettled. The same run now reads 0.0068 ms. `signoff sim
+signoff/phalanxpad.toml startup --corner tt,ff_hot,fs_hot,ss_cold --samples 0 --at
+vpad=0.3,0.7`.
+
+The startup bench run on a copy with the start-up injector removed then found a second
+failure. At ss_cold the guard ends 467 mV from the pad, which the new definition reads as
+unsettled, but the pad drifted away from its start behind the dead guard and the new
+pad-recovery figure stopped the whole measurement with an error instead of a start-up time.
+A pad behind an unsettled guard now reads its recovery as the whole run, and the copy reads
+13.1 ms at ss_cold, over the 5 ms limit. `signoff sim signoff/phalanxpad.toml startup
+--samples 0` in a copy patched with the fault.
 
 Pad droop at power-up at 0.7 V
 ------------------------------

@@ -171,17 +171,22 @@ OBSERVED_AFTER_SUPPLY_S = 10e-3
 RECOVERY_FIT_S = 5e-3
 
 
-def pad_recovery(time, pad):
+def pad_recovery(time, pad, guard_settled=True):
     """Seconds until the pad stays within 1 mV of its starting level.
 
     A pad still outside the band at the end is extrapolated with the exponential fitted to
     its last 5 ms, because it recovers through the electrode's 1 s time constant, far beyond
-    any run.
+    any run. Behind a guard that never settled the pad has no recovery to fit, so it reads as
+    the whole run, a lower bound, and the start-up row fails on the guard instead.
     """
     deviation = pad - pad[0]
     if abs(deviation[-1]) <= BAND_V:
         outside = np.abs(deviation) > BAND_V
         return _last_crossing(time, outside) if np.any(outside) else 0.0
+    if not guard_settled:
+        print(f"the pad is {deviation[-1] * 1e3:.3g} mV off its start behind an unsettled guard, so its recovery "
+              "reads as the whole run", file=sys.stderr)
+        return float(time[-1])
     fit = time >= time[-1] - RECOVERY_FIT_S
     if np.any(np.sign(deviation[fit]) != np.sign(deviation[-1])):
         raise ExtractionError("the pad crosses its starting level in the last 5 ms, so its recovery has no single rate")
@@ -266,7 +271,7 @@ def startup_figures(table, vdd):
     droop = float(np.abs(pad - pad[0]).max())
     return {"ready_ms": (ready - start) * 1e3, "bias_ready_ms": (bias_ready - start) * 1e3,
             "idd_ua": idd * 1e6, "guard_settled": float(settled), "pad_droop_mv": droop * 1e3,
-            "pad_recovery_s": pad_recovery(time, pad)}
+            "pad_recovery_s": pad_recovery(time, pad, settled)}
 
 
 BENCHES = {

@@ -302,3 +302,13 @@ def test_a_guard_must_end_within_the_tracking_limit(offset_mv, settled):
     table["v(xchip.guard)"] = np.where(table["time"] < 2.1e-3, table["v(pad)"] - 50e-3, table["v(pad)"] + offset_mv * 1e-3)
     figures = measure.startup_figures(table, 1.8)
     assert figures["guard_settled"] == settled
+
+
+def test_pad_recovery_behind_an_unsettled_guard_reads_the_whole_run():
+    # a dead core leaves the pad drifting, which must not void the start-up figure that catches it
+    table = measure.read_table(CASES / "startup_dead.txt", STARTUP_COLUMNS)
+    table["v(pad)"] = 0.5 - 0.1e-3 * table["time"] / 1e-3
+    figures = measure.startup_figures(table, 1.8)
+    assert figures["guard_settled"] == 0.0
+    assert figures["ready_ms"] > 2 * 5.0
+    assert figures["pad_recovery_s"] == pytest.approx(table["time"][-1], rel=1e-9)
