@@ -1,5 +1,6 @@
 # ESD strings layout
 
+import math
 import os
 import tempfile
 import warnings
@@ -8,23 +9,41 @@ from pathlib import Path
 import gdstk
 
 # cell counts
-PRI_UP_CELLS = 20
-SEC_UP_CELLS = 4
-PRI_LO_CELLS = 4
+PRI_UP_CELLS = 120
+PRI_UP_ROWS = 6
+PRI_LO_CELLS = 40
+PRI_LO_COLUMNS = 8
+SEC_UP_CELLS = 30
+SEC_UP_ROWS = 2
 SEC_LO_CELLS = 1
-GPAD_UP_CELLS = 2
 
-# device sizes in um
-PRI_LO_DIODE = (10.0, 5.0)
-SEC_LO_DIODE = (2.0, 2.0)
-GPAD_DIODE = (5.0, 5.0)
-RES_W = 2.85
-RES_L = 3.13
+# drawn diodes as (fingers, finger width, finger length) in um
+PRI_UP_OUTER = (8, 2.0, 12.5)
+PRI_LO_OUTER = (7, 2.0, 10.0)
+SEC_UP_OUTER = (1, 2.0, 10.0)
+SEC_LO_OUTER = (1, 2.0, 10.0)
+GPAD_UP = (7, 2.0, 6.0)
+GPAD_LO = (7, 2.0, 6.0)
+FINGER_TAP = 2.0
+FINGER_GAP = 0.5
+
+# resistors, res_high_po_5p73 of 499.8 ohm at 27 C
+RES_W = 5.73
+RES_L = 7.54
 RES_HEAD = 2.08
+
+# ESD current paths
+# Magic extracts capacitance only, so the sign-off never sees a thin wire on a zap path. Every
+# wire that carries zap current is drawn to 50 mA/um of summed metal width for the 150 ns HBM
+# pulse, the project's own rule, because the kit publishes no pulse rating for its metals.
+# A full 2 kV zap is 1.33 A (26.6 um), and a path fed through one 500 ohm resistor is taken at
+# 0.1 A, which is 50 V across it.
+METAL_A_PER_UM = 0.05
+ZAP_A = 1.33
+FEED_A = 0.1
 
 KIT = "sky130_fd_pr__"
 PAD_PNP = KIT + "rf_pnp_05v5_W0p68L0p68"
-BIG_PNP = KIT + "rf_pnp_05v5_W3p40L3p40"
 PRI_NPN = KIT + "rf_npn_05v5_W1p00L2p00"
 SEC_NPN = KIT + "rf_npn_05v5_W1p00L1p00"
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
@@ -33,34 +52,55 @@ OUTPUT = Path("build/gds/esd_strings.gds")
 LAYERS = {
     "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "diode": (81, 23),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "diode": (81, 23),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 # cut size, pitch and the enclosure kept on the layers around it
-CUTS = {"licon": (0.17, 0.34, 0.12), "mcon": (0.17, 0.36, 0.06), "via1": (0.15, 0.32, 0.085), "via2": (0.2, 0.4, 0.085)}
-CUT_BETWEEN = {("li1", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2"}
+CUTS = {"licon": (0.17, 0.34, 0.12), "mcon": (0.17, 0.36, 0.06), "via1": (0.15, 0.32, 0.085),
+        "via2": (0.2, 0.4, 0.085), "via3": (0.2, 0.4, 0.09)}
+CUT_BETWEEN = {("li1", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
 
-# ring width and clearances
-# Deep N-wells sit 0.4 um inside their cells, so a 6 um gap between npn cells keeps the 6.3 um
-# deep N-well spacing (dnwell.3).
+# rings and clearances
+# A wire over 3 um wide keeps 0.28 um from other met1 and met2 and 0.4 um from other met3 and
+# met4 (m1.3b, m2.3b, m3.3d, met4.5b), so wide wires keep 0.5 um everywhere. N-wells keep 4.5 um
+# from the npn cells' deep N-wells (nwell.7), which the band gap holds, and the cells keep 6 um
+# apart, because their deep N-wells sit 0.4 um inside them and need 6.3 um (dnwell.3).
 RING = 0.41
-PNP_GAP = 0.6
+RING_GAP = 0.6
+NWELL_MARGIN = 0.5
+WIDE_GAP = 0.5
+BAND_GAP = 9.0
 NPN_GAP = 1.0
 NPN_PITCH_GAP = 6.0
 STRAP = 0.3
+STREET = 1.0
 
 # kit cell terminals in cell coordinates
 PAD_PNP_SIZE = 3.98
-BIG_PNP_SIZE = 6.7
 PAD_PNP_EMITTER = (1.575, 1.575, 2.405, 2.405)
-BIG_PNP_EMITTER = (1.825, 1.825, 4.875, 4.875)
 NPN_EMITTER = {PRI_NPN: (3.805, 3.945, 4.815, 5.675), SEC_NPN: (3.805, 3.805, 4.815, 4.815)}
+NPN_COLLECTOR_BOTTOM = 0.94
 NPN_BRIDGE = (3.6, 0.65, 5.0, 2.95)
+
+# The base bus of a pnp row keeps 0.28 um from the emitter metal above it (m1.3b).
+BASE_BUS_TOP = 1.29
 
 kit = gdstk.read_rawcells(str(KIT_GDS))
 top = gdstk.Cell("esd_strings")
+ring_tops = []
+
+
+def snap(value):
+    """Round up to the 5 nm grid."""
+    return math.ceil(round(value * 1000, 3) / 5) * 5 / 1000
+
+
+def width_for(current, layers=1):
+    """Metal width a layer of a stack needs for a zap current."""
+    return snap(current / METAL_A_PER_UM / layers)
 
 
 def box(layer, x0, y0, x1, y1):
@@ -90,15 +130,43 @@ def cut_array(kind, x0, y0, x1, y1):
             box(kind, x / 1000, y / 1000, (x + size) / 1000, (y + size) / 1000)
 
 
-def strap(lower, upper, rect):
-    box(lower, *rect)
-    box(upper, *rect)
-    cut_array(CUT_BETWEEN[(lower, upper)], *rect)
+def overlap(first, second):
+    return (max(first[0], second[0]), max(first[1], second[1]), min(first[2], second[2]), min(first[3], second[3]))
+
+
+def stack(rect, lower, upper):
+    """Draw a rectangle on every metal from lower to upper, with the cuts between them."""
+    names = ["li1", "met1", "met2", "met3", "met4"]
+    layers = names[names.index(lower):names.index(upper) + 1]
+    for layer in layers:
+        box(layer, *rect)
+    for below, above in zip(layers, layers[1:]):
+        cut_array(CUT_BETWEEN[(below, above)], *rect)
     return rect
 
 
-def overlap(first, second):
-    return (max(first[0], second[0]), max(first[1], second[1]), min(first[2], second[2]), min(first[3], second[3]))
+def join(first, second, layer_pair):
+    """Cuts between two rectangles where they overlap."""
+    cut_array(CUT_BETWEEN[layer_pair], *overlap(first, second))
+
+
+def check(name, width, current, layers=1):
+    """Stop the build on a zap wire drawn under the width rule."""
+    need = current / METAL_A_PER_UM / layers
+    if width < need - 1e-6:
+        raise ValueError(f"{name}: {width:.2f} um of metal a layer, {need:.2f} um needed for {current * 1000:.0f} mA")
+
+
+def shift(rect, x, y):
+    return (rect[0] + x, rect[1] + y, rect[2] + x, rect[3] + y)
+
+
+def centre_y(rect):
+    return (rect[1] + rect[3]) / 2
+
+
+def centre_x(rect):
+    return (rect[0] + rect[2]) / 2
 
 
 def ring(x0, y0, x1, y1, bars=()):
@@ -114,6 +182,7 @@ def ring(x0, y0, x1, y1, bars=()):
             cut_array("licon", *side)
         else:
             cut_array("licon", side[0], side[1] + 0.1, side[2], side[3] - 0.1)
+    ring_tops.append(sides[1])
     return sides
 
 
@@ -121,12 +190,8 @@ def place(name, x, y):
     top.add(gdstk.Reference(kit[name], (x, y)))
 
 
-def shift(rect, x, y):
-    return (rect[0] + x, rect[1] + y, rect[2] + x, rect[3] + y)
-
-
 def drop(patch, bus):
-    """Join a met1 patch to the met2 bus above it."""
+    """Join a met1 patch to the met2 above it."""
     cut_array("via1", *overlap(patch, bus))
 
 
@@ -136,24 +201,6 @@ def strap_down(patch, bus, width=STRAP):
     box("met1", middle - width / 2, bus[1], middle + width / 2, patch[3])
 
 
-def strap_up(patch, top_y, width=STRAP):
-    middle = (patch[0] + patch[2]) / 2
-    box("met1", middle - width / 2, patch[1], middle + width / 2, top_y)
-
-
-def pnp_base_side(x, y):
-    """Base contact on the left side of a W0p68L0p68 cell's base ring."""
-    cut_array("mcon", x + 0.945, y + 1.0, x + 1.305, y + 2.98)
-    return box("met1", x + 0.85, y + 1.0, x + 1.40, y + 2.98)
-
-
-def pnp_base_top(x, y, size):
-    """Base contact on the top side of a pnp cell's base ring."""
-    inner = size - 0.945 - 0.36
-    cut_array("mcon", x + size / 2 - 0.9, y + inner, x + size / 2 + 0.9, y + inner + 0.36)
-    return box("met1", x + size / 2 - 0.9, y + inner + 0.035, x + size / 2 + 0.9, y + inner + 0.325)
-
-
 def merge_collectors(edges, y, height):
     """Fill the 0.26 um gap between the collector taps of abutted pnp cells, under the 0.27 um tap spacing."""
     for edge in edges:
@@ -161,35 +208,99 @@ def merge_collectors(edges, y, height):
         box("li1", edge - 0.13, y + 0.13, edge + 0.13, y + height - 0.13)
 
 
-def pnp_row(cells, outer, y):
-    """Pad-side W0p68L0p68 cells abutted in a row, then the outer cell."""
-    for index in range(cells):
-        place(PAD_PNP, index * PAD_PNP_SIZE, y)
-    outer_x = cells * PAD_PNP_SIZE
-    place(outer, outer_x, y)
+def pnp_rows(x0, y_top, count, rows, current):
+    """Pad-side W0p68L0p68 cells abutted in rows under y_top, each row with its base bus below it.
 
-    merge_collectors([index * PAD_PNP_SIZE for index in range(1, cells + 1)], y, PAD_PNP_SIZE)
-    return outer_x
+    Returns the cells as (emitter, base contact, base bus) and the outline of the cells."""
+    per_row = math.ceil(count / rows)
+    bus_width = width_for(current * per_row / count)
+    strap = max(STRAP, width_for(current / count))
+    check("pnp base strap", min(strap, 0.55), current / count)
+    pitch = snap(max(PAD_PNP_SIZE + 0.42, bus_width + PAD_PNP_EMITTER[3] + 0.28 - BASE_BUS_TOP))
+    cells, buses = [], []
+    right = x0
+    for row in range(rows):
+        in_row = min(per_row, count - row * per_row)
+        y = y_top - PAD_PNP_SIZE - row * pitch
+        for index in range(in_row):
+            place(PAD_PNP, x0 + index * PAD_PNP_SIZE, y)
+        merge_collectors([x0 + index * PAD_PNP_SIZE for index in range(1, in_row)], y, PAD_PNP_SIZE)
+        bus = (x0 + 0.85, y + BASE_BUS_TOP - bus_width, None, y + BASE_BUS_TOP)
+        buses.append(bus)
+        for index in range(in_row):
+            x = x0 + index * PAD_PNP_SIZE
+            cut_array("mcon", x + 0.945, y + 1.6, x + 1.305, y + 2.98)
+            base = box("met1", x + 0.85, y + 1.6, x + 1.40, y + 2.98)
+            cells.append((shift(PAD_PNP_EMITTER, x, y), base, len(buses) - 1, strap))
+        right = max(right, x0 + in_row * PAD_PNP_SIZE)
+    bottom = min(y_top - PAD_PNP_SIZE - (rows - 1) * pitch, buses[-1][1])
+    return cells, buses, (x0, bottom, right, y_top)
 
 
-def npn_row(name, count, y):
-    width, height = well_outline(name)
-    origins = [index * (width + NPN_PITCH_GAP) for index in range(count)]
-    for x in origins:
-        place(name, x, y)
-    return origins, width, height
+def finger_diode(kind, x_ring, y_ring_top, size, current):
+    """Interdigitated diode under a ring whose outer top left corner is (x_ring, y_ring_top).
+
+    kind is pd2nw (P+ fingers and N+ taps in an N-well) or pw2nd (N+ fingers and P+ taps). The
+    diode fingers leave on met1 and met2 to the left and the taps to the right. Returns both
+    sets of strips and the outline of the ring."""
+    fingers, width, length = size
+    check(f"{kind} finger", width, current / fingers, 2)
+    check(f"{kind} tap", FINGER_TAP, current / fingers, 2)
+    inset = RING + RING_GAP + NWELL_MARGIN
+    x = x_ring + inset
+    y = y_ring_top - inset
+    finger_implant, tap_implant = ("psdm", "nsdm") if kind == "pd2nw" else ("nsdm", "psdm")
+    diodes, taps = [], []
+    for index in range(2 * fingers + 1):
+        height = FINGER_TAP if index % 2 == 0 else width
+        rect = (x, y - height, x + length, y)
+        if index % 2 == 0:
+            box("tap", *rect)
+            taps.append(rect)
+            implant = tap_implant
+        else:
+            box("diff", *rect)
+            box("diode", *rect)
+            diodes.append(rect)
+            implant = finger_implant
+        box(implant, *grow(rect, 0.125))
+        cut_array("licon", *rect)
+        box("li1", *rect)
+        cut_array("mcon", *rect)
+        stack(rect, "met1", "met2")
+        y -= height + FINGER_GAP
+    x0, y0, x1, y1 = x, y + FINGER_GAP, x + length, y_ring_top - inset
+    outline = (x_ring, y0 - inset, x1 + inset, y_ring_top)
+    if kind == "pd2nw":
+        box("nwell", *grow((x0, y0, x1, y1), NWELL_MARGIN))
+    ring(*grow(outline, -RING))
+
+    # carry the fingers out to the edges of the outline
+    left = [extend(rect, outline[0], rect[0]) for rect in diodes]
+    right = [extend(rect, rect[2], outline[2]) for rect in taps]
+    return left, right, outline
 
 
-def diode(x, y, width, length):
-    body = box("diff", x, y, x + width, y + length)
-    box("diode", *body)
-    box("nsdm", x - 0.125, y - 0.125, x + width + 0.125, y + length + 0.125)
-    cut_array("licon", *body)
-    return strap("li1", "met1", body)
+def grow(rect, margin):
+    return (rect[0] - margin, rect[1] - margin, rect[2] + margin, rect[3] + margin)
+
+
+def frame(outer, inner):
+    """Bottom, top, left and right sides of a frame between two rectangles."""
+    return [(outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+            (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]
+
+
+def extend(strip, x0, x1):
+    """Carry a strip along x on met1 and met2, without cuts."""
+    rect = (min(x0, x1), strip[1], max(x0, x1), strip[3])
+    box("met1", *rect)
+    box("met2", *rect)
+    return (min(rect[0], strip[0]), rect[1], max(rect[2], strip[2]), rect[3])
 
 
 def resistor(cx, cy, horizontal):
-    """res_high_po_2p85 body and heads; returns the head met1 on the positive side, then the negative."""
+    """res_high_po_5p73 body and heads; returns the head met1 on the positive side, then the negative."""
     head = RES_HEAD
     half_w, half_l = RES_W / 2, RES_L / 2
 
@@ -203,12 +314,15 @@ def resistor(cx, cy, horizontal):
     local("psdm", -half_w - 0.11, -half_l - head - 0.11, half_w + 0.11, half_l + head + 0.11)
     local("npc", -half_w - 0.095, -half_l - head - 0.095, half_w + 0.095, half_l + head + 0.095)
     local("rpm", -half_w - 0.2, -half_l - head - 0.2, half_w + 0.2, half_l + head + 0.2)
+    slots = int((RES_W - 2 * 0.265 - 0.19) / 0.71) + 1
+    first = -((slots - 1) * 0.71 + 0.19) / 2
     heads = []
     for sign in (1, -1):
         near, far = sign * (half_l - 0.08), sign * (half_l + head)
-        for slot in (-1.16, -0.45, 0.26, 0.97):
+        for slot in range(slots):
             start, end = sign * half_l, sign * (half_l + 2.0)
-            local("licon", slot, min(start, end), slot + 0.19, max(start, end))
+            left = round(first + slot * 0.71, 3)
+            local("licon", left, min(start, end), left + 0.19, max(start, end))
         local("li1", -half_w, min(near, far), half_w, max(near, far))
         inner, outer = sign * (half_l - 0.025), sign * (half_l + 2.02)
         metal = local("met1", -half_w + 0.02, min(inner, outer), half_w - 0.02, max(inner, outer))
@@ -255,159 +369,245 @@ def deep_well_junctions():
     return junctions
 
 
-def centre_y(rect):
-    return (rect[1] + rect[3]) / 2
+def npn_rows(x0, y_top, count, columns, current):
+    """Pad-side npn cells in rows under y_top, each row with its collector bus below it.
+
+    Returns the emitters, the row buses, the bar positions between columns and the outline."""
+    width, height = well_outline(PRI_NPN)
+    rows = math.ceil(count / columns)
+    bus_width = width_for(current * columns / count)
+    emitters, buses = [], []
+    for row in range(rows):
+        y = y_top - height - row * (height + NPN_PITCH_GAP)
+        in_row = min(columns, count - row * columns)
+        for column in range(in_row):
+            x = x0 + column * (width + NPN_PITCH_GAP)
+            place(PRI_NPN, x, y)
+            box("met1", *shift(NPN_BRIDGE, x, y))
+            emitters.append(shift(NPN_EMITTER[PRI_NPN], x, y))
+        top_y = y + NPN_COLLECTOR_BOTTOM
+        buses.append((x0 + 1.0, top_y - bus_width, None, top_y))
+    right = x0 + min(columns, count) * (width + NPN_PITCH_GAP) - NPN_PITCH_GAP
+    bars = [x0 + column * (width + NPN_PITCH_GAP) - NPN_PITCH_GAP / 2 for column in range(1, min(columns, count))]
+    bottom = min(buses[-1][1], y_top - rows * height - (rows - 1) * NPN_PITCH_GAP)
+    return emitters, buses, bars, (x0, bottom, right, y_top)
+
+
+def trunk(x0, y0, x1, y1, current):
+    """Vertical trunk on met1 and met2, checked against the width rule."""
+    check(f"trunk at x = {x0:.2f} um", x1 - x0, current, 2)
+    return stack((x0, y0, x1, y1), "met1", "met2")
+
+
+def guard_feed(centre, y):
+    """Guard resistor under a centre trunk, its right head joined to the trunk.
+
+    Returns the stack on its left head, which a met3 strip joins to the GUARD spine."""
+    cx = centre[0] + 2.5 - (RES_L / 2 + 2.02)
+    centre_head, guard_head = resistor(cx, y, horizontal=True)
+    check("guard resistor head", centre_head[3] - centre_head[1], FEED_A)
+    box("met1", centre_head[0], centre_head[1], centre_head[2], centre[1] + 0.5)
+    box("met2", guard_head[0], guard_head[1], guard_head[2], guard_head[3])
+    box("met3", guard_head[0], guard_head[1], guard_head[2], guard_head[3])
+    cut_array("via1", *guard_head)
+    cut_array("via2", *guard_head)
+    return guard_head
+
+
+def join_guard(head, spine):
+    box("met3", spine[0], head[1], head[2], head[3])
+
+
+def vdd_exit(strips, x_column, column_width):
+    """Lift the N-well taps of a pd2nw from met1 and met2 to the VDD column on met3 and met4."""
+    for strip in strips:
+        extend(strip, strip[2], x_column - WIDE_GAP)
+        cut_array("via2", x_column - 3.0, strip[1], x_column - WIDE_GAP, strip[3])
+    plate = (x_column - 3.0, min(strip[1] for strip in strips), x_column + column_width, max(strip[3] for strip in strips))
+    box("met3", *plate)
+    box("met4", *plate)
+    cut_array("via3", *plate)
+
+
+def vss_entry(strips, x_column, column_width):
+    """Run the substrate taps of a pw2nd into the VSS column on met1 and met2."""
+    for strip in strips:
+        extend(strip, strip[2], x_column + column_width)
+        cut_array("via1", x_column, strip[1], x_column + column_width, strip[3])
 
 
 def build():
-    # Bands are spaced for the 4.5 um between N-well and deep N-well (nwell.7).
-    y_a = 0.0
-    y_b = y_a - 14.5
-    res_half = RES_L / 2 + RES_HEAD + 0.2
-    y_series = y_b - 3.5 - res_half
-    y_s = y_series - res_half - 1.3 - (PAD_PNP_SIZE + PNP_GAP + RING)
-    y_s2 = y_s - 13.0
-    y_g = y_s2 - 13.0
-    bus_left = -4.0
-    spine = (3.9, 4.7)
+    full = width_for(ZAP_A, 2)
+    feed = max(2.0, width_for(FEED_A, 2))
+    spine_width = width_for(5 * FEED_A, 2)
+
+    # left columns: the GUARD spine, then PAD, IN and GPAD
+    x_pad = (-1.0 - WIDE_GAP - full, -1.0 - WIDE_GAP)
+    x_guard = (x_pad[0] - WIDE_GAP - spine_width, x_pad[0] - WIDE_GAP)
+    x_in = ((x_pad[0] + x_pad[1] - feed) / 2, (x_pad[0] + x_pad[1] + feed) / 2)
 
     # place the primary upper string
-    outer_x = pnp_row(PRI_UP_CELLS, BIG_PNP, y_a)
-    ring_a = ring(-PNP_GAP, y_a - PNP_GAP, outer_x + BIG_PNP_SIZE + PNP_GAP, y_a + BIG_PNP_SIZE + PNP_GAP)
-    pad_bus = box("met2", 0.5, y_a + 1.575, (PRI_UP_CELLS - 1) * PAD_PNP_SIZE + 3.0, y_a + 2.405)
-    cpu_bus = box("met1", bus_left, y_a - 2.0, outer_x + 4.0, y_a - 1.5)
-    for index in range(PRI_UP_CELLS):
-        x = index * PAD_PNP_SIZE
-        emitter = shift(PAD_PNP_EMITTER, x, y_a)
-        base = pnp_base_side(x, y_a)
-        drop(emitter, pad_bus)
-        strap_down(base, cpu_bus)
-    strap_down(shift(BIG_PNP_EMITTER, outer_x, y_a), cpu_bus)
-    vdd_stubs = [(outer_x + 2.0, y_a + 8.21, y_a + 8.71)]
-    strap_up(pnp_base_top(outer_x, y_a, BIG_PNP_SIZE), y_a + 8.71)
+    y_a = 0.0
+    cells_a, buses_a, array_a = pnp_rows(RING + RING_GAP, y_a - RING - RING_GAP, PRI_UP_CELLS, PRI_UP_ROWS, ZAP_A)
+    ring(*grow(array_a, RING_GAP))
+    pad_plate = box("met2", x_pad[1] - WIDE_GAP, array_a[1], array_a[2] - 1.0, array_a[3])
+    cpu_x = (array_a[2] + RING_GAP + RING + WIDE_GAP, array_a[2] + RING_GAP + RING + WIDE_GAP + full)
+    anodes_a, vdd_a, outline_up = finger_diode("pd2nw", cpu_x[1] + WIDE_GAP, y_a, PRI_UP_OUTER, ZAP_A)
+
+    # wire the primary pad-side cells
+    for emitter, base, row, strap in cells_a:
+        drop(emitter, pad_plate)
+        strap_down(base, buses_a[row], strap)
+
+    # run CPU from the rows to the outer diode
+    bottom_a = min(array_a[1] - RING_GAP - RING, outline_up[1])
+    cpu = trunk(cpu_x[0], bottom_a, cpu_x[1], max(strip[3] for strip in buses_a + anodes_a), ZAP_A)
+    for bus in buses_a:
+        box("met1", bus[0], bus[1], cpu_x[0] + WIDE_GAP, bus[3])
+    for strip in anodes_a:
+        extend(strip, cpu_x[1] - WIDE_GAP, strip[0])
+    guard_pri_up = guard_feed(cpu, bottom_a - 4.0)
 
     # place the primary lower string
-    origins, npn_width, npn_height = npn_row(PRI_NPN, PRI_LO_CELLS, y_b)
-    npn_end = origins[-1] + npn_width
-    diode_x = npn_end + NPN_PITCH_GAP
-    width, length = PRI_LO_DIODE
-    diode_y = y_b + centre_y(NPN_EMITTER[PRI_NPN]) - length / 2
-    bars = [x + npn_width + NPN_PITCH_GAP / 2 for x in origins]
-    ring_b = ring(-NPN_GAP, y_b - NPN_GAP, diode_x + width + PNP_GAP, y_b + npn_height + NPN_GAP, bars)
-    pad_bus_b = box("met2", 0.5, y_b + 4.0, npn_end - 0.5, y_b + 5.6)
-    cpl_bus = box("met1", bus_left, y_b - 2.4, diode_x + width, y_b - 1.9)
-    for x in origins:
-        drop(shift(NPN_EMITTER[PRI_NPN], x, y_b), pad_bus_b)
-        bridge = box("met1", *shift(NPN_BRIDGE, x, y_b))
-        strap_down(bridge, cpl_bus, 1.4)
-    strap_down(diode(diode_x, diode_y, width, length), cpl_bus, 1.0)
+    y_b = bottom_a - BAND_GAP
+    emitters_b, buses_b, bars_b, array_b = npn_rows(RING + NPN_GAP, y_b - RING - NPN_GAP, PRI_LO_CELLS, PRI_LO_COLUMNS, ZAP_A)
+    ring(RING, array_b[1] - NPN_GAP, array_b[2] + NPN_GAP, y_b - RING, bars_b)
+    pad_plate_b = box("met2", x_pad[1] - WIDE_GAP, array_b[1], array_b[2] - 3.0, array_b[3])
+    for emitter in emitters_b:
+        drop(emitter, pad_plate_b)
+    cpl_x = (array_b[2] + NPN_GAP + RING + WIDE_GAP, array_b[2] + NPN_GAP + RING + WIDE_GAP + full)
+    cathodes_b, vss_b, outline_lo = finger_diode("pw2nd", cpl_x[1] + WIDE_GAP, y_b, PRI_LO_OUTER, ZAP_A)
 
-    # draw the series resistor and the PAD spine
-    pad_head, in_head = resistor(4.3, y_series, horizontal=False)
-    pad_spine = box("met2", spine[0], pad_head[1], spine[1], pad_bus[3])
-    drop(pad_head, pad_spine)
+    # run CPL from the rows to the outer diode
+    bottom_b = min(array_b[1] - NPN_GAP - RING, outline_lo[1])
+    cpl = trunk(cpl_x[0], bottom_b, cpl_x[1], max(strip[3] for strip in buses_b + cathodes_b), ZAP_A)
+    for bus in buses_b:
+        box("met1", bus[0], bus[1], cpl_x[0] + WIDE_GAP, bus[3])
+    for strip in cathodes_b:
+        extend(strip, cpl_x[1] - WIDE_GAP, strip[0])
+    guard_pri_lo = guard_feed(cpl, bottom_b - 4.0)
+    pad = trunk(x_pad[0], bottom_b - 1.0, x_pad[1], y_a - RING, ZAP_A)
+
+    # draw the series resistor under the PAD trunk
+    pad_head, in_head = resistor(centre_x(pad), pad[1] - RES_L / 2 - 1.5, horizontal=False)
+    check("series resistor head", pad_head[2] - pad_head[0], FEED_A)
+    box("met1", pad_head[0], pad_head[1], pad_head[2], pad[1] + WIDE_GAP)
 
     # place the secondary upper string
-    outer_s = pnp_row(SEC_UP_CELLS, PAD_PNP, y_s)
-    ring_s = ring(-PNP_GAP, y_s - PNP_GAP, outer_s + PAD_PNP_SIZE + PNP_GAP, y_s + PAD_PNP_SIZE + PNP_GAP)
-    in_bus = box("met2", 0.5, y_s + 1.575, (SEC_UP_CELLS - 1) * PAD_PNP_SIZE + 3.0, y_s + 2.405)
-    csu_bus = box("met1", bus_left, y_s - 2.0, outer_s + 3.0, y_s - 1.5)
-    for index in range(SEC_UP_CELLS):
-        x = index * PAD_PNP_SIZE
-        emitter = shift(PAD_PNP_EMITTER, x, y_s)
-        base = pnp_base_side(x, y_s)
-        drop(emitter, in_bus)
-        strap_down(base, csu_bus)
-    strap_down(shift(PAD_PNP_EMITTER, outer_s, y_s), csu_bus)
-    vdd_stubs.append((outer_s + 1.5, y_s + 5.5, y_s + 6.0))
-    strap_up(pnp_base_top(outer_s, y_s, PAD_PNP_SIZE), y_s + 6.0)
+    y_s = min(bottom_b - BAND_GAP, in_head[1] - 2.0)
+    cells_s, buses_s, array_s = pnp_rows(RING + RING_GAP, y_s - RING - RING_GAP, SEC_UP_CELLS, SEC_UP_ROWS, FEED_A)
+    ring(*grow(array_s, RING_GAP))
+    in_plate = box("met2", x_in[0], array_s[1], array_s[2] - 1.0, array_s[3])
+    csu_x = (array_s[2] + RING_GAP + RING + WIDE_GAP, array_s[2] + RING_GAP + RING + WIDE_GAP + feed)
+    anodes_s, vdd_s, outline_up_s = finger_diode("pd2nw", csu_x[1] + WIDE_GAP, y_s, SEC_UP_OUTER, FEED_A)
+
+    # wire the secondary pad-side cells
+    for emitter, base, row, strap in cells_s:
+        drop(emitter, in_plate)
+        strap_down(base, buses_s[row], strap)
+
+    # run CSU from the rows to the outer diode
+    bottom_s = min(array_s[1] - RING_GAP - RING, outline_up_s[1])
+    csu = trunk(csu_x[0], bottom_s, csu_x[1], max(strip[3] for strip in buses_s + anodes_s), FEED_A)
+    for bus in buses_s:
+        box("met1", bus[0], bus[1], csu_x[0] + WIDE_GAP, bus[3])
+    for strip in anodes_s:
+        extend(strip, csu_x[1] - WIDE_GAP, strip[0])
+    guard_sec_up = guard_feed(csu, bottom_s - 4.0)
 
     # place the secondary lower string
-    origins_s, npn_width_s, npn_height_s = npn_row(SEC_NPN, SEC_LO_CELLS, y_s2)
-    npn_end_s = origins_s[-1] + npn_width_s
-    diode_xs = npn_end_s + NPN_PITCH_GAP
-    width_s, length_s = SEC_LO_DIODE
-    bars_s = [x + npn_width_s + NPN_PITCH_GAP / 2 for x in origins_s]
-    ring_s2 = ring(-NPN_GAP, y_s2 - NPN_GAP, diode_xs + width_s + PNP_GAP, y_s2 + npn_height_s + NPN_GAP, bars_s)
-    csl_bus = box("met1", bus_left, y_s2 - 2.4, diode_xs + width_s, y_s2 - 1.9)
-    for x in origins_s:
-        bridge = box("met1", *shift(NPN_BRIDGE, x, y_s2))
+    y_s2 = bottom_s - BAND_GAP
+    npn_width, npn_height = well_outline(SEC_NPN)
+    origins = [RING + NPN_GAP + index * (npn_width + NPN_PITCH_GAP) for index in range(SEC_LO_CELLS)]
+    npn_y = y_s2 - RING - NPN_GAP - npn_height
+    for x in origins:
+        place(SEC_NPN, x, npn_y)
+    npn_end = origins[-1] + npn_width
+    bars = [x + npn_width + NPN_PITCH_GAP / 2 for x in origins[:-1]]
+    ring(RING, npn_y - NPN_GAP, npn_end + NPN_GAP, y_s2 - RING, bars)
+    csl_x = (npn_end + NPN_GAP + RING + WIDE_GAP, npn_end + NPN_GAP + RING + WIDE_GAP + feed)
+    cathodes_s2, vss_s2, outline_lo_s = finger_diode("pw2nd", csl_x[1] + WIDE_GAP, y_s2, SEC_LO_OUTER, FEED_A)
+    csl_bus_top = npn_y - NPN_GAP - RING - WIDE_GAP
+    csl_bus = box("met1", origins[0] + 3.0, csl_bus_top - feed, csl_x[0] + WIDE_GAP, csl_bus_top)
+    for x in origins:
+        bridge = box("met1", *shift(NPN_BRIDGE, x, npn_y))
         strap_down(bridge, csl_bus, 1.4)
-    strap_down(diode(diode_xs, y_s2 + centre_y(NPN_EMITTER[SEC_NPN]) - length_s / 2, width_s, length_s), csl_bus, 1.0)
+    bottom_s2 = min(csl_bus[1], outline_lo_s[1])
+    csl = trunk(csl_x[0], bottom_s2, csl_x[1], max(strip[3] for strip in cathodes_s2), FEED_A)
+    for strip in cathodes_s2:
+        extend(strip, csl_x[1] - WIDE_GAP, strip[0])
+    guard_sec_lo = guard_feed(csl, bottom_s2 - 4.0)
 
     # run IN from the series resistor to the secondary strings
     emitter_s = NPN_EMITTER[SEC_NPN]
-    in_bus_s2 = box("met2", 0.5, y_s2 + emitter_s[1], npn_end_s - 0.5, y_s2 + emitter_s[3])
-    in_spine = box("met2", spine[0], in_bus_s2[1], spine[1], in_head[3])
-    drop(in_head, in_spine)
-    for x in origins_s:
-        drop(shift(emitter_s, x, y_s2), in_bus_s2)
+    in_bus = box("met2", x_in[0], npn_y + emitter_s[1], npn_end - 3.0, npn_y + emitter_s[3])
+    for x in origins:
+        drop(shift(emitter_s, x, npn_y), in_bus)
+    in_trunk = trunk(x_in[0], in_bus[1], x_in[1], in_head[3], FEED_A)
 
     # place the guard pad's double diode
-    for index in range(GPAD_UP_CELLS):
-        place(BIG_PNP, index * BIG_PNP_SIZE, y_g)
-    merge_collectors([index * BIG_PNP_SIZE for index in range(1, GPAD_UP_CELLS)], y_g, BIG_PNP_SIZE)
-    pnp_end = GPAD_UP_CELLS * BIG_PNP_SIZE
-    width_g, length_g = GPAD_DIODE
-    bar_g = pnp_end + PNP_GAP + RING / 2
-    diode_xg = bar_g + RING / 2 + PNP_GAP
-    ring_g = ring(-PNP_GAP, y_g - PNP_GAP, diode_xg + width_g + PNP_GAP, y_g + BIG_PNP_SIZE + PNP_GAP, [bar_g])
-    gpad_bus = box("met1", bus_left, y_g - 2.0, diode_xg + width_g, y_g - 1.5)
-    vdd_stubs.append((2.0, y_g + 8.2, y_g + 8.7))
-    for index in range(GPAD_UP_CELLS):
-        x = index * BIG_PNP_SIZE
-        strap_down(shift(BIG_PNP_EMITTER, x, y_g), gpad_bus)
-        strap_up(pnp_base_top(x, y_g, BIG_PNP_SIZE), y_g + 8.7)
-    strap_down(diode(diode_xg, y_g + BIG_PNP_SIZE / 2 - length_g / 2, width_g, length_g), gpad_bus, 1.0)
+    y_g = bottom_s2 - BAND_GAP
+    gpads_up, vdd_g, outline_g_up = finger_diode("pd2nw", 0.0, y_g, GPAD_UP, ZAP_A)
+    y_g2 = outline_g_up[1] - BAND_GAP
+    gpads_lo, vss_g, outline_g_lo = finger_diode("pw2nd", 0.0, y_g2, GPAD_LO, ZAP_A)
+    gpad = trunk(x_pad[0], outline_g_lo[1], x_pad[1], max(strip[3] for strip in gpads_up), ZAP_A)
+    for strip in gpads_up + gpads_lo:
+        extend(strip, x_pad[1] - WIDE_GAP, strip[0])
+    gpad_head, guard_gpad_head = resistor(centre_x(gpad), gpad[1] - RES_L / 2 - 2.5, horizontal=False)
+    check("guard pad resistor head", gpad_head[2] - gpad_head[0], FEED_A)
+    box("met1", gpad_head[0], gpad_head[1], gpad_head[2], gpad[1] + WIDE_GAP)
+    guard_gpad = guard_gpad_head
+    for layer in ("met2", "met3"):
+        box(layer, *guard_gpad)
+    cut_array("via1", *guard_gpad)
+    cut_array("via2", *guard_gpad)
 
-    # draw the guard feeds with GUARD on their far heads
-    x_res = bus_left + 1.0 - (RES_L / 2 + 2.02)
-    cpu_head, guard_pri_up = resistor(x_res, centre_y(cpu_bus), horizontal=True)
-    cpl_head, guard_pri_lo = resistor(x_res, centre_y(cpl_bus), horizontal=True)
-    csu_head, guard_sec_up = resistor(x_res, centre_y(csu_bus), horizontal=True)
-    csl_head, guard_sec_lo = resistor(x_res, centre_y(csl_bus), horizontal=True)
-    gpad_head, guard_gpad = resistor(x_res, centre_y(gpad_bus), horizontal=True)
-    guard_spine = box("met2", guard_gpad[0] + 0.17, guard_gpad[1], guard_gpad[0] + 1.67, ring_a[0][3] + 3.0)
-    drop(guard_pri_up, guard_spine)
-    drop(guard_pri_lo, guard_spine)
-    drop(guard_sec_up, guard_spine)
-    drop(guard_sec_lo, guard_spine)
-    drop(guard_gpad, guard_spine)
+    # run the VDD and VSS column, VSS on met1 and met2 and VDD on met3 and met4
+    outlines = (outline_up, outline_lo, outline_up_s, outline_lo_s, outline_g_up, outline_g_lo)
+    x_column = max(outline[2] for outline in outlines) + 3.0 + WIDE_GAP
+    full_column = width_for(ZAP_A, 2)
+    column = (x_column, guard_gpad[1], x_column + full_column, y_a)
+    check("VDD and VSS column", full_column, ZAP_A, 2)
+    for layer in ("met1", "met2", "met3", "met4"):
+        box(layer, *column)
+    for strips in (vdd_a, vdd_s, vdd_g):
+        vdd_exit(strips, x_column, full_column)
+    for strips in (vss_b, vss_s2, vss_g):
+        vss_entry(strips, x_column, full_column)
+
+    # tie each band's rings to VSS along its top
+    for y_top in (y_a, y_b, y_s, y_s2, y_g, y_g2):
+        street = box("met1", 0.0, y_top - RING, x_column + WIDE_GAP, y_top - RING + STREET)
+        for side in ring_tops:
+            if abs(side[3] - y_top) < 1e-6:
+                cut_array("mcon", *overlap(street, side))
+
+    # join the GUARD feeds to the spine
+    spine = (x_guard[0], guard_gpad[1], x_guard[1], y_a)
+    check("GUARD spine", spine[2] - spine[0], 5 * FEED_A, 2)
+    stack(spine, "met2", "met3")
+    join_guard(guard_pri_up, spine)
+    join_guard(guard_pri_lo, spine)
+    join_guard(guard_sec_up, spine)
+    join_guard(guard_sec_lo, spine)
+    join_guard(guard_gpad, spine)
 
     # shield PAD and IN with GUARD on met3
-    shield = box("met3", *guard_spine)
-    cut_array("via2", *guard_spine)
-    box("met3", guard_spine[0], pad_bus[1] - 0.5, pad_bus[2] + 0.5, pad_bus[3] + 0.5)
-    box("met3", guard_spine[0], pad_bus_b[1] - 0.5, pad_bus_b[2] + 0.5, pad_bus_b[3] + 0.5)
-    box("met3", guard_spine[0], in_bus[1] - 0.5, in_bus[2] + 0.5, in_bus[3] + 0.5)
-    box("met3", spine[0] - 0.6, pad_spine[1] - 0.5, spine[1] + 0.6, pad_bus[3] + 0.5)
-    box("met3", spine[0] - 0.6, in_spine[1] - 0.5, spine[1] + 0.6, in_spine[3] + 0.5)
-    box("met3", in_bus_s2[0] - 0.5, in_bus_s2[1] - 0.5, in_bus_s2[2] + 0.5, in_bus_s2[3] + 0.5)
-
-    # run the supply and substrate spines
-    rings = (ring_a, ring_b, ring_s, ring_s2, ring_g)
-    x_vdd = max(sides[3][2] for sides in rings) + 1.7
-    x_vss = x_vdd + 3.0
-    vdd_spine = box("met2", x_vdd, min(stub[1] for stub in vdd_stubs), x_vdd + 1.0, max(stub[2] for stub in vdd_stubs))
-    for x, bottom, top_y in vdd_stubs:
-        drop(box("met1", x, bottom, x_vdd + 1.0, top_y), vdd_spine)
-    vss_spine = box("met1", x_vss, ring_g[0][1], x_vss + 1.0, ring_a[1][3])
-    for sides in rings:
-        right = sides[3]
-        middle = centre_y(right)
-        tie = (right[0], middle - 0.5, right[2], middle + 0.5)
-        strap("li1", "met1", tie)
-        box("met1", right[0], middle - 0.5, vss_spine[2], middle + 0.5)
+    box("met3", spine[0], in_bus[1] - WIDE_GAP, x_pad[1] + WIDE_GAP, y_a - RING)
+    box("met3", spine[0], array_a[1], array_a[2] + RING_GAP, array_a[3])
+    box("met3", spine[0], array_b[1], array_b[2], array_b[3])
+    box("met3", spine[0], array_s[1], array_s[2] + RING_GAP, array_s[3])
+    box("met3", spine[0], in_bus[1] - WIDE_GAP, in_bus[2] + WIDE_GAP, in_bus[3] + WIDE_GAP)
 
     # label the ports
-    label("met2", "PAD", 2.0, centre_y(pad_bus))
-    label("met2", "IN", 2.0, centre_y(in_bus))
-    label("met3", "GUARD", (shield[0] + shield[2]) / 2, centre_y(shield))
-    label("met1", "GPAD", 1.0, centre_y(gpad_bus))
-    label("met1", "CPL", 1.0, centre_y(cpl_bus))
-    label("met1", "CSL", 1.0, centre_y(csl_bus))
-    label("met2", "VDD", x_vdd + 0.5, y_a)
-    label("met1", "VSS", x_vss + 0.5, y_a)
+    label("met2", "PAD", centre_x(pad), centre_y(pad))
+    label("met2", "IN", centre_x(in_trunk), centre_y(in_bus))
+    label("met3", "GUARD", centre_x(spine), centre_y(spine))
+    label("met2", "GPAD", centre_x(gpad), centre_y(gpad))
+    label("met1", "CPL", centre_x(cpl), centre_y(cpl))
+    label("met1", "CSL", centre_x(csl), centre_y(csl))
+    label("met3", "VDD", centre_x(column), y_a - 5.0)
+    label("met1", "VSS", centre_x(column), y_a - 5.0)
 
 
 def write():
