@@ -11,18 +11,21 @@ import gdstk
 # cell counts
 PRI_UP_CELLS = 120
 PRI_UP_ROWS = 6
+PRI_UP_OUTER_CELLS = 24
+PRI_UP_OUTER_COLUMNS = 6
 PRI_LO_CELLS = 40
 PRI_LO_COLUMNS = 8
 SEC_UP_CELLS = 30
 SEC_UP_ROWS = 2
+SEC_UP_OUTER_CELLS = 4
+SEC_UP_OUTER_COLUMNS = 2
 SEC_LO_CELLS = 1
+GPAD_UP_CELLS = 24
+GPAD_UP_COLUMNS = 6
 
-# drawn diodes as (fingers, finger width, finger length) in um
-PRI_UP_OUTER = (8, 2.0, 12.5)
+# drawn pw2nd diodes as (fingers, finger width, finger length) in um
 PRI_LO_OUTER = (7, 2.0, 10.0)
-SEC_UP_OUTER = (1, 2.0, 10.0)
 SEC_LO_OUTER = (1, 2.0, 10.0)
-GPAD_UP = (7, 2.0, 6.0)
 GPAD_LO = (7, 2.0, 6.0)
 FINGER_TAP = 2.0
 FINGER_GAP = 0.5
@@ -44,6 +47,7 @@ FEED_A = 0.1
 
 KIT = "sky130_fd_pr__"
 PAD_PNP = KIT + "rf_pnp_05v5_W0p68L0p68"
+BIG_PNP = KIT + "rf_pnp_05v5_W3p40L3p40"
 PRI_NPN = KIT + "rf_npn_05v5_W1p00L2p00"
 SEC_NPN = KIT + "rf_npn_05v5_W1p00L1p00"
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
@@ -70,7 +74,7 @@ CUT_BETWEEN = {("li1", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3
 # apart, because their deep N-wells sit 0.4 um inside them and need 6.3 um (dnwell.3).
 RING = 0.41
 RING_GAP = 0.6
-NWELL_MARGIN = 0.5
+FINGER_MARGIN = 0.5
 WIDE_GAP = 0.5
 BAND_GAP = 9.0
 NPN_GAP = 1.0
@@ -81,12 +85,16 @@ STREET = 1.0
 # kit cell terminals in cell coordinates
 PAD_PNP_SIZE = 3.98
 PAD_PNP_EMITTER = (1.575, 1.575, 2.405, 2.405)
+BIG_PNP_SIZE = 6.7
+BIG_PNP_EMITTER = (1.825, 1.825, 4.875, 4.875)
+BIG_PNP_BASE = (1.305, 0.945, 5.395, 1.305)
 NPN_EMITTER = {PRI_NPN: (3.805, 3.945, 4.815, 5.675), SEC_NPN: (3.805, 3.805, 4.815, 4.815)}
 NPN_COLLECTOR_BOTTOM = 0.94
 NPN_BRIDGE = (3.6, 0.65, 5.0, 2.95)
 
 # The base bus of a pnp row keeps 0.28 um from the emitter metal above it (m1.3b).
 BASE_BUS_TOP = 1.29
+BIG_BASE_BUS_TOP = 1.545
 
 kit = gdstk.read_rawcells(str(KIT_GDS))
 top = gdstk.Cell("esd_strings")
@@ -237,19 +245,17 @@ def pnp_rows(x0, y_top, count, rows, current):
     return cells, buses, (x0, bottom, right, y_top)
 
 
-def finger_diode(kind, x_ring, y_ring_top, size, current):
-    """Interdigitated diode under a ring whose outer top left corner is (x_ring, y_ring_top).
+def finger_diode(x_ring, y_ring_top, size, current):
+    """pw2nd of N+ fingers between P+ taps, under a ring whose outer top left corner is given.
 
-    kind is pd2nw (P+ fingers and N+ taps in an N-well) or pw2nd (N+ fingers and P+ taps). The
-    diode fingers leave on met1 and met2 to the left and the taps to the right. Returns both
-    sets of strips and the outline of the ring."""
+    The fingers leave on met1 and met2 to the left and the taps to the right. Returns both sets
+    of strips and the outline of the ring."""
     fingers, width, length = size
-    check(f"{kind} finger", width, current / fingers, 2)
-    check(f"{kind} tap", FINGER_TAP, current / fingers, 2)
-    inset = RING + RING_GAP + NWELL_MARGIN
+    check("pw2nd finger", width, current / fingers, 2)
+    check("pw2nd tap", FINGER_TAP, current / fingers, 2)
+    inset = RING + RING_GAP + FINGER_MARGIN
     x = x_ring + inset
     y = y_ring_top - inset
-    finger_implant, tap_implant = ("psdm", "nsdm") if kind == "pd2nw" else ("nsdm", "psdm")
     diodes, taps = [], []
     for index in range(2 * fingers + 1):
         height = FINGER_TAP if index % 2 == 0 else width
@@ -257,12 +263,12 @@ def finger_diode(kind, x_ring, y_ring_top, size, current):
         if index % 2 == 0:
             box("tap", *rect)
             taps.append(rect)
-            implant = tap_implant
+            implant = "psdm"
         else:
             box("diff", *rect)
             box("diode", *rect)
             diodes.append(rect)
-            implant = finger_implant
+            implant = "nsdm"
         box(implant, *grow(rect, 0.125))
         cut_array("licon", *rect)
         box("li1", *rect)
@@ -271,14 +277,38 @@ def finger_diode(kind, x_ring, y_ring_top, size, current):
         y -= height + FINGER_GAP
     x0, y0, x1, y1 = x, y + FINGER_GAP, x + length, y_ring_top - inset
     outline = (x_ring, y0 - inset, x1 + inset, y_ring_top)
-    if kind == "pd2nw":
-        box("nwell", *grow((x0, y0, x1, y1), NWELL_MARGIN))
     ring(*grow(outline, -RING))
 
     # carry the fingers out to the edges of the outline
     left = [extend(rect, outline[0], rect[0]) for rect in diodes]
     right = [extend(rect, rect[2], outline[2]) for rect in taps]
     return left, right, outline
+
+
+def outer_pnp_rows(x_ring, y_ring_top, count, columns, current):
+    """W3p40L3p40 cells in rows inside a ring whose outer top left corner is given, each row with
+    its base bus below it. Returns the emitters, the buses and the outline of the ring."""
+    rows = math.ceil(count / columns)
+    bus_width = width_for(current * min(columns, count) / count)
+    pitch = snap(max(BIG_PNP_SIZE + 0.42, bus_width + BIG_PNP_EMITTER[3] + 0.28 - BIG_BASE_BUS_TOP))
+    x0 = x_ring + RING + RING_GAP
+    y_top = y_ring_top - RING - RING_GAP
+    right = x0 + min(columns, count) * BIG_PNP_SIZE
+    emitters, buses = [], []
+    for row in range(rows):
+        y = y_top - BIG_PNP_SIZE - row * pitch
+        in_row = min(columns, count - row * columns)
+        for column in range(in_row):
+            x = x0 + column * BIG_PNP_SIZE
+            place(BIG_PNP, x, y)
+            cut_array("mcon", *shift(BIG_PNP_BASE, x, y))
+            emitters.append(shift(BIG_PNP_EMITTER, x, y))
+        merge_collectors([x0 + column * BIG_PNP_SIZE for column in range(1, in_row)], y, BIG_PNP_SIZE)
+        buses.append(box("met1", x0 + BIG_PNP_BASE[0], y + BIG_BASE_BUS_TOP - bus_width, right, y + BIG_BASE_BUS_TOP))
+    bottom = min(buses[-1][1], y_top - BIG_PNP_SIZE - (rows - 1) * pitch)
+    outline = (x_ring, bottom - RING_GAP - RING, right + RING_GAP + RING, y_ring_top)
+    ring(*grow(outline, -RING))
+    return emitters, buses, outline
 
 
 def grow(rect, margin):
@@ -418,12 +448,24 @@ def join_guard(head, spine):
     box("met3", spine[0], head[1], head[2], head[3])
 
 
-def vdd_exit(strips, x_column, column_width):
-    """Lift the N-well taps of a pd2nw from met1 and met2 to the VDD column on met3 and met4."""
-    for strip in strips:
-        extend(strip, strip[2], x_column - WIDE_GAP)
-        cut_array("via2", x_column - 3.0, strip[1], x_column - WIDE_GAP, strip[3])
-    plate = (x_column - 3.0, min(strip[1] for strip in strips), x_column + column_width, max(strip[3] for strip in strips))
+def emitter_plate(emitters, x_left, current):
+    """Join the emitters of an outer pnp block on a met2 plate that reaches x_left."""
+    plate = box("met2", x_left, min(e[1] for e in emitters) - 1.5, max(e[2] for e in emitters) + 1.0,
+                max(e[3] for e in emitters) + 1.5)
+    check("emitter plate", plate[3] - plate[1], current)
+    for emitter in emitters:
+        drop(emitter, plate)
+    return plate
+
+
+def vdd_exit(buses, x_start, x_column, column_width):
+    """Carry the base buses of an outer pnp block from x_start to the VDD column on met3 and met4."""
+    for bus in buses:
+        box("met1", bus[2] - WIDE_GAP, bus[1], x_column - WIDE_GAP, bus[3])
+        rise = box("met2", x_start, bus[1], x_column - WIDE_GAP, bus[3])
+        cut_array("via1", *rise)
+        cut_array("via2", x_column - 3.0, bus[1], x_column - WIDE_GAP, bus[3])
+    plate = (x_column - 3.0, min(bus[1] for bus in buses), x_column + column_width, max(bus[3] for bus in buses))
     box("met3", *plate)
     box("met4", *plate)
     cut_array("via3", *plate)
@@ -452,7 +494,8 @@ def build():
     ring(*grow(array_a, RING_GAP))
     pad_plate = box("met2", x_pad[1] - WIDE_GAP, array_a[1], array_a[2] - 1.0, array_a[3])
     cpu_x = (array_a[2] + RING_GAP + RING + WIDE_GAP, array_a[2] + RING_GAP + RING + WIDE_GAP + full)
-    anodes_a, vdd_a, outline_up = finger_diode("pd2nw", cpu_x[1] + WIDE_GAP, y_a, PRI_UP_OUTER, ZAP_A)
+    outer_a, vdd_a, outline_up = outer_pnp_rows(cpu_x[1] + WIDE_GAP, y_a, PRI_UP_OUTER_CELLS, PRI_UP_OUTER_COLUMNS, ZAP_A)
+    cpu_plate = emitter_plate(outer_a, cpu_x[1] - WIDE_GAP, ZAP_A)
 
     # wire the primary pad-side cells
     for emitter, base, row, strap in cells_a:
@@ -461,11 +504,9 @@ def build():
 
     # run CPU from the rows to the outer diode
     bottom_a = min(array_a[1] - RING_GAP - RING, outline_up[1])
-    cpu = trunk(cpu_x[0], bottom_a, cpu_x[1], max(strip[3] for strip in buses_a + anodes_a), ZAP_A)
+    cpu = trunk(cpu_x[0], bottom_a, cpu_x[1], max(bus[3] for bus in buses_a + [cpu_plate]), ZAP_A)
     for bus in buses_a:
         box("met1", bus[0], bus[1], cpu_x[0] + WIDE_GAP, bus[3])
-    for strip in anodes_a:
-        extend(strip, cpu_x[1] - WIDE_GAP, strip[0])
     guard_pri_up = guard_feed(cpu, bottom_a - 4.0)
 
     # place the primary lower string
@@ -476,7 +517,7 @@ def build():
     for emitter in emitters_b:
         drop(emitter, pad_plate_b)
     cpl_x = (array_b[2] + NPN_GAP + RING + WIDE_GAP, array_b[2] + NPN_GAP + RING + WIDE_GAP + full)
-    cathodes_b, vss_b, outline_lo = finger_diode("pw2nd", cpl_x[1] + WIDE_GAP, y_b, PRI_LO_OUTER, ZAP_A)
+    cathodes_b, vss_b, outline_lo = finger_diode(cpl_x[1] + WIDE_GAP, y_b, PRI_LO_OUTER, ZAP_A)
 
     # run CPL from the rows to the outer diode
     bottom_b = min(array_b[1] - NPN_GAP - RING, outline_lo[1])
@@ -499,7 +540,8 @@ def build():
     ring(*grow(array_s, RING_GAP))
     in_plate = box("met2", x_in[0], array_s[1], array_s[2] - 1.0, array_s[3])
     csu_x = (array_s[2] + RING_GAP + RING + WIDE_GAP, array_s[2] + RING_GAP + RING + WIDE_GAP + feed)
-    anodes_s, vdd_s, outline_up_s = finger_diode("pd2nw", csu_x[1] + WIDE_GAP, y_s, SEC_UP_OUTER, FEED_A)
+    outer_s, vdd_s, outline_up_s = outer_pnp_rows(csu_x[1] + WIDE_GAP, y_s, SEC_UP_OUTER_CELLS, SEC_UP_OUTER_COLUMNS, FEED_A)
+    csu_plate = emitter_plate(outer_s, csu_x[1] - WIDE_GAP, FEED_A)
 
     # wire the secondary pad-side cells
     for emitter, base, row, strap in cells_s:
@@ -508,11 +550,9 @@ def build():
 
     # run CSU from the rows to the outer diode
     bottom_s = min(array_s[1] - RING_GAP - RING, outline_up_s[1])
-    csu = trunk(csu_x[0], bottom_s, csu_x[1], max(strip[3] for strip in buses_s + anodes_s), FEED_A)
+    csu = trunk(csu_x[0], bottom_s, csu_x[1], max(bus[3] for bus in buses_s + [csu_plate]), FEED_A)
     for bus in buses_s:
         box("met1", bus[0], bus[1], csu_x[0] + WIDE_GAP, bus[3])
-    for strip in anodes_s:
-        extend(strip, csu_x[1] - WIDE_GAP, strip[0])
     guard_sec_up = guard_feed(csu, bottom_s - 4.0)
 
     # place the secondary lower string
@@ -526,7 +566,7 @@ def build():
     bars = [x + npn_width + NPN_PITCH_GAP / 2 for x in origins[:-1]]
     ring(RING, npn_y - NPN_GAP, npn_end + NPN_GAP, y_s2 - RING, bars)
     csl_x = (npn_end + NPN_GAP + RING + WIDE_GAP, npn_end + NPN_GAP + RING + WIDE_GAP + feed)
-    cathodes_s2, vss_s2, outline_lo_s = finger_diode("pw2nd", csl_x[1] + WIDE_GAP, y_s2, SEC_LO_OUTER, FEED_A)
+    cathodes_s2, vss_s2, outline_lo_s = finger_diode(csl_x[1] + WIDE_GAP, y_s2, SEC_LO_OUTER, FEED_A)
     csl_bus_top = npn_y - NPN_GAP - RING - WIDE_GAP
     csl_bus = box("met1", origins[0] + 3.0, csl_bus_top - feed, csl_x[0] + WIDE_GAP, csl_bus_top)
     for x in origins:
@@ -547,11 +587,12 @@ def build():
 
     # place the guard pad's double diode
     y_g = bottom_s2 - BAND_GAP
-    gpads_up, vdd_g, outline_g_up = finger_diode("pd2nw", 0.0, y_g, GPAD_UP, ZAP_A)
+    outer_g, vdd_g, outline_g_up = outer_pnp_rows(0.0, y_g, GPAD_UP_CELLS, GPAD_UP_COLUMNS, ZAP_A)
+    gpad_plate = emitter_plate(outer_g, x_pad[1] - WIDE_GAP, ZAP_A)
     y_g2 = outline_g_up[1] - BAND_GAP
-    gpads_lo, vss_g, outline_g_lo = finger_diode("pw2nd", 0.0, y_g2, GPAD_LO, ZAP_A)
-    gpad = trunk(x_pad[0], outline_g_lo[1], x_pad[1], max(strip[3] for strip in gpads_up), ZAP_A)
-    for strip in gpads_up + gpads_lo:
+    gpads_lo, vss_g, outline_g_lo = finger_diode(0.0, y_g2, GPAD_LO, ZAP_A)
+    gpad = trunk(x_pad[0], outline_g_lo[1], x_pad[1], gpad_plate[3], ZAP_A)
+    for strip in gpads_lo:
         extend(strip, x_pad[1] - WIDE_GAP, strip[0])
     gpad_head, guard_gpad_head = resistor(centre_x(gpad), gpad[1] - RES_L / 2 - 2.5, horizontal=False)
     check("guard pad resistor head", gpad_head[2] - gpad_head[0], FEED_A)
@@ -570,8 +611,8 @@ def build():
     check("VDD and VSS column", full_column, ZAP_A, 2)
     for layer in ("met1", "met2", "met3", "met4"):
         box(layer, *column)
-    for strips in (vdd_a, vdd_s, vdd_g):
-        vdd_exit(strips, x_column, full_column)
+    for buses, outline in ((vdd_a, outline_up), (vdd_s, outline_up_s), (vdd_g, outline_g_up)):
+        vdd_exit(buses, outline[2] + WIDE_GAP, x_column, full_column)
     for strips in (vss_b, vss_s2, vss_g):
         vss_entry(strips, x_column, full_column)
 

@@ -128,13 +128,36 @@ XQpri_up118 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQpri_up119 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQpri_up120 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* primary upper outer diode
-* Above the cells' 33 uA ikf the card's beta collapses, so a positive zap leaves them mostly
-* through their bases into CPU and this diode carries it on to VDD. 8 fingers of 2 x 12.5 um,
-* 232 um of perimeter. Its N-well sits on VDD, so the N-well-to-substrate junction lies across
-* the supply and carries supply current only. The kit's combined library has no card for that
-* junction other than a pnp collector, so it is not modelled.
-XDpri_up_outer CPU VDD sky130_fd_pr__diode_pd2nw_05v5 area=200 perim=232
+* primary upper outer pnp, 24 cells, emitter on the centre and base on VDD
+* Above the pad-side cells' 33 uA ikf the card's beta collapses, so a positive zap leaves them
+* mostly through their bases into CPU and these cells carry it on to VDD (re 5.38 ohm and rb
+* 73.3 ohm a cell). They stand for a drawn pd2nw, because the extracted pd2nw keeps the kit's
+* series resistance of about 1e-11 ohm, which puts the channel's operating point off by
+* millivolts or onto a false solution.
+XQpri_up_outer1 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer2 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer3 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer4 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer5 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer6 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer7 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer8 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer9 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer10 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer11 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer12 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer13 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer14 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer15 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer16 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer17 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer18 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer19 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer20 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer21 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer22 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer23 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQpri_up_outer24 VSS VDD CPU sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * primary lower pad-side npn, 40 cells, base and collector on the centre
 * The collector (deep N-well) sits on the base, so the junction between them is never biased
@@ -225,9 +248,11 @@ XQsec_up28 VSS CSU IN sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQsec_up29 VSS CSU IN sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQsec_up30 VSS CSU IN sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* secondary upper outer diode
-* One finger of 2 x 10 um, because Rs limits the secondary's current.
-XDsec_up_outer CSU VDD sky130_fd_pr__diode_pd2nw_05v5 area=20 perim=24
+* secondary upper outer pnp, 4 cells, because Rs limits the secondary's current
+XQsec_up_outer1 VSS VDD CSU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQsec_up_outer2 VSS VDD CSU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQsec_up_outer3 VSS VDD CSU sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQsec_up_outer4 VSS VDD CSU sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * secondary lower string
 XQsec_lo1 CSL CSL IN VSS sky130_fd_pr__npn_05v5_W1p00L1p00
@@ -240,9 +265,32 @@ XRguard_sec_up GUARD CSU VSS sky130_fd_pr__res_high_po w=5.73 l=7.54
 XRguard_sec_lo GUARD CSL VSS sky130_fd_pr__res_high_po w=5.73 l=7.54
 
 * guard pad and its double diode
-* 7 fingers of 2 x 6 um a side, because a zap on GPAD passes here whole. The upper diode's
-* N-well sits on VDD, as in the primary.
+* A zap on GPAD passes here whole: 24 W3p40L3p40 cells to VDD, as in the primary, and a pw2nd
+* of 7 fingers of 2 x 6 um from VSS.
 XRgpad GUARD GPAD VSS sky130_fd_pr__res_high_po w=5.73 l=7.54
-XDgpad_up GPAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=84 perim=112
+XQgpad_up1 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up2 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up3 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up4 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up5 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up6 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up7 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up8 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up9 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up10 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up11 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up12 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up13 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up14 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up15 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up16 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up17 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up18 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up19 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up20 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up21 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up22 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up23 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQgpad_up24 VSS VDD GPAD sky130_fd_pr__pnp_05v5_W3p40L3p40
 XDgpad_lo VSS GPAD sky130_fd_pr__diode_pw2nd_05v5 area=84 perim=112 rs_int=0
 .ends esd_strings
