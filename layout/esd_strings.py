@@ -85,6 +85,7 @@ STREET = 1.0
 # kit cell terminals in cell coordinates
 PAD_PNP_SIZE = 3.98
 PAD_PNP_EMITTER = (1.575, 1.575, 2.405, 2.405)
+PAD_PNP_BASE = (0.85, 1.6, 1.40, 2.98)
 BIG_PNP_SIZE = 6.7
 BIG_PNP_EMITTER = (1.825, 1.825, 4.875, 4.875)
 BIG_PNP_BASE = (1.305, 0.945, 5.395, 1.305)
@@ -92,7 +93,8 @@ NPN_EMITTER = {PRI_NPN: (3.805, 3.945, 4.815, 5.675), SEC_NPN: (3.805, 3.805, 4.
 NPN_COLLECTOR_BOTTOM = 0.94
 NPN_BRIDGE = (3.6, 0.65, 5.0, 2.95)
 
-# The base bus of a pnp row keeps 0.28 um from the emitter metal above it (m1.3b).
+# The base bus of a pnp row keeps 0.28 um from the emitter metal above it and from the row
+# below (m1.3b), whose base contacts join PAD in the planted swap of emitter and base.
 BASE_BUS_TOP = 1.29
 BIG_BASE_BUS_TOP = 1.545
 
@@ -224,7 +226,7 @@ def pnp_rows(x0, y_top, count, rows, current):
     bus_width = width_for(current * per_row / count)
     strap = max(STRAP, width_for(current / count))
     check("pnp base strap", min(strap, 0.55), current / count)
-    pitch = snap(max(PAD_PNP_SIZE + 0.42, bus_width + PAD_PNP_EMITTER[3] + 0.28 - BASE_BUS_TOP))
+    pitch = snap(max(PAD_PNP_SIZE + 0.42, bus_width + PAD_PNP_BASE[3] + 0.28 - BASE_BUS_TOP))
     cells, buses = [], []
     right = x0
     for row in range(rows):
@@ -237,8 +239,8 @@ def pnp_rows(x0, y_top, count, rows, current):
         buses.append(bus)
         for index in range(in_row):
             x = x0 + index * PAD_PNP_SIZE
-            cut_array("mcon", x + 0.945, y + 1.6, x + 1.305, y + 2.98)
-            base = box("met1", x + 0.85, y + 1.6, x + 1.40, y + 2.98)
+            base = box("met1", *shift(PAD_PNP_BASE, x, y))
+            cut_array("mcon", base[0] + 0.095, base[1], base[2] - 0.095, base[3])
             cells.append((shift(PAD_PNP_EMITTER, x, y), base, len(buses) - 1, strap))
         right = max(right, x0 + in_row * PAD_PNP_SIZE)
     bottom = min(y_top - PAD_PNP_SIZE - (rows - 1) * pitch, buses[-1][1])
