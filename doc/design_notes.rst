@@ -240,3 +240,51 @@ emitter, and 2q|I_C| between the internal collector and emitter. With the emitte
 base's level both currents are the N-well's leakage, so both land on the pad. The model now
 carries the term, and it agrees with the bench within 0.03 % at the four corners.
 `make model`.
+
+Drawn pw2nd at the pad
+----------------------
+
+The resized strings first had a drawn diode_pw2nd_05v5 at the primary lower pad-side
+position, N+ on PAD in a p-well over deep N-well, with the p-well and the deep N-well on CPL.
+It extracted as planned and matched LVS, but the strings leaked 22.8 pA at ff_hot with their
+centres forced 10 mV from the pad, against the specification's 2 pA. The pw2nd card's
+saturation current is far above that of the npn cell's emitter. In a one-device .op at ff,
+85 C and 10 mV, a pw2nd of 84 um2 and 112 um conducts 22.9 pA, one of 1 um2 and 4 um 577 fA,
+and one npn_05v5_W1p00L2p00 cell 9.7 fA. The position went back to npn cells, now 40 of
+them, and the strings leak 997 fA. `signoff run signoff/esd_strings.toml` before and after.
+
+Extracted pd2nw diodes on the centres
+-------------------------------------
+
+The same resize drew the upper outer devices as diode_pd2nw_05v5 (P+ on CPU, CSU and GPAD,
+N-well on VDD). The strings passed their own sign-off, but the channel's dc sweep at tt fell
+onto a false solution at most points, with the guard up to 0.4 V under the pad and a gain
+of 0.001. The extracted pd2nw diodes keep the kit's internal series resistance of about
+1e-11 ohm, which Magic's netlist cannot set to zero. With rs_int=0 added to every extracted
+pd2nw by hand, the sweep was correct again (the guard 2.0 mV above the pad at 0.3 V). With
+only one group of them mended, the guard moved by up to 3 mV, or the sweep stayed on the
+false solution. The upper outer devices are now W3p40L3p40 pnp cells, and the channel's rows
+are met at the four corners. `signoff sim signoff/phalanxpad.toml dc noise --samples 0 --out
+build/signoff/strings_check -j 2`, and copies of its tt deck run by hand.
+
+Base bus on the swapped pnp cells
+---------------------------------
+
+The first rows of pad-side pnp cells were spaced so that each row's CPU bus overlapped the
+base contacts of the row below, which is harmless while both are CPU. In the planted swap of
+emitter and base those contacts join PAD, so the patched layout shorted PAD to CPU and its
+LVS failed, while the fault must still match. The rows are now spaced so that every bus
+keeps 0.28 um from the base contacts below it. `signoff run signoff/esd_strings.toml --only
+lvs,drc` in a patched copy, before and after.
+
+Sparse solver on the strings' noise at ff_hot
+---------------------------------------------
+
+With 120 primary pad-side cells, the strings_noise bench reads 0.064 uVrms at ff_hot, below
+the electrode's own 0.98 uVrms. An .ac run of the same deck puts a pad gain of 6.2e-4 at
+1 Hz with the sparse solver and 0.9954 with KLU, and the sparse solver agrees with KLU again
+when any ten cells are removed. Its operating point is correct (the pad 0.34 mV under its
+source). The noise decks need the sparse solver, because KLU breaks .noise. The bench has no
+row, and the channel's noise bench reads 6.68 uVrms at ff_hot and 6.63 uVrms at fs_hot, as
+the cell count predicts. It is not mended. Copies of the strings_noise deck at ff_hot run by
+hand.

@@ -15,7 +15,7 @@ channel run takes them from their schematics with estimated wire loads.
      - Sign-off of the drawing
    * - esd_strings
      - layout/esd_strings.py
-     - 103.44 x 70.06 um
+     - 178.20 x 301.28 um
      - signoff/esd_strings.toml
    * - guard_ota
      - layout/guard_ota.py
@@ -27,18 +27,50 @@ ESD strings
 
 The script places the kit's fixed-layout bipolar cells (rf_pnp_05v5_W0p68L0p68,
 rf_pnp_05v5_W3p40L3p40, rf_npn_05v5_W1p00L2p00 and rf_npn_05v5_W1p00L1p00), read from the
-kit's GDS when it runs, and draws the three pw2nd diodes and the six res_high_po resistors
-itself. Each row of wells has its own p+ ring tied to VSS. PAD and IN run on met2 under a
-GUARD shield on met3. Cell counts and device sizes are set at the top of the script.
+kit's GDS when it runs, and draws the three pw2nd diodes and the six res_high_po_5p73
+resistors itself. The cell is a stack of bands, each with its pad-side cells on the left, its
+centre trunk, and its outer device on the right:
 
-Magic extracts no ps2dn diode outside the photodiode marker, so the deep-N-well junctions
-of the npn cells are kept in spice/esd_wells.spice, a level above the leaf. Their area and
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Contents
+   * - Primary upper
+     - 120 W0p68L0p68 cells in six rows under a PAD plate on met2, one CPU bus on met1 under
+       each row, the CPU trunk, and 24 W3p40L3p40 cells whose emitters share a CPU plate
+   * - Primary lower
+     - 40 W1p00L2p00 cells in five rows of eight under a PAD plate, one CPL bus under each
+       row, the CPL trunk, and the outer pw2nd of seven fingers
+   * - Series resistor
+     - Rs under the PAD trunk, its far head on the IN trunk
+   * - Secondary upper and lower
+     - 30 W0p68L0p68 cells, the CSU trunk and 4 W3p40L3p40 cells, then the W1p00L1p00 cell,
+       the CSL trunk and the outer pw2nd of one finger
+   * - Guard pad
+     - 24 W3p40L3p40 cells and a pw2nd of seven fingers, both on the GPAD trunk
+
+Each guard resistor lies under its centre trunk, and a met3 strip joins its far head to the
+GUARD spine on the left edge. VSS runs on met1 and met2 and VDD on met3 and met4 in one column
+on the right edge. The base buses of the W3p40L3p40 cells rise to met3 and met4 beside that
+column. Each band has its own p+ rings, tied to VSS by a met1 strip along the band's top. PAD
+and IN lie under a GUARD shield on met3. Every count and size is set at the top of the script.
+
+Magic extracts capacitance only, so the sign-off never sees a thin wire on a zap path. The
+script therefore stops on any zap wire drawn under 50 mA/um of summed metal width for the
+150 ns HBM pulse. This rule is the project's own, because the kit publishes no pulse rating
+for its metals. A full 2 kV zap (1.33 A) needs 26.6 um, so the PAD, CPU, CPL and GPAD trunks
+and the VDD and VSS column are 13.3 um on each of two metals. A path fed through one 500 ohm
+resistor is taken at 0.1 A (50 V across it).
+
+Magic extracts no ps2dn diode outside the photodiode marker, so the deep-N-well junctions of
+the npn cells are kept in spice/esd_wells.spice, a level above the leaf. Their area and
 perimeter are the outline of each cell's N-well ring over its deep N-well (82.92 um2 and
 36.48 um for W1p00L2p00, 74.30 um2 and 34.48 um for W1p00L1p00), which the script reads
 from the kit's cells and tests/test_esd_wells.py holds equal to the schematic. Magic
-extracts the resistors as res_high_po_2p85 with l = 3.13 um and the diodes with the
-schematic's area and perimeter. The extracted diodes carry no rs_int=0, which is harmless
-because every pw2nd anode sits on VSS.
+extracts the resistors as res_high_po_5p73 with l = 7.54 um and each pw2nd finger as a diode
+of its own, which netgen merges by area and perimeter. The centres CPU and CSU have no port,
+and the extraction names them cpu and csu from the schematic.
 
 .. image:: esd_strings_layout.png
 
