@@ -18,9 +18,10 @@ MODEL_RUNS := build/signoff/model
 # offset sigma of the longest mismatch run, for the model's yield
 MC_SIGMA_MV := 1.29
 MC_SIGMA_RUN := make mc VDD=1.62 SEED=7 SAMPLES=200 CORNER=ss_cold, 2026-12-23
+HBM_LEVELS := 0.5,1,2,4,5
 
 .PHONY: all typ plots check test gds signoff pending corners mc compare crossings gmid layout model datasheet clean \
-	kit numbers
+	kit numbers hbm
 
 all: check
 
@@ -77,6 +78,11 @@ mc: numbers gds
 	signoff sim $(CONFIG) dc $(if $(CORNER),--corner $(CORNER)) --samples $(SAMPLES) --seed $(SEED) --at vdd=$(VDD) \
 		--out $(SIMS)/mc $(if $(JOBS),-j $(JOBS))
 	$(PYTHON) -m phalanxpad.stats $(SIMS)/mc/spec/dc
+
+# Run both HBM decks at each tester level and report the highest that meets every stress row.
+hbm: gds
+	signoff sim $(CONFIG) hbm hbm_rails --corner tt --samples 0 --at hbm_kv=$(HBM_LEVELS) --out $(SIMS)/hbm $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) -m phalanxpad.stress $(SIMS)/hbm/spec/values.csv --config $(CONFIG)
 
 # Run the plain pad beside phalanxpad across temperature and plot both.
 compare: gds

@@ -274,6 +274,208 @@ def startup_figures(table, vdd):
             "pad_recovery_s": pad_recovery(time, pad, settled)}
 
 
+# HBM stress
+HBM_CASES = {
+    "hbm": ["short", "pad_pos_vss", "pad_neg_vss", "pad_pos_vdd", "pad_neg_vdd", "gpad_pos_vss", "gpad_neg_vss",
+            "gpad_pos_vdd", "gpad_neg_vdd", "pad_pos_gpad", "pad_neg_gpad"],
+    "hbm_rails": ["vdd_pos_vss", "vdd_neg_vss"],
+}
+HBM_STOP_S = 300e-9
+RISE_BAND = (0.1, 0.9)
+
+# nets of the strings as the decks' node names
+NETS = {"pad": "v(pad)", "in": "v(xchip.in)", "guard": "v(xchip.guard)", "gpad": "v(gpad)", "cpu": "v(xchip.xesd.cpu)",
+        "cpl": "v(xchip.cpl)", "csu": "v(xchip.xesd.csu)", "csl": "v(xchip.csl)", "vdd": "v(vdd)", "vss": "v(vss)"}
+SOURCE = "i(vsource)"
+
+# thin-oxide pairs: the gates on IN and the guard's output devices, and the supply
+OXIDE_PAIRS = [("in", "vss"), ("vdd", "in"), ("guard", "vss"), ("vdd", "guard"), ("vdd", "vss")]
+
+# junctions on PAD, IN, GPAD and the centres as (p side, n side)
+# P+ emitters in the centres' N-wells, those N-wells over the substrate and the outer P+ in VDD's
+# N-well; N+ emitters in the lower centres' p-wells, whose deep N-wells and outer N+ sit over the
+# substrate; the guard pad's own P+ in VDD's N-well and N+ over the substrate.
+JUNCTIONS = [("pad", "cpu"), ("vss", "cpu"), ("cpu", "vdd"), ("cpl", "pad"), ("vss", "cpl"),
+             ("in", "csu"), ("vss", "csu"), ("csu", "vdd"), ("csl", "in"), ("vss", "csl"),
+             ("gpad", "vdd"), ("vss", "gpad")]
+
+# emitter perimeter of the kit's fixed-layout bipolar cells, in um
+CELL_PERIMETER_UM = {"pnp_05v5_w0p68l0p68": 2.72, "pnp_05v5_w3p40l3p40": 13.6,
+                     "npn_05v5_w1p00l2p00": 6.0, "npn_05v5_w1p00l1p00": 4.0}
+RESISTOR_WIDTH_UM = {"res_high_po_0p35": 0.35, "res_high_po_0p69": 0.69, "res_high_po_1p41": 1.41,
+                     "res_high_po_2p85": 2.85, "res_high_po_5p73": 5.73}
+KIT_PREFIX = "sky130_fd_pr__"
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file, by lower-case name."""
+    if not os.path.isfile(path):
+        raise ExtractionError(f"{path}: no such raw file")
+    with open(path, "rb") as stream:
+        data = stream.read()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ExtractionError(f"{path}: not a binary ngspice raw file")
+    header = data[:marker].decode(errors="replace")
+    fields = dict(line.split(":", 1) for line in header.splitlines() if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        names = [line.split("\t")[2].lower() for line in header.split("Variables:\n", 1)[1].splitlines()
+                 if line.startswith("\t")]
+    except (KeyError, ValueError, IndexError):
+        raise ExtractionError(f"{path}: unreadable raw header") from None
+    if "real" not in fields.get("Flags", "") or len(names) != count:
+        raise ExtractionError(f"{path}: {len(names)} variables listed where the header names {count}")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points or points < 2:
+        raise ExtractionError(f"{path}: {len(body)} bytes of data for {count} variables and {points} points")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise ExtractionError(f"{path}: a value is not finite")
+    return dict(zip(names, values.T))
+
+
+def netlist_devices(path, cells=("esd_strings", "guard_ota")):
+    """Instance lines of the named subcircuits: (cell, instance) -> (nodes, model, parameters)."""
+    if not os.path.isfile(path):
+        raise ExtractionError(f"{path}: no such netlist")
+    lines = []
+    with open(path) as stream:
+        for line in stream:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line.strip())
+    devices, cell = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            cell = words[1].lower() if words[1].lower() in cells else None
+        elif keyword.startswith(".ends"):
+            cell = None
+        elif cell and keyword.startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            devices[(cell, keyword)] = ([node.lower() for node in positional[:-1]], positional[-1].lower(), parameters)
+    missing = [name for name in cells if not any(key[0] == name for key in devices)]
+    if missing:
+        raise ExtractionError(f"{path}: no devices in {', '.join(missing)}")
+    return devices
+
+
+def _parameter(parameters, name, where):
+    try:
+        return float(parameters[name])
+    except (KeyError, ValueError):
+        raise ExtractionError(f"{where}: no numeric {name}") from None
+
+
+def device_densities(vectors, devices):
+    """Peak junction current per um of junction perimeter and peak resistor current per um of width.
+
+    Each value is keyed by a readable device name. The bipolar cells are taken at the emitter,
+    the diodes at their whole junction and the guard OTA's devices with a drain on GUARD at their
+    bulk current, which is that drain's junction current.
+    """
+    junction, resistor = {}, {}
+    for (cell, instance), (nodes, model, parameters) in devices.items():
+        kind = model.removeprefix(KIT_PREFIX)
+        where = f"{cell}.{instance} ({kind})"
+        prefix = "xchip.xesd." if cell == "esd_strings" else "xchip.xguard.xota."
+        matches = {name: vector for name, vector in vectors.items() if name.startswith(f"i(@") and
+                   f".{prefix}{instance}." in name.replace("i(@", ".", 1)}
+        if kind in CELL_PERIMETER_UM:
+            current = [vector for name, vector in matches.items() if name.endswith("[ie])")]
+            perimeter = CELL_PERIMETER_UM[kind]
+        elif kind.startswith("diode_"):
+            current = [vector for name, vector in matches.items() if name.endswith("[id])")]
+            perimeter = _parameter(parameters, "perim", where)
+        elif kind.startswith("res_high_po"):
+            current = [vector for name, vector in matches.items() if name.endswith("rbody[i])")]
+            width = RESISTOR_WIDTH_UM.get(kind) or _parameter(parameters, "w", where)
+            if len(current) != 1:
+                raise ExtractionError(f"{where}: {len(current)} body currents in the raw file, not one")
+            resistor[where] = float(np.abs(current[0]).max()) * 1e3 / width
+            continue
+        elif kind.startswith(("nfet", "pfet")) and cell == "guard_ota":
+            if nodes[0] != "out" or len(set(nodes[:3])) == 1:
+                continue
+            current = [vector for name, vector in matches.items() if name.endswith("[ib])")]
+            perimeter = _parameter(parameters, "pd", where)
+        else:
+            continue
+        if len(current) != 1:
+            raise ExtractionError(f"{where}: {len(current)} junction currents in the raw file, not one")
+        if perimeter <= 0:
+            raise ExtractionError(f"{where}: a junction perimeter of {perimeter:g} um")
+        junction[where] = float(np.abs(current[0]).max()) * 1e3 / perimeter
+    if not junction or not resistor:
+        raise ExtractionError("no junction or no resistor of the strings found in the raw file")
+    return junction, resistor
+
+
+def source_figures(time, current):
+    """Peak of the tester's current and its 10 to 90 % rise, from a zap into a short."""
+    magnitude = np.abs(current)
+    peak_index = int(magnitude.argmax())
+    peak = float(magnitude[peak_index])
+    if peak <= 0:
+        raise ExtractionError("the tester gave no current into the short")
+    edges = []
+    for fraction in RISE_BAND:
+        below = np.flatnonzero(magnitude[:peak_index + 1] < fraction * peak)
+        if not len(below):
+            raise ExtractionError(f"the current starts above {fraction:.0%} of its peak")
+        first = below[-1]
+        x0, x1, y0, y1 = time[first], time[first + 1], magnitude[first], magnitude[first + 1]
+        edges.append(x0 + (fraction * peak - y0) * (x1 - x0) / (y1 - y0))
+    return {"source_peak_a": peak, "source_rise_ns": (edges[1] - edges[0]) * 1e9}
+
+
+def _worst(candidates):
+    """(value, label) of the largest candidate; candidates are (value, label) pairs."""
+    return max(candidates, key=lambda candidate: candidate[0])
+
+
+def stress_figures(folder, bench, netlist=None):
+    """Figures of an HBM deck over every case that it ran, each with the case and place that set it."""
+    cases = HBM_CASES[bench]
+    devices = netlist_devices(netlist or os.path.join(folder, "cells.spice"))
+    oxide, reverse, junction, resistor, values, where = [], [], [], [], {}, {}
+    for case in cases:
+        path = os.path.join(folder, f"hbm_{case}.raw")
+        print(f"reading {path}", file=sys.stderr)
+        vectors = read_raw(path)
+        time = vectors.get("time")
+        if time is None or time[-1] < HBM_STOP_S * (1 - 1e-6):
+            end = "nothing" if time is None else f"{time[-1] * 1e9:.3g} ns"
+            raise ExtractionError(f"{path}: the run stopped at {end}, short of {HBM_STOP_S * 1e9:g} ns")
+        if SOURCE not in vectors:
+            raise ExtractionError(f"{path}: no tester current {SOURCE}")
+        if case == "short":
+            values.update(source_figures(time, vectors[SOURCE]))
+            continue
+        missing = [node for node in NETS.values() if node not in vectors]
+        if missing:
+            raise ExtractionError(f"{path}: no node {', '.join(missing)}")
+        node = {net: vectors[name] for net, name in NETS.items()}
+        oxide += [(float(np.abs(node[a] - node[b]).max()), f"{case}, {a.upper()} - {b.upper()}") for a, b in OXIDE_PAIRS]
+        reverse += [(float((node[n] - node[p]).max()), f"{case}, {p.upper()} to {n.upper()}") for p, n in JUNCTIONS]
+        case_junction, case_resistor = device_densities(vectors, devices)
+        junction += [(value, f"{case}, {name}") for name, value in case_junction.items()]
+        resistor += [(value, f"{case}, {name}") for name, value in case_resistor.items()]
+    if bench == "hbm" and "source_peak_a" not in values:
+        raise ExtractionError("no zap into a short, so the tester is not checked")
+    for figure, candidates in (("oxide_v", oxide), ("reverse_v", reverse), ("junction_ma_um", junction),
+                               ("resistor_ma_um", resistor)):
+        values[figure], where[figure] = _worst(candidates)
+    return values, where
+
+
 BENCHES = {
     "leak": (["v-sweep", "i(vleak)"], leak_figures),
     "dc": (["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)", "v(out)"], dc_figures),
@@ -285,10 +487,21 @@ BENCHES = {
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a phalanxpad bench from its waveform file.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=sorted([*BENCHES, *HBM_CASES]))
     parser.add_argument("path")
     parser.add_argument("--vdd", type=float, default=None, help="supply of the run (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
+    if args.bench in HBM_CASES:
+        try:
+            values, where = stress_figures(args.path, args.bench)
+        except ExtractionError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        for name, value in values.items():
+            print(f"{name} = {value:.6g}")
+            if name in where:
+                print(f"{name} is set by {where[name]}", file=sys.stderr)
+        return 0
     columns, figures = BENCHES[args.bench]
     try:
         table = read_table(args.path, columns)

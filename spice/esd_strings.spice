@@ -2,7 +2,7 @@
 
 .subckt esd_strings PAD IN GUARD GPAD CPL CSL VDD VSS
 
-* primary upper pad-side pnp, 120 cells
+* primary upper pad-side pnp, 140 cells
 * W0p68L0p68 cells, because the base-current flicker noise, which includes the N-well leakage,
 * lands across the junction on the pad (0.43 uVrms a cell at 85 C, 44 uVrms for a W3p40L3p40).
 * The card puts a cell's emitter 5.7 V above its base at 10 mA, so the zap is spread over many
@@ -127,6 +127,26 @@ XQpri_up117 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQpri_up118 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQpri_up119 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQpri_up120 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up121 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up122 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up123 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up124 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up125 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up126 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up127 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up128 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up129 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up130 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up131 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up132 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up133 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up134 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up135 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up136 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up137 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up138 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up139 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up140 VSS CPU PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * primary upper outer pnp, 24 cells, emitter on the centre and base on VDD
 * Above the pad-side cells' 33 uA ikf the card's beta collapses, so a positive zap leaves them
@@ -254,8 +274,13 @@ XQsec_up_outer2 VSS VDD CSU sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQsec_up_outer3 VSS VDD CSU sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQsec_up_outer4 VSS VDD CSU sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* secondary lower string
+* secondary lower string, 4 npn cells
+* A negative zap against VDD pulls IN through these cells and the clamp, and one cell left
+* VDD 4.6 V above IN at 2 kV.
 XQsec_lo1 CSL CSL IN VSS sky130_fd_pr__npn_05v5_W1p00L1p00
+XQsec_lo2 CSL CSL IN VSS sky130_fd_pr__npn_05v5_W1p00L1p00
+XQsec_lo3 CSL CSL IN VSS sky130_fd_pr__npn_05v5_W1p00L1p00
+XQsec_lo4 CSL CSL IN VSS sky130_fd_pr__npn_05v5_W1p00L1p00
 XDsec_lo_outer VSS CSL sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=24 rs_int=0
 
 * guard feeds to the centres

@@ -48,4 +48,7 @@ XDpri_lo38 VSS CPL sky130_fd_pr__model__parasitic__diode_ps2dn area=82.9244 peri
 XDpri_lo39 VSS CPL sky130_fd_pr__model__parasitic__diode_ps2dn area=82.9244 perim=36.48
 XDpri_lo40 VSS CPL sky130_fd_pr__model__parasitic__diode_ps2dn area=82.9244 perim=36.48
 XDsec_lo1 VSS CSL sky130_fd_pr__model__parasitic__diode_ps2dn area=74.3044 perim=34.48
+XDsec_lo2 VSS CSL sky130_fd_pr__model__parasitic__diode_ps2dn area=74.3044 perim=34.48
+XDsec_lo3 VSS CSL sky130_fd_pr__model__parasitic__diode_ps2dn area=74.3044 perim=34.48
+XDsec_lo4 VSS CSL sky130_fd_pr__model__parasitic__diode_ps2dn area=74.3044 perim=34.48
 .ends esd_wells

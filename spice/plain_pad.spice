@@ -124,6 +124,26 @@ XQpri_up117 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQpri_up118 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQpri_up119 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQpri_up120 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up121 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up122 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up123 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up124 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up125 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up126 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up127 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up128 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up129 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up130 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up131 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up132 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up133 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up134 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up135 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up136 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up137 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up138 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up139 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQpri_up140 VSS VDD PAD sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * primary N+/P-well diode from VSS
 * The 40 emitters of the guarded pad-side npn cells, 1 x 2 um each, with rs_int=0 as in the
@@ -134,7 +154,7 @@ XDpri_lo VSS PAD sky130_fd_pr__diode_pw2nd_05v5 area=80 perim=240 rs_int=0
 XRseries PAD IN VSS sky130_fd_pr__res_high_po w=5.73 l=7.54
 
 * secondary diodes
-* The guarded secondary's 30 pnp cells, and the 1 x 1 um emitter of its npn cell.
+* The guarded secondary's 30 pnp cells, and the 1 x 1 um emitters of its 4 npn cells.
 XQsec_up1 VSS VDD IN sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQsec_up2 VSS VDD IN sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQsec_up3 VSS VDD IN sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -165,6 +185,6 @@ XQsec_up27 VSS VDD IN sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQsec_up28 VSS VDD IN sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQsec_up29 VSS VDD IN sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQsec_up30 VSS VDD IN sky130_fd_pr__pnp_05v5_W0p68L0p68
-XDsec_lo1 VSS IN sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4 rs_int=0
+XDsec_lo1 VSS IN sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=16 rs_int=0
 
 .ends plain_pad

@@ -259,7 +259,7 @@ def leaf_netlist(tmp_path):
 def test_pnp_cells_are_counted_on_the_pad_and_input(tmp_path):
     count = model_noise.pad_side_pnp(leaf_netlist(tmp_path))
     print(f"{count} pad-side pnp cells in the strings' schematic")
-    assert count == 150
+    assert count == 170
 
 
 def test_pnp_cells_are_counted_in_an_extracted_netlist(tmp_path):
