@@ -21,9 +21,9 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # blocks of each bench, in the words of the datasheet
-CHANNEL_CELLS = ["esd_strings", "guard_ota", "bias", "preamp_ota", "preamp_feedback"]
+CHANNEL_CELLS = ["esd_strings", "guard_ota", "bias", "preamp_ota", "preamp_feedback", "rail_clamp"]
 BENCH_CELLS = {"compare": CHANNEL_CELLS + ["plain_pad"]}
-BLOCK_WORDS = {"preamp_ota": "preamp", "preamp_feedback": "preamp", "plain_pad": "the plain pad"}
+BLOCK_WORDS = {"preamp_ota": "preamp", "preamp_feedback": "preamp", "plain_pad": "the plain pad", "rail_clamp": "the rail clamp"}
 
 
 NO_TUNNELLING = "gate tunnelling not modelled"
@@ -130,8 +130,9 @@ NOT_MODELLED = """\
 - Gate tunnelling current. About 400 um2 of 1.8 V gate oxide sits on IN, the inputs of the
   guard buffer and of the preamplifier. The kit's 1.8 V MOSFET models have no tunnelling
   current (igcmod = igbmod = 0), so no leakage or input-current figure here includes it.
-- ESD robustness. No SPICE model here predicts the strings' survival of a zap, and the HBM
-  stress bench is later work.
+- Failure under ESD. The stress figures below are voltages and current densities under the
+  kit's cards, which have no breakdown for the bipolar cells, are stated for 0 to 5 V for the
+  diodes and model no failure current, so they are an indication, not a rating.
 - The board's own leakage. Every figure is the chip's, with the electrode as its only
   source. Leakage across the board's surface, and the guard trace's own leakage to other
   nets, which GPAD must supply within its drive, are yours to add.
@@ -413,6 +414,41 @@ def characteristics(config, table, values):
     return lines
 
 
+ESD_TEXT = """\
+## ESD stress
+
+The pad is zapped by a human-body-model tester in ngspice (100 pF charged to 2 kV, 1500 ohm
+and 5 uH, 1.33 A peak into a short) with the chip unpowered, the pins that a case does not
+name left open and the strings taken from their extracted layout. Each case is its own run
+from a fresh state: PAD and GPAD each zapped positive and negative against VSS and against
+VDD, PAD against GPAD both ways, and VDD against VSS both ways. The rail clamp alone is
+also zapped into VDD. The limits are the project's own, because the kit publishes no pulse
+breakdown, failure current or pulse rating, and every figure is an indication. The thin-oxide
+figure is the largest of |IN - VSS|, |VDD - IN|, |GUARD - VSS|, |VDD - GUARD| and
+|VDD - VSS|. The junction figure is the peak current per um of junction perimeter of every
+device on a zap path, and the resistor figure the peak current per um of width of every
+res_high_po.
+"""
+
+
+def esd_section(config, table, values):
+    """The stress rows of run A, each stated as not measured where the run gave no value."""
+    lines = [ESD_TEXT, "| Parameter | Value at tt | Unit | Limit | Status |", "|---|---|---|---|---|"]
+    for spec in config.get("spec", []):
+        if not spec["figure"].startswith(("hbm.", "hbm_rails.", "clamp_zap.")):
+            continue
+        row = table.get(spec["about"])
+        records = values.get(spec["name"], [])
+        if row is None or not records:
+            lines.append(f"| {spec['about']} | not measured | {spec.get('unit', '')} | - | not measured in run A |")
+            continue
+        typical = [float(record["value"]) for record in records if _corner_of(record["where"]) == "tt"]
+        value = _format(typical[0]) if typical else "-"
+        limit = "none" if row["Limit"] == "no limit" else row["Limit"]
+        lines.append(f"| {spec['about']} | {value} | {spec.get('unit', '')} | {limit} | {row['Status']} |")
+    return lines + [""]
+
+
 def linear_range(values):
     """The preamplifier's linear input range at tt and the narrowest over the corners, from run A."""
     lows, highs = values.get("linear_low"), values.get("linear_high")
@@ -535,6 +571,7 @@ def write_datasheet(config_path, spec_folder, summary_path, output, command, flo
     if floor_fa:
         lines += [f"At 0 C and 27 C the leakage benches resolve better than {floor_fa:g} fA, so every leakage "
                   "figure there is the pad's own.", ""]
+    lines += esd_section(config, table, values)
     lines += [NOT_MODELLED, "## Plots", ""]
     lines += ["The plots in this folder are made by `make plots` from its own runs of the benches, with the same "
               "blocks extracted as in run A. The model's plots are copied from run B.", ""]

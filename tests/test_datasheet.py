@@ -64,7 +64,7 @@ def test_datasheet_from_small_tables(inputs):
     assert "| B | `python3 -m phalanxpad.model --summary build/model/summary.json` | make model, 2026-12-23 |" in text
 
     # least, typical at tt and greatest over the corners
-    channel = "extracted esd_strings and guard_ota, schematic bias and preamp"
+    channel = "extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp"
     assert row_of(text, "Pad leakage", "worst over 0.3 to 0.7 V, 85 C") == [
         "Pad leakage", "worst over 0.3 to 0.7 V, 85 C with the process and supply of every corner, gate tunnelling not modelled",
         "50", "60", "80", "fA",
@@ -92,7 +92,7 @@ def test_datasheet_from_small_tables(inputs):
     assert row_of(text, "Supply current", "whole")[2:5] == ["–", "24.5", "–"]
     ratio = row_of(text, "Plain pad over phalanxpad, mean leakage", "27 C")
     assert ratio[6] == "at least 7.5 (stretch)"
-    assert ratio[8] == "extracted esd_strings and guard_ota, schematic bias, preamp and the plain pad"
+    assert ratio[8] == "extracted esd_strings and guard_ota, schematic bias, preamp, the rail clamp and the plain pad"
     for parameter in ["Input-referred noise", "Phase margin", "Gain"]:
         assert parameter in text
 
@@ -110,7 +110,10 @@ def test_datasheet_from_small_tables(inputs):
     assert "fixed seeds" in text and "`make mc SEED=7` draws another set" in text
 
     # what is not modelled, and the plots
-    for words in ["Gate tunnelling current", "About 400 um2 of 1.8 V gate", "igcmod = igbmod = 0", "ESD robustness", "The board's own leakage", "better than 0.001 fA"]:
+    # stress rows that the small tables lack are stated, not dropped
+    assert "## ESD stress" in text
+    assert "| Largest reverse voltage across a junction on PAD, IN, GPAD or a centre, every pad case, 2 kV (project row) | not measured |" in text
+    for words in ["Gate tunnelling current", "About 400 um2 of 1.8 V gate", "igcmod = igbmod = 0", "Failure under ESD", "The board's own leakage", "better than 0.001 fA"]:
         assert words in text
     for name, _ in datasheet.PLOTS:
         assert f"]({name})" in text
