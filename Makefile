@@ -80,8 +80,9 @@ mc: numbers gds
 	$(PYTHON) -m phalanxpad.stats $(SIMS)/mc/spec/dc
 
 # Run both HBM decks at each tester level and report the highest that meets every stress row.
+# The sim's own status is not kept, because levels above 2 kV are run to be missed.
 hbm: gds
-	signoff sim $(CONFIG) hbm hbm_rails --corner tt --samples 0 --at hbm_kv=$(HBM_LEVELS) --out $(SIMS)/hbm $(if $(JOBS),-j $(JOBS))
+	-signoff sim $(CONFIG) hbm hbm_rails --corner tt --samples 0 --at hbm_kv=$(HBM_LEVELS) --out $(SIMS)/hbm $(if $(JOBS),-j $(JOBS))
 	$(PYTHON) -m phalanxpad.stress $(SIMS)/hbm/spec/values.csv --config $(CONFIG)
 
 # Run the plain pad beside phalanxpad across temperature and plot both.

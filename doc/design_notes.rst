@@ -415,3 +415,43 @@ source). The noise decks need the sparse solver, because KLU breaks .noise. The 
 row, and the channel's noise bench reads 6.68 uVrms at ff_hot and 6.63 uVrms at fs_hot, as
 the cell count predicts. It is not mended. Copies of the strings_noise deck at ff_hot run by
 hand.
+
+Strings sized by current density alone
+--------------------------------------
+
+A 2 kV zap into the first strings (20 pad-side W0p68L0p68 cells, 4 npn cells) lifted PAD to
+57.6 V and IN to 25.8 V in a one-deck trial at tt, because the cell's card has 219 ohm of
+emitter resistance and a 33 uA ikf, so its emitter sits 5.7 V above its base at 10 mA. The
+strings were resized by each path's forward drop and drawn again (120 pad-side pnp cells,
+24 W3p40L3p40 outer cells, 40 npn cells, 5.73 um resistors). With the HBM benches on that
+drawing, two rows were still missed at 2 kV: the thin-oxide figure read 4.60 V (VDD - IN,
+PAD zapped negative against VDD), because IN was pulled below VSS through a single secondary
+npn cell, and Rs carried 2.07 mA/um with PAD zapped positive against VDD. The secondary lower
+string now has 4 npn cells and the primary upper 140 pad-side cells, and the same benches
+read 3.80 V and 1.84 mA/um. A 3000 um clamp was tried on the schematic as well and left out,
+because its gate lags the first nanosecond of the zap and the peak supply voltage did not
+fall. `signoff sim signoff/phalanxpad.toml hbm --corner tt` on each drawing.
+
+HBM decks stalled by the extracted diodes
+-----------------------------------------
+
+The first HBM decks ran with the sign-off's tolerances, initial conditions from zero and the
+tester's ground as node 0, and several cases stopped with a time step too small at CPL, CSL
+or PAD, one of them after 79 minutes. Extracted diodes keep the kit's 1e-11 ohm series
+resistance, whose rounding current at a node several volts off node 0 is far above an abstol
+of 1e-18 A, and the pin relays were switches with an off-to-on ratio of 1e17. The decks now
+place node 0 on VSS with the tester's ground as its own node, relax abstol to 1 uA and reltol
+to 1e-3 for themselves, use Gear integration with a 0.2 ns step limit, set the pin relays as
+resistors chosen by the case, and give every pin 1 pF to the tester's ground. Eleven pad cases
+and VDD zapped positive run in about 10 s each. VDD zapped negative against VSS still stops at
+7.9 ns with a time step too small at the tester's ground under every setting tried, so the
+supply deck gives no figure and its row is listed as open. Single-case decks at tt.
+
+Clamp fault caught by a crash
+-----------------------------
+
+With the trigger capacitor left out, the pad deck stopped with a time step too small instead
+of giving a figure, and a crash is no catch. The fault is held by the clamp's own zap bench
+(clamp_zap), the clamp alone with the same tester into VDD: 2.02 to 2.16 V over the four
+corners, and 17.3 V at tt with the capacitor left out. `signoff sim signoff/phalanxpad.toml
+clamp_zap` on the design and on a patched copy.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design of phalanxpad was read against the specification three times: before circuit
+The design of phalanxpad was read against the specification four times: before circuit
 work, by three readers who each hunted one kind of fault; before the core was drawn, by one
 reader of the drawing and model phase; and after the first cut landed, by a reading of its
 netlists and waveforms with three short runs of its dc deck. The first two readings ran no
@@ -164,6 +164,68 @@ that now covers it. No limit of the specification was eased.
        current. The pad-side pnp has 9.2 um2 of emitter against 120 um2 for the standard pad
        in Ultra-low Leakage ESD Protection Achieving 10.5 fA Leakage (section IV, Table I).
      - minor
-     - Cell counts sit at the top of the layout script, so a resize is one line. ESD
-       robustness is not simulated.
-     - HBM bench (later work of the specification, pending)
+     - Cell counts sit at the top of the layout script, so a resize is one line. The HBM
+       benches now size them (see the stress rows below).
+     - rows hbm_oxide, hbm_reverse, hbm_junction and hbm_resistor
+   * - The strings as first built do not survive 2 kV under the kit's cards: PAD reached
+       58.5 V and IN 27.3 V with 47 mA into GUARD, because the W0p68L0p68 cell's beta
+       collapses above its 33 uA ikf and the zap leaves through the base into CPU.
+     - serious
+     - HBM benches with rows on thin-oxide voltage, reverse junction voltage, junction and
+       resistor current density; strings, outer devices and secondary sized by each path's
+       forward drop; an RC-triggered rail clamp; the outer pnp's comment corrected.
+     - hbm and hbm_rails benches and the rows hbm_*; `make hbm`
+   * - At the plan's first resize IN still rode far above VDD and below VSS, and Rs carried
+       9 to 14 mA/um.
+     - serious
+     - 140 primary and 30 secondary pad-side cells, 4 secondary npn cells, every 500 ohm
+       resistor 5.73 um wide. At 2 kV the oxide figure reads 3.80 V and Rs 1.84 mA/um.
+     - rows hbm_oxide and hbm_resistor
+   * - Both PAD polarities reverse-bias the other string's pad-side junctions beyond any
+       breakdown the cards lack, so a density row could pass on a path silicon would not take.
+     - serious
+     - Project row on the largest reverse junction voltage, at most 10 V. The noise row stays
+       met with the larger cell count (6.95 uVrms at ff_hot).
+     - rows hbm_reverse and noise at every corner
+   * - With rail_clamp instanced, the model bench's decks miss it and the deck test, which
+       checked only duplicates, stays green.
+     - serious
+     - rail_clamp is in the library's cells, the model bench's cell list and
+       benches/blocks.inc; the deck test fails on any instanced subcircuit without a
+       definition.
+     - test of the model bench's decks (a netlist without rail_clamp); model rows
+   * - A power-down that turns off the guard buffer would draw the centres' N-well leakage
+       from the pad, about 50 pA at 85 C.
+     - serious
+     - Power-down switches off only the preamplifier. The array and its power-down are not
+       built yet.
+     - none yet: the guarded array is listed as open
+   * - The preamplifier is linear only near its 0.5 V reference, so a user would read the
+       channel as working over the whole electrode range.
+     - serious (product)
+     - The linear input range is measured from the dc bench at every corner and stated in
+       the README and the datasheet. An offset servo belongs to the array phase.
+     - rows linear_low and linear_high
+   * - Start-up could only pass at 0.5 V, because the guard's steady error of about 2 mV at
+       0.3 and 0.7 V exceeds a 1 mV band around the pad.
+     - minor
+     - Ready means the guard's offset within 1 mV of its own final value. The startup bench
+       also runs at 0.3 and 0.7 V.
+     - row startup_ends
+   * - Lesser cases: the preamplifier mirror's noise comment was wrong, the pad's droop at
+       0.7 V and gate tunnelling were not stated, the first clamp fault would have turned the
+       clamp on, HBM cases inherited charge in one run, PAD against GPAD was missing, and the
+       HBM deck's run time was unknown.
+     - minor
+     - Comment corrected from a .noise run; droop at 0.7 V and tunnelling in the datasheet;
+       the fault leaves the trigger capacitor out; each case is its own run from a fresh
+       state; PAD against GPAD added; the pad deck's eleven cases take about 100 s at tt.
+     - rows pad_droop_high, pad_recovery_high, clamp_hold and its fault; hbm cases
+   * - A new user's `make typ` failed in a fresh clone, `make mc VDD=abc` emptied the earlier
+       mc results, the seeds of each figure were unnamed, two documents quoted the model
+       row from different runs, and the model's yield drew from a short run's sigma.
+     - serious (first command)
+     - `make typ` builds the layouts it needs; every target has its own output folder and
+       refuses a malformed number; seeds and runs named; the yield drawn from the 200-sample
+       run's sigma and also stated at 2.5 mV.
+     - `make typ` in a fresh clone; README and datasheet

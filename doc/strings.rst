@@ -16,14 +16,14 @@ Devices
      - Primary (PAD)
      - Secondary (IN)
    * - Upper, pad side
-     - 120 pnp_05v5_W0p68L0p68, emitter on PAD, base on CPU, six rows of 20
+     - 140 pnp_05v5_W0p68L0p68, emitter on PAD, base on CPU, seven rows of 20
      - 30 pnp_05v5_W0p68L0p68, emitter on IN, base on CSU, two rows of 15
    * - Upper, outer
      - 24 pnp_05v5_W3p40L3p40, emitter on CPU, base on VDD
      - 4 pnp_05v5_W3p40L3p40, emitter on CSU, base on VDD
    * - Lower, pad side
      - 40 npn_05v5_W1p00L2p00, base and collector on CPL, each with its deep-N-well junction in esd_wells
-     - 1 npn_05v5_W1p00L1p00, base and collector on CSL, with its deep-N-well junction in esd_wells
+     - 4 npn_05v5_W1p00L1p00, base and collector on CSL, each with its deep-N-well junction in esd_wells
    * - Lower, outer
      - diode_pw2nd_05v5, anode VSS, 7 fingers of 2 x 10 um (140 um2, 168 um)
      - diode_pw2nd_05v5, anode VSS, 1 finger of 2 x 10 um (20 um2, 24 um)

@@ -136,16 +136,79 @@ tt,ff_hot,fs_hot,ss_cold --samples 0 --at vpad=0.3,0.7`, run on 2026-12-23 with 
 leaves extracted, whose start-up times are 0.0037 to 0.0106 ms at both levels and every
 corner. The recovery is extrapolated from each run's last 5 ms (pad_recovery_s).
 
+## ESD stress
+
+The pad is zapped by a human-body-model tester in ngspice: 100 pF charged to 2 kV, 1500 ohm
+and 5 uH, closed by a bench switch (benches/hbm_tester.inc). The chip is unpowered, the pins
+that a case does not name are open with 1 pF to the tester's ground, and the strings are their
+extracted layout. Each case is its own run from a fresh state. benches/hbm.sp first zaps a
+short, which checks the tester, and then PAD and GPAD, each positive and negative against VSS
+and against VDD, and PAD against GPAD both ways. benches/hbm_rails.sp zaps VDD positive and
+negative against VSS, and benches/clamp_zap.sp zaps the rail clamp alone. The post script
+(`python3 -m phalanxpad.measure hbm`) reads each case's raw file and the run's netlist, and
+logs which case and device sets each figure.
+
+The kit publishes no pulse breakdown, failure current or pulse rating. Its bipolar cards
+have no breakdown, its diode cards are stated for 0 to 5 V, and no card models failure
+current. The limits are therefore the project's own, and every figure is an indication, not
+a rating.
+
+| Row | Figure | Limit | Reason |
+|---|---|---|---|
+| hbm_source_peak | tester's peak current into a short | 1.20 to 1.46 A | the standard's 1.33 A within 10 % |
+| hbm_source_rise | its 10 to 90 % rise | 2 to 10 ns | the standard's rise time |
+| hbm_oxide, hbm_rails_oxide | largest of \|IN - VSS\|, \|VDD - IN\|, \|GUARD - VSS\|, \|VDD - GUARD\| and \|VDD - VSS\| over every case | at most 4.0 V | 4.15 nm gate oxide on IN and the guard's output, with no pulse breakdown in the kit: about 2.2 times its 1.8 V rating |
+| hbm_reverse | largest reverse voltage across a junction on PAD, IN, GPAD or a centre | at most 10 V | the kit documents 10.5 to 12 V of breakdown and its cards model none |
+| hbm_junction | peak junction current per um of perimeter, every device on a zap path and the guard OTA's drains on GUARD | at most 20 mA/um | 2 kV ESD diodes of another open kit carry 23 mA/um |
+| hbm_resistor | peak current per um of width in every res_high_po | at most 2 mA/um | the card is stated to 0.5 mA/um DC, and no pulse rating is given |
+| clamp_hold | VDD - VSS of the clamp alone under the zap | at most 4.0 V | the oxide limit, which the supply must meet while IN and GUARD ride above it |
+
+At 2 kV on the extracted strings at tt every pad case meets its rows. The table gives the
+figures of `make hbm` (build/signoff/sim/hbm, 2026-12-23), whose 2 kV figures equal those of
+the sign-off run named under Results, with the case that sets each, as its post log names it.
+
+| Row | 2 kV | Set by | 4 kV | 5 kV |
+|---|---|---|---|---|
+| hbm_source_peak | 1.248 A | short | 2.50 A | 3.12 A |
+| hbm_source_rise | 6.06 ns | short | 6.06 ns | 6.06 ns |
+| hbm_oxide | 3.80 V | PAD negative against VDD, VDD - IN | 5.63 V | 6.72 V |
+| hbm_reverse | 6.85 V | PAD positive against GPAD, CPL to PAD | 12.06 V | 14.73 V |
+| hbm_junction | 11.1 mA/um | GPAD negative against VSS, the guard pad's pw2nd | 22.3 mA/um | 27.8 mA/um |
+| hbm_resistor | 1.84 mA/um | PAD positive against VDD, a 5.73 um res_high_po | 3.65 mA/um | 4.56 mA/um |
+| hbm_rails_oxide | not measured | | not measured | not measured |
+| clamp_hold | 2.02 to 2.16 V over the four corners | | | |
+
+The highest level that meets every measured stress row is 2 kV: 0.5, 1 and 2 kV meet them
+and 4 kV misses the oxide, reverse, junction and resistor rows. The source rows hold the
+tester at 2 kV only, so `make hbm` does not judge them at other levels.
+
+The supply deck gives no figure. VDD zapped negative against VSS stops at 7.9 ns at 2 kV with
+a time step too small at the tester's ground, under every integration setting tried (see
+doc/design_notes.rst), so hbm_rails_oxide stays open in signoff/pending. In `make hbm` the
+same deck stopped in the same way at 1 and 4 kV, and it was still stepping after 15 minutes
+at 0.5 and 5 kV, where the run was ended. The clamp alone, zapped into VDD by the same
+tester, holds the supply to 2.16 V or less at every corner (clamp_hold), and VDD zapped
+positive alone holds VDD - VSS to 2.02 V in single-case runs outside the sign-off.
+
+The strings reach these figures only after two resizes, which doc/design_notes.rst records
+with the figures of each. The W0p68L0p68 pad-side cells drop 5.7 V at 10 mA a cell, so the
+zap is spread over 140 primary and 30 secondary cells, and their count is bounded by the
+noise row at 85 C. The outer upper devices are W3p40L3p40 cells, the lower pad-side devices
+npn cells with their base and collector on the centre, and every 500 ohm resistor is
+5.73 um wide. A drawn pd2nw or pw2nd would drop less, but the extracted pd2nw put the
+channel's operating point off and a pw2nd on the pad leaks far too much (doc/strings.rst).
+
 ## Layout
 
 The ESD strings and the guard OTA are drawn by two short gdstk scripts, layout/esd_strings.py
 and layout/guard_ota.py, which write build/gds. No GDS is committed. The drawings, their
 extraction and their failures are described in doc/layout.rst. The two pictures below are
-drawn from build/gds by `make plots` (phalanxpad/plots.py).
+drawn from build/gds by `make plots` (phalanxpad/plots.py). The wiring capacitance is the sum of
+the capacitors in each cell's extracted netlist of the sign-off run named under Results.
 
 | Cell | Size | Area | Extracted wiring capacitance |
 |---|---|---|---|
-| esd_strings | 103.44 x 70.06 um | 7248 um2 | 256 fF |
+| esd_strings | 178.20 x 301.28 um | 53688 um2 | 4947 fF |
 | guard_ota | 44.45 x 64.32 um | 2859 um2 | 218 fF |
 
 ![esd_strings layout](doc/esd_strings_layout.png)
@@ -181,6 +244,7 @@ target keeps the sign-off's status:
 | `make layout` | `make gds`, then `signoff run` on signoff/esd_strings.toml and signoff/guard_buffer.toml (DRC, LVS, extraction and the re-simulated rows) |
 | `make corners` | `make gds`, then dc, noise, loop and startup at every corner, no mismatch |
 | `make mc VDD=1.62 SEED=7` | `make gds`, then the dc bench over SAMPLES mismatch samples (30 unless set) at that supply and seed, at tt and ss_cold (the corners of the mismatch rows) or at CORNER=name alone, then the statistics |
+| `make hbm` | the hbm and hbm_rails benches at 0.5, 1, 2, 4 and 5 kV at tt, then the stress rows at each level and the highest level that meets them (phalanxpad/stress.py) |
 | `make compare` | `make gds`, then the compare bench at tt, at 0, 27, 50 and 85 C, and build/compare_temperature.png |
 | `make crossings` | the crossings of doc/crossings.rst, and that table |
 | `make plots` | `make compare`, then the dc, noise and loop benches, and the PNGs in doc/: leakage against the input (leakage_tt.png) and against temperature, the noise spectrum, the guard loop and the two layouts |
@@ -252,6 +316,9 @@ it avoids is in doc/design_notes.rst).
 | strings_noise | phalanxpad | .noise of the strings alone with the guard held at the pad (no row, so the sign-off does not run it) | strings_uvrms |
 | input | phalanxpad | .ac at 10 Hz with the guard following and then held, and a load at GPAD ramped over 2 ms each way | cpad_ff, cpad_held_ff, gpad_source_ua, gpad_sink_ua |
 | clamp | phalanxpad | the rail clamp alone, supply ramped over 1 ms, idle current averaged over the last 0.5 ms of a 2 ms transient | idle_ua, gate_peak_mv |
+| clamp_zap | phalanxpad | the rail clamp alone, 2 kV HBM zap into VDD with VSS returned | hold_v, zap_peak_a |
+| hbm | phalanxpad | the unpowered channel, a 2 kV HBM zap into a short and then eleven pad cases, each its own run | source_peak_a, source_rise_ns, oxide_v, reverse_v, junction_ma_um, resistor_ma_um |
+| hbm_rails | phalanxpad | the unpowered channel, VDD zapped positive and negative against VSS | oxide_v, reverse_v, junction_ma_um, resistor_ma_um |
 | model | phalanxpad | command: the channel's dc sweep, then the strings with PAD, GUARD, CPL and CSL forced, in one parse a sample; the preamplifier, guard buffer and pnp cell noise runs; the model | mean_fa, spice_mean_fa, offset_part_fa, spice_offset_part_fa, transport_fa, offset_mv, fit_error_pct, noise_model_uvrms |
 | strings | esd_strings | the strings alone, guard forced 10 mV above and then below the pad, electrode swept from 0.3 to 0.7 V | leak_max_fa, leak_mean_fa |
 | follower | guard_buffer | the guard buffer with the bias block, the strings and the guard pad, electrode swept from 0.3 to 0.7 V | track_mv, offset_mv |
@@ -284,8 +351,9 @@ the figures over temperature are in doc/model.rst.
 ## Open items
 
 signoff/pending lists, with reasons, every row, block and fault of the specification that
-is not met or not built yet: the HBM stress bench and the multi-channel guarded array,
-which are the specification's later work. `make check` prints it. The design review's cases and their
+is not met or not built yet: the supply pins' HBM row, whose negative case ngspice cannot
+finish (see ESD stress), and the multi-channel guarded array, which is the specification's
+later work. `make check` prints it. The design review's cases and their
 coverage are kept in doc/design_review.rst, the failures met while the circuits were built
 and drawn in doc/design_notes.rst, the strings' own figures in doc/strings.rst, the drawings
 in doc/layout.rst, the crossings in doc/crossings.rst and the model in doc/model.rst.
