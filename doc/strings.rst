@@ -28,6 +28,9 @@ Devices
      - diode_pw2nd_05v5, anode VSS, 7 fingers of 2 x 10 um (140 um2, 168 um)
      - diode_pw2nd_05v5, anode VSS, 1 finger of 2 x 10 um (20 um2, 24 um)
 
+The primary pad-side count went from 120 to 140 cells and the secondary lower string from
+one npn cell to four after the HBM benches ran on the first redrawing (see the design notes).
+
 Rs and the five guard resistors are res_high_po, 5.73 um wide and 7.54 um long, which is
 499.8 ohm at 27 C in a one-point .op at tt. The guard pad has 24 pnp_05v5_W3p40L3p40 cells to
 VDD and a diode_pw2nd_05v5 of 7 fingers of 2 x 6 um (84 um2, 112 um) from VSS. Every count and
@@ -89,10 +92,11 @@ gives 0.98 uVrms at 85 C and 0.90 uVrms at 27 C.
    * - fs_hot, 85 C
      - 5.35 uVrms
 
-At fs_hot the 150 pad-side cells give nearly all of it, close to the 0.43 uVrms a cell in
-quadrature. The channel's noise row in the same state of the strings reads 6.68 uVrms at
-ff_hot and 6.63 uVrms at fs_hot against the specification's 8 uVrms, from `signoff sim
-signoff/phalanxpad.toml dc noise --samples 0 --out build/signoff/strings_check -j 2`.
+These figures were taken with 150 pad-side cells, before the primary string grew to 140
+cells for the 2 kV zap. At fs_hot the cells give nearly all of it, close to the 0.43 uVrms a
+cell in quadrature. With the present 170 cells the channel's noise row reads 6.95 uVrms at
+ff_hot and 6.91 uVrms at fs_hot against the specification's 8 uVrms, in the sign-off run of
+`bash .ci/run` on 2026-12-23 that the README names.
 
 Leakage
 -------
@@ -115,16 +119,16 @@ Its figures a cell at ff, 1.98 V, 85 C are in the table.
    * - npn W1p00L1p00 junction conductance
      - 0.490 pS
 
-The drawn strings with their centres forced 10 mV above and below the pad leak 997 fA at
+The drawn strings with their centres forced 10 mV above and below the pad leak 1099 fA at
 ff_hot in `signoff run signoff/esd_strings.toml`, against the specification's 2 pA. In the
-channel, whose guard tracks within 3.9 mV, the pad leaks 546 fA at ff_hot and 85 C in the dc
-run named above.
+channel, whose guard tracks within 3.9 mV, the pad leaks 609 fA at ff_hot and 85 C. Both
+figures come from the sign-off run that the README names.
 
 Capacitance
 -----------
 
-The input bench puts 264 fF on PAD at tt with the guard following and 3533 fF with the guard
-held at its operating point (264 to 288 fF and 3529 to 3723 fF over the four corners), in
-the run named under Noise. The deep N-well capacitance of each npn cell is counted twice,
+The input bench puts 269 fF on PAD at tt with the guard following and 3610 fF with the guard
+held at its operating point (269 to 294 fF and 3607 to 3806 fF over the four corners), in
+the sign-off run that the README names. The deep N-well capacitance of each npn cell is counted twice,
 once in the npn model and once in its ps2dn diode, which errs on the heavy side for the guard
 buffer's load.

@@ -130,7 +130,7 @@ NOT_MODELLED = """\
 - Gate tunnelling current. About 400 um2 of 1.8 V gate oxide sits on IN, the inputs of the
   guard buffer and of the preamplifier. The kit's 1.8 V MOSFET models have no tunnelling
   current (igcmod = igbmod = 0), so no leakage or input-current figure here includes it.
-- Failure under ESD. The stress figures below are voltages and current densities under the
+- Failure under ESD. The stress figures above are voltages and current densities under the
   kit's cards, which have no breakdown for the bipolar cells, are stated for 0 to 5 V for the
   diodes and model no failure current, so they are an indication, not a rating.
 - The board's own leakage. Every figure is the chip's, with the electrode as its only
@@ -427,7 +427,11 @@ breakdown, failure current or pulse rating, and every figure is an indication. T
 figure is the largest of |IN - VSS|, |VDD - IN|, |GUARD - VSS|, |VDD - GUARD| and
 |VDD - VSS|. The junction figure is the peak current per um of junction perimeter of every
 device on a zap path, and the resistor figure the peak current per um of width of every
-res_high_po.
+res_high_po. `make hbm` runs the same decks at 0.5, 1, 2, 4 and 5 kV. In its run of
+2026-12-23 every pad row is met up to 2 kV and the oxide, reverse, junction and resistor rows
+are missed at 4 kV, so 2 kV is the highest passing level. The supply deck gives no figure,
+because VDD zapped negative against VSS stops in ngspice with a time step too small, and its
+row stays open.
 """
 
 
@@ -439,13 +443,14 @@ def esd_section(config, table, values):
             continue
         row = table.get(spec["about"])
         records = values.get(spec["name"], [])
+        about = spec["about"].replace("|", "\\|")
         if row is None or not records:
-            lines.append(f"| {spec['about']} | not measured | {spec.get('unit', '')} | - | not measured in run A |")
+            lines.append(f"| {about} | not measured | {spec.get('unit', '')} | - | not measured in run A |")
             continue
         typical = [float(record["value"]) for record in records if _corner_of(record["where"]) == "tt"]
         value = _format(typical[0]) if typical else "-"
         limit = "none" if row["Limit"] == "no limit" else row["Limit"]
-        lines.append(f"| {spec['about']} | {value} | {spec.get('unit', '')} | {limit} | {row['Status']} |")
+        lines.append(f"| {about} | {value} | {spec.get('unit', '')} | {limit} | {row['Status']} |")
     return lines + [""]
 
 
