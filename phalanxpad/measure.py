@@ -128,15 +128,22 @@ def dc_figures(table):
     guard, out = table["v(xchip.guard)"], table["v(out)"]
     leak_max, leak_mean = leakage(source, current)
     low, high = GAIN_WINDOW_V
-    linear_low, linear_high = linear_range(pad, out)
-    return {
+    figures = {
         "leak_max_fa": leak_max,
         "leak_mean_fa": leak_mean,
         **tracking(source, guard - pad),
         "gain": (_at(source, out, high) - _at(source, out, low)) / (_at(source, pad, high) - _at(source, pad, low)),
-        "linear_low_v": linear_low,
-        "linear_high_v": linear_high,
     }
+
+    # leave the linear range out of a pad that never reaches 0.5 V
+    # A pad pulled off the electrode still has its leakage measured; the rows that read the
+    # range then find no value and fail.
+    if pad.min() > LINEAR_AT_V or pad.max() < LINEAR_AT_V:
+        print(f"no linear range: the pad runs from {pad.min():.4g} to {pad.max():.4g} V, not through {LINEAR_AT_V:g} V",
+              file=sys.stderr)
+        return figures
+    figures["linear_low_v"], figures["linear_high_v"] = linear_range(pad, out)
+    return figures
 
 
 def follower_figures(table):

@@ -229,7 +229,7 @@ def test_linear_range_is_read_against_the_pad():
 
 
 @pytest.mark.parametrize("damage, match", [("flat", "not positive"), ("inverted", "not positive"),
-                                           ("repeated", "repeats"), ("shifted", "not through")])
+                                           ("repeated", "repeats")])
 def test_linear_range_of_a_broken_sweep_fails(damage, match):
     table = measure.read_table(CASES / "dc_linear.txt", DC_COLUMNS)
     pad = table["v(pad)"]
@@ -312,3 +312,12 @@ def test_pad_recovery_behind_an_unsettled_guard_reads_the_whole_run():
     assert figures["guard_settled"] == 0.0
     assert figures["ready_ms"] > 2 * 5.0
     assert figures["pad_recovery_s"] == pytest.approx(table["time"][-1], rel=1e-9)
+
+
+def test_a_pad_pulled_off_half_a_volt_keeps_its_leakage_and_loses_its_range():
+    table = measure.read_table(CASES / "dc_linear.txt", DC_COLUMNS)
+    table["v(pad)"] = table["v(pad)"] - 0.25
+    figures = measure.dc_figures(table)
+    print(figures)
+    assert "leak_max_fa" in figures
+    assert "linear_low_v" not in figures and "linear_high_v" not in figures
