@@ -96,8 +96,11 @@ crossings: gds
 		$(if $(JOBS),-j $(JOBS))
 	signoff sim crossings/crossings.toml startup --samples 0 --at ramp=10u,100m --out $(SIMS)/crossings.startup \
 		$(if $(JOBS),-j $(JOBS))
+	signoff sim crossings/crossings.toml clamp --samples 0 --at ramp=10u --out $(SIMS)/crossings.clamp \
+		$(if $(JOBS),-j $(JOBS))
 	$(PYTHON) -m phalanxpad.crossings crossings/crossings.toml $(SIMS)/crossings.benches/spec/values.csv \
-		$(SIMS)/crossings.startup/spec/values.csv --date $$(date +%F) --output doc/crossings.rst
+		$(SIMS)/crossings.startup/spec/values.csv $(SIMS)/crossings.clamp/spec/values.csv --date $$(date +%F) \
+		--output doc/crossings.rst
 
 gmid: kit
 	$(PYTHON) -m phalanxpad.gmid

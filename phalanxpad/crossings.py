@@ -14,10 +14,12 @@ INTRO = """Crossings
 The locked corners hold the specification's ranges at four points. The channel is also run
 at the crossings of those ranges that no locked corner covers, with crossings/crossings.toml
 (`make crossings`), which CI does not run. Every block is transistors, esd_strings and
-guard_ota are taken from their extracted layouts, and the bias block and the preamplifier
-from their schematics. The startup bench holds the bias core in its zero-current state until
-the supply passes 90 %, so each start-up time is that of the start-up branch after that
-point. The tables come from the run of `make crossings` on {date}.
+guard_ota are taken from their extracted layouts, and the bias block, the preamplifier and
+the rail clamp from their schematics. The startup bench holds the bias core in its
+zero-current state until the supply passes 90 %, so each start-up time is that of the
+start-up branch after that point. The rail clamp's bench runs with a 10 us supply ramp, the
+fastest of the startup runs, where its trigger lags the supply most. The tables come from
+the run of `make crossings` on {date}.
 """
 
 

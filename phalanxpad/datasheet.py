@@ -101,14 +101,19 @@ beta-multiplier biases both amplifiers. The channel is continuous-time and alway
 
 ## Pins
 
-| Pin | Direction | Range | Function |
-|---|---|---|---|
-| PAD | input | 0.3 to 0.7 V in operation, protected to VDD and VSS by the ESD strings | Electrode input |
-| GPAD | output | follows PAD, 20 pF load, drive as in the table below | Guard pad for the board's guard trace, 500 ohm from the guard buffer |
-| VREF | input | 0.5 V from a buffered reference | Reference of the preamplifier |
-| OUT | output | 0.2 to 0.8 V with PAD within 30 mV of VREF, 10 pF load | Preamplifier output, 10 x (PAD - VREF) + VREF |
-| VDD | supply | 1.62 to 1.98 V | Supply |
-| VSS | ground | 0 V | Ground and substrate |
+| Pin | Direction | Range | Function | Bond pad |
+|---|---|---|---|---|
+| PAD | input | 0.3 to 0.7 V in operation, protected to VDD and VSS by the ESD strings | Electrode input | may be bonded |
+| GPAD | output | follows PAD, 20 pF load, drive as in the table below | Guard pad for the board's guard trace, 500 ohm from the guard buffer | may be bonded |
+| VREF | input | 0.5 V from a buffered reference | Reference of the preamplifier | must not be bonded |
+| OUT | output | 0.2 to 0.8 V with PAD within 30 mV of VREF, 10 pF load | Preamplifier output, 10 x (PAD - VREF) + VREF | must not be bonded |
+| VDD | supply | 1.62 to 1.98 V | Supply | may be bonded |
+| VSS | ground | 0 V | Ground and substrate | may be bonded |
+
+Only PAD, GPAD, VDD and VSS have ESD protection, so only they may reach a bond pad. VREF and
+OUT are core-side ports for the chip's own reference buffer and converter. VREF reaches the
+preamplifier's gates through its feedback resistors alone, and OUT has only its drains'
+junctions, so a zap on either pin would reach thin oxide unclamped. Route both on chip.
 
 ## Operating conditions
 

@@ -7,7 +7,7 @@
 | Channel input-referred noise, 0.5 to 100 Hz, electrode and ESD network included (.noise estimate) | at most 8 | 4.5 | uVrms | ff_hot | 3.25 | 4.5 | met on the schematic |
 | Guard buffer phase margin into the 20 pF guard pad load | at least 60 | 89.5 | deg | ss_cold | 89.5 | 90.5 | met on the schematic |
 | Preamplifier phase margin at a closed-loop gain of 10 | at least 60 | 82 | deg | ff_hot | 82 | 86.5 | met on the schematic |
-| Time after the supply passes 90 % until the guard stays within 1 mV of the pad, 1 ms supply ramp, electrode charged | at most 5 | 0.0095 | ms | ss_cold | 0.0042 | 0.0095 | met on the schematic |
+| Time after the supply passes 90 % until the guard stays within 1 mV of its final offset from the pad, 1 ms supply ramp, electrode charged to 0.5 V | at most 5 | 0.0095 | ms | ss_cold | 0.0042 | 0.0095 | met on the schematic |
 | Supply current, whole channel, settled after start-up | at most 50 | 24.5 | uA | tt | 24.5 | 24.5 | met on the schematic |
 | Channel gain, pad within 30 mV of the 0.5 V reference, typical | at least 9.9, at most 10.1 | 9.975 | V/V | tt | 9.975 | 9.975 | met on the schematic |
 | Channel gain, pad within 30 mV of the 0.5 V reference | at least 9.8, at most 10.2 | 9.95 | V/V | fs_hot | 9.95 | 9.98 | met on the schematic |
