@@ -20,7 +20,7 @@ MC_SIGMA_MV := 1.29
 MC_SIGMA_RUN := make mc VDD=1.62 SEED=7 SAMPLES=200 CORNER=ss_cold, 2026-12-23
 HBM_LEVELS := 0.5,1,2,4,5
 
-.PHONY: all typ plots check test gds signoff pending corners mc compare crossings gmid layout model datasheet clean \
+.PHONY: all typ plots check test gds signoff pending corners mc compare crossings gmid layout model datasheet timing clean \
 	kit numbers hbm
 
 all: check
@@ -114,6 +114,10 @@ model: numbers gds
 	signoff sim $(CONFIG) model noise --samples 0 --out $(MODEL_RUNS).corners $(if $(JOBS),-j $(JOBS))
 	$(PYTHON) -m phalanxpad.model_report $(MODEL_RUNS).temperature/spec/model $(MODEL_RUNS).mismatch/spec/model \
 		$(MODEL_RUNS).corners/spec --offset-sigma $(MC_SIGMA_MV) --offset-sigma-run "$(MC_SIGMA_RUN)" --output build/model
+
+# Print each bench's runs and simulator seconds from the sign-off's own runs.
+timing:
+	$(PYTHON) -m phalanxpad.timing $(addprefix build/signoff/,$(notdir $(basename $(CONFIGS))))
 
 # Write doc/datasheet.md from the last sign-off run and the model's summary.
 datasheet:

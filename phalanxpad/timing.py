@@ -1,0 +1,73 @@
+# Bench run times
+
+import argparse
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+
+class TimingError(Exception):
+    pass
+
+
+def run_seconds(folder):
+    """Simulator time of one run, from its command file's and its log's modification times."""
+    command, log = folder / "run.log.cmd", folder / "run.log"
+    if not log.is_file():
+        raise TimingError(f"{folder}: a run was started but wrote no run.log")
+    seconds = log.stat().st_mtime - command.stat().st_mtime
+    if seconds < 0:
+        raise TimingError(f"{folder}: run.log is older than its command file")
+    return seconds
+
+
+def bench_times(root):
+    """(group, bench) -> list of run seconds, over every run folder under root.
+
+    A run folder sits at GROUP/BENCH/RUN, where GROUP is spec for the sign-off's own rows and
+    names the fault for a planted fault's runs.
+    """
+    root = Path(root)
+    if not root.is_dir():
+        raise TimingError(f"{root}: no such run folder")
+    times = defaultdict(list)
+    for command in sorted(root.rglob("run.log.cmd")):
+        run = command.parent
+        relative = run.relative_to(root).parts
+        if len(relative) < 3:
+            raise TimingError(f"{run}: not laid out as GROUP/BENCH/RUN")
+        group = "/".join(relative[:-2])
+        times[(group, relative[-2])].append(run_seconds(run))
+    if not times:
+        raise TimingError(f"{root}: no run folder with a run.log.cmd")
+    return dict(times)
+
+
+def table(times):
+    lines = ["| Group | Bench | Runs | Seconds, total | Seconds, longest run |", "|---|---|---|---|---|"]
+    for (group, bench), seconds in sorted(times.items()):
+        lines.append(f"| {group} | {bench} | {len(seconds)} | {sum(seconds):.0f} | {max(seconds):.0f} |")
+    total = sum(sum(seconds) for seconds in times.values())
+    count = sum(len(seconds) for seconds in times.values())
+    lines.append(f"| all | | {count} | {total:.0f} | |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Runs and simulator seconds of each bench of a sign-off run.")
+    parser.add_argument("folder", nargs="+", help="run folders, such as build/signoff/phalanxpad")
+    args = parser.parse_args(argv)
+    try:
+        for folder in args.folder:
+            print(f"reading {folder}", file=sys.stderr)
+            print(f"{folder}\n")
+            print(table(bench_times(folder)))
+            print()
+    except (TimingError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

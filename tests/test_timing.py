@@ -1,0 +1,44 @@
+# Bench run time tests
+
+import os
+
+import pytest
+
+from phalanxpad import timing
+
+START = 1_800_000_000
+
+
+def make_run(root, group, bench, run, seconds):
+    folder = root / group / bench / run
+    folder.mkdir(parents=True)
+    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    os.utime(folder / "run.log.cmd", (START, START))
+    if seconds is not None:
+        (folder / "run.log").write_text("done\n")
+        os.utime(folder / "run.log", (START + seconds, START + seconds))
+
+
+def test_runs_are_summed_a_bench(tmp_path):
+    make_run(tmp_path, "spec", "dc", "tt", 10)
+    make_run(tmp_path, "spec", "dc", "ff_hot", 30)
+    make_run(tmp_path, "faults/guard_pair_unequal/spec", "dc", "tt", 12)
+    times = timing.bench_times(tmp_path)
+    text = timing.table(times)
+    print(text)
+    assert sorted(times[("spec", "dc")]) == [10, 30]
+    assert "| spec | dc | 2 | 40 | 30 |" in text
+    assert "| faults/guard_pair_unequal/spec | dc | 1 | 12 | 12 |" in text
+    assert text.splitlines()[-1] == "| all | | 3 | 52 | |"
+
+
+def test_a_run_without_its_log_fails(tmp_path):
+    make_run(tmp_path, "spec", "startup", "tt", None)
+    with pytest.raises(timing.TimingError, match="wrote no run.log"):
+        timing.bench_times(tmp_path)
+
+
+def test_a_folder_without_runs_fails(tmp_path):
+    with pytest.raises(timing.TimingError, match="no run folder"):
+        timing.bench_times(tmp_path)
+    assert timing.main([str(tmp_path / "missing")]) == 1
