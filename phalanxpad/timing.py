@@ -10,14 +10,18 @@ class TimingError(Exception):
     pass
 
 
-def run_seconds(folder):
-    """Simulator time of one run, from its command file's and its log's modification times."""
-    command, log = folder / "run.log.cmd", folder / "run.log"
+# a deck's run and a bench command's run
+LOGS = ("run.log", "command.log")
+
+
+def run_seconds(command):
+    """Time of one run, from its command file's and its log's modification times."""
+    log = command.with_suffix("")
     if not log.is_file():
-        raise TimingError(f"{folder}: a run was started but wrote no run.log")
+        raise TimingError(f"{command.parent}: a run was started but wrote no {log.name}")
     seconds = log.stat().st_mtime - command.stat().st_mtime
     if seconds < 0:
-        raise TimingError(f"{folder}: run.log is older than its command file")
+        raise TimingError(f"{command.parent}: {log.name} is older than its command file")
     return seconds
 
 
@@ -31,15 +35,16 @@ def bench_times(root):
     if not root.is_dir():
         raise TimingError(f"{root}: no such run folder")
     times = defaultdict(list)
-    for command in sorted(root.rglob("run.log.cmd")):
+    commands = [command for log in LOGS for command in root.rglob(f"{log}.cmd")]
+    for command in sorted(commands):
         run = command.parent
         relative = run.relative_to(root).parts
         if len(relative) < 3:
             raise TimingError(f"{run}: not laid out as GROUP/BENCH/RUN")
         group = "/".join(relative[:-2])
-        times[(group, relative[-2])].append(run_seconds(run))
+        times[(group, relative[-2])].append(run_seconds(command))
     if not times:
-        raise TimingError(f"{root}: no run folder with a run.log.cmd")
+        raise TimingError(f"{root}: no run folder with a command file")
     return dict(times)
 
 

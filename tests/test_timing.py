@@ -9,27 +9,29 @@ from phalanxpad import timing
 START = 1_800_000_000
 
 
-def make_run(root, group, bench, run, seconds):
+def make_run(root, group, bench, run, seconds, log="run.log"):
     folder = root / group / bench / run
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    os.utime(folder / "run.log.cmd", (START, START))
+    (folder / f"{log}.cmd").write_text("ngspice -b run.sp\n")
+    os.utime(folder / f"{log}.cmd", (START, START))
     if seconds is not None:
-        (folder / "run.log").write_text("done\n")
-        os.utime(folder / "run.log", (START + seconds, START + seconds))
+        (folder / log).write_text("done\n")
+        os.utime(folder / log, (START + seconds, START + seconds))
 
 
 def test_runs_are_summed_a_bench(tmp_path):
     make_run(tmp_path, "spec", "dc", "tt", 10)
     make_run(tmp_path, "spec", "dc", "ff_hot", 30)
     make_run(tmp_path, "faults/guard_pair_unequal/spec", "dc", "tt", 12)
+    make_run(tmp_path, "spec", "model", "tt_sample_1", 25, log="command.log")
     times = timing.bench_times(tmp_path)
     text = timing.table(times)
     print(text)
     assert sorted(times[("spec", "dc")]) == [10, 30]
     assert "| spec | dc | 2 | 40 | 30 |" in text
     assert "| faults/guard_pair_unequal/spec | dc | 1 | 12 | 12 |" in text
-    assert text.splitlines()[-1] == "| all | | 3 | 52 | |"
+    assert "| spec | model | 1 | 25 | 25 |" in text
+    assert text.splitlines()[-1] == "| all | | 4 | 77 | |"
 
 
 def test_a_run_without_its_log_fails(tmp_path):
