@@ -1,6 +1,10 @@
 phalanxpad HBM stress at the pads
 .include blocks.inc
-.include levels.inc
+* deep N-well junctions on a copy of the kit's card, fc = 0.1
+.include hbm_wells.inc
+.include ../spice/guard_buffer.spice
+.include ../spice/preamp.spice
+.include ../spice/phalanxpad.spice
 .include hbm_tester.inc
 
 * unpowered chip, every pin the case does not name left open
@@ -20,6 +24,13 @@ cstray_out out bench 1p
 set num_threads=1
 set filetype=binary
 
+* pw2nd fingers of the extracted strings, named as Magic numbers them
+* The kit's pw2nd card steps in charge at 0.1 V of forward bias, as the deep N-well card does at
+* 0.27 V (hbm_wells.inc), and a junction that relaxes slowly through that point stops the
+* transient (design notes, pw2nd sidewall charge in the HBM decks). Each finger runs at
+* fc = 0.1. A finger missing from the netlist stops the run with an ngspice error.
+set diodes = ( x40 x55 x67 x77 x87 x97 x102 x169 x172 x182 x190 x204 x215 x227 x237 )
+
 * run each case from a fresh state, numbered as in the tester
 set cases = ( short pad_pos_vss pad_neg_vss pad_pos_vdd pad_neg_vdd gpad_pos_vss gpad_neg_vss gpad_pos_vdd gpad_neg_vdd pad_pos_gpad pad_neg_gpad )
 setplot const
@@ -27,6 +38,9 @@ let number = 0
 foreach case $cases
   alterparam case = $&const.number
   reset
+  foreach diode $diodes
+    altermod xchip.xesd.{$diode}:ndiode fc=0.1
+  end
   run
   write hbm_{$case}.raw
   destroy all

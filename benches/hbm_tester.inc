@@ -4,15 +4,17 @@
 
 * stress case, numbered as in the decks' case lists
 * 0 short; 1 to 4 PAD against VSS then VDD, each positive then negative; 5 to 8 the same for
-* GPAD; 9 and 10 PAD against GPAD; 11 and 12 VDD against VSS
+* GPAD; 9 and 10 PAD against GPAD; 11 and 12 VDD against VSS; in the array deck, 13 and 14 PAD
+* against PAD2 (a second tile's pad) and 15 PAD positive against VSS
 .param hbm_kv=2 case=0
 .param polarity={case > 0 && floor(case / 2) * 2 == case ? -1 : 1}
-.param zap_pad={(case >= 1 && case <= 4) || case == 9 || case == 10 ? 1 : 0}
+.param zap_pad={(case >= 1 && case <= 4) || case == 9 || case == 10 || case >= 13 ? 1 : 0}
 .param zap_gpad={case >= 5 && case <= 8 ? 1 : 0}
-.param zap_vdd={case >= 11 ? 1 : 0}
-.param return_vss={case == 1 || case == 2 || case == 5 || case == 6 || case >= 11 ? 1 : 0}
+.param zap_vdd={case == 11 || case == 12 ? 1 : 0}
+.param return_vss={case == 1 || case == 2 || case == 5 || case == 6 || case == 11 || case == 12 || case == 15 ? 1 : 0}
 .param return_vdd={case == 3 || case == 4 || case == 7 || case == 8 ? 1 : 0}
 .param return_gpad={case == 9 || case == 10 ? 1 : 0}
+.param return_pad2={case == 13 || case == 14 ? 1 : 0}
 .param return_short={case == 0 ? 1 : 0}
 
 * charged capacitor, bench switch, series resistor and inductor
@@ -40,6 +42,7 @@ rzap_vdd zap vdd {zap_vdd ? relay_on : relay_off}
 rreturn_vss vss bench {return_vss ? relay_on : relay_off}
 rreturn_vdd vdd bench {return_vdd ? relay_on : relay_off}
 rreturn_gpad gpad bench {return_gpad ? relay_on : relay_off}
+rreturn_pad2 pad2 bench {return_pad2 ? relay_on : relay_off}
 rreturn_short zap bench {return_short ? relay_on : relay_off}
 
 * socket strays
@@ -47,6 +50,7 @@ rreturn_short zap bench {return_short ? relay_on : relay_off}
 * defined node, which the first nanoseconds of a zap need.
 cstray_pad pad bench 1p
 cstray_gpad gpad bench 1p
+cstray_pad2 pad2 bench 1p
 cstray_vdd vdd bench 1p
 cstray_vss vss bench 1p
 

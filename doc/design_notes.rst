@@ -455,3 +455,165 @@ of giving a figure, and a crash is no catch. The fault is held by the clamp's ow
 (clamp_zap), the clamp alone with the same tester into VDD: 2.02 to 2.16 V over the four
 corners, and 17.3 V at tt with the capacitor left out. `signoff sim signoff/phalanxpad.toml
 clamp_zap` on the design and on a patched copy.
+
+Start-up chain pulled far below VSS by a zap
+--------------------------------------------
+
+Read device by device, the HBM decks put the bias block's start-up chain far outside the
+supply. With VDD zapped positive against VSS, node S3 (between XMstart_pull3 and
+XMstart_pull4) fell to -21.8 V while VDD stood at 2.0 V, and to -23.4 V with PAD zapped
+negative against VDD. That is 23.8 V of reverse bias on a P+ to N-well junction and 22 V
+across a gate oxide rated for 1.8 V. The node is not floating. Its pull-up XMstart_pull4 is
+fully on, because VN stays below 0.25 V while VDD rises. But the four channels of the chain
+form within the zap's first nanoseconds and draw their charge through S1 to S3, which carry
+only about 0.7 fF of junction each, and the kit's pfet card models no breakdown of that
+junction (a DC sweep of one chain device to 60 V of reverse bias drew only its channel's 1.5
+to 3 uA).
+
+Each run below is a copy of the hbm deck with VDD zapped positive and PAD zapped negative
+against VDD, run by `signoff sim` at tt on 2026-12-23. The figure is the lowest voltage that
+S1, S2 or S3 reached.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lowest of S1 to S3
+   * - As drawn
+     - -21.8 V and -23.4 V
+   * - abstol 1e-12 in place of 1e-6
+     - -24.8 V and -23.6 V
+   * - A copy of the pfet_01v8 card with its non-quasi-static charge turned on
+     - -4.40 V and -4.45 V, 4.5 V from VN
+   * - 1 fF from each node to VDD
+     - -2.63 V and -2.88 V
+   * - 2 fF from each node to VDD
+     - -0.75 V and -0.89 V
+   * - 5 fF from each node to VDD
+     - 0.00 V
+   * - 5 fF from each node to VSS
+     - -0.96 V and -1.02 V
+   * - 4 um2 of MIM capacitor (about 8 fF) from each node to VDD
+     - 0.00 V
+
+The excursion does not depend on the tolerances, and even the non-quasi-static card, which
+suits an 8 um channel under a nanosecond edge better, leaves 4.5 V across the gate oxide. It
+is therefore taken as real. XCstart1 to XCstart3 in spice/bias.spice now hold the three nodes
+to VDD, and in every case of the hbm, hbm_rails and array_hbm decks they stay within 0.35 V of
+VSS and VDD (`signoff sim` of the three decks at tt, 2026-12-23). The startup bench with the
+capacitors in place reads 0.0098 ms at tt, and in a copy with the start-up injector removed,
+as in the planted fault, 13.1 ms at ss_cold, so the capacitors do not start the core on their
+own (`signoff sim signoff/phalanxpad.toml startup`, tt and ss_cold, 2026-12-23).
+
+Deep N-well card in the HBM decks
+---------------------------------
+
+VDD zapped negative against VSS stopped with a time step too small at 5.64 ns. In the present
+channel GPAD zapped negative stopped as well, at 3.39 ns against VSS and at 4.57 ns against
+VDD, the latter also before the start-up capacitors were added. Each of these zaps pulls the
+string centres below VSS and forward-biases the deep N-well junctions of esd_wells. In the
+ngspice source read for this, the forward branch of a diode's sidewall charge starts from the
+bottom junction's constant. The kit's ps2dn card has mj = 0.49 and mjsw = 0.20, so at its fc
+of 0.5 the charge steps by 0.028 V times the sidewall capacitance where the forward bias
+crosses 0.27 V. A copy of the card with fc = 0.5 stopped at the same 5.6392 ns as the kit's
+card, a copy with fc = 0.9 at 5.63 ns, and copies with fc of 0.05, 0.1 and 0.2 finished. The
+HBM decks now include benches/hbm_wells.inc, which holds esd_wells on a copy of the card that
+differs only in fc = 0.1 (a step of 0.0008 V times the sidewall capacitance). VDD zapped
+negative then reads the same 1.173 V of oxide stress with fc of 0.05, 0.1 and 0.2.
+
+The table compares the kit's cards with the decks' representation (this card and the pw2nd
+fingers at fc = 0.1, see pw2nd sidewall charge in the HBM decks) on every case that finishes
+with both, each row the largest change of the four stress figures. The runs are `signoff sim`
+of the hbm and hbm_rails decks at hbm_kv=2 and of copies of them with the kit's cards, at tt
+on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Largest change
+   * - Tester into a short
+     - 0.0000 % (peak and rise)
+   * - PAD positive and negative against VSS and VDD
+     - 0.0006 %
+   * - GPAD positive against VSS and VDD
+     - 0.0000 %
+   * - PAD positive against GPAD
+     - 0.0009 %
+   * - PAD negative against GPAD
+     - 0.22 % (oxide, 2.4515 V to 2.4569 V)
+   * - VDD positive against VSS
+     - 0.0000 %
+
+MOSFET junction currents read as zero
+-------------------------------------
+
+The junction-density figure took the guard OTA's drains on GUARD at the MOSFET's bulk current.
+ngspice reports that current as exactly zero for every MOSFET in the HBM decks' raw files,
+whose cards set rbodymod = 1, even for a clamp drain carrying milliamperes forward. The
+measurement now takes each drain and source junction's current from the drops across the two
+50 ohm body resistors that leave its internal body node. In a DC sweep of one clamp finger
+with its drain pulled below VSS, that reading matched the drain source's current within 0.04 %
+from 1.2 uA to 8.8 mA. `signoff sim` of a one-device deck at tt, 2026-12-23.
+
+pw2nd sidewall charge in the HBM decks
+--------------------------------------
+
+The array's PAD1 zapped positive against PAD2 stopped at 98.7 ns with a time step too small,
+in the pulse's tail, and it stopped at the same point with a 0.1 ns step limit and with
+trapezoidal integration. The idle tiles' pw2nd fingers are forward-biased early in the zap and
+relax slowly through 0.1 V, where the kit's pw2nd card (sidewall potential 0.2 V against
+0.73 V at the bottom) has the same step in charge as the deep N-well card. The sweep of levels
+that `make hbm` runs met it as well: VDD zapped negative against VSS stopped at 128.0 ns at
+0.5 kV and at 229.1 ns at 1 kV, each where the guard pad's pw2nd fingers crossed 0.1000 V of
+forward bias.
+
+Every HBM deck therefore sets fc = 0.1 on each pw2nd finger of the extracted strings with
+altermod before each case, which makes the step six times smaller, and every case then
+finishes at 0.5, 1, 2, 4 and 5 kV, and in the array deck. Over the first 98.7 ns of the array
+case, the part that both runs cover, the four stress figures agree within 0.01 % with and
+without the change, and the channel's cases at 2 kV move as the table under Deep N-well card
+in the HBM decks shows. Single-case copies of the array deck and `signoff sim` of the hbm and
+hbm_rails decks with `--at hbm_kv=0.5,1,2,4,5`, at tt on 2026-12-23.
+
+.. list-table:: Stress figures at tt from that run and the array deck
+   :header-rows: 1
+
+   * - Level
+     - Oxide (hbm, hbm_rails)
+     - Reverse
+     - Junction
+     - Resistor
+   * - 0.5 kV
+     - 2.54 V, 1.50 V
+     - 3.16 V
+     - 2.77 mA/um
+     - 0.98 mA/um
+   * - 1 kV
+     - 2.97 V, 1.67 V
+     - 4.30 V
+     - 5.56 mA/um
+     - 1.12 mA/um
+   * - 2 kV
+     - 3.47 V, 2.03 V
+     - 6.85 V
+     - 11.1 mA/um
+     - 1.84 mA/um
+   * - 4 kV
+     - 4.37 V, 3.40 V
+     - 12.06 V
+     - 22.3 mA/um
+     - 3.65 mA/um
+   * - 5 kV
+     - 4.86 V, 4.20 V
+     - 14.73 V
+     - 27.8 mA/um
+     - 4.56 mA/um
+   * - 2 kV, array
+     - 3.31 V
+     - 5.80 V
+     - 5.13 mA/um
+     - 1.77 mA/um
+
+Reverse voltage, junction and resistor density are the hbm deck's, and hbm_rails reads less
+in each at every level. The highest level that meets every stress row is 2 kV.

@@ -426,17 +426,19 @@ The pad is zapped by a human-body-model tester in ngspice (100 pF charged to 2 k
 and 5 uH, 1.33 A peak into a short) with the chip unpowered, the pins that a case does not
 name left open and the strings taken from their extracted layout. Each case is its own run
 from a fresh state: PAD and GPAD each zapped positive and negative against VSS and against
-VDD, PAD against GPAD both ways, and VDD against VSS both ways. The rail clamp alone is
-also zapped into VDD. The limits are the project's own, because the kit publishes no pulse
-breakdown, failure current or pulse rating, and every figure is an indication. The thin-oxide
-figure is the largest of |IN - VSS|, |VDD - IN|, |GUARD - VSS|, |VDD - GUARD| and
-|VDD - VSS|. The junction figure is the peak current per um of junction perimeter of every
-device on a zap path, and the resistor figure the peak current per um of width of every
-res_high_po. `make hbm` runs the same decks at 0.5, 1, 2, 4 and 5 kV. In its run of
-2026-12-23 every pad row is met up to 2 kV and the oxide, reverse, junction and resistor rows
-are missed at 4 kV, so 2 kV is the highest passing level. The supply deck gives no figure,
-because VDD zapped negative against VSS stops in ngspice with a time step too small, and its
-row stays open.
+VDD, PAD against GPAD both ways, and VDD against VSS both ways. In the array PAD1 is zapped
+against PAD2 both ways and positive against VSS with all four rail clamps. The rail clamp
+alone is also zapped into VDD. The limits are the project's own, because the kit publishes no
+pulse breakdown, failure current or pulse rating, and every figure is an indication. The
+figures are read at every device of the flattened netlist: the oxide figure is the largest
+voltage from gate to source, drain or bulk of any MOSFET and across any MIM capacitor, the
+reverse figure the largest reverse bias of any junction, the junction figure the peak current
+per um of junction perimeter and the resistor figure the peak current per um of width of
+every res_high_po. The deep N-well and pw2nd junctions take a copy of the kit's card with a
+forward-bias capacitance coefficient (fc) of 0.1 in these decks alone, because the kit's
+card stops a transient once such a junction is forward biased. On the cases that finish with
+either card, no figure moves by more than 0.22 %. `make hbm` runs the channel's decks at
+0.5, 1, 2, 4 and 5 kV, and 2 kV is the highest level at which every row is met.
 """
 
 
@@ -444,7 +446,7 @@ def esd_section(config, table, values):
     """The stress rows of run A, each stated as not measured where the run gave no value."""
     lines = [ESD_TEXT, "| Parameter | Value at tt | Unit | Limit | Status |", "|---|---|---|---|---|"]
     for spec in config.get("spec", []):
-        if not spec["figure"].startswith(("hbm.", "hbm_rails.", "clamp_zap.")):
+        if not spec["figure"].startswith(("hbm.", "hbm_rails.", "array_hbm.", "clamp_zap.")):
             continue
         row = table.get(spec["about"])
         records = values.get(spec["name"], [])

@@ -176,6 +176,84 @@ TRACK_LIMIT_V = 10e-3
 OBSERVED_AFTER_SUPPLY_S = 10e-3
 # The pad's recovery is extrapolated from the run's last 5 ms, which see the electrode's 1 s time constant alone.
 RECOVERY_FIT_S = 5e-3
+# The fit is taken to hold from the first sample after which the pad stays this close to it.
+FIT_TOLERANCE_V = 0.1e-3
+# printed names of the pad fit
+FIT_FIGURES = {"final_v": "pad_final_v", "offset_v": "pad_offset_mv", "time_s": "pad_offset_at_s",
+               "tau_s": "pad_tau_s", "from_s": "pad_fit_from_s"}
+FIT_SCALES = {"pad_offset_mv": 1e3}
+
+
+def pad_fit(time, pad):
+    """Exponential return of the pad to its starting level, fitted to the run's last 5 ms.
+
+    The pad is final_v + offset_v exp(-(t - time_s) / tau_s), where time_s is the last sample
+    and offset_v the pad's own offset there, so that only the rate is fitted. The curve holds
+    from from_s, the first sample after which the pad stays within 0.1 mV of it.
+    """
+    deviation = pad - pad[0]
+    window = time >= time[-1] - RECOVERY_FIT_S
+    if np.count_nonzero(window) < 3:
+        raise ExtractionError(f"fewer than three samples in the last {RECOVERY_FIT_S * 1e3:g} ms, so the pad has no fit")
+    if np.any(np.sign(deviation[window]) != np.sign(deviation[-1])) or deviation[-1] == 0:
+        raise ExtractionError("the pad crosses or touches its starting level in the last 5 ms, so its recovery has "
+                              "no single rate")
+    slope = np.polyfit(time[window], np.log(np.abs(deviation[window])), 1)[0]
+    if not slope < 0:
+        raise ExtractionError(f"the pad is still moving away from its starting level at the end, "
+                              f"{deviation[-1] * 1e3:.3g} mV off")
+    tau = -1 / slope
+    with np.errstate(over="ignore"):
+        curve = pad[0] + deviation[-1] * np.exp(-(time - time[-1]) / tau)
+    holds_from = _last_crossing(time, ~(np.abs(pad - curve) <= FIT_TOLERANCE_V))
+    if holds_from is None:
+        raise ExtractionError(f"the pad ends more than {FIT_TOLERANCE_V * 1e3:g} mV off its own fit")
+    return {"final_v": float(pad[0]), "offset_v": float(deviation[-1]), "time_s": float(time[-1]), "tau_s": float(tau),
+            "from_s": holds_from}
+
+
+def fit_figures(fit):
+    """The fit as printed figures."""
+    return {name: fit[key] * FIT_SCALES.get(name, 1) for key, name in FIT_FIGURES.items()}
+
+
+def fit_from_figures(figures):
+    """The fit back from a startup run's printed figures, as time_to_band takes it."""
+    missing = [name for name in FIT_FIGURES.values() if name not in figures]
+    if missing:
+        raise ExtractionError(f"the startup figures hold no {', '.join(missing)}, so the pad has no fit")
+    try:
+        return {key: float(figures[name]) / FIT_SCALES.get(name, 1) for key, name in FIT_FIGURES.items()}
+    except (TypeError, ValueError):
+        raise ExtractionError(f"a pad fit figure is not a number: {[figures[name] for name in FIT_FIGURES.values()]}") \
+            from None
+
+
+def time_to_band(fit, low, high):
+    """Seconds from the start of the supply ramp after which the fitted pad stays between low and high.
+
+    A final level on or outside either edge never gets there, so it gives infinity. The answer
+    is never earlier than the fit's own start, which is therefore the answer, an upper bound, for
+    a pad already inside the band there.
+    """
+    try:
+        final, offset, at, tau, holds_from = (float(fit[key]) for key in FIT_FIGURES)
+    except KeyError as error:
+        raise ExtractionError(f"the pad fit has no {error.args[0]}") from None
+    except (TypeError, ValueError):
+        raise ExtractionError(f"a value of the pad fit is not a number: {fit}") from None
+    if not all(math.isfinite(value) for value in (final, offset, at, tau, holds_from, low, high)):
+        raise ExtractionError(f"the pad fit or the band is not finite: {fit}, {low:g} to {high:g} V")
+    if not tau > 0:
+        raise ExtractionError(f"the pad fit's time constant is {tau:g} s, not positive")
+    if not low < high:
+        raise ExtractionError(f"the band from {low:g} to {high:g} V is empty")
+    if not low < final < high:
+        return math.inf
+    if offset == 0:
+        return holds_from
+    distance = (high - final) if offset > 0 else (final - low)
+    return max(holds_from, at + tau * math.log(abs(offset) / distance))
 
 
 def pad_recovery(time, pad, guard_settled=True):
@@ -194,14 +272,7 @@ def pad_recovery(time, pad, guard_settled=True):
         print(f"the pad is {deviation[-1] * 1e3:.3g} mV off its start behind an unsettled guard, so its recovery "
               "reads as the whole run", file=sys.stderr)
         return float(time[-1])
-    fit = time >= time[-1] - RECOVERY_FIT_S
-    if np.any(np.sign(deviation[fit]) != np.sign(deviation[-1])):
-        raise ExtractionError("the pad crosses its starting level in the last 5 ms, so its recovery has no single rate")
-    slope = np.polyfit(time[fit], np.log(np.abs(deviation[fit])), 1)[0]
-    if not slope < 0:
-        raise ExtractionError(f"the pad is still moving away from its starting level at the end, "
-                              f"{deviation[-1] * 1e3:.3g} mV off")
-    return float(time[-1] + np.log(abs(deviation[-1]) / BAND_V) / -slope)
+    return time_to_band(pad_fit(time, pad), pad[0] - BAND_V, pad[0] + BAND_V)
 
 
 def _last_crossing(time, outside):
@@ -242,24 +313,37 @@ def guard_ready(time, offset, after):
     return _last_crossing(time[after], away[after])
 
 
+def _supply_up(time, supply, vdd):
+    """The moment the supply passes 90 %, checked against the time observed after it."""
+    powered = np.flatnonzero(supply >= SUPPLY_READY_FRACTION * vdd)
+    if not len(powered):
+        raise ExtractionError(f"the supply never passes 90 % of {vdd:g} V")
+    start = time[powered[0]]
+    if time[-1] - start < OBSERVED_AFTER_SUPPLY_S:
+        raise ExtractionError(f"the run ends {(time[-1] - start) * 1e3:.3g} ms after the supply passes 90 %, "
+                              f"under the {OBSERVED_AFTER_SUPPLY_S * 1e3:g} ms that a start-up needs")
+    return start
+
+
+def _settled_current(time, current, after):
+    """Mean supply current over the last 1 ms, and the time after which it stays within 5 % of it."""
+    window = time >= time[-1] - FINAL_WINDOW_S
+    idd = _window_mean(time, current, window)
+    wander = np.abs(current - idd) > CURRENT_WANDER * abs(idd)
+    bias_ready = _last_crossing(time[after], wander[after])
+    if bias_ready is None:
+        raise ExtractionError("the supply current is still more than 5 % off its mean of the last 1 ms")
+    return idd, bias_ready
+
+
 def startup_figures(table, vdd):
     time, supply = table["time"], table["v(vdd)"]
     offset = table["v(xchip.guard)"] - table["v(pad)"]
     current = -table["i(vsupply)"]
 
     # find the moment the supply is up
-    powered = np.flatnonzero(supply >= SUPPLY_READY_FRACTION * vdd)
-    if not len(powered):
-        raise ExtractionError(f"the supply never passes 90 % of {vdd:g} V")
-    start = time[powered[0]]
+    start = _supply_up(time, supply, vdd)
     after = time >= start
-    if time[-1] - start < OBSERVED_AFTER_SUPPLY_S:
-        raise ExtractionError(f"the run ends {(time[-1] - start) * 1e3:.3g} ms after the supply passes 90 %, "
-                              f"under the {OBSERVED_AFTER_SUPPLY_S * 1e3:g} ms that a start-up needs")
-
-    # average the settled supply current
-    window = time >= time[-1] - FINAL_WINDOW_S
-    idd = _window_mean(time, current, window)
 
     # time the guard's last exit from its band, or the whole run as a lower bound
     ready = guard_ready(time, offset, after)
@@ -267,220 +351,53 @@ def startup_figures(table, vdd):
     if not settled:
         ready = float(time[-1])
 
-    # time the supply current's last exit from its band
-    wander = np.abs(current - idd) > CURRENT_WANDER * abs(idd)
-    bias_ready = _last_crossing(time[after], wander[after])
-    if bias_ready is None:
-        raise ExtractionError("the supply current is still more than 5 % off its mean of the last 1 ms")
+    # average the settled supply current and time its last exit from its band
+    idd, bias_ready = _settled_current(time, current, after)
 
     # take the pad's largest excursion from its starting level, either way
     pad = table["v(pad)"]
     droop = float(np.abs(pad - pad[0]).max())
-    return {"ready_ms": (ready - start) * 1e3, "bias_ready_ms": (bias_ready - start) * 1e3,
-            "idd_ua": idd * 1e6, "guard_settled": float(settled), "pad_droop_mv": droop * 1e3,
-            "pad_recovery_s": pad_recovery(time, pad, settled)}
+    figures = {"ready_ms": (ready - start) * 1e3, "bias_ready_ms": (bias_ready - start) * 1e3,
+               "idd_ua": idd * 1e6, "guard_settled": float(settled), "pad_droop_mv": droop * 1e3,
+               "pad_recovery_s": pad_recovery(time, pad, settled)}
 
-
-# HBM stress
-HBM_CASES = {
-    "hbm": ["short", "pad_pos_vss", "pad_neg_vss", "pad_pos_vdd", "pad_neg_vdd", "gpad_pos_vss", "gpad_neg_vss",
-            "gpad_pos_vdd", "gpad_neg_vdd", "pad_pos_gpad", "pad_neg_gpad"],
-    "hbm_rails": ["vdd_pos_vss", "vdd_neg_vss"],
-}
-HBM_STOP_S = 300e-9
-RISE_BAND = (0.1, 0.9)
-
-# nets of the strings as the decks' node names
-NETS = {"pad": "v(pad)", "in": "v(xchip.in)", "guard": "v(xchip.guard)", "gpad": "v(gpad)", "cpu": "v(xchip.xesd.cpu)",
-        "cpl": "v(xchip.cpl)", "csu": "v(xchip.xesd.csu)", "csl": "v(xchip.csl)", "vdd": "v(vdd)", "vss": "v(vss)"}
-SOURCE = "i(vsource)"
-
-# thin-oxide pairs: the gates on IN and the guard's output devices, and the supply
-OXIDE_PAIRS = [("in", "vss"), ("vdd", "in"), ("guard", "vss"), ("vdd", "guard"), ("vdd", "vss")]
-
-# junctions on PAD, IN, GPAD and the centres as (p side, n side)
-# P+ emitters in the centres' N-wells, those N-wells over the substrate and the outer P+ in VDD's
-# N-well; N+ emitters in the lower centres' p-wells, whose deep N-wells and outer N+ sit over the
-# substrate; the guard pad's own P+ in VDD's N-well and N+ over the substrate.
-JUNCTIONS = [("pad", "cpu"), ("vss", "cpu"), ("cpu", "vdd"), ("cpl", "pad"), ("vss", "cpl"),
-             ("in", "csu"), ("vss", "csu"), ("csu", "vdd"), ("csl", "in"), ("vss", "csl"),
-             ("gpad", "vdd"), ("vss", "gpad")]
-
-# emitter perimeter of the kit's fixed-layout bipolar cells, in um
-CELL_PERIMETER_UM = {"pnp_05v5_w0p68l0p68": 2.72, "pnp_05v5_w3p40l3p40": 13.6,
-                     "npn_05v5_w1p00l2p00": 6.0, "npn_05v5_w1p00l1p00": 4.0}
-RESISTOR_WIDTH_UM = {"res_high_po_0p35": 0.35, "res_high_po_0p69": 0.69, "res_high_po_1p41": 1.41,
-                     "res_high_po_2p85": 2.85, "res_high_po_5p73": 5.73}
-KIT_PREFIX = "sky130_fd_pr__"
-
-
-def read_raw(path):
-    """Vectors of an ngspice binary raw file, by lower-case name."""
-    if not os.path.isfile(path):
-        raise ExtractionError(f"{path}: no such raw file")
-    with open(path, "rb") as stream:
-        data = stream.read()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise ExtractionError(f"{path}: not a binary ngspice raw file")
-    header = data[:marker].decode(errors="replace")
-    fields = dict(line.split(":", 1) for line in header.splitlines() if ":" in line and not line.startswith("\t"))
+    # fit the pad's return to its starting level
+    # A pad behind an unsettled guard has nothing to fit, nor may a pad already back within
+    # 1 mV, so neither prints a fit and a reader of the fit fails. A pad further out than that
+    # has been fitted in pad_recovery already, which raises on a failed fit.
+    if not settled:
+        print("no pad fit: the guard never settled", file=sys.stderr)
+        return figures
     try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-        names = [line.split("\t")[2].lower() for line in header.split("Variables:\n", 1)[1].splitlines()
-                 if line.startswith("\t")]
-    except (KeyError, ValueError, IndexError):
-        raise ExtractionError(f"{path}: unreadable raw header") from None
-    if "real" not in fields.get("Flags", "") or len(names) != count:
-        raise ExtractionError(f"{path}: {len(names)} variables listed where the header names {count}")
-    body = data[marker + len(b"Binary:\n"):]
-    if len(body) != 8 * count * points or points < 2:
-        raise ExtractionError(f"{path}: {len(body)} bytes of data for {count} variables and {points} points")
-    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
-    if not np.all(np.isfinite(values)):
-        raise ExtractionError(f"{path}: a value is not finite")
-    return dict(zip(names, values.T))
+        figures.update(fit_figures(pad_fit(time, pad)))
+    except ExtractionError as error:
+        print(f"no pad fit: {error}", file=sys.stderr)
+    return figures
 
 
-def netlist_devices(path, cells=("esd_strings", "guard_ota")):
-    """Instance lines of the named subcircuits: (cell, instance) -> (nodes, model, parameters)."""
-    if not os.path.isfile(path):
-        raise ExtractionError(f"{path}: no such netlist")
-    lines = []
-    with open(path) as stream:
-        for line in stream:
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:].strip()
-            else:
-                lines.append(line.strip())
-    devices, cell = {}, None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            cell = words[1].lower() if words[1].lower() in cells else None
-        elif keyword.startswith(".ends"):
-            cell = None
-        elif cell and keyword.startswith("x"):
-            positional = [word for word in words[1:] if "=" not in word]
-            parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            devices[(cell, keyword)] = ([node.lower() for node in positional[:-1]], positional[-1].lower(), parameters)
-    missing = [name for name in cells if not any(key[0] == name for key in devices)]
-    if missing:
-        raise ExtractionError(f"{path}: no devices in {', '.join(missing)}")
-    return devices
+# array start-up observation
+TILES = (1, 2, 3, 4)
 
 
-def _parameter(parameters, name, where):
-    try:
-        return float(parameters[name])
-    except (KeyError, ValueError):
-        raise ExtractionError(f"{where}: no numeric {name}") from None
+def array_startup_figures(table, vdd):
+    """The slowest tile's ready time, each tile's guard read against its own pad, and the array's supply current."""
+    time = table["time"]
+    start = _supply_up(time, table["v(vdd)"], vdd)
+    after = time >= start
 
+    # time every tile's guard, an unsettled one as the whole run
+    ready = {}
+    for tile in TILES:
+        offset = table[f"v(xarray.xtile{tile}.guard)"] - table[f"v(pad{tile})"]
+        ready[tile] = guard_ready(time, offset, after)
+        if ready[tile] is None:
+            print(f"tile {tile} reads the whole run", file=sys.stderr)
+            ready[tile] = float(time[-1])
+    slowest = max(TILES, key=lambda tile: ready[tile])
+    print(f"array_ready_ms is set by tile {slowest}", file=sys.stderr)
 
-def device_densities(vectors, devices):
-    """Peak junction current per um of junction perimeter and peak resistor current per um of width.
-
-    Each value is keyed by a readable device name. The bipolar cells are taken at the emitter,
-    the diodes at their whole junction and the guard OTA's devices with a drain on GUARD at their
-    bulk current, which is that drain's junction current.
-    """
-    junction, resistor = {}, {}
-    for (cell, instance), (nodes, model, parameters) in devices.items():
-        kind = model.removeprefix(KIT_PREFIX)
-        where = f"{cell}.{instance} ({kind})"
-        prefix = "xchip.xesd." if cell == "esd_strings" else "xchip.xguard.xota."
-        matches = {name: vector for name, vector in vectors.items() if name.startswith(f"i(@") and
-                   f".{prefix}{instance}." in name.replace("i(@", ".", 1)}
-        if kind in CELL_PERIMETER_UM:
-            current = [vector for name, vector in matches.items() if name.endswith("[ie])")]
-            perimeter = CELL_PERIMETER_UM[kind]
-        elif kind.startswith("diode_"):
-            current = [vector for name, vector in matches.items() if name.endswith("[id])")]
-            perimeter = _parameter(parameters, "perim", where)
-        elif kind.startswith("res_high_po"):
-            current = [vector for name, vector in matches.items() if name.endswith("rbody[i])")]
-            width = RESISTOR_WIDTH_UM.get(kind) or _parameter(parameters, "w", where)
-            if len(current) != 1:
-                raise ExtractionError(f"{where}: {len(current)} body currents in the raw file, not one")
-            resistor[where] = float(np.abs(current[0]).max()) * 1e3 / width
-            continue
-        elif kind.startswith(("nfet", "pfet")) and cell == "guard_ota":
-            if nodes[0] != "out" or len(set(nodes[:3])) == 1:
-                continue
-            current = [vector for name, vector in matches.items() if name.endswith("[ib])")]
-            perimeter = _parameter(parameters, "pd", where)
-        else:
-            continue
-        if len(current) != 1:
-            raise ExtractionError(f"{where}: {len(current)} junction currents in the raw file, not one")
-        if perimeter <= 0:
-            raise ExtractionError(f"{where}: a junction perimeter of {perimeter:g} um")
-        junction[where] = float(np.abs(current[0]).max()) * 1e3 / perimeter
-    if not junction or not resistor:
-        raise ExtractionError("no junction or no resistor of the strings found in the raw file")
-    return junction, resistor
-
-
-def source_figures(time, current):
-    """Peak of the tester's current and its 10 to 90 % rise, from a zap into a short."""
-    magnitude = np.abs(current)
-    peak_index = int(magnitude.argmax())
-    peak = float(magnitude[peak_index])
-    if peak <= 0:
-        raise ExtractionError("the tester gave no current into the short")
-    edges = []
-    for fraction in RISE_BAND:
-        below = np.flatnonzero(magnitude[:peak_index + 1] < fraction * peak)
-        if not len(below):
-            raise ExtractionError(f"the current starts above {fraction:.0%} of its peak")
-        first = below[-1]
-        x0, x1, y0, y1 = time[first], time[first + 1], magnitude[first], magnitude[first + 1]
-        edges.append(x0 + (fraction * peak - y0) * (x1 - x0) / (y1 - y0))
-    return {"source_peak_a": peak, "source_rise_ns": (edges[1] - edges[0]) * 1e9}
-
-
-def _worst(candidates):
-    """(value, label) of the largest candidate; candidates are (value, label) pairs."""
-    return max(candidates, key=lambda candidate: candidate[0])
-
-
-def stress_figures(folder, bench, netlist=None):
-    """Figures of an HBM deck over every case that it ran, each with the case and place that set it."""
-    cases = HBM_CASES[bench]
-    devices = netlist_devices(netlist or os.path.join(folder, "cells.spice"))
-    oxide, reverse, junction, resistor, values, where = [], [], [], [], {}, {}
-    for case in cases:
-        path = os.path.join(folder, f"hbm_{case}.raw")
-        print(f"reading {path}", file=sys.stderr)
-        vectors = read_raw(path)
-        time = vectors.get("time")
-        if time is None or time[-1] < HBM_STOP_S * (1 - 1e-6):
-            end = "nothing" if time is None else f"{time[-1] * 1e9:.3g} ns"
-            raise ExtractionError(f"{path}: the run stopped at {end}, short of {HBM_STOP_S * 1e9:g} ns")
-        if SOURCE not in vectors:
-            raise ExtractionError(f"{path}: no tester current {SOURCE}")
-        if case == "short":
-            values.update(source_figures(time, vectors[SOURCE]))
-            continue
-        missing = [node for node in NETS.values() if node not in vectors]
-        if missing:
-            raise ExtractionError(f"{path}: no node {', '.join(missing)}")
-        node = {net: vectors[name] for net, name in NETS.items()}
-        oxide += [(float(np.abs(node[a] - node[b]).max()), f"{case}, {a.upper()} - {b.upper()}") for a, b in OXIDE_PAIRS]
-        reverse += [(float((node[n] - node[p]).max()), f"{case}, {p.upper()} to {n.upper()}") for p, n in JUNCTIONS]
-        case_junction, case_resistor = device_densities(vectors, devices)
-        junction += [(value, f"{case}, {name}") for name, value in case_junction.items()]
-        resistor += [(value, f"{case}, {name}") for name, value in case_resistor.items()]
-    if bench == "hbm" and "source_peak_a" not in values:
-        raise ExtractionError("no zap into a short, so the tester is not checked")
-    for figure, candidates in (("oxide_v", oxide), ("reverse_v", reverse), ("junction_ma_um", junction),
-                               ("resistor_ma_um", resistor)):
-        values[figure], where[figure] = _worst(candidates)
-    return values, where
+    idd, _ = _settled_current(time, -table["i(vsupply)"], after)
+    return {"array_ready_ms": (ready[slowest] - start) * 1e3, "array_idd_ua": idd * 1e6}
 
 
 BENCHES = {
@@ -489,30 +406,26 @@ BENCHES = {
     "compare": (["v-sweep", "i(vleak_plain)", "i(vleak)"], compare_figures),
     "follower": (["v-sweep", "v(pad)", "v(guard)"], follower_figures),
     "startup": (["time", "v(vdd)", "v(pad)", "v(xchip.guard)", "i(vsupply)"], startup_figures),
+    "array_startup": (["time", "v(vdd)", *(f"v(pad{tile})" for tile in TILES),
+                       *(f"v(xarray.xtile{tile}.guard)" for tile in TILES), "i(vsupply)"], array_startup_figures),
 }
 
 
 def main(argv=None):
+    # hbm reads ExtractionError from this module, so it is imported once this module is loaded
+    from phalanxpad import hbm
+
     parser = argparse.ArgumentParser(description="Figures of a phalanxpad bench from its waveform file.")
-    parser.add_argument("bench", choices=sorted([*BENCHES, *HBM_CASES]))
+    parser.add_argument("bench", choices=sorted([*BENCHES, *hbm.CASES]))
     parser.add_argument("path")
     parser.add_argument("--vdd", type=float, default=None, help="supply of the run (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
-    if args.bench in HBM_CASES:
-        try:
-            values, where = stress_figures(args.path, args.bench)
-        except ExtractionError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-        for name, value in values.items():
-            print(f"{name} = {value:.6g}")
-            if name in where:
-                print(f"{name} is set by {where[name]}", file=sys.stderr)
-        return 0
+    if args.bench in hbm.CASES:
+        return hbm.report(args.path, args.bench)
     columns, figures = BENCHES[args.bench]
     try:
         table = read_table(args.path, columns)
-        if args.bench == "startup":
+        if args.bench in ("startup", "array_startup"):
             vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
             if not math.isfinite(vdd):
                 raise ExtractionError("the supply voltage is unknown: give --vdd or set SIGNOFF_VDD")

@@ -38,4 +38,15 @@ CWvp VP VSS 5f
 CWvn VN VSS 10f
 CWrs RS VSS 5f
 CWsx SX VSS 2f
+
+* start-up chain nodes held to VDD
+* A zap on the unpowered chip lifts VDD in nanoseconds while VN stays low, so the four channels
+* form at once and draw their charge from S1 to S3, which carry about 0.7 fF of junction each.
+* S3 then fell 23 V below VDD in the HBM decks, and a copy of the card with its non-quasi-static
+* charge turned on still left 4.5 V across the gate oxide. About 8 fF to VDD on each node keeps
+* them within 0.35 V of VSS and VDD in every HBM case (design notes, Start-up chain pulled far
+* below VSS by a zap).
+XCstart1 S1 VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCstart2 S2 VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCstart3 S3 VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends bias

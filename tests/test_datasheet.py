@@ -112,7 +112,8 @@ def test_datasheet_from_small_tables(inputs):
     # what is not modelled, and the plots
     # stress rows that the small tables lack are stated, not dropped
     assert "## ESD stress" in text
-    assert "| Largest reverse voltage across a junction on PAD, IN, GPAD or a centre, every pad case, 2 kV (project row) | not measured |" in text
+    assert ("| Largest reverse voltage across any junction of the flattened channel (source and drain to bulk, diodes, "
+            "bipolar junctions), every pad case, 2 kV (project row) | not measured |") in text
     for words in ["Gate tunnelling current", "About 400 um2 of 1.8 V gate", "igcmod = igbmod = 0", "Failure under ESD", "The board's own leakage", "better than 0.001 fA"]:
         assert words in text
     for name, _ in datasheet.PLOTS:
