@@ -34,7 +34,8 @@ the sign-off's netlist, so the drawn leaves are simulated from their extraction,
 levels above (esd_wells, guard_buffer, preamp, phalanxpad) from spice/. The bench checks
 before it simulates that no subcircuit is defined twice and that no leaf comes from spice/.
 
-At tt and 85 C the nominal fit gives the following for each group.
+At tt and 85 C the nominal fit of `make model` (2026-12-23) gives the following for each
+group.
 
 .. list-table::
    :header-rows: 1
@@ -45,37 +46,36 @@ At tt and 85 C the nominal fit gives the following for each group.
      - n
      - I_SE (fA)
      - n_E
-   * - 24 pnp cells (PAD and IN)
-     - 46.85
-     - 48.8
+   * - 170 pnp cells (PAD and IN)
+     - 331.9
+     - 345.7
      - 1.034
-     - 128
+     - 909
      - 1.645
-   * - 4 primary npn cells
+   * - 40 primary npn cells
      - 0
-     - 38.2
+     - 381.6
      - 1.042
-     - 126
-     - 1.79
-   * - 1 secondary npn cell
+     - 1255
+     - 1.792
+   * - 4 secondary npn cells
      - 0
-     - 5.26
+     - 21.0
      - 1.041
-     - 17.9
-     - 1.79
+     - 71.7
+     - 1.792
 
-The fit's worst error over each sweep is 0.002 % at 85 C and 0.02 % at 27 C. At 27 C the
-I_SE terms carry 98 % of the pad's conductance (0.085 of 0.087 fA/mV), so a model without
-them would read about fifty times low there. The pad's 0.087 fA/mV agrees with the slope of
-the dc bench at 27 C. These figures come from `signoff sim signoff/phalanxpad.toml model
---corner tt --samples 0 --at temp=85` and `--at temp=27`, run on 2026-12-23 with both drawn
-leaves extracted.
+The fit's worst error over each sweep is 0.002 % at 85 C and 0.017 % at 27 C. At 27 C the
+I_SE terms carry 98 % of the pad's conductance (0.70 of 0.71 fA/mV), so a model without
+them would read about fifty times low there. These figures come from the runs at 85 C and
+27 C of `make model` on 2026-12-23, with both drawn leaves extracted.
 
 Model and transistors
 ---------------------
 
 The model's mean leakage, the mean of |I| over 0.3 to 0.7 V, is paired with the transistors'
-own from the same channel run. Over the 30 samples of `make model` (seed 7) at tt and 85 C:
+own from the same channel run. Over the 30 samples of `make model` (seed 7, 2026-12-23) at tt
+and 85 C:
 
 .. list-table::
    :header-rows: 1
@@ -85,15 +85,15 @@ own from the same channel run. Over the 30 samples of `make model` (seed 7) at t
      - Transistors
      - Difference
    * - Mean leakage
-     - 54.74 fA
-     - 54.74 fA
-     - 0.008 %
+     - 364.6 fA
+     - 364.5 fA
+     - 0.002 %
    * - Part set by the guard error, mean of |I - I_T|
-     - 12.62 fA
-     - 12.65 fA
-     - 0.22 %
+     - 94.28 fA
+     - 94.52 fA
+     - 0.25 %
 
-The transport is 46.6 to 47.4 fA of the 85 C mean in every sample, so the second line is the
+The transport is 331.0 to 332.9 fA of the 85 C mean in every sample, so the second line is the
 one that tests the offset terms. The sign-off holds the first to 25 % (goal
 model_agreement_pct) and the second to 25 % (goal model_offset_agreement_pct), and the
 project row model_leak_hot holds the model's mean to the specification's 2 pA.
@@ -147,7 +147,7 @@ into 20 pF, from a run of its own, and g_j the pad-side junctions' conductance t
 from the leakage model at the sample's offset. KF and AF are read from the kit's card for
 pnp_05v5_W0p68L0p68, and I_B and I_C from a one-cell operating point with the emitter and
 base at 0.5 V. N is the number of pnp cells with the emitter on PAD or IN, counted in the
-extracted strings (24). ngspice places the base current's flicker and its shot noise between
+extracted strings (170). ngspice places the base current's flicker and its shot noise between
 the internal base and emitter and the collector's shot noise between the internal collector
 and emitter. With the emitter at the base's level both currents are the N-well's leakage, so
 every one of these terms lands on the pad. The block decks are written by
@@ -168,52 +168,55 @@ The model bench at the four corners, beside the noise bench of the same `make mo
      - pnp shot
      - Guard
    * - tt
-     - 3.574
-     - 3.573
-     - 3.46
-     - 0.005
+     - 3.637
+     - 3.635
+     - 3.52
+     - 0.014
      - 0.90
-     - 0.024
-     - 0.00006
+     - 0.064
+     - 0.0005
    * - ss_cold
-     - 3.297
-     - 3.296
-     - 3.18
-     - 0.0002
+     - 3.365
+     - 3.364
+     - 3.25
+     - 0.0004
      - 0.86
-     - 0.003
-     - 0.000004
-   * - ff_hot
-     - 4.589
-     - 4.588
-     - 3.95
-     - 1.90
-     - 0.98
-     - 0.92
-     - 0.008
-   * - fs_hot
-     - 4.525
-     - 4.524
-     - 3.88
-     - 1.90
-     - 0.98
-     - 0.92
      - 0.007
+     - 0.00004
+   * - ff_hot
+     - 6.985
+     - 6.984
+     - 4.01
+     - 5.07
+     - 0.98
+     - 2.46
+     - 0.064
+   * - fs_hot
+     - 6.946
+     - 6.945
+     - 3.95
+     - 5.06
+     - 0.98
+     - 2.46
+     - 0.057
 
-The preamplifier carries 74 % of the noise power at ff_hot and over 93 % at tt and ss_cold. At 85 C each pad-side
-pnp cell draws about 1.13 pA of base current, and its flicker and shot terms then add
-2.1 uVrms over the 24 cells. Without the shot term the model reads 2.1 % low at ff_hot and
-fs_hot. The guard's noise reaches the pad only through g_j (8.7 pS at ff_hot), so it is
-negligible. The model's spectrum at the noisiest corner is in build/model/noise_spectrum.png.
+The preamplifier carries over 93 % of the noise power at tt and ss_cold. At 85 C each
+pad-side pnp cell draws about 1.13 pA of base current, and over the 170 cells its flicker
+term carries 53 % of the power at ff_hot and its shot term 12 %, so the cell count is set by
+the noise row. Without the shot term the model reads 6.4 % low at ff_hot. The guard's noise
+reaches the pad only through g_j and stays under 0.07 uVrms. The model's spectrum at the
+noisiest corner is in build/model/noise_spectrum.png.
 
 Over temperature
 ----------------
 
 `make model` fits the junctions at nine temperatures from 0 to 85 C without mismatch, draws
-10,000 offsets from a normal distribution with the spread of the mismatch run's offsets at
-0.5 V, and adds each to the nominal V_os(V). It writes build/model/summary.json and a plot of
-the leakage against temperature. The run of 2026-12-23 (offset sigma 1.02 mV over the 30
-samples at 85 C) gave:
+10,000 offsets from a normal distribution of the sigma that the Makefile names (MC_SIGMA_MV,
+from the longest mismatch run), and adds each to the nominal V_os(V). It writes
+build/model/summary.json and a plot of the leakage against temperature. The run of
+2026-12-23 draws with the sigma of 1.29 mV from `make mc VDD=1.62 SEED=7 SAMPLES=200
+CORNER=ss_cold` of the same day (the paired run's own sigma is
+1.10 mV over its 30 samples at 85 C) and gave:
 
 .. list-table::
    :header-rows: 1
@@ -224,25 +227,25 @@ samples at 85 C) gave:
      - Largest |I|, 99th percentile
      - Transistors, nominal
    * - 0 C
-     - 0.0093 fA
-     - 0.020 fA
-     - 0.033 fA
-     - 0.0078 fA
+     - 0.084 fA
+     - 0.175 fA
+     - 0.313 fA
+     - 0.064 fA
    * - 27 C
-     - 0.123 fA
-     - 0.260 fA
-     - 0.440 fA
-     - 0.103 fA
+     - 1.09 fA
+     - 2.24 fA
+     - 4.04 fA
+     - 0.84 fA
    * - 50 C
-     - 1.04 fA
-     - 2.07 fA
-     - 3.39 fA
-     - 0.93 fA
+     - 8.58 fA
+     - 16.5 fA
+     - 29.8 fA
+     - 7.16 fA
    * - 85 C
-     - 51.6 fA
-     - 68.9 fA
-     - 87.7 fA
-     - 51.5 fA
+     - 376.1 fA
+     - 516.3 fA
+     - 708.5 fA
+     - 375.1 fA
 
 Every draw lies under 2 pA at 85 C, so the yield against the leakage limit is 100 % of the
 10,000 draws. The figures in this section are the model's, except the last column.
