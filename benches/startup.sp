@@ -32,11 +32,16 @@ shold_vp vdd xchip.xbias.vp hold 0 hold_switch
 .ic v(el)={vpad} v(pad)={vpad}
 
 * observe 13 ms after the ramp
-.tran 1u {ramp + 13m} 0 {max(1u, ramp / 10000)} uic
+* The step limit is 10 us. At 1 us a run at tt took 15,017 points and 133 s, at 10 us it takes
+* 2,205 points and about 7 s with the same figures (signoff sim startup --corner tt
+* --at vpad=0.5,0.7, both limits, 2026-12-23). The corners of vsupply and vhold are
+* breakpoints, so the end of the ramp and the release of the core are still taken in small steps.
+.tran 1u {ramp + 13m} 0 10u uic
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.txt v(vdd) v(pad) v(xchip.guard) i(vsupply) v(xchip.ib_guard) v(xchip.ib_pre)
+wrdata startup.txt v(vdd) v(pad) v(xchip.guard) i(vsupply) v(el) v(out) v(xchip.ib_guard) v(xchip.ib_pre)
 .endc

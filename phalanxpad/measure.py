@@ -184,14 +184,15 @@ FIT_FIGURES = {"final_v": "pad_final_v", "offset_v": "pad_offset_mv", "time_s": 
 FIT_SCALES = {"pad_offset_mv": 1e3}
 
 
-def pad_fit(time, pad):
-    """Exponential return of the pad to its starting level, fitted to the run's last 5 ms.
+def pad_fit(time, pad, level):
+    """Exponential return of the pad to the electrode's level, fitted to the run's last 5 ms.
 
-    The pad is final_v + offset_v exp(-(t - time_s) / tau_s), where time_s is the last sample
-    and offset_v the pad's own offset there, so that only the rate is fitted. The curve holds
-    from from_s, the first sample after which the pad stays within 0.1 mV of it.
+    The pad is final_v + offset_v exp(-(t - time_s) / tau_s), where final_v is the level,
+    time_s the last sample and offset_v the pad's own offset there, so that only the rate is
+    fitted. The curve holds from from_s, the first sample after which the pad stays within
+    0.1 mV of it.
     """
-    deviation = pad - pad[0]
+    deviation = pad - level
     window = time >= time[-1] - RECOVERY_FIT_S
     if np.count_nonzero(window) < 3:
         raise ExtractionError(f"fewer than three samples in the last {RECOVERY_FIT_S * 1e3:g} ms, so the pad has no fit")
@@ -204,11 +205,11 @@ def pad_fit(time, pad):
                               f"{deviation[-1] * 1e3:.3g} mV off")
     tau = -1 / slope
     with np.errstate(over="ignore"):
-        curve = pad[0] + deviation[-1] * np.exp(-(time - time[-1]) / tau)
+        curve = level + deviation[-1] * np.exp(-(time - time[-1]) / tau)
     holds_from = _last_crossing(time, ~(np.abs(pad - curve) <= FIT_TOLERANCE_V))
     if holds_from is None:
         raise ExtractionError(f"the pad ends more than {FIT_TOLERANCE_V * 1e3:g} mV off its own fit")
-    return {"final_v": float(pad[0]), "offset_v": float(deviation[-1]), "time_s": float(time[-1]), "tau_s": float(tau),
+    return {"final_v": float(level), "offset_v": float(deviation[-1]), "time_s": float(time[-1]), "tau_s": float(tau),
             "from_s": holds_from}
 
 
@@ -256,15 +257,15 @@ def time_to_band(fit, low, high):
     return max(holds_from, at + tau * math.log(abs(offset) / distance))
 
 
-def pad_recovery(time, pad, guard_settled=True):
-    """Seconds until the pad stays within 1 mV of its starting level.
+def pad_recovery(time, pad, level, guard_settled=True):
+    """Seconds until the pad stays within 1 mV of the electrode's level.
 
     A pad still outside the band at the end is extrapolated with the exponential fitted to
     its last 5 ms, because it recovers through the electrode's 1 s time constant, far beyond
     any run. Behind a guard that never settled the pad has no recovery to fit, so it reads as
     the whole run, a lower bound, and the start-up row fails on the guard instead.
     """
-    deviation = pad - pad[0]
+    deviation = pad - level
     if abs(deviation[-1]) <= BAND_V:
         outside = np.abs(deviation) > BAND_V
         return _last_crossing(time, outside) if np.any(outside) else 0.0
@@ -272,7 +273,7 @@ def pad_recovery(time, pad, guard_settled=True):
         print(f"the pad is {deviation[-1] * 1e3:.3g} mV off its start behind an unsettled guard, so its recovery "
               "reads as the whole run", file=sys.stderr)
         return float(time[-1])
-    return time_to_band(pad_fit(time, pad), pad[0] - BAND_V, pad[0] + BAND_V)
+    return time_to_band(pad_fit(time, pad, level), level - BAND_V, level + BAND_V)
 
 
 def _last_crossing(time, outside):
@@ -336,6 +337,14 @@ def _settled_current(time, current, after):
     return idd, bias_ready
 
 
+def _electrode_level(source):
+    """The electrode source's level, which must hold still through the run."""
+    if np.ptp(source) > EDGE_TOLERANCE_V:
+        raise ExtractionError(f"the electrode's source moves by {np.ptp(source) * 1e3:.3g} mV, so the pad has no level "
+                              "to return to")
+    return float(source[0])
+
+
 def startup_figures(table, vdd):
     time, supply = table["time"], table["v(vdd)"]
     offset = table["v(xchip.guard)"] - table["v(pad)"]
@@ -354,12 +363,15 @@ def startup_figures(table, vdd):
     # average the settled supply current and time its last exit from its band
     idd, bias_ready = _settled_current(time, current, after)
 
-    # take the pad's largest excursion from its starting level, either way
+    # take the pad's largest excursion from the electrode's level, either way
+    # The electrode is charged to its source's level, and the pad's first sample already sits
+    # below it once the unpowered strings' junctions have taken their charge from the pad.
     pad = table["v(pad)"]
-    droop = float(np.abs(pad - pad[0]).max())
+    level = _electrode_level(table["v(el)"])
+    droop = float(np.abs(pad - level).max())
     figures = {"ready_ms": (ready - start) * 1e3, "bias_ready_ms": (bias_ready - start) * 1e3,
                "idd_ua": idd * 1e6, "guard_settled": float(settled), "pad_droop_mv": droop * 1e3,
-               "pad_recovery_s": pad_recovery(time, pad, settled)}
+               "pad_recovery_s": pad_recovery(time, pad, level, settled)}
 
     # fit the pad's return to its starting level
     # A pad behind an unsettled guard has nothing to fit, nor may a pad already back within
@@ -369,7 +381,7 @@ def startup_figures(table, vdd):
         print("no pad fit: the guard never settled", file=sys.stderr)
         return figures
     try:
-        figures.update(fit_figures(pad_fit(time, pad)))
+        figures.update(fit_figures(pad_fit(time, pad, level)))
     except ExtractionError as error:
         print(f"no pad fit: {error}", file=sys.stderr)
     return figures
@@ -386,17 +398,25 @@ def array_startup_figures(table, vdd):
     after = time >= start
 
     # time every tile's guard, an unsettled one as the whole run
-    ready = {}
+    ready, settled = {}, True
     for tile in TILES:
         offset = table[f"v(xarray.xtile{tile}.guard)"] - table[f"v(pad{tile})"]
         ready[tile] = guard_ready(time, offset, after)
         if ready[tile] is None:
             print(f"tile {tile} reads the whole run", file=sys.stderr)
             ready[tile] = float(time[-1])
+            settled = False
     slowest = max(TILES, key=lambda tile: ready[tile])
     print(f"array_ready_ms is set by tile {slowest}", file=sys.stderr)
 
-    idd, _ = _settled_current(time, -table["i(vsupply)"], after)
+    # average the settled supply current
+    # A dead core draws tens of pA, which may wander by more than 5 %, so the current is held
+    # steady only in an array whose guards have all settled. The ready figure fails the other.
+    current = -table["i(vsupply)"]
+    if settled:
+        idd, _ = _settled_current(time, current, after)
+    else:
+        idd = _window_mean(time, current, time >= time[-1] - FINAL_WINDOW_S)
     return {"array_ready_ms": (ready[slowest] - start) * 1e3, "array_idd_ua": idd * 1e6}
 
 
@@ -405,7 +425,7 @@ BENCHES = {
     "dc": (["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)", "v(out)"], dc_figures),
     "compare": (["v-sweep", "i(vleak_plain)", "i(vleak)"], compare_figures),
     "follower": (["v-sweep", "v(pad)", "v(guard)"], follower_figures),
-    "startup": (["time", "v(vdd)", "v(pad)", "v(xchip.guard)", "i(vsupply)"], startup_figures),
+    "startup": (["time", "v(vdd)", "v(pad)", "v(xchip.guard)", "i(vsupply)", "v(el)"], startup_figures),
     "array_startup": (["time", "v(vdd)", *(f"v(pad{tile})" for tile in TILES),
                        *(f"v(xarray.xtile{tile}.guard)" for tile in TILES), "i(vsupply)"], array_startup_figures),
 }

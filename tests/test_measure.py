@@ -321,3 +321,255 @@ def test_a_pad_pulled_off_half_a_volt_keeps_its_leakage_and_loses_its_range():
     print(figures)
     assert "leak_max_fa" in figures
     assert "linear_low_v" not in figures and "linear_high_v" not in figures
+
+
+# power-up with a known exponential: the pad droops linearly to its lowest point at the release,
+# 0.9 ms, then returns to its 0.5 V start with the given time constant
+RELEASE_S = 0.9e-3
+
+
+def exponential_startup(tau_s=1.0, droop_v=-0.04, final_v=0.5):
+    time = np.round(np.arange(0, 14e-3 + 1e-9, 1e-5), 9)
+    supply = np.minimum(time / 1e-3, 1) * 1.8
+    pad = np.where(time < RELEASE_S, final_v + droop_v * time / RELEASE_S,
+                   final_v + droop_v * np.exp(-(time - RELEASE_S) / tau_s))
+    guard = np.where(time < 1.0e-3, 0.0, pad + 1e-3)
+    current = np.full_like(time, -30e-6)
+    return dict(zip(STARTUP_COLUMNS, [time, supply, pad, guard, current, np.full_like(time, final_v)]))
+
+
+def known_fit(tau_s=1.0, droop_v=-0.04):
+    """The fit that exponential_startup must give, referred to its last sample at 14 ms."""
+    return {"final_v": 0.5, "offset_v": droop_v * math.exp(-(14e-3 - RELEASE_S) / tau_s), "time_s": 14e-3,
+            "tau_s": tau_s, "from_s": RELEASE_S}
+
+
+@pytest.mark.parametrize("tau_s, droop_v", [(1.0, -0.04), (2.0, -0.04), (1.0, 0.04), (0.5, 0.02)])
+def test_pad_fit_of_a_known_exponential(tau_s, droop_v):
+    table = exponential_startup(tau_s, droop_v)
+    fit = measure.pad_fit(table["time"], table["v(pad)"], 0.5)
+    print(fit)
+    expected = known_fit(tau_s, droop_v)
+    assert fit["final_v"] == pytest.approx(0.5, abs=1e-12)
+    assert fit["offset_v"] == pytest.approx(expected["offset_v"], rel=1e-9)
+    assert fit["time_s"] == pytest.approx(14e-3, rel=1e-9)
+    assert fit["tau_s"] == pytest.approx(tau_s, rel=1e-6)
+    # the linear droop before the release is more than 0.1 mV off the curve
+    assert fit["from_s"] == pytest.approx(RELEASE_S, abs=1e-9)
+
+
+def test_pad_fit_is_printed_with_its_units(capsys, tmp_path):
+    table = exponential_startup()
+    path = tmp_path / "startup.txt"
+    np.savetxt(path, np.array([table[name] for name in STARTUP_COLUMNS]).T, header=" ".join(STARTUP_COLUMNS),
+               comments="")
+    assert measure.main(["startup", str(path), "--vdd", "1.8"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    print(printed)
+    offset_mv = known_fit()["offset_v"] * 1e3
+    assert float(printed["pad_final_v"]) == pytest.approx(0.5, rel=1e-6)
+    assert float(printed["pad_offset_mv"]) == pytest.approx(offset_mv, rel=1e-5)
+    assert float(printed["pad_offset_at_s"]) == pytest.approx(14e-3, rel=1e-5)
+    assert float(printed["pad_tau_s"]) == pytest.approx(1.0, rel=1e-5)
+    assert float(printed["pad_fit_from_s"]) == pytest.approx(RELEASE_S, rel=1e-5)
+
+    # read back as the datasheet does
+    fit = measure.fit_from_figures(printed)
+    assert fit["offset_v"] == pytest.approx(offset_mv * 1e-3, rel=1e-5)
+    assert measure.time_to_band(fit, 0.47, 0.6) == pytest.approx(RELEASE_S + math.log(4 / 3), rel=1e-4)
+
+
+@pytest.mark.parametrize("tau_s", [1.0, 2.0])
+def test_time_to_band_of_a_known_exponential(tau_s):
+    # 40 mV under 0.5 V at the release, so 30 mV under it after tau ln(4/3)
+    fit = known_fit(tau_s, -0.04)
+    assert measure.time_to_band(fit, 0.47, 0.6) == pytest.approx(RELEASE_S + tau_s * math.log(4 / 3), rel=1e-9)
+    assert measure.time_to_band(fit, 0.499, 0.501) == pytest.approx(RELEASE_S + tau_s * math.log(40), rel=1e-9)
+
+
+@pytest.mark.parametrize("droop_v, band, entered", [
+    (-0.04, (0.47, 0.6), True), (-0.04, (0.4, 0.53), False),
+    (0.04, (0.4, 0.53), True), (0.04, (0.47, 0.6), False)])
+def test_time_to_band_takes_the_edge_on_the_pad_side(droop_v, band, entered):
+    # the edge 30 mV away is crossed late, the one 100 mV away on the other side never matters
+    answer = measure.time_to_band(known_fit(1.0, droop_v), *band)
+    assert answer == pytest.approx(RELEASE_S + math.log(4 / 3) if entered else RELEASE_S, rel=1e-9)
+
+
+def test_time_to_band_is_never_before_the_fit_holds():
+    # a pad that drooped only 5 mV is inside a 30 mV band as soon as the fit holds
+    assert measure.time_to_band(known_fit(1.0, -0.005), 0.47, 0.6) == pytest.approx(RELEASE_S, rel=1e-12)
+    assert measure.time_to_band(dict(known_fit(), offset_v=0.0), 0.47, 0.6) == pytest.approx(RELEASE_S, rel=1e-12)
+
+
+@pytest.mark.parametrize("band", [(0.458, 0.623), (0.3, 0.458), (0.2, 0.3), (0.5, 0.6), (0.4, 0.5)])
+def test_time_to_band_never_enters(band):
+    # a final level at 0.3 V or 0.7 V is outside the linear range, and one on an edge never gets inside
+    fit = dict(known_fit(), final_v=0.3) if band == (0.458, 0.623) else known_fit()
+    assert measure.time_to_band(fit, *band) == math.inf
+
+
+def test_time_to_band_is_the_pad_recovery_in_a_1_mv_band():
+    table = exponential_startup()
+    figures = measure.startup_figures(table, 1.8)
+    fit = measure.fit_from_figures(figures)
+    band = (figures["pad_final_v"] - 1e-3, figures["pad_final_v"] + 1e-3)
+    assert measure.time_to_band(fit, *band) == pytest.approx(figures["pad_recovery_s"], rel=1e-12)
+    assert figures["pad_recovery_s"] == pytest.approx(RELEASE_S + math.log(40), rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "word", "tau", "band"])
+def test_time_to_band_of_a_garbled_fit_fails(damage):
+    fit, band = known_fit(), (0.47, 0.6)
+    if damage == "missing":
+        del fit["tau_s"]
+    elif damage == "nan":
+        fit["offset_v"] = float("nan")
+    elif damage == "word":
+        fit["final_v"] = "half a volt"
+    elif damage == "tau":
+        fit["tau_s"] = -1.0
+    else:
+        band = (0.6, 0.47)
+    with pytest.raises(measure.ExtractionError):
+        measure.time_to_band(fit, *band)
+
+
+@pytest.mark.parametrize("damage", ["missing", "word"])
+def test_fit_from_garbled_figures_fails(damage):
+    figures = measure.fit_figures(known_fit())
+    if damage == "missing":
+        del figures["pad_tau_s"]
+    else:
+        figures["pad_offset_mv"] = "n/a"
+    with pytest.raises(measure.ExtractionError):
+        measure.fit_from_figures(figures)
+
+
+def test_an_unsettled_guard_prints_no_pad_fit(capsys):
+    figures = measure.startup_figures(measure.read_table(CASES / "startup_dead.txt", STARTUP_COLUMNS), 1.8)
+    assert figures["guard_settled"] == 0.0
+    assert not any(name in figures for name in measure.FIT_FIGURES.values())
+    assert "no pad fit" in capsys.readouterr().err
+    with pytest.raises(measure.ExtractionError, match="no pad_final_v"):
+        measure.fit_from_figures(figures)
+
+
+def test_a_pad_back_at_its_start_prints_no_pad_fit():
+    # the steady pad of startup_settles.txt has nothing to fit, and its recovery is still read
+    figures = measure.startup_figures(measure.read_table(CASES / "startup_settles.txt", STARTUP_COLUMNS), 1.8)
+    assert figures["pad_recovery_s"] == 0.0
+    assert "pad_tau_s" not in figures
+
+
+# array power-up: four tiles at 0.3, 0.5, 0.7 and 0.5 V, each guard settling 1 mV off its own pad
+ARRAY_COLUMNS = measure.BENCHES["array_startup"][0]
+ARRAY_LEVELS = (0.3, 0.5, 0.7, 0.5)
+
+
+def array_startup(settle_ms):
+    """Tile n's guard settles settle_ms[n - 1] after the supply passes 90 %; None never settles."""
+    time = np.round(np.arange(0, 14e-3 + 1e-9, 1e-5), 9)
+    table = {"time": time, "v(vdd)": np.minimum(time / 1e-3, 1) * 1.8,
+             "i(vsupply)": -np.where(time < 2e-3, 120e-6, 98e-6)}
+    for tile, (level, settle) in enumerate(zip(ARRAY_LEVELS, settle_ms), 1):
+        pad = np.full_like(time, level)
+        table[f"v(pad{tile})"] = pad
+        if settle is None:
+            table[f"v(xarray.xtile{tile}.guard)"] = np.zeros_like(time)
+        else:
+            table[f"v(xarray.xtile{tile}.guard)"] = np.where(time < 0.9e-3 + settle * 1e-3, pad - 0.1, pad + 1e-3)
+    return table
+
+
+@pytest.mark.parametrize("settle_ms, slowest_ms", [((1.2, 2.5, 0.8, 1.6), 2.5), ((2.5, 1.2, 1.6, 0.8), 2.5),
+                                                   ((0.8, 1.6, 1.2, 3.1), 3.1)])
+def test_array_ready_is_the_slowest_tile(settle_ms, slowest_ms):
+    figures = measure.array_startup_figures(array_startup(settle_ms), 1.8)
+    print(settle_ms, figures)
+    assert figures["array_ready_ms"] == pytest.approx(slowest_ms, abs=0.011)
+    assert figures["array_idd_ua"] == pytest.approx(98.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("dead", [0, 3])
+def test_an_array_tile_that_never_settles_reads_the_whole_run(dead):
+    settle = [1.2, 1.2, 1.2, 1.2]
+    settle[dead] = None
+    figures = measure.array_startup_figures(array_startup(settle), 1.8)
+    assert figures["array_ready_ms"] == pytest.approx(14.0 - 0.9, abs=0.011)
+    assert figures["array_ready_ms"] > 2 * 5.0
+
+
+def test_array_guards_are_read_against_their_own_pads():
+    # tile 1's guard following tile 3's pad ends 400 mV off its own, so it never settles
+    table = array_startup((1.0, 1.0, 1.0, 1.0))
+    table["v(xarray.xtile1.guard)"] = table["v(xarray.xtile3.guard)"]
+    figures = measure.array_startup_figures(table, 1.8)
+    assert figures["array_ready_ms"] > 2 * 5.0
+
+
+def test_array_startup_is_printed_and_garbled_input_fails(tmp_path, capsys, monkeypatch):
+    table = array_startup((1.2, 2.5, 0.8, 1.6))
+    columns = list(ARRAY_COLUMNS)
+    path = tmp_path / "array_startup.txt"
+    lines = [" ".join(columns)] + [" ".join(f"{value:.12e}" for value in row)
+                                   for row in np.array([table[name] for name in columns]).T]
+    path.write_text("\n".join(lines) + "\n")
+    assert measure.main(["array_startup", str(path), "--vdd", "1.8"]) == 0
+    printed = capsys.readouterr().out
+    assert "array_idd_ua = 98\n" in printed
+    assert "array_ready_ms = 2.5" in printed
+
+    # a missing tile, a broken number, a missing file and an unknown supply
+    path.write_text("\n".join([lines[0].replace("v(pad4)", "v(pad5)")] + lines[1:]) + "\n")
+    assert measure.main(["array_startup", str(path), "--vdd", "1.8"]) == 1
+    path.write_text("\n".join(lines[:100] + [lines[100].replace("e", "x", 1)] + lines[101:]) + "\n")
+    assert measure.main(["array_startup", str(path), "--vdd", "1.8"]) == 1
+    assert measure.main(["array_startup", str(tmp_path / "none.txt"), "--vdd", "1.8"]) == 1
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert measure.main(["array_startup", str(path)]) == 1
+
+
+def test_array_run_too_short_fails():
+    table = array_startup((1.0, 1.0, 1.0, 1.0))
+    short = table["time"] <= 8e-3
+    with pytest.raises(measure.ExtractionError, match="under the 10 ms"):
+        measure.array_startup_figures({name: values[short] for name, values in table.items()}, 1.8)
+
+
+def test_a_dead_array_reads_the_whole_run_whatever_its_current():
+    # four dead cores draw 100 pA that wanders by 20 %, which must not void the ready figure
+    table = array_startup((None, None, None, None))
+    table["i(vsupply)"] = -100e-12 * (1 + 0.2 * np.sin(2 * np.pi * 2e3 * table["time"]))
+    figures = measure.array_startup_figures(table, 1.8)
+    assert figures["array_ready_ms"] > 2 * 5.0
+    assert figures["array_idd_ua"] == pytest.approx(100e-6, rel=0.05)
+
+
+def test_a_running_array_must_draw_a_steady_current():
+    table = array_startup((1.0, 1.0, 1.0, 1.0))
+    table["i(vsupply)"] = -98e-6 * (1 + 10 * table["time"])
+    table["i(vsupply)"][-1] *= 1.2
+    with pytest.raises(measure.ExtractionError, match="supply current"):
+        measure.array_startup_figures(table, 1.8)
+
+
+def test_pad_recovery_is_taken_to_the_electrode_level_not_the_first_sample():
+    # charge sharing at the first sample leaves the pad 3 mV low, which must not move the level
+    table = exponential_startup()
+    reference = measure.startup_figures(dict(table), 1.8)
+    table["v(pad)"] = table["v(pad)"].copy()
+    table["v(pad)"][0] = 0.497
+    figures = measure.startup_figures(table, 1.8)
+    print(reference, figures)
+    assert figures["pad_final_v"] == 0.5
+    assert figures["pad_recovery_s"] == pytest.approx(reference["pad_recovery_s"], rel=1e-9)
+    assert figures["pad_droop_mv"] == pytest.approx(40.0, rel=1e-6)
+
+
+def test_a_moving_electrode_source_fails():
+    table = exponential_startup()
+    table["v(el)"] = 0.5 + 1e-3 * table["time"] / table["time"][-1]
+    with pytest.raises(measure.ExtractionError, match="electrode's source moves"):
+        measure.startup_figures(table, 1.8)

@@ -59,23 +59,25 @@ def main():
     settle = 0.9e-3 + 1.5e-3
     guard = np.where(time < settle, 0.5 - 0.1 * (settle - time) / settle - 2e-3, 0.5 + 0.2e-3)
     current = -np.where(time < 2e-3, 30e-6, 20e-6)
-    startup_columns = ["time", "v(vdd)", "v(pad)", "v(xchip.guard)", "i(vsupply)"]
-    write("startup_settles.txt", startup_columns, [time, supply, pad, guard, current])
+    startup_columns = ["time", "v(vdd)", "v(pad)", "v(xchip.guard)", "i(vsupply)", "v(el)"]
+    electrode = np.full_like(time, 0.5)
+    write("startup_settles.txt", startup_columns, [time, supply, pad, guard, current, electrode])
     # the guard never enters the 1 mV band around the pad
-    write("startup_dead.txt", startup_columns, [time, supply, pad, np.zeros_like(time), np.full_like(time, -1e-9)])
+    write("startup_dead.txt", startup_columns, [time, supply, pad, np.zeros_like(time), np.full_like(time, -1e-9), electrode])
     # the guard enters the band at 0.1 ms and leaves it for good
     leaves = np.where((time > 0.95e-3) & (time < 1.0e-3), 0.5, 0.3)
-    write("startup_leaves.txt", startup_columns, [time, supply, pad, leaves, current])
+    write("startup_leaves.txt", startup_columns, [time, supply, pad, leaves, current, electrode])
 
     # at 0.7 V: the pad droops 80 mV in the first 0.5 ms and recovers with a time constant of 1 s,
     # and the guard settles 2 mV above it 1.2 ms after the supply passes 90 %
     pad = np.where(time < 0.5e-3, 0.7 - 0.08 * time / 0.5e-3, 0.7 - 0.08 * np.exp(-(time - 0.5e-3) / 1.0))
     settle = 0.9e-3 + 1.2e-3
     guard = np.where(time < settle, pad - 50e-3, pad + 2e-3)
-    write("startup_offset.txt", startup_columns, [time, supply, pad, guard, current])
+    electrode = np.full_like(time, 0.7)
+    write("startup_offset.txt", startup_columns, [time, supply, pad, guard, current, electrode])
     # the same guard wandering 3 mV about its offset at 1 kHz to the end
     wander = pad + 2e-3 + 3e-3 * np.sin(2 * np.pi * 1e3 * time)
-    write("startup_wander.txt", startup_columns, [time, supply, pad, wander, current])
+    write("startup_wander.txt", startup_columns, [time, supply, pad, wander, current, electrode])
 
     # 20 pA of leakage pulls the pad 20 mV under the electrode's source
     source = sweep()
