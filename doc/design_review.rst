@@ -1,12 +1,15 @@
 Design review
 =============
 
-The design of phalanxpad was read against the specification four times: before circuit
+The design of phalanxpad was read against the specification five times: before circuit
 work, by three readers who each hunted one kind of fault; before the core was drawn, by one
-reader of the drawing and model phase; and after the first cut landed, by a reading of its
-netlists and waveforms with three short runs of its dc deck. The first two readings ran no
-simulation. The table keeps each case that held, the fix that was taken and the run or test
-that now covers it. No limit of the specification was eased.
+reader of the drawing and model phase; after the first cut landed, by a reading of its
+netlists and waveforms with three short runs of its dc deck; after the channel landed, by a
+reading of its netlists and waveforms and a hand reading of the stress phase; and after the
+stress phase landed, by a reading of its netlists and raw files with decks of the reader's
+own and a hand reading of the array's plan with four one-resistor runs. The first two
+readings ran no simulation. The table keeps each case that held, the fix that was taken and
+the run or test that now covers it. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -229,3 +232,62 @@ that now covers it. No limit of the specification was eased.
        refuses a malformed number; seeds and runs named; the yield drawn from the 200-sample
        run's sigma and also stated at 2.5 mV.
      - `make typ` in a fresh clone; README and datasheet
+   * - VDD zapped negative against VSS stopped with a time step too small at 5.6 to 8 ns
+       under every integration setting. The stop came where the strings' deep N-well
+       junctions crossed the ps2dn card's fc x pb of forward bias, not from the tester.
+     - serious
+     - The HBM decks take esd_wells on a copy of the ps2dn card that differs only in fc =
+       0.1, and set fc = 0.1 on the pw2nd fingers, which stopped the array's zaps the same
+       way. On every case that finishes with either card no figure moves by more than
+       0.22 %. hbm_rails_oxide reads 2.03 V at tt.
+     - row hbm_rails_oxide; design notes Deep N-well card in the HBM decks and pw2nd sidewall
+       charge in the HBM decks
+   * - The stress rows read ten top-level nets. The bias start-up node S3 fell to -23.4 V
+       with PAD zapped negative against VDD, whatever the tolerances, and the preamplifier's
+       pair saw more than the listed pairs.
+     - serious
+     - The hbm post reads gate to source, drain and bulk of every MOSFET, every MIM
+       capacitor and the reverse bias of every junction over the flattened netlist, and
+       names the case and device of each figure. S3 was real (the start-up chain's channels
+       drain 0.7 fF nodes), so S1 to S3 each take about 8 fF of MIM capacitor to VDD. At
+       2 kV the oxide figure reads 3.47 V, set by the preamplifier's input pair.
+     - rows hbm_oxide, hbm_reverse, hbm_rails_oxide; tests of the hbm post with known
+       answers, both orders and missing or garbled raw files
+   * - VREF reaches only the preamplifier's gates through R1, and OUT has only drain
+       junctions, while no case zaps either.
+     - serious
+     - VREF and OUT are core-side ports that must not be bonded, which the datasheet's pin
+       table says. The array zaps PAD1 against PAD2 both ways.
+     - datasheet pin table; rows array_hbm_*
+   * - R1 of three units would miss the array's -70 dB crosstalk at ff_hot, where a unit
+       measures 88.9 kohm.
+     - serious
+     - R1 of four units and R2 of thirty-six, the lead capacitor resized to 0.29 pF. The
+       crosstalk reads -71.95 dB at ff_hot, the preamplifier's margin 116 degrees and the
+       noise 6.98 uVrms at ff_hot. VREF is routed as a star.
+     - rows array_crosstalk_db, pm_preamp, noise and gain at every corner; the model's noise
+       pairing
+   * - The plan's outline counted an offset servo toward the crosstalk, which it does not
+       touch at 10 Hz.
+     - moderate
+     - Claim struck. No servo is built.
+     - the plan
+   * - The array's start-up at the channel's 1 us step limit could push CI past 30 minutes.
+     - moderate
+     - The start-up decks take a 10 us step limit with the ramp and the bias release as
+       breakpoints.
+     - CI time and the timing table in the README
+   * - After power-up the pad droops up to 158 mV and recovers within 1 mV only after
+       seconds, while the start-up row reads microseconds.
+     - minor
+     - The datasheet's power-up section gives the time until the pad is back within 1 mV
+       and until OUT is inside its linear range, at 0.3, 0.5 and 0.7 V.
+     - rows pad_droop, pad_droop_high and the startup bench's recovery figures
+   * - Lesser cases: the clamp ran only on a 1 ms ramp, the README quoted a stale CI time,
+       an unfinished fault run and figures from before the strings' resize, and the locked
+       start-up row's text was out of date.
+     - minor
+     - The clamp runs at a 10 us ramp among the crossings; every figure in the README names
+       its finished run; `make mc`, `make crossings` and `make model` rerun; the lock's text
+       copied.
+     - `make crossings`; README
