@@ -12,6 +12,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from phalanxpad.measure import ExtractionError, fit_from_figures, time_to_band
+
 
 class DatasheetError(Exception):
     pass
@@ -72,6 +74,19 @@ SECTIONS = [
         Entry("pad_recovery_high", "Pad recovery after power-up", "from the start of the ramp until the pad stays within 1 mV of its "
               "starting level, electrode charged to 0.7 V, extrapolated with the electrode's 1 s time constant"),
     ]),
+    ("Array of four channels", [
+        Entry("array_leak_hot", "Pad leakage, any tile", "worst over 0.3 to 0.7 V, electrodes together and electrode 1 alone beside "
+              "neighbours at 0.3, 0.5 and 0.7 V, 85 C with the process and supply of {corners}, " + NO_TUNNELLING),
+        Entry("array_track", "Tracking error, any tile", "GUARD - PAD, magnitude at 0.3 V and 0.7 V, in the same sweeps"),
+        Entry("array_gain", "Gain, lowest tile", "electrodes together, pad within 30 mV of the 0.5 V reference"),
+        Entry("array_gain_high", "Gain, highest tile", "electrodes together, pad within 30 mV of the 0.5 V reference"),
+        Entry("array_crosstalk_db", "Crosstalk", "10 Hz, worst of OUT2 to OUT4 over OUT1, electrode 1 driven alone"),
+        Entry("array_shift_uv", "Input shift of a neighbour", "largest change of OUT/10 of tiles 2 to 4 at 0.5 V while electrode 1 "
+              "sweeps 0.3 to 0.7 V"),
+        Entry("array_noise", "Input-referred noise, tile 2", "0.5 to 100 Hz, all four tiles running, .noise estimate"),
+        Entry("array_ready", "Start-up time, slowest tile", "as the channel's, electrodes charged to 0.3, 0.5, 0.7 and 0.5 V"),
+        Entry("array_idd", "Supply current", "whole array, settled after start-up"),
+    ]),
 ]
 
 PLOTS = [
@@ -114,6 +129,24 @@ Only PAD, GPAD, VDD and VSS have ESD protection, so only they may reach a bond p
 OUT are core-side ports for the chip's own reference buffer and converter. VREF reaches the
 preamplifier's gates through its feedback resistors alone, and OUT has only its drains'
 junctions, so a zap on either pin would reach thin oxide unclamped. Route both on chip.
+
+## Array
+
+phalanxpad_array places four channel tiles side by side. Each tile has its own strings,
+guard buffer, preamplifier, bias and rail clamp, and only VDD, VSS and VREF cross from tile
+to tile, so a tile starts and guards on its own. VREF is routed as a star from its pin, so
+that no tile's return current flows in another tile's wire. Each preamplifier returns its
+signal current into VREF through R1, so the reference's source resistance sets the
+crosstalk between tiles (100 ohm for the figures below). The four rail clamps are in
+parallel.
+
+| Pin | Function | Bond pad |
+|---|---|---|
+| PAD1 to PAD4 | electrode inputs, as PAD | may be bonded |
+| GPAD1 to GPAD4 | guard pads, one a tile, as GPAD | may be bonded |
+| VREF | shared 0.5 V reference | must not be bonded |
+| OUT1 to OUT4 | preamplifier outputs, as OUT | must not be bonded |
+| VDD, VSS | shared supply and ground | may be bonded |
 
 ## Operating conditions
 
@@ -479,6 +512,80 @@ def linear_range(values):
             "figures hold over the whole 0.3 to 0.7 V.", ""]
 
 
+POWER_UP_TEXT = """\
+## Power-up
+
+The guard is ready within microseconds of the supply passing 90 % (Start-up time below). The
+pad takes far longer. While the supply ramps, the unpowered guard lets the pad-side junctions
+pull the pad off the electrode's level, and it returns through the electrode's own 1 Gohm and
+1 nF, a time constant of about 1 s. OUT is inside its linear range once the pad is inside the
+linear input range of its corner. With the electrode at 0.3 or 0.7 V the pad never enters
+that range, so OUT stays at a rail, as it does in steady operation. Each time is taken from
+the start of the 1 ms supply ramp, in the startup runs of run A, and is extrapolated from the
+exponential fitted to each run's last 5 ms once the pad is beyond the run.
+"""
+
+
+def read_printed(path):
+    """Figures that a bench's post printed, name = value a line."""
+    figures = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if " = " not in line:
+            continue
+        name, _, text = line.partition(" = ")
+        try:
+            figures[name.strip()] = float(text)
+        except ValueError:
+            _fail(f"{path}:{number}: '{text}' is not a number")
+    if not figures:
+        _fail(f"{path}: no figures")
+    return figures
+
+
+def _seconds(value):
+    return "never" if math.isinf(value) else _format(value)
+
+
+def power_up(config, spec_folder, values):
+    """Pad recovery and the time until OUT is linear, from every startup run of run A."""
+    corners = [corner["name"] for corner in config.get("corner", [])]
+    edges = {}
+    for row in ("linear_low", "linear_high"):
+        for record in values.get(row, []):
+            if record["where"] in corners:
+                edges.setdefault(record["where"], {})[row] = record["value"]
+    logs = sorted(Path(spec_folder).glob("startup/*/post.log"))
+    if not logs:
+        _fail(f"{spec_folder}: no startup run")
+    points = []
+    for log in logs:
+        folder = log.parent.name
+        corner = next((name for name in corners if folder == name or folder.startswith(name + "_")), None)
+        if corner is None:
+            _fail(f"{log}: the run {folder} is at no corner of the configuration")
+        if set(edges.get(corner, {})) != {"linear_low", "linear_high"}:
+            _fail(f"the values file has no linear range at {corner}")
+        figures = read_printed(log)
+        for name in ("pad_final_v", "pad_droop_mv", "pad_recovery_s"):
+            if name not in figures:
+                _fail(f"{log}: no {name}")
+        low, high = edges[corner]["linear_low"], edges[corner]["linear_high"]
+        level = figures["pad_final_v"]
+        try:
+            linear = time_to_band(fit_from_figures(figures), low, high)
+        except ExtractionError:
+            # no fit is printed for a pad that never left 1 mV of its level
+            if figures["pad_recovery_s"] != 0:
+                _fail(f"{log}: no pad fit for a pad that recovers after {figures['pad_recovery_s']:g} s")
+            linear = 0.0 if low < level < high else math.inf
+        points.append((level, corners.index(corner), corner, figures["pad_droop_mv"], figures["pad_recovery_s"], linear))
+    lines = [POWER_UP_TEXT, "| Electrode | Corner | Pad droop (mV) | Pad within 1 mV after (s) | OUT linear after (s) |",
+             "|---|---|---|---|---|"]
+    for level, _, corner, droop, recovery, linear in sorted(points):
+        lines.append(f"| {level:g} V | {corner} | {_format(droop)} | {_seconds(recovery)} | {_seconds(linear)} |")
+    return lines + [""]
+
+
 MISMATCH_SEEDS = ("The mismatch rows of run A use the sign-off's own fixed seeds. `make mc SEED=7` draws another set "
                   "of samples, so its figures differ from these rows by the spread between sets of 30 samples.")
 
@@ -567,6 +674,7 @@ def write_datasheet(config_path, spec_folder, summary_path, output, command, flo
     signoff_command = f"signoff run {config_path}"
     lines = [f"<!-- Generated by {command}. Do not edit: run make datasheet again. -->", "", DESCRIPTION]
     lines += linear_range(values)
+    lines += power_up(config, spec_folder, values)
     lines += ["## Electrical characteristics", "",
               "The sign-off figures are taken at the corners below. Min and Max are the least and greatest "
               "value over the corners or mismatch samples of a row, and Typ is the value at tt. A dash stands "

@@ -371,7 +371,7 @@ def startup_figures(table, vdd):
     droop = float(np.abs(pad - level).max())
     figures = {"ready_ms": (ready - start) * 1e3, "bias_ready_ms": (bias_ready - start) * 1e3,
                "idd_ua": idd * 1e6, "guard_settled": float(settled), "pad_droop_mv": droop * 1e3,
-               "pad_recovery_s": pad_recovery(time, pad, level, settled)}
+               "pad_recovery_s": pad_recovery(time, pad, level, settled), "pad_final_v": level}
 
     # fit the pad's return to its starting level
     # A pad behind an unsettled guard has nothing to fit, nor may a pad already back within

@@ -23,6 +23,7 @@ def inputs(tmp_path):
     spec.mkdir()
     shutil.copyfile(CASES / "datasheet_table.md", spec / "table.md")
     shutil.copyfile(CASES / "datasheet_values.csv", spec / "values.csv")
+    shutil.copytree(CASES / "datasheet_startup", spec / "startup")
     summary = json.loads((CASES / "datasheet_summary.json").read_text())
     for key in summary["plots"]:
         plot = tmp_path / "model" / f"{key}.png"
@@ -302,3 +303,29 @@ def test_values_without_the_linear_range_or_the_paired_model_fail(inputs, capsys
     path = inputs["spec"] / "values.csv"
     path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith(row + ",")))
     fails(inputs, capsys, row)
+
+
+def test_power_up_times_from_the_startup_runs(inputs):
+    assert generate(inputs) == 0
+    text = inputs["output"].read_text()
+    # 39.5 mV under 0.5 V is already inside the 0.458 V edge, so OUT is linear from the fit's start
+    assert "| 0.3 V | tt | 0.5 | 0 | never |" in text
+    assert f"| 0.5 V | tt | 40 | 3.67 | {0.0009:.4g} |" in text
+    assert "| 0.7 V | tt | 55 | 3.97 | never |" in text
+    assert "## Power-up" in text and "## Array" in text
+    assert "| VREF | input | 0.5 V from a buffered reference | Reference of the preamplifier | must not be bonded |" in text
+    assert row_of(text, "Crosstalk", "10 Hz")[2:6] == ["-74", "-73", "-72", "dB"]
+
+
+def test_power_up_of_a_pad_that_moves_without_a_fit_fails(inputs, capsys):
+    log = inputs["spec"] / "startup" / "tt_vpad_0.3" / "post.log"
+    log.write_text(log.read_text().replace("pad_recovery_s = 0", "pad_recovery_s = 2.5"))
+    assert generate(inputs) == 1
+    assert "no pad fit for a pad that recovers" in capsys.readouterr().err
+
+
+def test_power_up_without_startup_runs_fails(inputs, capsys):
+    shutil.rmtree(inputs["spec"] / "startup")
+    assert generate(inputs) == 1
+    assert "no startup run" in capsys.readouterr().err
+

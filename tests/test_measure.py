@@ -449,9 +449,10 @@ def test_fit_from_garbled_figures_fails(damage):
 def test_an_unsettled_guard_prints_no_pad_fit(capsys):
     figures = measure.startup_figures(measure.read_table(CASES / "startup_dead.txt", STARTUP_COLUMNS), 1.8)
     assert figures["guard_settled"] == 0.0
-    assert not any(name in figures for name in measure.FIT_FIGURES.values())
+    assert figures["pad_final_v"] == 0.5
+    assert not any(name in figures for name in measure.FIT_FIGURES.values() if name != "pad_final_v")
     assert "no pad fit" in capsys.readouterr().err
-    with pytest.raises(measure.ExtractionError, match="no pad_final_v"):
+    with pytest.raises(measure.ExtractionError, match="no pad_offset_mv"):
         measure.fit_from_figures(figures)
 
 

@@ -27,3 +27,12 @@
 | Mean pad leakage over 0.3 to 0.7 V from the transistors, paired with the model sample by sample, 85 C | no limit | 50 | fA | tt temp=85, mean of 3 samples | 50 | 50 | measured on the schematic |
 | Mean of \|I - I_T\| over 0.3 to 0.7 V from the model, mean of 30 mismatch samples, 85 C (project row) | no limit | 12.5 | fA | tt temp=85, mean of 3 samples | 12.5 | 12.5 | measured on the schematic |
 | Mean of \|I - I_T\| over 0.3 to 0.7 V from the transistors, paired with the model, 85 C (project row) | no limit | 12 | fA | tt temp=85, mean of 3 samples | 12 | 12 | measured on the schematic |
+| Pad leakage of the array, worst of any tile at any point of the electrodes swept together over 0.3 to 0.7 V and of electrode 1 swept alone beside neighbours at 0.3, 0.7 and 0.5 V, 85 C (project row) | at most 2000 | 615 | fA | ff_hot temp=85 | 450 | 615 | met on the schematic |
+| Guard tracking error of the array, worst of any tile with its electrode at 0.3 V and at 0.7 V, in the sweeps together and alone (project row) | at most 10 | 4.25 | mV | fs_hot | 2.25 | 4.25 | met on the schematic |
+| Lowest tile gain of the array, electrodes swept together, pad within 30 mV of the 0.5 V reference (project row) | at least 9.8, at most 10.2 | 9.985 | V/V | ss_cold | 9.955 | 9.985 | met on the schematic |
+| Highest tile gain of the array, electrodes swept together, pad within 30 mV of the 0.5 V reference (project row) | at least 9.8, at most 10.2 | 9.99 | V/V | ss_cold | 9.96 | 9.99 | met on the schematic |
+| Crosstalk at 10 Hz, worst of OUT2, OUT3 and OUT4 over OUT1 with electrode 1 driven alone and the others at 0.5 V (project row) | at most -70 | -72 | dB | ff_hot | -74 | -72 | met on the schematic |
+| Largest change of a fixed tile's OUT/10 while electrode 1 is swept over 0.3 to 0.7 V, tiles 2 to 4 held at 0.5 V (project row) | no limit | 47 | uV | ff_hot | 30 | 47 | measured on the schematic (stretch) |
+| Input-referred noise of tile 2 with all four tiles running and every electrode at 0.5 V, 0.5 to 100 Hz, electrode and ESD network included (.noise estimate) (project row) | at most 8 | 7 | uVrms | ff_hot | 3.25 | 7 | met on the schematic |
+| Time after the supply passes 90 % until the slowest tile's guard stays within 1 mV of its final offset from its pad, electrodes charged to 0.3, 0.5, 0.7 and 0.5 V, 1 ms supply ramp (project row) | at most 5 | 0.0132 | ms | ss_cold | 0.005 | 0.0132 | met on the schematic |
+| Supply current, four-channel array, settled after start-up (project row) | at most 200 | 88.5 | uA | tt | 88.5 | 88.5 | met on the schematic |
