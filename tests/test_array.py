@@ -30,35 +30,28 @@ def edit_rows(path, edit):
     path.write_text("\n".join(comments + [" ".join(header)] + [" ".join(row) for row in rows]) + "\n")
 
 
-def test_worst_cases_in_the_sweep_together():
-    values, where = figures(CASES / "array_worst_together")
-    print(values, where)
-    assert values["array_leak_max_fa"] == pytest.approx(7.0, rel=1e-9)
-    assert where["array_leak_max_fa"] == "together sweep, tile 3"
-    assert values["array_track_mv"] == pytest.approx(5.0, rel=1e-9)
-    assert where["array_track_mv"] == "together sweep, tile 4"
-    assert values["array_gain_min"] == pytest.approx(9.85, rel=1e-9)
-    assert where["array_gain_min"] == "together sweep, tile 2"
-    assert values["array_gain_max"] == pytest.approx(10.12, rel=1e-9)
-    assert where["array_gain_max"] == "together sweep, tile 3"
-    assert values["array_shift_uv"] == pytest.approx(150.0, rel=1e-9)
-    assert where["array_shift_uv"] == "mid sweep, tile 2"
+# the alone case turns the gains round and makes the leakage and tracking worst cases negative
+WORST = {
+    "array_worst_together": {"array_leak_max_fa": (7.0, "together sweep, tile 3"),
+                             "array_track_mv": (5.0, "together sweep, tile 4"),
+                             "array_gain_min": (9.85, "together sweep, tile 2"),
+                             "array_gain_max": (10.12, "together sweep, tile 3"),
+                             "array_shift_uv": (150.0, "mid sweep, tile 2")},
+    "array_worst_alone": {"array_leak_max_fa": (9.0, "high sweep, tile 1"),
+                          "array_track_mv": (6.5, "high sweep, tile 3"),
+                          "array_gain_min": (9.85, "together sweep, tile 3"),
+                          "array_gain_max": (10.12, "together sweep, tile 2"),
+                          "array_shift_uv": (240.0, "mid sweep, tile 4")},
+}
 
 
-def test_worst_cases_in_the_sweeps_alone():
-    # the gains are turned round, and the leakage and tracking worst cases are negative
-    values, where = figures(CASES / "array_worst_alone")
+@pytest.mark.parametrize("case", sorted(WORST))
+def test_worst_cases_and_where_they_are_set(case):
+    values, where = figures(CASES / case)
     print(values, where)
-    assert values["array_leak_max_fa"] == pytest.approx(9.0, rel=1e-9)
-    assert where["array_leak_max_fa"] == "high sweep, tile 1"
-    assert values["array_track_mv"] == pytest.approx(6.5, rel=1e-9)
-    assert where["array_track_mv"] == "high sweep, tile 3"
-    assert values["array_gain_min"] == pytest.approx(9.85, rel=1e-9)
-    assert where["array_gain_min"] == "together sweep, tile 3"
-    assert values["array_gain_max"] == pytest.approx(10.12, rel=1e-9)
-    assert where["array_gain_max"] == "together sweep, tile 2"
-    assert values["array_shift_uv"] == pytest.approx(240.0, rel=1e-9)
-    assert where["array_shift_uv"] == "mid sweep, tile 4"
+    for name, (value, place) in WORST[case].items():
+        assert values[name] == pytest.approx(value, rel=1e-9)
+        assert where[name] == place
 
 
 def test_shift_is_read_beside_the_reference_only():
