@@ -28,8 +28,9 @@ def run_seconds(command):
 def bench_times(root):
     """(group, bench) -> list of run seconds, over every run folder under root.
 
-    A run folder sits at GROUP/BENCH/RUN, where GROUP is spec for the sign-off's own rows and
-    names the fault for a planted fault's runs.
+    A bench's run folder sits at GROUP/spec/BENCH/RUN, where GROUP is empty for the sign-off's
+    own rows and names the fault for a planted fault's runs. The other tools' command files
+    (extraction, DRC, LVS, a fault's patch and whole run) are not bench runs and are left out.
     """
     root = Path(root)
     if not root.is_dir():
@@ -39,8 +40,8 @@ def bench_times(root):
     for command in sorted(commands):
         run = command.parent
         relative = run.relative_to(root).parts
-        if len(relative) < 3:
-            raise TimingError(f"{run}: not laid out as GROUP/BENCH/RUN")
+        if len(relative) < 3 or relative[-3] != "spec":
+            continue
         group = "/".join(relative[:-2])
         times[(group, relative[-2])].append(run_seconds(command))
     if not times:

@@ -24,6 +24,8 @@ def test_runs_are_summed_a_bench(tmp_path):
     make_run(tmp_path, "spec", "dc", "ff_hot", 30)
     make_run(tmp_path, "faults/guard_pair_unequal/spec", "dc", "tt", 12)
     make_run(tmp_path, "spec", "model", "tt_sample_1", 25, log="command.log")
+    make_run(tmp_path, "faults", "guard_pair_unequal", "run", 300)
+    make_run(tmp_path, "cells", "esd_strings", "extract", 4, log="extract.log")
     times = timing.bench_times(tmp_path)
     text = timing.table(times)
     print(text)
