@@ -617,3 +617,53 @@ hbm_rails decks with `--at hbm_kv=0.5,1,2,4,5`, at tt on 2026-12-23.
 
 Reverse voltage, junction and resistor density are the hbm deck's, and hbm_rails reads less
 in each at every level. The highest level that meets every stress row is 2 kV.
+
+Crosstalk through the shared reference
+--------------------------------------
+
+Four tiles share VREF, and each preamplifier returns (IN - VREF)/R1 into it. With R1 of one
+res_high_po unit, a neighbour saw 0.9 x 100 ohm / R1 of an electrode's signal through the
+bench's 100 ohm reference, about -61 dB, and three units would still have missed -70 dB at
+ff_hot, where one unit measures 88.9 kohm. R1 is now four units and R2 thirty-six, so the
+gain keeps its ratio of units and each tile returns a quarter of the current. The longer R2
+carries its own capacitance to the substrate, and a loop run at every corner with the old
+0.2 pF lead capacitor gave 85 degrees of preamplifier phase margin and 0.13 pF gave 57
+degrees. The lead capacitor is 0.29 pF (w = l = 12), and `signoff sim signoff/phalanxpad.toml
+loop noise dc --samples 0` of 2026-12-23 gives 116 to 130 degrees, a gain of 9.965 to 9.991
+and 6.98 uVrms of noise at ff_hot (6.95 before).
+
+Start-up runs pinned by their step limit
+----------------------------------------
+
+The channel's startup deck took 133 to 158 s a run at tt, about 15,000 points for a 14 ms
+transient, because its step limit of 1 us held every step short long after the fast edges.
+An array of four tiles at that limit would have pushed CI past its 30 minutes. The start-up
+decks now take a 10 us limit, and the corners of the supply ramp and of the bias release
+are breakpoints, so the edges are still taken in small steps. At tt, with the electrode at
+0.5 and 0.7 V, a run takes about 7 s and 2,205 points, and every figure agrees with the
+1 us deck within 0.23 % (pad_recovery_s, extrapolated from 12 uV of change) and the rest
+within 0.01 % (`signoff sim signoff/phalanxpad.toml startup --corner tt --at vpad=0.5,0.7`
+with both decks, 2026-12-23).
+
+Array start-up stalled by dead cores
+------------------------------------
+
+With the start-up injector removed from all four tiles, the array's start-up run stalled
+just after the ramp under the sign-off's abstol of 1e-18 A (ss_cold ran out its time, and
+tt had not passed 1.0 ms after 3 minutes at 1e-15 A), because four cores sitting at their
+zero-current state leave nodes whose currents are picoamperes. The array's deck sets abstol
+to 1 pA for itself, which the figures (milliseconds and microamperes) do not feel. Every
+run of the patched copy then finished in 23 to 39 s, and ss_cold read 13.1 ms, which the
+start-up row fails (`signoff sim` of array_startup at every corner on a patched copy,
+2026-12-23).
+
+Pad recovery measured against its first sample
+----------------------------------------------
+
+The startup post first took the pad's starting level from its first sample, 10 ns into the
+run. By then the unpowered strings' junctions, which the run starts at zero, have taken
+their charge from the pad, so that sample sat 0.2 to 5.5 mV below the electrode's level, and
+the fitted time constant read 0.893 s at tt against the electrode's 1 s. The post now takes
+the level from the electrode's source, v(el), and the fit reads 1.003 s. At tt and 0.5 V the
+pad's recovery within 1 mV moved from 0.81 s to 1.02 s (`signoff sim
+signoff/phalanxpad.toml startup --corner tt --at vpad=0.3,0.5,0.7`, 2026-12-23).

@@ -101,34 +101,14 @@ project row model_leak_hot holds the model's mean to the specification's 2 pA.
 Planted faults seen by the model
 --------------------------------
 
-Each line is a 30-sample run of the model bench at tt and 85 C (seed 7) in a copy of the
-project with the fault's patch applied and `make gds` rerun, on 2026-12-23.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Copy
-     - Model mean
-     - Transistors' mean
-     - Part set by the guard error, model and transistors
-   * - Clean
-     - 54.74 fA
-     - 54.74 fA
-     - 12.62 fA and 12.65 fA
-   * - Pad-side pnp cells with emitter and base swapped
-     - 22690 fA
-     - 22690 fA
-     - 9.4 fA and 16.2 fA
-   * - Guard input pair drawn unequal (INN side narrowed)
-     - 140.3 fA
-     - 140.3 fA
-     - 93.45 fA and 93.45 fA
-
-With the pnp cells swapped, the N-well sits on the pad and its junction to the substrate
-leaks about 22.7 pA, which the model reads as transport at zero bias. The junction form no
-longer fits those cells (a 53 % worst error), so the model's offset part is off, but the
-mean fails model_leak_hot by a factor of eleven. The unequal pair lags the guard by about
-11 mV below the pad, which forward biases every pnp cell and nearly triples the mean.
+The sign-off's fault run plants the pad-side pnp cells with emitter and base swapped twice,
+once for leak_hot and once for the model's own row model_leak_hot, which reads the model
+bench over 30 mismatch samples at tt and 85 C. In the `.ci/run` of 2026-12-23 on the present
+strings (commit 5b2e1bc) the model's mean read 3.87e8 fA, far above the 2 pA limit, against
+408.8 fA on the clean design. With the cells swapped, the N-well sits on the pad and its
+junction to the substrate leaks into it, which the model reads as transport at zero bias.
+The guard input pair drawn unequal is caught by track_slow_cold, and the model was not run
+on it on the present strings.
 
 Noise
 -----

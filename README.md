@@ -8,7 +8,8 @@ double-diode pad leaks picoamperes when hot. The same buffer drives an off-chip 
 for the board's guard trace. A two-stage preamplifier with a gain of 10 amplifies the
 protected input about a 0.5 V reference, and a beta-multiplier bias feeds both amplifiers.
 Because that reference is fixed, the preamplifier is linear only for a pad between 0.458 and
-0.623 V at tt (gain within 10 % of its value at 0.5 V, `make typ`), and its output rails
+0.625 V at tt (gain within 10 % of its value at 0.5 V, in the sign-off run named under
+Results), and its output rails
 across the rest of the 0.3 to 0.7 V input range. The guard buffer and the pad's leakage hold
 over the whole range. The channel is continuous-time and always on. It has no logic, so the project has no logic
 bench, reset test or OpenROAD flow. phalanxpad_array places four channels side by side on a
@@ -35,73 +36,70 @@ build/signoff/ci_run, and from `make model` of the same day.
 
 ## Results
 
-Every channel figure below comes from one run of `bash .ci/run` (its `make check`) in a fresh
-clone with an empty HOME on 2026-12-23, whose `signoff run signoff/phalanxpad.toml` wrote
-spec/table.md. That run takes the two drawn
-leaves, esd_strings and guard_ota, from their extracted layouts, and the bias block and the
-preamplifier from their schematics with estimated wire loads. The sign-off therefore labels
-each channel row "on the schematic", as it does while any cell of a bench is schematic. Each
-row is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
-capacitors high), ff_hot (ff, 1.98 V, 85 C, low) and fs_hot (fs, 1.62 V, 85 C) unless its
-Corners column names fewer.
+Every channel and array figure below comes from one run of `bash .ci/run` (its `make check`)
+on commit 5b2e1bc, in a fresh clone with an empty HOME on 2026-12-23, whose
+`signoff run signoff/phalanxpad.toml` wrote spec/table.md. That run takes the two drawn
+leaves, esd_strings and guard_ota, from their extracted layouts, and the bias block, the
+preamplifier and the rail clamp from their schematics with estimated wire loads. The
+sign-off therefore labels each channel row "on the schematic", as it does while any cell of
+a bench is schematic. Each row is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, low) and fs_hot (fs,
+1.62 V, 85 C) unless its Corners column names fewer. All three configurations ended in
+SIGNOFF PASS, signoff/pending was empty, and the whole of `.ci/run` took 930 s.
 
 | Row | Limit | Worst | Where | Corners | Status |
 |---|---|---|---|---|---|
 | Pad leakage over 0.3 to 0.7 V, 85 C | at most 2000 fA | 609 fA | ff_hot | all four | met, drawn leaves extracted |
-| Pad leakage over 0.3 to 0.7 V, 30 mismatch samples, 27 C | at most 100 fA | 4.19 fA | tt | tt | met, drawn leaves extracted |
-| Guard buffer offset sigma, 30 samples, untrimmed | at most 2.5 mV | 1.46 mV | tt | tt | met, drawn leaves extracted |
+| Pad leakage over 0.3 to 0.7 V, 30 mismatch samples, 27 C | at most 100 fA | 4.11 fA | tt | tt | met, drawn leaves extracted |
+| Guard buffer offset sigma, 30 samples, untrimmed | at most 2.5 mV | 1.45 mV | tt | tt | met, drawn leaves extracted |
 | Guard tracking error at 0.3 and 0.7 V, every sample | at most 10 mV | 5.55 mV | ss_cold | ss_cold | met, drawn leaves extracted |
 | Guard tracking error at 0.3 V (project row) | at most 10 mV | 3.91 mV | fs_hot | fs_hot, ff_hot | met, drawn leaves extracted |
-| Input-referred noise, 0.5 to 100 Hz (.noise estimate) | at most 8 uVrms | 6.95 uVrms | ff_hot | all four | met, drawn leaves extracted |
+| Input-referred noise, 0.5 to 100 Hz (.noise estimate) | at most 8 uVrms | 6.98 uVrms | ff_hot | all four | met, drawn leaves extracted |
 | Guard buffer phase margin, 20 pF guard pad | at least 60 deg | 89.8 deg | ss_cold | all four | met, drawn leaves extracted |
-| Preamplifier phase margin, gain 10, 10 pF | at least 60 deg | 82.0 deg | ff_hot | all four | met, drawn leaves extracted |
-| Start-up after the supply passes 90 %, electrode at 0.5 V | at most 5 ms | 0.0118 ms | ss_cold | all four | met, drawn leaves extracted |
+| Preamplifier phase margin, gain 10, 10 pF | at least 60 deg | 116.0 deg | ss_cold | all four | met, drawn leaves extracted |
+| Start-up after the supply passes 90 %, electrode at 0.5 V | at most 5 ms | 0.0117 ms | ss_cold | all four | met, drawn leaves extracted |
 | Start-up, electrode at 0.3 V and 0.7 V (project row) | at most 5 ms | 0.0133 ms | ss_cold | all four | met, drawn leaves extracted |
 | Supply current | at most 50 uA | 24.6 uA | tt | tt | met, drawn leaves extracted |
 | Rail clamp idle current (project row) | at most 1 uA | 0.0068 uA | ff_hot | all four | met, schematic clamp |
-| Gain within 30 mV of the reference, typical | 9.9 to 10.1 | 9.979 | tt | tt | met, drawn leaves extracted |
-| Gain within 30 mV of the reference | 9.8 to 10.2 | 9.947 | fs_hot | all four | met, drawn leaves extracted |
+| Gain within 30 mV of the reference, typical | 9.9 to 10.1 | 9.990 | tt | tt | met, drawn leaves extracted |
+| Gain within 30 mV of the reference | 9.8 to 10.2 | 9.965 | fs_hot | all four | met, drawn leaves extracted |
 | Plain pad over phalanxpad, mean leakage, 27 C (stretch) | at least 7.5 | 303 | tt | tt | met, drawn leaves extracted |
-| Model against transistors, mean leakage over 30 paired samples, 85 C (goal) | within 25 % | 0.002 % (408.28 fA against 408.27 fA) | tt | tt | met, drawn leaves extracted |
-| Model against transistors, part set by the guard error, mean of \|I - I_T\| (project goal) | within 25 % | 0.15 % (120.81 fA against 120.99 fA) | tt | tt | met, drawn leaves extracted |
-| Model's mean leakage, 30 samples, 85 C (project row) | at most 2000 fA | 408.28 fA | tt | tt | met, drawn leaves extracted |
+| Model against transistors, mean leakage over 30 paired samples, 85 C (goal) | within 25 % | 0.002 % (408.81 fA against 408.80 fA) | tt | tt | met, drawn leaves extracted |
+| Model against transistors, part set by the guard error, mean of \|I - I_T\| (project goal) | within 25 % | 0.15 % (120.74 fA against 120.92 fA) | tt | tt | met, drawn leaves extracted |
+| Model's mean leakage, 30 samples, 85 C (project row) | at most 2000 fA | 408.81 fA | tt | tt | met, drawn leaves extracted |
 
-The HBM rows of the same run are under ESD stress. The run also prints the datasheet's own
-figures as project rows with no limit: the pad capacitance with the guard following (269 to
-294 fF) and with it held (3607 to 3806 fF), the DC current that GPAD sources (0.180 to
-0.205 uA) and sinks (0.190 to 0.242 uA) within 10 mV of the pad, the linear input range
-(0.457 to 0.463 V at the bottom, 0.605 to 0.640 V at the top), and the pad's droop at
-power-up (1.80 to 40.2 mV with the electrode at 0.5 V, 30.0 to 157.9 mV at 0.7 V). They are
-in the datasheet with the rest. The leakage figures leave out gate tunnelling, which the
-kit's models do not have (the datasheet gives the gate area on IN).
-
-The pad leakage and its 27 C floor rose with the resize for the 2 kV zap (81.4 fA and
-0.42 fA before it), because 170 pad-side pnp cells and 4 secondary npn cells now sit where
-24 pnp and 1 npn cell did. Both stay far under the specification's limits.
+The array's rows and the HBM rows of the same run are under The array and ESD stress. The
+run also prints the datasheet's own figures as project rows with no limit: the pad
+capacitance with the guard following (269 to 293 fF) and with it held (3607 to 3805 fF), the
+DC current that GPAD sources (0.180 to 0.205 uA) and sinks (0.190 to 0.242 uA) within 10 mV
+of the pad, the linear input range (0.457 to 0.463 V at the bottom, 0.606 to 0.641 V at the
+top), and the pad's droop at power-up (1.50 to 40.5 mV with the electrode at 0.5 V, 30.5 to
+163.3 mV at 0.7 V). They are in the datasheet with the rest. The leakage figures leave out
+gate tunnelling, which the kit's models do not have (the datasheet gives the gate area on
+IN).
 
 The two drawn leaves are also signed off on their own, each in a configuration of kind
 analog that simulates only its extracted layout with schematic neighbours. Both end in
-SIGNOFF PASS in the same run, with no DRC error in Magic or KLayout and an LVS
-match.
+SIGNOFF PASS in the same run, with no DRC error in Magic or KLayout and an LVS match.
 
 | Configuration | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
 | signoff/esd_strings.toml | Strings leakage, centres forced 10 mV above and below the pad, 85 C | at most 2000 fA | 1099 fA | ff_hot | met on the extracted layout |
-| signoff/guard_buffer.toml | Drawn buffer tracking error, 30 samples, ss_cold | at most 10 mV | 4.99 mV | ss_cold | met on the extracted layout |
+| signoff/guard_buffer.toml | Drawn buffer tracking error, 30 samples, ss_cold | at most 10 mV | 5.45 mV | ss_cold | met on the extracted layout |
 
 Because the channel runs both drawn leaves extracted and the strings' own row is met on their
-extracted layout, the pad leakage at 85 C counts as met on the extracted layout. In that run
-every row that could be measured and both goals passed, and the one open row is the supply
-pins' HBM row listed in signoff/pending. Its verdict was SIGNOFF FAIL, because the planted
-fault that swaps the pad-side pnp cells' emitter and base no longer applied to the resized
-strings, and the sign-off counts a patch that does not apply as a failed fault. The patch
-was then refit to the 140 cells, and `signoff run signoff/phalanxpad.toml --only faults`
-on the same commit with the refit patch was started but had not finished when these figures were written; in it the model's row read 7.7e8 fA and clamp_hold 15.2 to 17.9 V, both caught, while leak_hot gave no value because the dc script stopped on a pad that never reaches 0.5 V, which the script now handles. The pad-side pnp cells with
-emitter and base swapped are caught by leak_hot and by the model's own row model_leak_hot,
-the start-up injector removed and the guard pair drawn unequal by startup and
-track_slow_cold, the rail clamp's trigger capacitor left out by clamp_hold (17.3 V against
-4.0 V in a single run on a patched copy), and the layout fault of the strings (a guard
-resistor left open) by LVS in signoff/esd_strings.toml.
+extracted layout, the pad leakage at 85 C counts as met on the extracted layout. The same run
+planted six faults in copies of the project, and each was caught by the row it names:
+
+| Fault | Caught by | Figure |
+|---|---|---|
+| Pad-side pnp cells with emitter and base swapped | leak_hot | 1.05e8 fA at ff_hot, 85 C |
+| The same, read by the model | model_leak_hot | 3.87e8 fA |
+| Start-up injector removed | startup | 13.1 ms at ss_cold (the core starts on its own leakage at the other corners) |
+| Guard input pair drawn unequal | track_slow_cold | 12.9 mV |
+| Rail clamp's trigger capacitor left out | clamp_hold | 15.2 to 17.9 V |
+| One tile's VREF left open in the array | array_gain | 0.999 at every corner |
+| A guard resistor of the strings left open (signoff/esd_strings.toml) | LVS | mismatch |
 
 At 27 C and 0 C the channel benches resolve the pad's own current (the resolution is in the
 datasheet). At 27 C the pad current follows the guard error and changes sign where the guard
@@ -136,22 +134,24 @@ A guard that still moves by more than 1 mV in the last 1 ms, or ends more than 1
 pad, has not settled. The guard then settles within 0.014 ms at every corner and electrode level. Without the
 start-up injector the core stays off at ss_cold, which is how the planted fault is caught.
 
-At 85 C the pad droops while the guard is still low during the ramp, and then recovers
-through the electrode's 1 Gohm and 1 nF, a time constant of 1 s. The droop is largest with
-the electrode charged to 0.7 V, as the table shows.
+While the supply ramps, the unpowered guard lets the pad-side junctions pull the pad off the
+electrode's level, and the pad then returns through the electrode's 1 Gohm and 1 nF, a time
+constant of 1 s. The startup post fits that return over each run's last 5 ms and
+extrapolates it, and the datasheet's power-up section gives, at 0.3, 0.5 and 0.7 V and every
+corner, the time until the pad is back within 1 mV of the electrode's level and the time
+until OUT is inside its linear range. The extremes of the sign-off run named under Results
+are below. OUT becomes linear once the pad is inside the linear input range of its corner,
+so with the electrode at 0.3 or 0.7 V it never does, as in steady operation.
 
-| Electrode | Corner | Pad droop | Within 1 mV of its start after |
-|---|---|---|---|
-| 0.5 V | ff_hot | 39.6 mV | not extracted at 0.5 V |
-| 0.5 V | fs_hot | 40.2 mV | not extracted at 0.5 V |
-| 0.7 V | ff_hot | 118.4 mV | 4.57 s |
-| 0.7 V | fs_hot | 157.8 mV | 4.90 s |
+| Electrode | Corner | Pad droop | Pad within 1 mV after | OUT linear after |
+|---|---|---|---|---|
+| 0.3 V | ss_cold | 1.57 mV | 0.45 s | never |
+| 0.5 V | tt | 4.81 mV | 1.02 s | 0.9 ms |
+| 0.5 V | fs_hot | 40.5 mV | 3.70 s | 46.7 ms |
+| 0.7 V | fs_hot | 163.3 mV | 5.10 s | never |
 
-Every figure in the table comes from the sign-off run named under Results (rows pad_droop,
-pad_droop_high and pad_recovery_high). The recovery is extrapolated from each run's last
-5 ms. The droop grew with the resize for the 2 kV zap (16.3 and 103.4 mV before it at ff_hot
-and fs_hot), because the pad-side pnp cells that pull the pad while the guard is low went from
-24 to 170.
+The droop is largest hot and with the electrode at 0.7 V, because the 170 pad-side pnp cells
+that pull the pad while the guard is low leak most there.
 
 ## ESD stress
 
@@ -225,6 +225,42 @@ npn cells with their base and collector on the centre, and every 500 ohm resisto
 5.73 um wide. A drawn pd2nw or pw2nd would drop less, but the extracted pd2nw put the
 channel's operating point off and a pw2nd on the pad leaks far too much (doc/strings.rst).
 
+## The array
+
+phalanxpad_array (spice/phalanxpad_array.spice) places four channel tiles side by side. Each
+tile is the whole channel, with its own strings, guard buffer, preamplifier, bias and rail
+clamp, and only VDD, VSS and VREF cross from tile to tile, so a tile starts and guards on its
+own and a fault, zap or start-up in one tile never starves another. VREF is routed as a
+star from its pin, and the wire loads of the star and of the rails are estimated beside each
+element. Each preamplifier returns (IN - VREF)/R1 into the shared VREF, so R1 is four
+res_high_po units and R2 thirty-six: a tile returns a quarter of the current that one unit
+would, which holds the crosstalk under -70 dB with low resistors. The array benches are plain
+decks that give every tile its own electrode model, 20 pF guard pad and 10 pF output load,
+and feed the supply through 1 ohm and VREF through 100 ohm. They run at every corner without
+mismatch samples, because each tile's mismatch is held by the channel's own rows. Substrate
+coupling between tiles is not modelled by the kit's cards, so no figure includes it.
+
+The figures are from the sign-off run named under Results.
+
+| Row | Limit | Worst | Where | Corners |
+|---|---|---|---|---|
+| array_leak_hot, any tile at any point of the sweeps, 85 C | at most 2000 fA | 615 fA | ff_hot | all four |
+| array_track, any tile at 0.3 and 0.7 V | at most 10 mV | 4.26 mV | fs_hot | all four |
+| array_gain and array_gain_high, lowest and highest tile | 9.8 to 10.2 | 9.956 to 9.985 | fs_hot, ss_cold | all four |
+| array_crosstalk_db, OUT2 to OUT4 over OUT1 at 10 Hz | at most -70 dB | -71.95 dB | ff_hot | all four |
+| array_noise, tile 2 with all four running | at most 8 uVrms | 6.98 uVrms | ff_hot | all four |
+| array_ready, slowest tile | at most 5 ms | 0.0132 ms | ss_cold | all four |
+| array_idd | at most 200 uA | 88.5 uA | tt | tt |
+| array_shift_uv, a neighbour's input while electrode 1 sweeps (stretch) | no limit | 47.1 uV | ff_hot | all four |
+| array_hbm_oxide, 2 kV | at most 4.0 V | 3.31 V | PAD1 positive against PAD2, tile 1's preamplifier input device | tt |
+| array_hbm_reverse, 2 kV | at most 10 V | 5.80 V | PAD1 positive against VSS, a primary npn cell of tile 1 | tt |
+| array_hbm_junction, 2 kV | at most 20 mA/um | 5.13 mA/um | PAD1 negative against PAD2, the emitter of a primary npn cell of tile 1 | tt |
+| array_hbm_resistor, 2 kV | at most 2 mA/um | 1.77 mA/um | PAD1 positive against VSS, a 5.73 um res_high_po of tile 1 | tt |
+
+The array's dc bench resolves tracking to about 0.14 mV, the difference that the sparse
+solver leaves between tiles that sit symmetrically, and reads a neighbour's leakage at
+27 C up to 6 fA off where that pad sits far from node 0, which no row uses (benches/array_dc.sp).
+
 ## Layout
 
 The ESD strings and the guard OTA are drawn by two short gdstk scripts, layout/esd_strings.py
@@ -273,7 +309,8 @@ target keeps the sign-off's status:
 | `make mc VDD=1.62 SEED=7` | `make gds`, then the dc bench over SAMPLES mismatch samples (30 unless set) at that supply and seed, at tt and ss_cold (the corners of the mismatch rows) or at CORNER=name alone, then the statistics |
 | `make hbm` | the hbm and hbm_rails benches at 0.5, 1, 2, 4 and 5 kV at tt, then the stress rows at each level and the highest level that meets them (phalanxpad/stress.py) |
 | `make compare` | `make gds`, then the compare bench at tt, at 0, 27, 50 and 85 C, and build/compare_temperature.png |
-| `make crossings` | the crossings of doc/crossings.rst, and that table |
+| `make crossings` | the crossings of doc/crossings.rst, with the rail clamp at a 10 us ramp, and that table |
+| `make timing` | each bench's runs and seconds from the sign-off's run folders in build/signoff |
 | `make plots` | `make compare`, then the dc, noise and loop benches, and the PNGs in doc/: leakage against the input (leakage_tt.png) and against temperature, the noise spectrum, the guard loop and the two layouts |
 | `make gmid` | gm/ID tables of nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt under build/gmid |
 | `make model` | `make gds`, then the model bench at tt from 0 to 85 C, over 30 mismatch samples at 85 C, and with the noise bench at every corner; then phalanxpad/model_report.py writes build/model/summary.json and two plots, drawing offsets with the sigma MC_SIGMA_MV of the run MC_SIGMA_RUN (both set in the Makefile) |
@@ -286,10 +323,39 @@ own runs in build/signoff/NAME, which `make datasheet` reads. A VDD, SEED or SAM
 not a number stops `make mc` and `make model` before anything is run, and every target that
 simulates or draws stops at once when $PDK_ROOT/sky130A is missing.
 
-One whole-channel dc sweep (81 points) takes about 0.6 s of ngspice with the kit's models
-loaded, timed on the dc deck that the sign-off wrote at tt with the drawn leaves extracted.
-The whole of .ci/run, from the package installs to the open items, took 2 min 11 s on
-8 cores in the run above.
+The table gives each bench's runs and the simulator's seconds in the `.ci/run` named under
+Results, from the sign-off's own run folders (`make timing`, phalanxpad/timing.py, run on
+that clone's build/signoff). The sign-off runs its benches in parallel on 8 cores, so the
+whole of `.ci/run`, from the package installs to the open items, took 930 s: the channel's
+rows 310 s and its planted faults 577 s.
+
+| Configuration | Group | Bench | Runs | Seconds, total | Seconds, longest run |
+|---|---|---|---|---|---|
+| esd_strings | rows | strings | 4 | 6 | 2 |
+| guard_buffer | rows | follower | 30 | 71 | 4 |
+| phalanxpad | rows | dc | 68 | 505 | 10 |
+| phalanxpad | rows | model | 30 | 848 | 33 |
+| phalanxpad | rows | startup | 12 | 73 | 7 |
+| phalanxpad | rows | input | 4 | 39 | 11 |
+| phalanxpad | rows | compare | 1 | 11 | 11 |
+| phalanxpad | rows | loop | 4 | 8 | 2 |
+| phalanxpad | rows | noise | 4 | 3 | 1 |
+| phalanxpad | rows | clamp | 4 | 5 | 1 |
+| phalanxpad | rows | clamp_zap | 4 | 4 | 1 |
+| phalanxpad | rows | hbm | 1 | 40 | 40 |
+| phalanxpad | rows | hbm_rails | 1 | 8 | 8 |
+| phalanxpad | rows | array_dc | 8 | 206 | 30 |
+| phalanxpad | rows | array_ac | 4 | 13 | 4 |
+| phalanxpad | rows | array_noise | 4 | 19 | 5 |
+| phalanxpad | rows | array_startup | 4 | 135 | 38 |
+| phalanxpad | rows | array_hbm | 1 | 78 | 78 |
+| phalanxpad | fault pnp_emitter_base_swapped | dc | 4 | 48 | 19 |
+| phalanxpad | fault pnp_emitter_base_swapped_model | model | 30 | 1122 | 47 |
+| phalanxpad | fault startup_injector_removed | startup | 4 | 39 | 17 |
+| phalanxpad | fault guard_pair_unequal | dc | 30 | 259 | 16 |
+| phalanxpad | fault clamp_trigger_capacitor_missing | clamp_zap | 4 | 7 | 2 |
+| phalanxpad | fault array_vref_open | array_dc | 4 | 128 | 58 |
+| all | | | 264 | 3677 | |
 
 ![Pad leakage at tt, 27 C and 85 C](doc/leakage_tt.png)
 

@@ -13,14 +13,37 @@ beta-multiplier biases both amplifiers. The channel is continuous-time and alway
 
 ## Pins
 
-| Pin | Direction | Range | Function |
-|---|---|---|---|
-| PAD | input | 0.3 to 0.7 V in operation, protected to VDD and VSS by the ESD strings | Electrode input |
-| GPAD | output | follows PAD, 20 pF load, drive as in the table below | Guard pad for the board's guard trace, 500 ohm from the guard buffer |
-| VREF | input | 0.5 V from a buffered reference | Reference of the preamplifier |
-| OUT | output | 0.2 to 0.8 V with PAD within 30 mV of VREF, 10 pF load | Preamplifier output, 10 x (PAD - VREF) + VREF |
-| VDD | supply | 1.62 to 1.98 V | Supply |
-| VSS | ground | 0 V | Ground and substrate |
+| Pin | Direction | Range | Function | Bond pad |
+|---|---|---|---|---|
+| PAD | input | 0.3 to 0.7 V in operation, protected to VDD and VSS by the ESD strings | Electrode input | may be bonded |
+| GPAD | output | follows PAD, 20 pF load, drive as in the table below | Guard pad for the board's guard trace, 500 ohm from the guard buffer | may be bonded |
+| VREF | input | 0.5 V from a buffered reference | Reference of the preamplifier | must not be bonded |
+| OUT | output | 0.2 to 0.8 V with PAD within 30 mV of VREF, 10 pF load | Preamplifier output, 10 x (PAD - VREF) + VREF | must not be bonded |
+| VDD | supply | 1.62 to 1.98 V | Supply | may be bonded |
+| VSS | ground | 0 V | Ground and substrate | may be bonded |
+
+Only PAD, GPAD, VDD and VSS have ESD protection, so only they may reach a bond pad. VREF and
+OUT are core-side ports for the chip's own reference buffer and converter. VREF reaches the
+preamplifier's gates through its feedback resistors alone, and OUT has only its drains'
+junctions, so a zap on either pin would reach thin oxide unclamped. Route both on chip.
+
+## Array
+
+phalanxpad_array places four channel tiles side by side. Each tile has its own strings,
+guard buffer, preamplifier, bias and rail clamp, and only VDD, VSS and VREF cross from tile
+to tile, so a tile starts and guards on its own. VREF is routed as a star from its pin, so
+that no tile's return current flows in another tile's wire. Each preamplifier returns its
+signal current into VREF through R1, so the reference's source resistance sets the
+crosstalk between tiles (100 ohm for the figures below). The four rail clamps are in
+parallel.
+
+| Pin | Function | Bond pad |
+|---|---|---|
+| PAD1 to PAD4 | electrode inputs, as PAD | may be bonded |
+| GPAD1 to GPAD4 | guard pads, one a tile, as GPAD | may be bonded |
+| VREF | shared 0.5 V reference | must not be bonded |
+| OUT1 to OUT4 | preamplifier outputs, as OUT | must not be bonded |
+| VDD, VSS | shared supply and ground | may be bonded |
 
 ## Operating conditions
 
@@ -37,7 +60,33 @@ beta-multiplier biases both amplifiers. The channel is continuous-time and alway
 
 ## Linear input range
 
-The preamplifier amplifies about the fixed 0.5 V of VREF, so its output leaves the linear region well inside the pad's 0.3 to 0.7 V. The gain dOUT/dPAD stays within 10 % of its value at 0.5 V for a pad from 0.458 to 0.623 V at tt, and from 0.463 to 0.605 V at every corner (run A, dc bench in 5 mV steps). Outside that range the output rails and the channel's gain and noise figures no longer apply. The guard buffer and the pad's leakage figures hold over the whole 0.3 to 0.7 V.
+The preamplifier amplifies about the fixed 0.5 V of VREF, so its output leaves the linear region well inside the pad's 0.3 to 0.7 V. The gain dOUT/dPAD stays within 10 % of its value at 0.5 V for a pad from 0.458 to 0.625 V at tt, and from 0.463 to 0.606 V at every corner (run A, dc bench in 5 mV steps). Outside that range the output rails and the channel's gain and noise figures no longer apply. The guard buffer and the pad's leakage figures hold over the whole 0.3 to 0.7 V.
+
+## Power-up
+
+The guard is ready within microseconds of the supply passing 90 % (Start-up time below). The
+pad takes far longer. While the supply ramps, the unpowered guard lets the pad-side junctions
+pull the pad off the electrode's level, and it returns through the electrode's own 1 Gohm and
+1 nF, a time constant of about 1 s. OUT is inside its linear range once the pad is inside the
+linear input range of its corner. With the electrode at 0.3 or 0.7 V the pad never enters
+that range, so OUT stays at a rail, as it does in steady operation. Each time is taken from
+the start of the 1 ms supply ramp, in the startup runs of run A, and is extrapolated from the
+exponential fitted to each run's last 5 ms once the pad is beyond the run.
+
+| Electrode | Corner | Pad droop (mV) | Pad within 1 mV after (s) | OUT linear after (s) |
+|---|---|---|---|---|
+| 0.3 V | tt | 1.496 | 0.4053 | never |
+| 0.3 V | ss_cold | 1.565 | 0.4483 | never |
+| 0.3 V | ff_hot | 1.023 | 0.0009012 | never |
+| 0.3 V | fs_hot | 1.354 | 0.09213 | never |
+| 0.5 V | tt | 4.81 | 1.023 | 0.0009052 |
+| 0.5 V | ss_cold | 1.503 | 0.4068 | 0.0009066 |
+| 0.5 V | ff_hot | 39.94 | 3.699 | 0.000902 |
+| 0.5 V | fs_hot | 40.5 | 3.702 | 0.04667 |
+| 0.7 V | tt | 54.84 | 3.967 | never |
+| 0.7 V | ss_cold | 30.48 | 3.337 | never |
+| 0.7 V | ff_hot | 123.9 | 4.832 | never |
+| 0.7 V | fs_hot | 163.3 | 5.102 | never |
 
 ## Electrical characteristics
 
@@ -60,18 +109,18 @@ The sign-off figures are taken at the corners below. Min and Max are the least a
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|---|
 | Pad leakage | worst over 0.3 to 0.7 V, 85 C with the process and supply of every corner, gate tunnelling not modelled | 448.6 | 515.7 | 609 | fA | at most 2000 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Pad leakage | worst over 0.3 to 0.7 V, 27 C, gate tunnelling not modelled, at tt over 30 mismatch samples, Typ is their mean | 1.677 | 2.595 | 4.185 | fA | at most 100 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad leakage | worst over 0.3 to 0.7 V, 27 C, gate tunnelling not modelled, at tt over 30 mismatch samples, Typ is their mean | 1.647 | 2.593 | 4.114 | fA | at most 100 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 | Plain pad over phalanxpad, mean leakage | 27 C, plain pad of equal diode area, gate tunnelling not modelled, at tt | – | 303 | – | x | at least 7.5 (stretch) | A | extracted esd_strings and guard_ota, schematic bias, preamp, the rail clamp and the plain pad |
-| Pad capacitance, guard following | 10 Hz, electrode at 0.5 V, at every corner | 269 | 269 | 293.6 | fF | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Pad capacitance, guard held (for reference) | 10 Hz, electrode at 0.5 V, at every corner | 3607 | 3610 | 3806 | fF | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Input-referred noise | 0.5 to 100 Hz, electrode and ESD network included, .noise estimate, at every corner | 3.298 | 3.575 | 6.951 | uVrms | at most 8 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad capacitance, guard following | 10 Hz, electrode at 0.5 V, at every corner | 268.7 | 268.7 | 292.8 | fF | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad capacitance, guard held (for reference) | 10 Hz, electrode at 0.5 V, at every corner | 3607 | 3610 | 3805 | fF | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Input-referred noise | 0.5 to 100 Hz, electrode and ESD network included, .noise estimate, at every corner | 3.365 | 3.637 | 6.985 | uVrms | at most 8 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 
 ### Guard buffer
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|---|
-| Offset, standard deviation | GUARD - PAD at 0.5 V, untrimmed, at tt over 30 mismatch samples | – | 1.46 | – | mV | at most 2.5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Tracking error | GUARD - PAD, magnitude at 0.3 V and 0.7 V, at ss_cold over 30 mismatch samples | 2.248 | – | 5.554 | mV | at most 10 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Offset, standard deviation | GUARD - PAD at 0.5 V, untrimmed, at tt over 30 mismatch samples | – | 1.449 | – | mV | at most 2.5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Tracking error | GUARD - PAD, magnitude at 0.3 V and 0.7 V, at ss_cold over 30 mismatch samples | 2.176 | – | 5.553 | mV | at most 10 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 | Tracking error | GUARD - PAD, magnitude at 0.3 V, at fs_hot and ff_hot | 2.029 | – | 3.91 | mV | at most 10 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 | Phase margin | 20 pF guard pad load, at every corner | 89.82 | 89.94 | 90.23 | deg | at least 60 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 | Guard pad drive, sourced | DC current out of GPAD with GPAD within 10 mV of the pad at 0.5 V, at every corner | 0.1797 | 0.1991 | 0.2051 | uA | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
@@ -81,22 +130,36 @@ The sign-off figures are taken at the corners below. Min and Max are the least a
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|---|
-| Gain | pad within 30 mV of the 0.5 V reference, at tt | – | 9.979 | – | V/V | at least 9.9, at most 10.1 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Gain | pad within 30 mV of the 0.5 V reference, at every corner | 9.947 | 9.979 | 9.98 | V/V | at least 9.8, at most 10.2 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Linear input range, bottom | pad voltage below 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V, at every corner | 0.457 | 0.458 | 0.4627 | V | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Linear input range, top | pad voltage above 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V, at every corner | 0.605 | 0.6226 | 0.6401 | V | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Phase margin | closed-loop gain of 10, 10 pF load, at every corner | 81.99 | 84.43 | 86.38 | deg | at least 60 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Gain | pad within 30 mV of the 0.5 V reference, at tt | – | 9.99 | – | V/V | at least 9.9, at most 10.1 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Gain | pad within 30 mV of the 0.5 V reference, at every corner | 9.965 | 9.99 | 9.991 | V/V | at least 9.8, at most 10.2 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Linear input range, bottom | pad voltage below 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V, at every corner | 0.457 | 0.4579 | 0.4626 | V | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Linear input range, top | pad voltage above 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V, at every corner | 0.6056 | 0.6251 | 0.6415 | V | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Phase margin | closed-loop gain of 10, 10 pF load, at every corner | 116 | 121.1 | 129.6 | deg | at least 60 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 
 ### Supply and start-up
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|---|
 | Supply current | whole channel, settled after start-up, at tt | – | 24.6 | – | uA | at most 50 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Start-up time | supply passing 90 % until the guard's offset from the pad stays within 1 mV of its final value, 1 ms ramp, electrode at 0.5 V, at every corner | 0.005293 | 0.00989 | 0.01179 | ms | at most 5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Start-up time | as above, electrode at 0.3 V and at 0.7 V, at every corner | 0.004325 | 0.009277 | 0.01332 | ms | at most 5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Pad droop at power-up | largest excursion of the pad from its starting level, 1 ms ramp, electrode charged to 0.5 V, at every corner | 1.8 | 4.523 | 40.17 | mV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Pad droop at power-up | as above, electrode charged to 0.7 V, at every corner | 30.03 | 54.23 | 157.8 | mV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Pad recovery after power-up | from the start of the ramp until the pad stays within 1 mV of its starting level, electrode charged to 0.7 V, extrapolated with the electrode's 1 s time constant, at every corner | 3.266 | 3.91 | 4.895 | s | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Start-up time | supply passing 90 % until the guard's offset from the pad stays within 1 mV of its final value, 1 ms ramp, electrode at 0.5 V, at every corner | 0.005248 | 0.00976 | 0.01171 | ms | at most 5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Start-up time | as above, electrode at 0.3 V and at 0.7 V, at every corner | 0.004339 | 0.009309 | 0.0133 | ms | at most 5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad droop at power-up | largest excursion of the pad from its starting level, 1 ms ramp, electrode charged to 0.5 V, at every corner | 1.503 | 4.81 | 40.5 | mV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad droop at power-up | as above, electrode charged to 0.7 V, at every corner | 30.48 | 54.84 | 163.3 | mV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad recovery after power-up | from the start of the ramp until the pad stays within 1 mV of its starting level, electrode charged to 0.7 V, extrapolated with the electrode's 1 s time constant, at every corner | 3.337 | 3.967 | 5.102 | s | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+
+### Array of four channels
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | Source |
+|---|---|---|---|---|---|---|---|---|
+| Pad leakage, any tile | worst over 0.3 to 0.7 V, electrodes together and electrode 1 alone beside neighbours at 0.3, 0.5 and 0.7 V, 85 C with the process and supply of every corner, gate tunnelling not modelled | 449.9 | 520.1 | 614.9 | fA | at most 2000 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Tracking error, any tile | GUARD - PAD, magnitude at 0.3 V and 0.7 V, in the same sweeps, at every corner | 2.184 | 2.462 | 4.257 | mV | at most 10 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Gain, lowest tile | electrodes together, pad within 30 mV of the 0.5 V reference, at every corner | 9.956 | 9.983 | 9.984 | V/V | at least 9.8, at most 10.2 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Gain, highest tile | electrodes together, pad within 30 mV of the 0.5 V reference, at every corner | 9.958 | 9.983 | 9.984 | V/V | at least 9.8, at most 10.2 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Crosstalk | 10 Hz, worst of OUT2 to OUT4 over OUT1, electrode 1 driven alone, at every corner | -73.87 | -72.95 | -71.95 | dB | at most -70 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Input shift of a neighbour | largest change of OUT/10 of tiles 2 to 4 at 0.5 V while electrode 1 sweeps 0.3 to 0.7 V, at every corner | 29.62 | 40.43 | 47.13 | uV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Input-referred noise, tile 2 | 0.5 to 100 Hz, all four tiles running, .noise estimate, at every corner | 3.365 | 3.637 | 6.985 | uVrms | at most 8 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Start-up time, slowest tile | as the channel's, electrodes charged to 0.3, 0.5, 0.7 and 0.5 V, at every corner | 0.005058 | 0.009838 | 0.01319 | ms | at most 5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Supply current | whole array, settled after start-up, at tt | – | 88.54 | – | uA | at most 200 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 
 The mismatch rows of run A use the sign-off's own fixed seeds. `make mc SEED=7` draws another set of samples, so its figures differ from these rows by the spread between sets of 30 samples.
 
@@ -106,8 +169,8 @@ The model is paired with the transistors sample by sample over 30 mismatch sampl
 
 | Parameter | Model | Transistors | Agreement | Limit | Unit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| Mean pad leakage over 0.3 to 0.7 V, gate tunnelling not modelled | 408.3 | 408.3 | 0.00178 % | within 25 % | fA | A | model against the transistors |
-| Part of the mean leakage that depends on the offset | 120.8 | 121 | 0.1451 % | within 25 % | fA | A | model against the transistors |
+| Mean pad leakage over 0.3 to 0.7 V, gate tunnelling not modelled | 408.8 | 408.8 | 0.001802 % | within 25 % | fA | A | model against the transistors |
+| Part of the mean leakage that depends on the offset | 120.7 | 120.9 | 0.145 % | within 25 % | fA | A | model against the transistors |
 
 At 85 C the model draws 10000 channels (run B). With the offset sigma of 1.29 mV measured by make mc VDD=1.62 SEED=7 SAMPLES=200 CORNER=ss_cold, 2026-12-23, 100 % of them leak at most 2000 fA over the input range. With the specification's largest sigma of 2.5 mV, 100 % do.
 
@@ -125,10 +188,10 @@ At 85 C the model draws 10000 channels (run B). With the offset sigma of 1.29 mV
 
 | Corner | Noise, model (uVrms) | Noise, .noise bench (uVrms) | Run | Source |
 |---|---|---|---|---|
-| ff_hot | 6.95 | 6.951 | B | model |
-| fs_hot | 6.905 | 6.906 | B | model |
-| ss_cold | 3.296 | 3.298 | B | model |
-| tt | 3.573 | 3.575 | B | model |
+| ff_hot | 6.984 | 6.985 | B | model |
+| fs_hot | 6.945 | 6.946 | B | model |
+| ss_cold | 3.364 | 3.365 | B | model |
+| tt | 3.635 | 3.637 | B | model |
 
 At 0 C and 27 C the leakage benches resolve better than 0.001 fA, so every leakage figure there is the pad's own.
 
@@ -138,28 +201,34 @@ The pad is zapped by a human-body-model tester in ngspice (100 pF charged to 2 k
 and 5 uH, 1.33 A peak into a short) with the chip unpowered, the pins that a case does not
 name left open and the strings taken from their extracted layout. Each case is its own run
 from a fresh state: PAD and GPAD each zapped positive and negative against VSS and against
-VDD, PAD against GPAD both ways, and VDD against VSS both ways. The rail clamp alone is
-also zapped into VDD. The limits are the project's own, because the kit publishes no pulse
-breakdown, failure current or pulse rating, and every figure is an indication. The thin-oxide
-figure is the largest of |IN - VSS|, |VDD - IN|, |GUARD - VSS|, |VDD - GUARD| and
-|VDD - VSS|. The junction figure is the peak current per um of junction perimeter of every
-device on a zap path, and the resistor figure the peak current per um of width of every
-res_high_po. `make hbm` runs the same decks at 0.5, 1, 2, 4 and 5 kV. In its run of
-2026-12-23 every pad row is met up to 2 kV and the oxide, reverse, junction and resistor rows
-are missed at 4 kV, so 2 kV is the highest passing level. The supply deck gives no figure,
-because VDD zapped negative against VSS stops in ngspice with a time step too small, and its
-row stays open.
+VDD, PAD against GPAD both ways, and VDD against VSS both ways. In the array PAD1 is zapped
+against PAD2 both ways and positive against VSS with all four rail clamps. The rail clamp
+alone is also zapped into VDD. The limits are the project's own, because the kit publishes no
+pulse breakdown, failure current or pulse rating, and every figure is an indication. The
+figures are read at every device of the flattened netlist: the oxide figure is the largest
+voltage from gate to source, drain or bulk of any MOSFET and across any MIM capacitor, the
+reverse figure the largest reverse bias of any junction, the junction figure the peak current
+per um of junction perimeter and the resistor figure the peak current per um of width of
+every res_high_po. The deep N-well and pw2nd junctions take a copy of the kit's card with a
+forward-bias capacitance coefficient (fc) of 0.1 in these decks alone, because the kit's
+card stops a transient once such a junction is forward biased. On the cases that finish with
+either card, no figure moves by more than 0.22 %. `make hbm` runs the channel's decks at
+0.5, 1, 2, 4 and 5 kV, and 2 kV is the highest level at which every row is met.
 
 | Parameter | Value at tt | Unit | Limit | Status |
 |---|---|---|---|---|
 | Rail clamp alone, highest VDD - VSS under a 2 kV HBM zap into VDD (project row) | 2.034 | V | at most 4 | met on the schematic |
 | HBM tester's peak current into a short, 2 kV (project row) | 1.247 | A | at least 1.2, at most 1.46 | met on the schematic |
 | HBM tester's 10 to 90 % current rise into a short, 2 kV (project row) | 6.056 | ns | at least 2, at most 10 | met on the schematic |
-| Largest of \|IN - VSS\|, \|VDD - IN\|, \|GUARD - VSS\|, \|VDD - GUARD\| and \|VDD - VSS\| over every pad case, 2 kV (project row) | 3.798 | V | at most 4 | met on the schematic |
-| Largest reverse voltage across a junction on PAD, IN, GPAD or a centre, every pad case, 2 kV (project row) | 6.85 | V | at most 10 | met on the schematic |
-| Largest peak junction current per um of perimeter on a zap path, every pad case, 2 kV (project row) | 11.13 | mA/um | at most 20 | met on the schematic |
+| Largest gate-oxide voltage of any MOSFET (gate to source, drain and bulk) or MIM capacitor of the flattened channel, every pad case, 2 kV (project row) | 3.471 | V | at most 4 | met on the schematic |
+| Largest reverse voltage across any junction of the flattened channel (source and drain to bulk, diodes, bipolar junctions), every pad case, 2 kV (project row) | 6.85 | V | at most 10 | met on the schematic |
+| Largest peak junction current per um of perimeter of any diode, bipolar cell or MOSFET drain and source of the flattened channel, every pad case, 2 kV (project row) | 11.13 | mA/um | at most 20 | met on the schematic |
 | Largest peak current per um of width in a res_high_po, every pad case, 2 kV (project row) | 1.835 | mA/um | at most 2 | met on the schematic |
-| Largest of the thin-oxide voltages over VDD zapped positive and negative against VSS, 2 kV (project row) | not measured | V | - | not measured in run A |
+| Largest gate-oxide voltage of any MOSFET or MIM capacitor of the flattened channel, VDD zapped positive and negative against VSS, 2 kV (project row) | 2.027 | V | at most 4 | met on the schematic |
+| Largest gate-oxide voltage of any MOSFET or MIM capacitor of the four tiles, PAD1 zapped positive and negative against PAD2 and positive against VSS, 2 kV (project row) | 3.312 | V | at most 4 | met on the schematic |
+| Largest reverse voltage across any junction of the four tiles, PAD1 zapped positive and negative against PAD2 and positive against VSS, 2 kV (project row) | 5.796 | V | at most 10 | met on the schematic |
+| Largest peak junction current per um of perimeter of any device of the four tiles, PAD1 zapped positive and negative against PAD2 and positive against VSS, 2 kV (project row) | 5.134 | mA/um | at most 20 | met on the schematic |
+| Largest peak current per um of width in any res_high_po of the four tiles, PAD1 zapped positive and negative against PAD2 and positive against VSS, 2 kV (project row) | 1.767 | mA/um | at most 2 | met on the schematic |
 
 ## What the figures do not include
 
