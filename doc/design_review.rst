@@ -282,7 +282,8 @@ the run or test that now covers it. No limit of the specification was eased.
      - minor
      - The datasheet's power-up section gives the time until the pad is back within 1 mV
        and until OUT is inside its linear range, at 0.3, 0.5 and 0.7 V.
-     - rows pad_droop, pad_droop_high and the startup bench's recovery figures
+     - the datasheet's power-up section, from every startup run of the sign-off; tests of
+       the pad's fit, time_to_band and the power-up table
    * - Lesser cases: the clamp ran only on a 1 ms ramp, the README quoted a stale CI time,
        an unfinished fault run and figures from before the strings' resize, and the locked
        start-up row's text was out of date.
