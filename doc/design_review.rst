@@ -200,9 +200,9 @@ the run or test that now covers it. No limit of the specification was eased.
    * - A power-down that turns off the guard buffer would draw the centres' N-well leakage
        from the pad, about 50 pA at 85 C.
      - serious
-     - Power-down switches off only the preamplifier. The array and its power-down are not
-       built yet.
-     - none yet: the guarded array is listed as open
+     - Power-down switches off only the preamplifier. The array is built without a
+       power-down, so every tile's guard buffer always runs.
+     - none: no power-down is built
    * - The preamplifier is linear only near its 0.5 V reference, so a user would read the
        channel as working over the whole electrode range.
      - serious (product)

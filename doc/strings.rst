@@ -94,9 +94,10 @@ gives 0.98 uVrms at 85 C and 0.90 uVrms at 27 C.
 
 These figures were taken with 150 pad-side cells, before the primary string grew to 140
 cells for the 2 kV zap. At fs_hot the cells give nearly all of it, close to the 0.43 uVrms a
-cell in quadrature. With the present 170 cells the channel's noise row reads 6.95 uVrms at
-ff_hot and 6.91 uVrms at fs_hot against the specification's 8 uVrms, in the sign-off run of
-`bash .ci/run` on 2026-12-23 that the README names.
+cell in quadrature. With the present 170 cells and the feedback network of four and
+thirty-six units, the channel's noise row reads 6.98 uVrms at ff_hot and 6.95 uVrms at
+fs_hot against the specification's 8 uVrms, in the sign-off run of `bash .ci/run` on
+2026-12-23 that the README names.
 
 Leakage
 -------
