@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from phalanxpad.measure import ExtractionError
+from phalanxpad.measure import ExtractionError, spice_number
 
 CASES = {
     "hbm": ["short", "pad_pos_vss", "pad_neg_vss", "pad_pos_vdd", "pad_neg_vdd", "gpad_pos_vss", "gpad_neg_vss",
@@ -33,15 +33,11 @@ RESISTOR_WIDTH_UM = {"res_high_po_0p35": 0.35, "res_high_po_0p69": 0.69, "res_hi
 # the drops across the two resistors that leave its internal body node.
 BODY_OHM = 50.0
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
-
-
 def _number(text, where):
-    match = NUMBER.match(str(text).strip().lower())
-    if not match:
-        raise ExtractionError(f"{where}: '{text}' is not a number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    try:
+        return spice_number(text)
+    except ExtractionError:
+        raise ExtractionError(f"{where}: '{text}' is not a number") from None
 
 
 def _logical_lines(path, seen=()):

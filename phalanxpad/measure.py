@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -19,6 +20,19 @@ LINEAR_TOLERANCE = 0.1
 
 class ExtractionError(Exception):
     pass
+
+
+SPICE_SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+                  "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*")
+
+
+def spice_number(word):
+    """A SPICE value such as 1g, 1n or 4.7meg."""
+    match = SPICE_NUMBER.fullmatch(str(word).strip().lower())
+    if not match:
+        raise ExtractionError(f"'{word}' is not a SPICE number")
+    return float(match[1]) * SPICE_SUFFIXES.get(match[2], 1.0)
 
 
 def read_table(path, columns):
@@ -123,16 +137,24 @@ def linear_range(pad, out):
     return _edge(pad, deviation, inside, -1), _edge(pad, deviation, inside, 1)
 
 
+def window_gain(source, pad, out):
+    """dOUT/dPAD across the gain window about the reference, taken over the electrode's source."""
+    low, high = GAIN_WINDOW_V
+    span = _at(source, pad, high) - _at(source, pad, low)
+    if span <= 0:
+        raise ExtractionError("the pad does not rise across the gain window")
+    return (_at(source, out, high) - _at(source, out, low)) / span
+
+
 def dc_figures(table):
     source, pad, current = table["v-sweep"], table["v(pad)"], table["i(vleak)"]
     guard, out = table["v(xchip.guard)"], table["v(out)"]
     leak_max, leak_mean = leakage(source, current)
-    low, high = GAIN_WINDOW_V
     figures = {
         "leak_max_fa": leak_max,
         "leak_mean_fa": leak_mean,
         **tracking(source, guard - pad),
-        "gain": (_at(source, out, high) - _at(source, out, low)) / (_at(source, pad, high) - _at(source, pad, low)),
+        "gain": window_gain(source, pad, out),
     }
 
     # leave the linear range out of a pad that never reaches 0.5 V

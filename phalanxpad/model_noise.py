@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from phalanxpad import measure
 from phalanxpad.measure import ExtractionError, read_table
 from phalanxpad.model import ModelError
 
@@ -26,15 +27,12 @@ class NoiseModelError(ModelError):
 
 # read the netlists
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
 def spice_number(word):
     """A SPICE value such as 1g, 1n or 4.7meg."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", word.strip().lower())
-    if not match:
-        raise NoiseModelError(f"'{word}' is not a SPICE number")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+    try:
+        return measure.spice_number(word)
+    except ExtractionError as error:
+        raise NoiseModelError(str(error)) from None
 
 
 def logical_lines(text):
