@@ -6,8 +6,7 @@ import sys
 
 import numpy as np
 
-from phalanxpad.measure import (GAIN_WINDOW_V, RANGE_V, ExtractionError, in_range, leakage, read_table, tracking,
-                                window_gain)
+from phalanxpad.measure import GAIN_WINDOW_V, RANGE_V, ExtractionError, _at, in_range, leakage, read_table, tracking
 
 TILES = (1, 2, 3, 4)
 NEIGHBOURS = (2, 3, 4)
@@ -98,12 +97,13 @@ def dc_figures(sweeps):
 
     # take every tile's gain about the reference with all electrodes together
     together = sweeps["together"]
+    low, high = GAIN_WINDOW_V
     for tile in TILES:
-        where = f"together sweep, tile {tile}"
-        try:
-            gain.append((window_gain(together.source, together.pad[tile], together.out[tile]), where))
-        except ExtractionError as error:
-            raise ExtractionError(f"{where}: {error}") from None
+        rise = _at(together.source, together.out[tile], high) - _at(together.source, together.out[tile], low)
+        span = _at(together.source, together.pad[tile], high) - _at(together.source, together.pad[tile], low)
+        if span <= 0:
+            raise ExtractionError(f"together sweep, tile {tile}: the pad does not rise across the gain window")
+        gain.append((rise / span, f"together sweep, tile {tile}"))
 
     values, where = {}, {}
     values["array_leak_max_fa"], where["array_leak_max_fa"] = _worst(leak)

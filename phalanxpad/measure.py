@@ -137,24 +137,16 @@ def linear_range(pad, out):
     return _edge(pad, deviation, inside, -1), _edge(pad, deviation, inside, 1)
 
 
-def window_gain(source, pad, out):
-    """dOUT/dPAD across the gain window about the reference, taken over the electrode's source."""
-    low, high = GAIN_WINDOW_V
-    span = _at(source, pad, high) - _at(source, pad, low)
-    if span <= 0:
-        raise ExtractionError("the pad does not rise across the gain window")
-    return (_at(source, out, high) - _at(source, out, low)) / span
-
-
 def dc_figures(table):
     source, pad, current = table["v-sweep"], table["v(pad)"], table["i(vleak)"]
     guard, out = table["v(xchip.guard)"], table["v(out)"]
     leak_max, leak_mean = leakage(source, current)
+    low, high = GAIN_WINDOW_V
     figures = {
         "leak_max_fa": leak_max,
         "leak_mean_fa": leak_mean,
         **tracking(source, guard - pad),
-        "gain": window_gain(source, pad, out),
+        "gain": (_at(source, out, high) - _at(source, out, low)) / (_at(source, pad, high) - _at(source, pad, low)),
     }
 
     # leave the linear range out of a pad that never reaches 0.5 V
