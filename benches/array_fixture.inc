@@ -47,4 +47,20 @@ cout2 out2 vss 10p
 cout3 out3 vss 10p
 cout4 out4 vss 10p
 
-xarray pad1 pad2 pad3 pad4 gpad1 gpad2 gpad3 gpad4 vref out1 out2 out3 out4 vdd vss phalanxpad_array
+* shared gain select and one power-down a tile, low unless a run sets them
+* Core-side CMOS inputs, each driven through 1 kohm, coded as in the channel's fixture.
+.param gain_code=0
+vg0 g0_source vss dc {gain_code == 1 ? vdd : 0}
+rg0 g0_source g0 1k
+vg1 g1_source vss dc {gain_code >= 2 ? vdd : 0}
+rg1 g1_source g1 1k
+vpd1 pd1_source vss dc 0
+rpd1 pd1_source pd1 1k
+vpd2 pd2_source vss dc 0
+rpd2 pd2_source pd2 1k
+vpd3 pd3_source vss dc 0
+rpd3 pd3_source pd3 1k
+vpd4 pd4_source vss dc 0
+rpd4 pd4_source pd4 1k
+
+xarray pad1 pad2 pad3 pad4 gpad1 gpad2 gpad3 gpad4 vref out1 out2 out3 out4 g0 g1 pd1 pd2 pd3 pd4 vdd vss phalanxpad_array

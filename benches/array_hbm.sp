@@ -11,7 +11,13 @@ phalanxpad array HBM stress between pads
 * unpowered array, every pin the case does not name left open
 * PAD1 sits on the tester's pad node and PAD2 on its pad2 node. Each open pin sees the socket's
 * 1 pF to the tester's ground, as in the channel's deck.
-xarray pad pad2 pad3 pad4 gpad gpad2 gpad3 gpad4 vref out1 out2 out3 out4 vdd vss phalanxpad_array
+xarray pad pad2 pad3 pad4 gpad gpad2 gpad3 gpad4 vref out1 out2 out3 out4 g0 g1 pd1 pd2 pd3 pd4 vdd vss phalanxpad_array
+cstray_g0 g0 bench 1p
+cstray_g1 g1 bench 1p
+cstray_pd1 pd1 bench 1p
+cstray_pd2 pd2 bench 1p
+cstray_pd3 pd3 bench 1p
+cstray_pd4 pd4 bench 1p
 cstray_pad3 pad3 bench 1p
 cstray_pad4 pad4 bench 1p
 cstray_gpad2 gpad2 bench 1p

@@ -34,7 +34,15 @@ cout2 out2 0 10p
 cout3 out3 0 10p
 cout4 out4 0 10p
 
-xarray pad1 pad2 pad3 pad4 gpad1 gpad2 gpad3 gpad4 vref out1 out2 out3 out4 vdd 0 phalanxpad_array
+* gain select and power-downs held low through their 1 kohm
+rg0 g0 0 1k
+rg1 g1 0 1k
+rpd1 pd1 0 1k
+rpd2 pd2 0 1k
+rpd3 pd3 0 1k
+rpd4 pd4 0 1k
+
+xarray pad1 pad2 pad3 pad4 gpad1 gpad2 gpad3 gpad4 vref out1 out2 out3 out4 g0 g1 pd1 pd2 pd3 pd4 vdd 0 phalanxpad_array
 
 * hold every core in its zero-current state until the supply passes 90 %
 * As in the channel's bench, the rising supply alone would start a core under uic. Each

@@ -23,4 +23,15 @@ vleak eln pad dc 0
 cgpad gpad vss 20p
 cout out vss 10p
 
-xchip pad gpad vref out vdd vss phalanxpad
+* gain select and power-down, low unless a run sets them
+* Core-side CMOS inputs, each driven through 1 kohm. Gain code 0 is G1 G0 = 00 (gain 10), 1 is 01
+* (gain 5) and 2 is 10 (gain 2).
+.param gain_code=0 power_down=0
+vg0 g0_source vss dc {gain_code == 1 ? vdd : 0}
+rg0 g0_source g0 1k
+vg1 g1_source vss dc {gain_code >= 2 ? vdd : 0}
+rg1 g1_source g1 1k
+vpd pd_source vss dc {power_down ? vdd : 0}
+rpd pd_source pd 1k
+
+xchip pad gpad vref out g0 g1 pd vdd vss phalanxpad

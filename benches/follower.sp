@@ -18,7 +18,7 @@ vleak eln pad dc 0
 xstrings pad in guard gpad cpl csl vdd 0 esd_strings
 xwells cpl csl 0 esd_wells
 cgpad gpad 0 20p
-xbias ib_guard vdd vdd 0 bias
+xbias ib_guard vdd 0 vdd 0 bias
 
 * drawn buffer
 xguard in guard ib_guard vdd 0 guard_buffer

@@ -8,9 +8,12 @@ phalanxpad HBM stress between the supply pins
 .include hbm_tester.inc
 
 * unpowered chip, every pin the case does not name left open
-xchip pad gpad vref out vdd vss phalanxpad
+xchip pad gpad vref out g0 g1 pd vdd vss phalanxpad
 cstray_vref vref bench 1p
 cstray_out out bench 1p
+cstray_g0 g0 bench 1p
+cstray_g1 g1 bench 1p
+cstray_pd pd bench 1p
 
 * relaxed tolerances for the zap alone
 * The stress currents are amperes and the voltages volts, so reltol 1e-3 and abstol 1 uA still

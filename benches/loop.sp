@@ -11,10 +11,10 @@ Vinject INN GUARD dc 0 ac 0
 .ends guard_buffer
 
 * preamplifier with its loop broken at the OTA's inverting input
-.subckt preamp IN VREF OUT IB VDD VSS
-XOta IN INN OUT IB VDD VSS preamp_ota
+.subckt preamp IN VREF OUT IB G0 G1 PD VDD VSS
+XOta IN INN OUT IB PD VDD VSS preamp_ota
 Vinject INN FB dc 0 ac 0
-XFeedback OUT FB VREF VSS preamp_feedback
+XFeedback OUT FB VREF G0 G1 VDD VSS preamp_feedback
 CWfb FB VSS 10f
 .ends preamp
 
@@ -26,13 +26,13 @@ rref ref_source vref 100
 
 * channel into the guard pad load
 xelectrode el pad electrode
-xchip pad gpad vref out vdd 0 phalanxpad
+xchip pad gpad vref out 0 0 0 vdd 0 phalanxpad
 cgpad gpad 0 20p
 cout out 0 10p
 
 * channel with the guard pad left open
 xelectrode_open el pad_open electrode
-xopen pad_open gpad_open vref out_open vdd 0 phalanxpad
+xopen pad_open gpad_open vref out_open 0 0 0 vdd 0 phalanxpad
 cout_open out_open 0 10p
 
 .ac dec 40 1 1g

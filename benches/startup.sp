@@ -15,7 +15,12 @@ rref ref_source vref 100
 xelectrode el pad electrode
 cgpad gpad 0 20p
 cout out 0 10p
-xchip pad gpad vref out vdd 0 phalanxpad
+* gain select and power-down held low through their 1 kohm
+rg0 g0 0 1k
+rg1 g1 0 1k
+rpd pd 0 1k
+
+xchip pad gpad vref out g0 g1 pd vdd 0 phalanxpad
 
 * hold the core in its zero-current state until the supply passes 90 %
 * Under uic the rising supply alone turns the PMOS mirror on and starts the core. VN is held

@@ -134,8 +134,8 @@ rref ref_source vref 100
 
 * bias and preamplifier
 * The guard's bias output sinks from the supply, because its buffer is not in this run.
-xbias vdd ib_pre vdd 0 bias
-xpreamp in vref out ib_pre vdd 0 preamp
+xbias vdd ib_pre 0 vdd 0 bias
+xpreamp in vref out ib_pre 0 0 0 vdd 0 preamp
 cout out 0 10p
 
 * KLU gives wrong .noise results, so the sparse solver is used
@@ -169,7 +169,7 @@ vin in 0 dc {PAD_BIAS_V} ac 1
 
 * bias and unity follower into the guard pad's load
 * The preamplifier's bias output sinks from the supply, because the preamplifier is not in this run.
-xbias ib_guard vdd vdd 0 bias
+xbias ib_guard vdd 0 vdd 0 bias
 xguard in guard ib_guard vdd 0 guard_buffer
 cgpad guard 0 20p
 

@@ -1,6 +1,6 @@
 * beta-multiplier bias
 
-.subckt bias IB_GUARD IB_PRE VDD VSS
+.subckt bias IB_GUARD IB_PRE PD VDD VSS
 
 * PMOS mirror of the core, gm/ID 6.6
 XMmirror_a VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -21,7 +21,13 @@ XRdegen RS VSS VSS sky130_fd_pr__res_high_po w=1 l=260
 
 * outputs, one core unit each
 XMout_guard IB_GUARD VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMout_pre IB_PRE VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMout_pre PRE VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* preamplifier branch off with PD
+* The switch sits in the drain, so its small drop never moves the mirror's current.
+XMpd_inv_p PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMpd_inv_n PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpd_pre IB_PRE PDB PRE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up
 * The pull-up chain has its gates on VN, so it conducts fully while the core is off and drops
@@ -38,6 +44,8 @@ CWvp VP VSS 5f
 CWvn VN VSS 10f
 CWrs RS VSS 5f
 CWsx SX VSS 2f
+CWpre PRE VSS 2f
+CWpdb PDB VSS 2f
 
 * start-up chain nodes held to VDD
 * A zap on the unpowered chip lifts VDD in nanoseconds while VN stays low, so the four channels

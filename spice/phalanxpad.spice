@@ -1,11 +1,11 @@
 * phalanxpad channel
 
-.subckt phalanxpad PAD GPAD VREF OUT VDD VSS
+.subckt phalanxpad PAD GPAD VREF OUT G0 G1 PD VDD VSS
 XEsd PAD IN GUARD GPAD CPL CSL VDD VSS esd_strings
 XWells CPL CSL VSS esd_wells
 XGuard IN GUARD IB_GUARD VDD VSS guard_buffer
-XPreamp IN VREF OUT IB_PRE VDD VSS preamp
-XBias IB_GUARD IB_PRE VDD VSS bias
+XPreamp IN VREF OUT IB_PRE G0 G1 PD VDD VSS preamp
+XBias IB_GUARD IB_PRE PD VDD VSS bias
 XClamp VDD VSS rail_clamp
 
 * wire loads of the top-level nets

@@ -1,12 +1,13 @@
 * phalanxpad four-channel array
 
-.subckt phalanxpad_array PAD1 PAD2 PAD3 PAD4 GPAD1 GPAD2 GPAD3 GPAD4 VREF OUT1 OUT2 OUT3 OUT4 VDD VSS
+.subckt phalanxpad_array PAD1 PAD2 PAD3 PAD4 GPAD1 GPAD2 GPAD3 GPAD4 VREF OUT1 OUT2 OUT3 OUT4 G0 G1 PD1 PD2 PD3 PD4
++ VDD VSS
 
 * channel tiles
-XTile1 PAD1 GPAD1 VREF1 OUT1 VDD1 VSS1 phalanxpad
-XTile2 PAD2 GPAD2 VREF2 OUT2 VDD2 VSS2 phalanxpad
-XTile3 PAD3 GPAD3 VREF3 OUT3 VDD3 VSS3 phalanxpad
-XTile4 PAD4 GPAD4 VREF4 OUT4 VDD4 VSS4 phalanxpad
+XTile1 PAD1 GPAD1 VREF1 OUT1 G0 G1 PD1 VDD1 VSS1 phalanxpad
+XTile2 PAD2 GPAD2 VREF2 OUT2 G0 G1 PD2 VDD2 VSS2 phalanxpad
+XTile3 PAD3 GPAD3 VREF3 OUT3 G0 G1 PD3 VDD3 VSS3 phalanxpad
+XTile4 PAD4 GPAD4 VREF4 OUT4 G0 G1 PD4 VDD4 VSS4 phalanxpad
 
 * VREF star from its pin
 * One branch a tile, so that no tile's return current flows in another tile's wire. The pin

@@ -1,99 +1,130 @@
 * preamplifier feedback network
 
-.subckt preamp_feedback OUT FB VREF VSS
+.subckt preamp_feedback OUT FB VREF G0 G1 VDD VSS
 
-* R2, thirty-six units
-* Each unit is about 100 kohm (299 ohm of heads and 325 ohm/sq of body at w=1, l=306). R1 and R2
-* are four times the gain's minimum so that a tile returns a quarter of the signal current into
-* the shared VREF, which holds the array's crosstalk under -70 dB with low resistors.
-XRupper1 OUT R2N1 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper2 R2N1 R2N2 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper3 R2N2 R2N3 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper4 R2N3 R2N4 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper5 R2N4 R2N5 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper6 R2N5 R2N6 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper7 R2N6 R2N7 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper8 R2N7 R2N8 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper9 R2N8 R2N9 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper10 R2N9 R2N10 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper11 R2N10 R2N11 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper12 R2N11 R2N12 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper13 R2N12 R2N13 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper14 R2N13 R2N14 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper15 R2N14 R2N15 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper16 R2N15 R2N16 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper17 R2N16 R2N17 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper18 R2N17 R2N18 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper19 R2N18 R2N19 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper20 R2N19 R2N20 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper21 R2N20 R2N21 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper22 R2N21 R2N22 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper23 R2N22 R2N23 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper24 R2N23 R2N24 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper25 R2N24 R2N25 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper26 R2N25 R2N26 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper27 R2N26 R2N27 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper28 R2N27 R2N28 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper29 R2N28 R2N29 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper30 R2N29 R2N30 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper31 R2N30 R2N31 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper32 R2N31 R2N32 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper33 R2N32 R2N33 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper34 R2N33 R2N34 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper35 R2N34 R2N35 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRupper36 R2N35 FB VSS sky130_fd_pr__res_high_po w=1 l=306
+* string, forty units from VREF (T0) to OUT (T40)
+* Each unit is about 100 kohm (299 ohm of heads and 325 ohm/sq of body at w=1, l=306). The
+* gain is forty units over the selected tap's units (4, 8 or 20), whatever the sheet resistance.
+* Forty units are four times the gain's minimum so that a tile returns a quarter of the signal
+* current into the shared VREF, which holds the array's crosstalk under -70 dB with low resistors.
+XRunit1 VREF T1 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit2 T1 T2 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit3 T2 T3 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit4 T3 T4 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit5 T4 T5 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit6 T5 T6 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit7 T6 T7 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit8 T7 T8 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit9 T8 T9 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit10 T9 T10 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit11 T10 T11 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit12 T11 T12 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit13 T12 T13 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit14 T13 T14 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit15 T14 T15 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit16 T15 T16 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit17 T16 T17 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit18 T17 T18 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit19 T18 T19 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit20 T19 T20 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit21 T20 T21 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit22 T21 T22 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit23 T22 T23 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit24 T23 T24 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit25 T24 T25 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit26 T25 T26 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit27 T26 T27 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit28 T27 T28 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit29 T28 T29 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit30 T29 T30 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit31 T30 T31 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit32 T31 T32 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit33 T32 T33 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit34 T33 T34 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit35 T34 T35 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit36 T35 T36 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit37 T36 T37 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit38 T37 T38 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit39 T38 T39 VSS sky130_fd_pr__res_high_po w=1 l=306
+XRunit40 T39 OUT VSS sky130_fd_pr__res_high_po w=1 l=306
 
-* R1, four units
-* The gain is thirty-six units over four, whatever the sheet resistance.
-XRlower1 FB R1N1 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRlower2 R1N1 R1N2 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRlower3 R1N2 R1N3 VSS sky130_fd_pr__res_high_po w=1 l=306
-XRlower4 R1N3 VREF VSS sky130_fd_pr__res_high_po w=1 l=306
+* decoder, static CMOS
+* 00 selects the tap of gain 10, 01 the tap of 5, and 10 or 11 the tap of 2. L = 0.5 um keeps
+* each gate's leakage at picoamperes when hot.
+XMg0_inv_p G0B G0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMg0_inv_n G0B G0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMg1_inv_p G1B G1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMg1_inv_n G1B G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen10_nor_pa NOR10 G1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMen10_nor_pb EN10 G0 NOR10 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMen10_nor_na EN10 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen10_nor_nb EN10 G0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen5_nor_pa NOR5 G1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMen5_nor_pb EN5 G0B NOR5 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMen5_nor_na EN5 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen5_nor_nb EN5 G0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen10_inv_p EN10B EN10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMen10_inv_n EN10B EN10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen5_inv_p EN5B EN5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMen5_inv_n EN5B EN5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen2_inv_p EN2 G1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMen2_inv_n EN2 G1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* lead capacitor across R2
-* About 0.29 pF (w = l = 12). The 36 units carry their own capacitance to the substrate, and
-* in loop runs at every corner a 0.13 pF lead capacitor (w = l = 8) left 57 degrees of phase
-* margin and 0.2 pF left 85, so the capacitor sits clear of that edge. With w = l = 12 the
-* preamp's margin is 116 to 130 degrees over the corners (signoff sim loop, 2026-12-23).
-XClead OUT FB sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* tap switches
+* Transmission gates into the OTA's inverting input. They carry only its gate current, so their
+* resistance sets no gain error. An off gate leaks into a tap of up to 1 Mohm, so the devices are
+* L = 1 um rather than the shortest.
+XMtap10_n T4 EN10 FB VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtap10_p T4 EN10B FB VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtap5_n T8 EN5 FB VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtap5_p T8 EN5B FB VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtap2_n T20 EN2 FB VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtap2_p T20 G1B FB VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* lead capacitors
+XClead10 OUT T4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XClead5 OUT T8 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XClead2 OUT T20 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire loads
-CWr2n1 R2N1 VSS 2f
-CWr2n2 R2N2 VSS 2f
-CWr2n3 R2N3 VSS 2f
-CWr2n4 R2N4 VSS 2f
-CWr2n5 R2N5 VSS 2f
-CWr2n6 R2N6 VSS 2f
-CWr2n7 R2N7 VSS 2f
-CWr2n8 R2N8 VSS 2f
-CWr2n9 R2N9 VSS 2f
-CWr2n10 R2N10 VSS 2f
-CWr2n11 R2N11 VSS 2f
-CWr2n12 R2N12 VSS 2f
-CWr2n13 R2N13 VSS 2f
-CWr2n14 R2N14 VSS 2f
-CWr2n15 R2N15 VSS 2f
-CWr2n16 R2N16 VSS 2f
-CWr2n17 R2N17 VSS 2f
-CWr2n18 R2N18 VSS 2f
-CWr2n19 R2N19 VSS 2f
-CWr2n20 R2N20 VSS 2f
-CWr2n21 R2N21 VSS 2f
-CWr2n22 R2N22 VSS 2f
-CWr2n23 R2N23 VSS 2f
-CWr2n24 R2N24 VSS 2f
-CWr2n25 R2N25 VSS 2f
-CWr2n26 R2N26 VSS 2f
-CWr2n27 R2N27 VSS 2f
-CWr2n28 R2N28 VSS 2f
-CWr2n29 R2N29 VSS 2f
-CWr2n30 R2N30 VSS 2f
-CWr2n31 R2N31 VSS 2f
-CWr2n32 R2N32 VSS 2f
-CWr2n33 R2N33 VSS 2f
-CWr2n34 R2N34 VSS 2f
-CWr2n35 R2N35 VSS 2f
-CWr1n1 R1N1 VSS 2f
-CWr1n2 R1N2 VSS 2f
-CWr1n3 R1N3 VSS 2f
+CWt1 T1 VSS 2f
+CWt2 T2 VSS 2f
+CWt3 T3 VSS 2f
+CWt4 T4 VSS 2f
+CWt5 T5 VSS 2f
+CWt6 T6 VSS 2f
+CWt7 T7 VSS 2f
+CWt8 T8 VSS 2f
+CWt9 T9 VSS 2f
+CWt10 T10 VSS 2f
+CWt11 T11 VSS 2f
+CWt12 T12 VSS 2f
+CWt13 T13 VSS 2f
+CWt14 T14 VSS 2f
+CWt15 T15 VSS 2f
+CWt16 T16 VSS 2f
+CWt17 T17 VSS 2f
+CWt18 T18 VSS 2f
+CWt19 T19 VSS 2f
+CWt20 T20 VSS 2f
+CWt21 T21 VSS 2f
+CWt22 T22 VSS 2f
+CWt23 T23 VSS 2f
+CWt24 T24 VSS 2f
+CWt25 T25 VSS 2f
+CWt26 T26 VSS 2f
+CWt27 T27 VSS 2f
+CWt28 T28 VSS 2f
+CWt29 T29 VSS 2f
+CWt30 T30 VSS 2f
+CWt31 T31 VSS 2f
+CWt32 T32 VSS 2f
+CWt33 T33 VSS 2f
+CWt34 T34 VSS 2f
+CWt35 T35 VSS 2f
+CWt36 T36 VSS 2f
+CWt37 T37 VSS 2f
+CWt38 T38 VSS 2f
+CWt39 T39 VSS 2f
+CWen EN10 VSS 2f
 .ends preamp_feedback

@@ -1,6 +1,6 @@
 * preamplifier OTA
 
-.subckt preamp_ota INP INN OUT IB VDD VSS
+.subckt preamp_ota INP INN OUT IB PD VDD VSS
 
 * bias diode
 * Strong inversion (gm/ID 6.5 at 1 uA) so that its copies in the tail and load match.
@@ -15,16 +15,19 @@ XMtail5 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4
 XMtail6 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, fingers ABBA BAAB
-* 50 um2 a finger sets the flicker noise (gm/ID 13.4 at 3 uA a side). L = 4 um keeps Vsg high
-* enough that the pair stays saturated over the mirror at fs and 85 C.
-XMinp1 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMinn1 D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMinn2 D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMinp2 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMinn3 D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMinp3 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMinp4 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMinn4 D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* 50 um2 a finger sets the flicker noise (gm/ID 13.4 at 3 uA a side). The N-well sits on VDD, not
+* on TAIL, so that body effect lifts Vsg by about 0.15 V: at a gain of 2 with the pad at 0.3 V,
+* fs and 85 C, the pair keeps 0.24 V of Vsd over the second stage's Vgs where it had 0.10 V. A
+* longer pair of the same area would do the same at L = 16 um but raised the noise at ff and
+* 85 C from 6.98 to 11.2 uVrms (design notes).
+XMinp1 D2 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMinn1 D1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMinn2 D1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMinp2 D2 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMinn3 D1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMinp3 D2 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMinp4 D2 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMinn4 D1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
 * mirror load
 * lvt for headroom at fs and 85 C. The mirror is the largest flicker source of the preamplifier,
@@ -51,10 +54,21 @@ XMload8 OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.
 XMload9 OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMload10 OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* power-down
+* PD high pulls the bias gate to VDD, which turns off the tail and the second-stage load, and
+* pulls the second stage's gate to VSS, so that OUT is left to the feedback string.
+XMpd_inv_p PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMpd_inv_n PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpd_bias IB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpd_stage D2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Miller compensation
-* About 1.8 pF, with a nulling resistor near 1/gm of the second stage.
-XCmiller D2 MILLER sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRnull MILLER OUT VSS sky130_fd_pr__res_high_po w=1 l=15
+* About 7.2 pF, four times the capacitance that a gain of 10 alone needs, because the feedback
+* factor at a gain of 2 is five times larger. The nulling resistor, about 25 kohm, is some four
+* times 1/gm of the second stage, which puts a left-half-plane zero near 1 MHz and adds about
+* 20 degrees at the gain of 2's crossover.
+XCmiller D2 MILLER sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XRnull MILLER OUT VSS sky130_fd_pr__res_high_po w=1 l=75
 
 * wire loads
 CWtail TAIL VSS 10f
@@ -62,4 +76,5 @@ CWd1 D1 VSS 5f
 CWd2 D2 VSS 5f
 CWib IB VSS 5f
 CWmiller MILLER VSS 2f
+CWpdb PDB VSS 2f
 .ends preamp_ota

@@ -5,12 +5,12 @@ r1 PAD IN 500
 .subckt guard_ota INP INN OUT IB VDD VSS
 r1 INP OUT 1k
 .ends guard_ota
-.subckt preamp_ota INP INN OUT IB VDD VSS
+.subckt preamp_ota INP INN OUT IB PD VDD VSS
 r1 INP OUT 1k
 .ends preamp_ota
-.subckt preamp_feedback OUT FB VREF VSS
+.subckt preamp_feedback OUT FB VREF G0 G1 VDD VSS
 r1 OUT FB 1k
 .ends preamp_feedback
-.subckt bias IB_GUARD IB_PRE VDD VSS
+.subckt bias IB_GUARD IB_PRE PD VDD VSS
 r1 VDD IB_GUARD 1meg
 .ends bias
