@@ -1,7 +1,11 @@
 phalanxpad dc sweep over the input range
 .include channel.inc
 
-.dc vel 0.3 0.7 5m
+* sweep past both ends of the input range
+* The linear range at a gain of 2 reaches beyond 0.3 and 0.7 V, and an edge that the gain never
+* leaves reads as the sweep's end, so the sweep runs 20 mV further each way. The leakage and
+* tracking are read over 0.3 to 0.7 V alone.
+.dc vel 0.28 0.72 5m
 
 .control
 set wr_singlescale

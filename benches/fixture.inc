@@ -24,14 +24,17 @@ cgpad gpad vss 20p
 cout out vss 10p
 
 * gain select and power-down, low unless a run sets them
-* Core-side CMOS inputs, each driven through 1 kohm. Gain code 0 is G1 G0 = 00 (gain 10), 1 is 01
-* (gain 5) and 2 is 10 (gain 2).
+* Core-side CMOS inputs, each driven through 1 kohm with 1 ns edges. Gain code 0 is G1 G0 = 00
+* (gain 10), 1 is 01 (gain 5) and 2 is 10 (gain 2). In a transient each input may step once, at
+* switch_at, to its level after; a dc run reads the level before.
 .param gain_code=0 power_down=0
-vg0 g0_source vss dc {gain_code == 1 ? vdd : 0}
+.param g0_before={gain_code == 1 ? 1 : 0} g1_before={gain_code >= 2 ? 1 : 0} pd_before={power_down}
+.param g0_after={g0_before} g1_after={g1_before} pd_after={pd_before} switch_at=1
+vg0 g0_source vss pwl(0 {g0_before * vdd} {switch_at} {g0_before * vdd} {switch_at + 1n} {g0_after * vdd})
 rg0 g0_source g0 1k
-vg1 g1_source vss dc {gain_code >= 2 ? vdd : 0}
+vg1 g1_source vss pwl(0 {g1_before * vdd} {switch_at} {g1_before * vdd} {switch_at + 1n} {g1_after * vdd})
 rg1 g1_source g1 1k
-vpd pd_source vss dc {power_down ? vdd : 0}
+vpd pd_source vss pwl(0 {pd_before * vdd} {switch_at} {pd_before * vdd} {switch_at + 1n} {pd_after * vdd})
 rpd pd_source pd 1k
 
 xchip pad gpad vref out g0 g1 pd vdd vss phalanxpad

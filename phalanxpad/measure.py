@@ -13,6 +13,8 @@ BAND_V = 1e-3
 RANGE_V = (0.3, 0.7)
 GAIN_WINDOW_V = (0.47, 0.53)
 OFFSET_AT_V = 0.5
+# the benches' reference, 0.5 V through 100 ohm, which carries no current with the pad at 0.5 V
+REFERENCE_V = 0.5
 EDGE_TOLERANCE_V = 1e-6
 LINEAR_AT_V = 0.5
 LINEAR_TOLERANCE = 0.1
@@ -142,12 +144,22 @@ def dc_figures(table):
     guard, out = table["v(xchip.guard)"], table["v(out)"]
     leak_max, leak_mean = leakage(source, current)
     low, high = GAIN_WINDOW_V
+    gain = (_at(source, out, high) - _at(source, out, low)) / (_at(source, pad, high) - _at(source, pad, low))
     figures = {
         "leak_max_fa": leak_max,
         "leak_mean_fa": leak_mean,
         **tracking(source, guard - pad),
-        "gain": (_at(source, out, high) - _at(source, out, low)) / (_at(source, pad, high) - _at(source, pad, low)),
+        "gain": gain,
     }
+
+    # leave the offset and the linear range out of a preamplifier with no gain
+    # An unbiased or inverted preamplifier still has its gain printed, so that the gain rows
+    # read it and fail, rather than the post stopping with no figure at all.
+    if not gain > 0:
+        print(f"no preamplifier offset or linear range: the gain is {gain:.3g}", file=sys.stderr)
+        return figures
+    at_reference = _at(source, out, OFFSET_AT_V) - REFERENCE_V
+    figures["preamp_offset_mv"] = (at_reference / gain - (_at(source, pad, OFFSET_AT_V) - REFERENCE_V)) * 1e3
 
     # leave the linear range out of a pad that never reaches 0.5 V
     # A pad pulled off the electrode still has its leakage measured; the rows that read the
@@ -157,6 +169,16 @@ def dc_figures(table):
               file=sys.stderr)
         return figures
     figures["linear_low_v"], figures["linear_high_v"] = linear_range(pad, out)
+    return figures
+
+
+def power_down_figures(table):
+    """Leakage, tracking and OUT's level about the reference with the preamplifier powered down."""
+    source, pad, current = table["v-sweep"], table["v(pad)"], table["i(vleak)"]
+    leak_max, leak_mean = leakage(source, current)
+    figures = {"leak_max_fa": leak_max, "leak_mean_fa": leak_mean,
+               **tracking(source, table["v(xchip.guard)"] - pad)}
+    figures["pd_out_mv"] = (_at(source, table["v(out)"], OFFSET_AT_V) - REFERENCE_V) * 1e3
     return figures
 
 
@@ -437,6 +459,7 @@ def array_startup_figures(table, vdd):
 BENCHES = {
     "leak": (["v-sweep", "i(vleak)"], leak_figures),
     "dc": (["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)", "v(out)"], dc_figures),
+    "dc_pd": (["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)", "v(out)"], power_down_figures),
     "compare": (["v-sweep", "i(vleak_plain)", "i(vleak)"], compare_figures),
     "follower": (["v-sweep", "v(pad)", "v(guard)"], follower_figures),
     "startup": (["time", "v(vdd)", "v(pad)", "v(xchip.guard)", "i(vsupply)", "v(el)"], startup_figures),

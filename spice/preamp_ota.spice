@@ -56,11 +56,16 @@ XMload10 OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4
 
 * power-down
 * PD high pulls the bias gate to VDD, which turns off the tail and the second-stage load, and
-* pulls the second stage's gate to VSS, so that OUT is left to the feedback string.
+* pulls the second stage's gate to VSS, so that OUT is left to the feedback string. TAIL and D1
+* are pulled to VSS as well, so that no node of the OTA is held by leakage alone. Left to
+* leakage they made the powered-down operating point a gmin-stepping solution from which the
+* wake transient stopped at tens of nanoseconds (design notes).
 XMpd_inv_p PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMpd_inv_n PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpd_bias IB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpd_stage D2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpd_mirror D1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpd_tail TAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Miller compensation
 * About 7.2 pF, four times the capacitance that a gain of 10 alone needs, because the feedback

@@ -228,6 +228,19 @@ def test_linear_range_is_read_against_the_pad():
     assert (figures["linear_low_v"], figures["linear_high_v"]) == pytest.approx((0.28, 0.68), abs=1e-9)
 
 
+@pytest.mark.parametrize("damage", ["flat", "inverted"])
+def test_a_preamplifier_without_gain_prints_its_gain_and_no_range(damage):
+    # an unbiased or inverted preamplifier must still be caught by the gain rows
+    table = measure.read_table(CASES / "dc_linear.txt", DC_COLUMNS)
+    if damage == "flat":
+        table["v(out)"] = np.full_like(table["v(pad)"], 0.5)
+    else:
+        table["v(out)"] = 1.0 - table["v(out)"]
+    figures = measure.dc_figures(table)
+    assert figures["gain"] <= 0
+    assert "linear_low_v" not in figures and "preamp_offset_mv" not in figures
+
+
 @pytest.mark.parametrize("damage, match", [("flat", "not positive"), ("inverted", "not positive"),
                                            ("repeated", "repeats")])
 def test_linear_range_of_a_broken_sweep_fails(damage, match):
@@ -242,7 +255,7 @@ def test_linear_range_of_a_broken_sweep_fails(damage, match):
     else:
         table["v(pad)"] = pad + 0.25
     with pytest.raises(measure.ExtractionError, match=match):
-        measure.dc_figures(table)
+        measure.linear_range(table["v(pad)"], table["v(out)"])
 
 
 def test_linear_range_is_printed(capsys):
@@ -574,3 +587,50 @@ def test_a_moving_electrode_source_fails():
     table["v(el)"] = 0.5 + 1e-3 * table["time"] / table["time"][-1]
     with pytest.raises(measure.ExtractionError, match="electrode's source moves"):
         measure.startup_figures(table, 1.8)
+
+
+def _channel_table(offset_v, gain=10.0):
+    source = np.linspace(0.3, 0.7, 81)
+    pad = source + 1e-6
+    out = 0.5 + gain * (pad - 0.5 + offset_v)
+    return {"v-sweep": source, "v(pad)": pad, "i(vleak)": np.full_like(source, 1e-15),
+            "v(xchip.guard)": pad + 1e-3, "v(out)": out}
+
+
+@pytest.mark.parametrize("offset_mv", [2.0, -3.5])
+def test_preamp_offset_is_referred_to_the_input_with_its_sign(offset_mv):
+    figures = measure.dc_figures(_channel_table(offset_mv * 1e-3))
+    assert figures["gain"] == pytest.approx(10.0, rel=1e-9)
+    assert figures["preamp_offset_mv"] == pytest.approx(offset_mv, abs=1e-6)
+
+
+def test_preamp_offset_is_divided_by_the_gain_of_the_selected_tap():
+    # the same 1 mV at the input reads 1 mV at a gain of 2, not 5 mV
+    figures = measure.dc_figures(_channel_table(1e-3, gain=2.0))
+    assert figures["gain"] == pytest.approx(2.0, rel=1e-9)
+    assert figures["preamp_offset_mv"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_a_dead_preamplifier_keeps_the_leakage_and_loses_its_offset():
+    table = _channel_table(0.0)
+    table["v(out)"] = np.full_like(table["v-sweep"], 0.5)
+    figures = measure.dc_figures(table)
+    assert "leak_max_fa" in figures and "preamp_offset_mv" not in figures
+
+
+@pytest.mark.parametrize("level_mv", [3.0, -0.4])
+def test_power_down_reads_out_about_the_reference(level_mv):
+    table = _channel_table(0.0)
+    table["v(out)"] = np.full_like(table["v-sweep"], 0.5 + level_mv * 1e-3)
+    figures = measure.power_down_figures(table)
+    assert figures["pd_out_mv"] == pytest.approx(level_mv, abs=1e-9)
+    assert figures["leak_max_fa"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["track_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_power_down_without_its_output_column_fails(tmp_path):
+    table = _channel_table(0.0)
+    path = tmp_path / "dc.txt"
+    names = ["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)"]
+    np.savetxt(path, np.column_stack([table[name] for name in names]), header=" ".join(names), comments="")
+    assert measure.main(["dc_pd", str(path)]) == 1
