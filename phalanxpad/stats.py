@@ -26,6 +26,7 @@ FIGURES = {
     "track_low_mv": (0.0, "mV"),
     "track_high_mv": (0.0, "mV"),
     "gain": (GAIN_TARGET, "V/V"),
+    "preamp_offset_mv": (0.0, "mV"),
     "linear_low_v": (measure.RANGE_V[0], "V"),
     "linear_high_v": (measure.RANGE_V[1], "V"),
 }
