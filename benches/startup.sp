@@ -15,10 +15,16 @@ rref ref_source vref 100
 xelectrode el pad electrode
 cgpad gpad 0 20p
 cout out 0 10p
-* gain select and power-down held low through their 1 kohm
+* gain select low through its 1 kohm, and PD low unless pd_release is set
+* With pd_release set, PD rises with the supply and falls at that time, so that the channel
+* powers up with its preamplifier powered down and wakes afterwards.
 rg0 g0 0 1k
 rg1 g1 0 1k
-rpd pd 0 1k
+.param pd_release=0
+.param pd_level={pd_release > 0 ? vdd : 0} pd_fall={pd_release > 0 ? pd_release : ramp + 1}
+vpd pd_source 0 pwl(0 0 {ramp} {pd_level} {pd_fall} {pd_level} {pd_fall + 1n} 0)
+rpd pd_source pd 1k
+.csparam pd_release={pd_release}
 
 xchip pad gpad vref out g0 g1 pd vdd 0 phalanxpad
 
@@ -49,4 +55,14 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata startup.txt v(vdd) v(pad) v(xchip.guard) i(vsupply) v(el) v(out) v(xchip.ib_guard) v(xchip.ib_pre)
+
+* wake after PD falls: the last time OUT leaves 10 mV of its final value
+if pd_release > 0
+  let out = v(out)
+  let final = out[length(out) - 1]
+  let error = abs(out - final)
+  meas tran settled_at when error=10m cross=last
+  let wake_ms = (settled_at - pd_release) * 1e3
+  print wake_ms
+end
 .endc
