@@ -23,4 +23,17 @@ print crosstalk2_db
 print crosstalk3_db
 print crosstalk4_db
 print array_crosstalk_db
+
+* repeat with a reference of higher source resistance
+* The crosstalk is set by VREF's source resistance, so the datasheet tabulates it against that.
+foreach source 1k 10k
+  alter rref = $source
+  run
+  let crosstalk = vector(3)
+  let crosstalk[0] = db(v(out2, vss) / v(out1, vss))
+  let crosstalk[1] = db(v(out3, vss) / v(out1, vss))
+  let crosstalk[2] = db(v(out4, vss) / v(out1, vss))
+  let array_crosstalk_{$source}_db = vecmax(crosstalk)
+  print array_crosstalk_{$source}_db
+end
 .endc
