@@ -197,6 +197,20 @@ def noise_plot(noise_folder, output):
     _save(figure, pyplot, output)
 
 
+def guard_loop_runs(folder):
+    """Loop bench runs at gain code 0, by corner, since the guard loop does not see the preamplifier's gain."""
+    runs = []
+    for name, path in _corner_runs(folder, "loop.txt"):
+        found = re.fullmatch(r"(.+?)_gain_code_([-+0-9.eE]+)", name)
+        if found is None:
+            runs.append((name, path))
+        elif float(found.group(2)) == 0:
+            runs.append((found.group(1), path))
+    if not runs:
+        raise measure.ExtractionError(f"{folder}: no loop run at gain code 0")
+    return sorted(runs, key=lambda run: (run[0] != "tt", run[0]))
+
+
 def loop_plot(loop_folder, output):
     """Guard loop gain and phase against frequency, by corner, and with the guard pad open at each."""
     import matplotlib
@@ -206,7 +220,7 @@ def loop_plot(loop_folder, output):
 
     figure, (gain_axes, phase_axes) = pyplot.subplots(2, 1, sharex=True, figsize=(5.5, 3.8), dpi=110)
     # mark each corner, because the corners lie almost on one another
-    for index, (corner, path) in enumerate(_corner_runs(loop_folder, "loop.txt")):
+    for index, (corner, path) in enumerate(guard_loop_runs(loop_folder)):
         table = measure.read_table(path, ["frequency", "mag_guard", "phase_guard", "mag_open", "phase_open"])
         marker = {"marker": MARKERS[index % len(MARKERS)], "markevery": 0.1, "markersize": 3}
         line, = gain_axes.semilogx(table["frequency"], table["mag_guard"], label=f"{corner}, 20 pF", **marker)
@@ -218,7 +232,7 @@ def loop_plot(loop_folder, output):
     gain_axes.axhline(0, color="grey", linewidth=0.8)
     phase_axes.axhline(-120, color="grey", linestyle=":", linewidth=1)
     phase_axes.annotate("60 deg margin", (1, -120), xytext=(2, 2), textcoords="offset points", fontsize=7)
-    gain_axes.set_title("Guard loop gain and phase, loop broken at the OTA's inverting input", fontsize=8)
+    gain_axes.set_title("Guard loop gain and phase, double injection at the OTA's inverting input", fontsize=8)
     gain_axes.set_ylabel("loop gain (dB)")
     phase_axes.set_ylabel("phase (deg)")
     phase_axes.set_xlabel("frequency (Hz)")

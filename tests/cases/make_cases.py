@@ -100,6 +100,13 @@ def main():
     write("compare_known.txt", ["v-sweep", "v(pad)", "i(vleak_plain)", "i(vleak)"],
           [pad, pad, -1e-15 * (100 + 100 * (pad - 0.3)), 1e-15 * (2 + 4 * (pad - 0.5))])
 
+    # single-pole loop of 40 dB with its pole at 1 kHz, the same in every column pair
+    frequency = np.logspace(0, 7, 29)
+    loop = 100 / (1 + 1j * frequency / 1e3)
+    magnitude, phase = 20 * np.log10(np.abs(loop)), np.degrees(np.angle(loop))
+    write("loop_known.txt", ["frequency", "mag_guard", "phase_guard", "mag_open", "phase_open", "mag_preamp", "phase_preamp"],
+          [frequency, magnitude, phase, magnitude, phase, magnitude, phase])
+
 
 if __name__ == "__main__":
     main()

@@ -395,16 +395,17 @@ Every bench is a plain ngspice deck in benches/. The electrode is a source behin
 parallel with 1 nF, the guard pad carries 20 pF, VREF comes from 0.5 V through 100 ohm and
 OUT carries 10 pF. Leakage is the current of a 0 V source between the electrode and PAD.
 Every bench runs at gmin and abstol of 1e-18, because a gmin of 1e-15 S across the plain
-pad's reverse-biased junctions hides most of its leakage at 27 C. The dc, compare and noise
-benches place node 0 at the electrode's source and the chip's ground below it, so that the
-pad solves near 0 V, where rounding in the kit's emitter resistances is smallest (the failure
-it avoids is in doc/design_notes.rst).
+pad's reverse-biased junctions hides most of its leakage at 27 C. The dc, compare, noise,
+loop and response benches place node 0 at the electrode's source and the chip's ground below
+it, so that the pad solves near 0 V, where rounding in the kit's emitter resistances is
+smallest (the failure it avoids is in doc/design_notes.rst).
 
 | Bench | Configuration | Analysis | Figures |
 |---|---|---|---|
 | dc | phalanxpad | electrode swept from 0.3 to 0.7 V in 5 mV steps | leak_max_fa, leak_mean_fa, offset_mv, track_mv, track_low_mv, track_high_mv, gain, linear_low_v, linear_high_v |
 | noise | phalanxpad | .noise at 0.5 V, 0.5 to 100 Hz | vn_uvrms |
-| loop | phalanxpad | .ac with each loop broken at its OTA's inverting input, one loop a run | pm_guard_deg, pm_guard_open_deg (guard pad left open), pm_preamp_deg |
+| loop | phalanxpad | .ac with each loop broken at its OTA's inverting input, read by Tian's double injection (a voltage and a current injection at the break, each its own run, one loop at a time), at the gain code set by gain_code | pm_guard_deg, pm_guard_open_deg (guard pad left open), pm_preamp_deg, dc_gain_guard_db, dc_gain_preamp_db, ugf_guard_hz, ugf_open_hz, ugf_preamp_hz |
+| response | phalanxpad | .ac from the electrode to OUT, 10 Hz to 100 MHz, then the electrode and the supply source each driven alone at 50 Hz, at the gain code set by gain_code | gain_10hz, bw_khz (-3 dB against the 10 Hz gain), psrr_db (input-referred, 50 Hz) |
 | startup | phalanxpad | supply ramp from zero (1 ms unless ramp is set), bias core held off until the supply passes 90 %, electrode charged, 10 us step limit | ready_ms, bias_ready_ms, idd_ua, guard_settled, pad_droop_mv, pad_recovery_s, and the pad's fitted return (pad_final_v, pad_offset_mv, pad_offset_at_s, pad_tau_s, pad_fit_from_s) |
 | compare | phalanxpad | plain pad and phalanxpad on one sweep | plain_mean_fa, pad_mean_fa, ratio |
 | strings_noise | phalanxpad | .noise of the strings alone with the guard held at the pad (no row, so the sign-off does not run it) | strings_uvrms |
