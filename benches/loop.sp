@@ -26,11 +26,6 @@ CWfb FB VSS 10f
 * channel's operating point.
 .include fixture.inc
 
-* allow more Newton iterations at each gmin step
-* At ss_cold and gain code 2 the operating point failed gmin and source stepping with the default
-* 100 iterations and converged with 1000 (ngspice on the deck that signoff sim wrote, 2026-12-24).
-.option itl1=1000
-
 .ac dec 40 1 1g
 
 .control

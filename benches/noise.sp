@@ -7,6 +7,10 @@ phalanxpad input-referred noise
 .noise v(out,vss) vel dec 50 0.5 100 1
 
 .control
+* fail on an operating point that only ngspice's transient fallback finds
+* The fallback returns the state 10 us after start-up, far from the settled electrode and pad.
+optran 1 1 1 0 10u 0
+
 * drive the electrode source for .noise alone, so that no other bench sees an AC input
 alter @vel[acmag]=1
 run

@@ -1,12 +1,6 @@
 phalanxpad closed-loop response and supply rejection
 .include channel.inc
 
-* allow more Newton iterations at each gmin step
-* At ss_cold and gain code 2 the channel's operating point failed gmin and source stepping with
-* the default 100 iterations and converged with 1000 (ngspice on the deck that signoff sim wrote
-* for the loop bench, 2026-12-24).
-.option itl1=1000
-
 .ac dec 40 10 100meg
 
 .control
