@@ -62,7 +62,35 @@ SECTIONS = [
         Entry("gain", "Gain", "pad within 30 mV of the 0.5 V reference"),
         Entry("linear_low", "Linear input range, bottom", "pad voltage below 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V"),
         Entry("linear_high", "Linear input range, top", "pad voltage above 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V"),
-        Entry("pm_preamp", "Phase margin", "closed-loop gain of 10, 10 pF load"),
+        Entry("pm_preamp", "Phase margin", "closed-loop gain of 10, 10 pF load, Tian's double injection"),
+        Entry("preamp_offset_sigma", "Input offset, standard deviation", "at the 0.5 V reference, gain 10"),
+        Entry("bw_g10", "Closed-loop bandwidth", "-3 dB from the electrode to OUT, gain 10"),
+        Entry("psrr_50hz", "Supply rejection", "50 Hz, referred to the input, gain 10"),
+    ]),
+    ("Gain modes", [
+        Entry("gain_5", "Gain", "G1 G0 = 01, pad within 30 mV of the 0.5 V reference"),
+        Entry("gain_2", "Gain", "G1 G0 = 10, pad within 30 mV of the 0.5 V reference"),
+        Entry("linear_g2_low", "Linear input range, bottom", "G1 G0 = 10, pad voltage below 0.5 V where dOUT/dPAD leaves 10 % "
+              "of its value at 0.5 V"),
+        Entry("linear_g2_high", "Linear input range, top", "G1 G0 = 10, as above, above 0.5 V"),
+        Entry("pm_preamp_g5", "Phase margin", "G1 G0 = 01, 10 pF load, Tian's double injection"),
+        Entry("pm_preamp_g2", "Phase margin", "G1 G0 = 10, 10 pF load, Tian's double injection"),
+        Entry("bw_g5", "Closed-loop bandwidth", "-3 dB, G1 G0 = 01"),
+        Entry("bw_g2", "Closed-loop bandwidth", "-3 dB, G1 G0 = 10"),
+        Entry("noise_g5", "Input-referred noise", "0.5 to 100 Hz, G1 G0 = 01, .noise estimate"),
+        Entry("noise_g2", "Input-referred noise", "0.5 to 100 Hz, G1 G0 = 10, .noise estimate"),
+        Entry("gain_settle_g5", "Settling after a gain change", "G0 rising while running, OUT within 10 mV of its final value, "
+              "electrode at 0.52 V"),
+        Entry("gain_settle_g2", "Settling after a gain change", "G1 rising while running, as above"),
+    ]),
+    ("Power-down", [
+        Entry("idd_pd", "Supply current", "PD high, from a transient"),
+        Entry("leak_hot_pd", "Pad leakage", "PD high, worst over 0.3 to 0.7 V, 85 C with the process and supply of {corners}, "
+              + NO_TUNNELLING),
+        Entry("pd_out", "OUT - VREF", "PD high, electrode at 0.5 V"),
+        Entry("wake_ms", "Wake time", "PD falling until OUT stays within 10 mV of its final value, gain 10, electrode at 0.52 V"),
+        Entry("startup_pd", "Start-up time", "powered up with PD high, PD released 5 ms after the ramp, electrode at 0.52 V"),
+        Entry("wake_powerup", "Wake time", "in the same run, from PD falling"),
     ]),
     ("Supply and start-up", [
         Entry("idd", "Supply current", "whole channel, settled after start-up"),
@@ -81,11 +109,17 @@ SECTIONS = [
         Entry("array_gain", "Gain, lowest tile", "electrodes together, pad within 30 mV of the 0.5 V reference"),
         Entry("array_gain_high", "Gain, highest tile", "electrodes together, pad within 30 mV of the 0.5 V reference"),
         Entry("array_crosstalk_db", "Crosstalk", "10 Hz, worst of OUT2 to OUT4 over OUT1, electrode 1 driven alone"),
+        Entry("array_crosstalk_1k_db", "Crosstalk", "as above, VREF's source 1 kohm"),
+        Entry("array_crosstalk_10k_db", "Crosstalk", "as above, VREF's source 10 kohm"),
         Entry("array_shift_uv", "Input shift of a neighbour", "largest change of OUT/10 of tiles 2 to 4 at 0.5 V while electrode 1 "
               "sweeps 0.3 to 0.7 V"),
         Entry("array_noise", "Input-referred noise, tile 2", "0.5 to 100 Hz, all four tiles running, .noise estimate"),
         Entry("array_ready", "Start-up time, slowest tile", "as the channel's, electrodes charged to 0.3, 0.5, 0.7 and 0.5 V"),
         Entry("array_idd", "Supply current", "whole array, settled after start-up"),
+        Entry("array_pd_shift_uv", "Input shift of a neighbour when a tile wakes", "settled change of OUT/10 of tiles 2 to 4 when "
+              "PD1 falls, electrode 1 at 0.55 V, the others at 0.5 V"),
+        Entry("array_pd_glitch_uv", "Input glitch of a neighbour when a tile wakes", "largest excursion of OUT/10 of tiles 2 to 4 "
+              "in the same run"),
     ]),
 ]
 
@@ -112,7 +146,9 @@ diodes see only the buffer's tracking error and the pad leaks femtoamperes where
 double-diode pad leaks picoamperes when hot. The same buffer drives the guard pad GPAD, which
 you connect to the board's guard trace around the electrode's input. A two-stage
 preamplifier amplifies the protected input by 10 about the reference VREF, and a
-beta-multiplier biases both amplifiers. The channel is continuous-time and always on.
+beta-multiplier biases both amplifiers. The channel is continuous-time. Two static modes
+make it usable over the whole input range and let you switch off a channel you do not use:
+a gain select (G0, G1) and a power-down of the preamplifier (PD).
 
 ## Pins
 
@@ -121,14 +157,40 @@ beta-multiplier biases both amplifiers. The channel is continuous-time and alway
 | PAD | input | 0.3 to 0.7 V in operation, protected to VDD and VSS by the ESD strings | Electrode input | may be bonded |
 | GPAD | output | follows PAD, 20 pF load, drive as in the table below | Guard pad for the board's guard trace, 500 ohm from the guard buffer | may be bonded |
 | VREF | input | 0.5 V from a buffered reference | Reference of the preamplifier | must not be bonded |
-| OUT | output | 0.2 to 0.8 V with PAD within 30 mV of VREF, 10 pF load | Preamplifier output, 10 x (PAD - VREF) + VREF | must not be bonded |
+| OUT | output | 0.1 to 1.7 V, 10 pF load | Preamplifier output, G x (PAD - VREF) + VREF with G set by G0 and G1 | must not be bonded |
+| G0 | input | CMOS, VSS or VDD | Gain select, low bit | must not be bonded |
+| G1 | input | CMOS, VSS or VDD | Gain select, high bit | must not be bonded |
+| PD | input | CMOS, VSS or VDD | Power-down of the preamplifier, asserted high | must not be bonded |
 | VDD | supply | 1.62 to 1.98 V | Supply | may be bonded |
 | VSS | ground | 0 V | Ground and substrate | may be bonded |
 
 Only PAD, GPAD, VDD and VSS have ESD protection, so only they may reach a bond pad. VREF and
-OUT are core-side ports for the chip's own reference buffer and converter. VREF reaches the
+OUT are core-side ports for the chip's own reference buffer and converter, and G0, G1 and PD
+are core-side CMOS inputs from the chip's own logic at VDD levels. VREF reaches the
 preamplifier's gates through its feedback resistors alone, and OUT has only its drains'
 junctions, so a zap on either pin would reach thin oxide unclamped. Route both on chip.
+
+## Modes
+
+| G1 | G0 | Gain | Tap of the feedback string | Use |
+|---|---|---|---|---|
+| 0 | 0 | 10 | 4 of 40 units above VREF | the specification's channel, pad within about -40 and +110 mV of VREF |
+| 0 | 1 | 5 | 8 units | pad within about -90 and +220 mV of VREF |
+| 1 | 0 | 2 | 20 units | the whole 0.3 to 0.7 V |
+| 1 | 1 | 2 | 20 units | as 10 |
+
+The gain is forty units of the feedback string over the selected tap's units, whatever the
+sheet resistance. Each tap has its own lead capacitor across the string above it, so the
+compensation changes with the tap. You may change G0 and G1 while the channel runs, and OUT
+settles as in the table under Gain modes. Tie G0, G1 and PD low for the specification's
+channel. Every figure outside the Gain modes and Power-down tables is at gain 10 with PD low.
+
+PD high turns off the preamplifier and the bias block's branch that feeds it. The guard
+buffer, the bias core and the rail clamp keep running, because the guard supplies the
+strings' centres, so the pad's leakage and the guard's tracking hold while the channel is
+powered down. OUT is then undriven and settles towards VREF through the feedback string, a few
+tens of microseconds. At 85 C the output devices' leakage holds OUT up to about 71 mV above
+VREF (Power-down table). The preamplifier wakes within microseconds of PD falling.
 
 ## Array
 
@@ -146,6 +208,8 @@ parallel.
 | GPAD1 to GPAD4 | guard pads, one a tile, as GPAD | may be bonded |
 | VREF | shared 0.5 V reference | must not be bonded |
 | OUT1 to OUT4 | preamplifier outputs, as OUT | must not be bonded |
+| G0, G1 | gain select shared by the four tiles | must not be bonded |
+| PD1 to PD4 | power-down of each tile's preamplifier | must not be bonded |
 | VDD, VSS | shared supply and ground | may be bonded |
 
 ## Operating conditions
@@ -160,6 +224,7 @@ parallel.
 | GPAD load | 20 pF |
 | OUT load | 10 pF |
 | VREF source | 0.5 V through 100 ohm |
+| G0, G1, PD | driven through 1 kohm with 1 ns edges, low unless a table says otherwise |
 """
 
 NOT_MODELLED = """\

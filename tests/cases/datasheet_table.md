@@ -36,3 +36,28 @@
 | Input-referred noise of tile 2 with all four tiles running and every electrode at 0.5 V, 0.5 to 100 Hz, electrode and ESD network included (.noise estimate) (project row) | at most 8 | 7 | uVrms | ff_hot | 3.25 | 7 | met on the schematic |
 | Time after the supply passes 90 % until the slowest tile's guard stays within 1 mV of its final offset from its pad, electrodes charged to 0.3, 0.5, 0.7 and 0.5 V, 1 ms supply ramp (project row) | at most 5 | 0.0132 | ms | ss_cold | 0.005 | 0.0132 | met on the schematic |
 | Supply current, four-channel array, settled after start-up (project row) | at most 200 | 88.5 | uA | tt | 88.5 | 88.5 | met on the schematic |
+| Preamplifier input offset at the 0.5 V reference, standard deviation over 30 mismatch samples (project row) | no limit | 0.21 | mV | tt, sigma of 3 samples | 0.21 | 0.21 | measured on the schematic (stretch) |
+| Closed-loop -3 dB bandwidth from the electrode to OUT against its 10 Hz gain, gain 10, 10 pF load (project row) | no limit | 50 | kHz | ff_hot | 31 | 50 | measured on the schematic (stretch) |
+| Supply rejection at 50 Hz referred to the input, the gain from the electrode to OUT over the gain from the supply source to OUT, gain 10 (project row) | no limit | 72 | dB | fs_hot | 71 | 72 | measured on the schematic (stretch) |
+| Channel gain at gain code 01, pad within 30 mV of the 0.5 V reference (project row) | at least 4.9, at most 5.1 | 4.998 | V/V | tt gain_code=1 | 4.997 | 4.998 | met on the schematic |
+| Channel gain at gain code 10, pad within 30 mV of the 0.5 V reference (project row) | at least 1.96, at most 2.04 | 1.9998 | V/V | ss_cold gain_code=2 | 1.9995 | 1.9998 | met on the schematic |
+| Bottom of the linear input range at gain code 10, the pad voltage below 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V (project row) | at most 0.3 | 0.2856 | V | fs_hot gain_code=2 | 0.2798 | 0.2856 | met on the schematic |
+| Top of the linear input range at gain code 10, the pad voltage above 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V (project row) | at least 0.7 | 0.7194 | V | ff_hot gain_code=2 | 0.7194 | 0.72 | met on the schematic |
+| Preamplifier phase margin at a closed-loop gain of 5, 10 pF load, Tian's double injection (project row) | at least 60 | 97 | deg | ff_hot gain_code=1 | 97 | 105 | met on the schematic |
+| Preamplifier phase margin at a closed-loop gain of 2, 10 pF load, Tian's double injection (project row) | at least 60 | 80.5 | deg | ff_hot gain_code=2 | 80.5 | 87.5 | met on the schematic |
+| Closed-loop -3 dB bandwidth from the electrode to OUT against its 10 Hz gain, gain 5, 10 pF load (project row) | no limit | 76 | kHz | ff_hot gain_code=1 | 49 | 76 | measured on the schematic (stretch) |
+| Closed-loop -3 dB bandwidth from the electrode to OUT against its 10 Hz gain, gain 2, 10 pF load (project row) | no limit | 644 | kHz | ff_hot gain_code=2 | 371 | 644 | measured on the schematic (stretch) |
+| Channel input-referred noise at gain code 01, 0.5 to 100 Hz (.noise estimate) (project row) | no limit | 6.8 | uVrms | ff_hot gain_code=1 | 3.3 | 6.8 | measured on the schematic (stretch) |
+| Channel input-referred noise at gain code 10, 0.5 to 100 Hz (.noise estimate) (project row) | no limit | 6.9 | uVrms | ff_hot gain_code=2 | 3.4 | 6.9 | measured on the schematic (stretch) |
+| Time after G0 rises, gain 10 to 5 while running, until OUT stays within 10 mV of its final value, electrode at 0.52 V (project row) | no limit | 0.0077 | ms | ss_cold event=2 | 0.0047 | 0.0077 | measured on the schematic (stretch) |
+| Time after G1 rises, gain 10 to 2 while running, until OUT stays within 10 mV of its final value, electrode at 0.52 V (project row) | no limit | 0.004 | ms | ss_cold event=1 | 0.0025 | 0.004 | measured on the schematic (stretch) |
+| Supply current with PD high, averaged over 0.3 ms of a transient (project row) | at most 10 | 7.2 | uA | tt | 7.2 | 7.2 | met on the schematic |
+| Pad leakage with PD high, worst over 0.3 to 0.7 V, at 85 C (project row) | at most 2000 | 609 | fA | ff_hot temp=85 | 449 | 609 | met on the schematic |
+| OUT about the 0.5 V reference with PD high, electrode at 0.5 V (project row) | no limit | 71 | mV | fs_hot | 0 | 71 | measured on the schematic (stretch) |
+| Time after PD falls until OUT stays within 10 mV of its final value, gain 10, electrode at 0.52 V (project row) | at most 1 | 0.0099 | ms | ss_cold | 0.0057 | 0.0099 | met on the schematic |
+| Time after the supply passes 90 % until the guard stays within 1 mV of its final offset from the pad, PD high from power-up and released 5 ms after the 1 ms ramp, electrode at 0.52 V (project row) | at most 5 | 0.012 | ms | ss_cold pd_release=0.006 vpad=0.52 | 0.0053 | 0.012 | met on the schematic |
+| Time after PD falls until OUT stays within 10 mV of its final value, in a run that powered up with PD high, gain 10, electrode at 0.52 V (project row) | at most 1 | 0.008 | ms | ss_cold pd_release=0.006 vpad=0.52 | 0.0045 | 0.008 | met on the schematic |
+| Crosstalk at 10 Hz as array_crosstalk_db, VREF from a 1 kohm source (project row) | no limit | -52 | dB | ff_hot | -53.9 | -52 | measured on the schematic (stretch) |
+| Crosstalk at 10 Hz as array_crosstalk_db, VREF from a 10 kohm source (project row) | no limit | -32.7 | dB | ff_hot | -34.5 | -32.7 | measured on the schematic (stretch) |
+| Largest settled change of OUT2, OUT3 or OUT4 over 10 when tile 1 wakes from power-down, electrode 1 at 0.55 V, electrodes 2 to 4 at 0.5 V (project row) | no limit | 12.1 | uV | ff_hot | 9.3 | 12.1 | measured on the schematic (stretch) |
+| Largest peak excursion of OUT2, OUT3 or OUT4 from its starting level over 10 while tile 1 wakes from power-down, electrode 1 at 0.55 V, electrodes 2 to 4 at 0.5 V (project row) | no limit | 12.1 | uV | ff_hot | 9.3 | 12.1 | measured on the schematic (stretch) |
