@@ -667,3 +667,77 @@ the fitted time constant read 0.893 s at tt against the electrode's 1 s. The pos
 the level from the electrode's source, v(el), and the fit reads 1.003 s. At tt and 0.5 V the
 pad's recovery within 1 mV moved from 0.81 s to 1.02 s (`signoff sim
 signoff/phalanxpad.toml startup --corner tt --at vpad=0.3,0.5,0.7`, 2026-12-23).
+
+A longer preamplifier pair raised the noise
+-------------------------------------------
+
+At a gain of 2 with the pad at 0.3 V the preamplifier's input pair left saturation at fs and
+85 C: TAIL sat 0.10 V over the second stage's gate D2, and the gain fell 10 % at a pad of
+0.326 V. A longer pair of the same gate area raises VSG, and at L = 16 um (four fingers of
+W = 3.125 um a side) it left 0.48 V of VSD there. The noise row then read 11.2 uVrms at
+ff_hot, and 8.29 uVrms at L = 8 um, against 6.98 uVrms at L = 4 um, because the pair moves
+from weak into moderate inversion and its input-referred flicker and thermal noise rise with
+it. The pair was kept at W = 12.5, L = 4 um a finger and its N-well moved from TAIL to VDD, so
+that body effect raises its threshold by about 0.15 V. TAIL - D2 at fs_hot rose to 0.24 V,
+the linear range at a gain of 2 reaches 0.2856 V there, and the noise fell to 6.79 uVrms at
+ff_hot. One-off dc and .noise runs of each pair at the four corners and `signoff sim noise`,
+2026-12-24.
+
+Lead capacitors at the taps alone left the low gains unstable
+-------------------------------------------------------------
+
+Each tap's resistance and the pair's 1.7 pF of gate capacitance put a pole in the feedback
+path below the loop's crossover. With a lead capacitor across the string above each tap
+(0.29, 0.51 and 0.80 pF for gains 10, 5 and 2) and the OTA's 1.8 pF Miller capacitor, Tian's
+double injection gave 46 to 54 degrees at a gain of 10, 32 to 40 at 5 and 33 to 41 at 2. The
+extra capacitors raise the feedback factor at high frequency, and at a gain of 2 the loop
+crosses near the second stage's pole. The Miller capacitor was raised to 7.2 pF and the
+nulling resistor to about 25 kohm, four times 1/gm of the second stage, which places a zero
+near 1 MHz in the left half-plane. The margins are now 112.6, 97.1 and 80.5 degrees at worst
+(ff_hot). A larger lead capacitor at the tap of 2 (1.8 pF) lowered that margin, so 0.80 pF
+stays. One-off Tian decks of the OTA and string with an ideal input, 2026-12-24, and
+`signoff sim loop` at every code.
+
+Switched lead capacitors left nodes without a DC path
+-----------------------------------------------------
+
+The first feedback network put each lead capacitor in series with its own transmission gate
+to the OTA's inverting input. An off gate left the capacitor's lower plate with no DC path but
+leakage. The noise bench then read 4190 uVrms at tt, and the dc sweep jumped to a false
+solution with the pad near 2 V. Each lead capacitor is now wired across the string above its
+own tap, so it enters the loop through that tap's gate and no node floats. `signoff sim dc
+noise loop --corner tt`, 2026-12-24.
+
+A decoder node between two off devices
+--------------------------------------
+
+The decoder's two NOR gates each had a series pair of PMOS devices. At gain code 10 (G1 high,
+G0 low) both devices of the gain-5 gate were off, and the node between them was held only by
+leakage. At ss_cold and 0 C the dc sweep then failed gmin and source stepping at 85 of 89
+points and settled on a false solution with 622 mV of guard offset and a gain of zero. A
+1e12 ohm resistor on that node alone removed every failure, which located it. The two gates
+now share their G1 device, and below it one branch takes G0 and the other G0B, so the shared
+node always has a conducting path to an output. `signoff sim dc --corner ss_cold --at
+gain_code=2` and ngspice on its deck, 2026-12-24.
+
+Powered-down OTA nodes held by leakage
+--------------------------------------
+
+With PD high the first power-down pulled only the bias gate to VDD and the second stage's
+gate to VSS. TAIL and D1 were then held by subthreshold leakage alone. The operating point
+needed gmin stepping, and the wake transient stopped at tt and ss_cold at 30 to 90 ns with a
+time step too small on the PD source's branch. Any small change to the deck, even a 1e12 ohm
+resistor elsewhere, let it finish, so the failure was fragile rather than a setting to tune.
+TAIL and D1 are now pulled to VSS by PD as well. The trapezoidal rule still stopped once at
+ss_cold (75 ns), so the wake deck runs with gear integration, with which every corner
+finishes. `signoff sim wake`, 2026-12-24.
+
+A loop deck with one channel a loop at gain code 10
+---------------------------------------------------
+
+The first Tian loop deck placed one channel for each loop. At gain code 10 its operating
+point was found only by ngspice's transient fallback, which returned the channel 10 us after
+start-up, and the guard loop read -6 dB of DC gain. The deck now takes every loop on one
+channel in turn, and `optran 1 1 1 0 10u 0` turns the fallback off in the loop, response and
+noise decks, so that an operating point that fails stops the run. That run was made before
+the decoder above was changed. `signoff sim loop`, 2026-12-24.

@@ -1,14 +1,17 @@
 Design review
 =============
 
-The design of phalanxpad was read against the specification five times: before circuit
+The design of phalanxpad was read against the specification six times: before circuit
 work, by three readers who each hunted one kind of fault; before the core was drawn, by one
 reader of the drawing and model phase; after the first cut landed, by a reading of its
 netlists and waveforms with three short runs of its dc deck; after the channel landed, by a
 reading of its netlists and waveforms and a hand reading of the stress phase; and after the
 stress phase landed, by a reading of its netlists and raw files with decks of the reader's
-own and a hand reading of the array's plan with four one-resistor runs. The first two
-readings ran no simulation. The table keeps each case that held, the fix that was taken and
+own and a hand reading of the array's plan with four one-resistor runs; and after the array
+landed, by a reading of its netlists and waveforms with decks of the reader's own, a trial
+as a new user and integrator in a fresh clone, and a hand reading of the modes and the drawing
+plan with a one-deck check of the OTA and its string at every corner. The first two readings
+ran no simulation. The table keeps each case that held, the fix that was taken and
 the run or test that now covers it. No limit of the specification was eased.
 
 .. list-table::
@@ -292,3 +295,60 @@ the run or test that now covers it. No limit of the specification was eased.
        its finished run; `make mc`, `make crossings` and `make model` rerun; the lock's text
        copied.
      - `make crossings`; README
+   * - The array's crosstalk and noise rows hold only for the benches' 100 ohm VREF source:
+       -52 dB at 1 kohm and -21 dB behind a follower, and VREF's noise reaches each input at
+       0.90 V/V, while the datasheet gave only the benches' source as a condition.
+     - serious
+     - array_ac also prints the crosstalk with VREF's source at 1 kohm and 10 kohm. The
+       datasheet's integrator section (VREF's requirement and noise budget) is not written yet.
+     - rows array_crosstalk_1k_db and array_crosstalk_10k_db at every corner
+   * - The preamplifier's margin was taken by one voltage injection at a feedback node of
+       hundreds of kohm, which overstated it by about 20 degrees (95.0 against 116.0 at
+       ss_cold).
+     - moderate
+     - benches/loop.sp takes every loop by Tian's double injection at the same break, and
+       every margin row reads it.
+     - rows pm_guard, pm_preamp, pm_preamp_g5 and pm_preamp_g2 at every corner
+   * - At a gain of 2 with the pad at 0.3 V the preamplifier's input pair leaves saturation at
+       fs_hot, and the slope falls 10 % at 0.326 V.
+     - serious
+     - The pair's N-well moved from TAIL to VDD, which raises its VSG by about 0.15 V at the
+       same gate area and noise; a longer pair of equal area was tried and raised the noise
+       to 11.2 uVrms (design notes). The linear range at a gain of 2 now reaches 0.2856 V at
+       fs_hot.
+     - rows linear_g2_low and linear_g2_high at every corner; row noise
+   * - A gain of 1 has about 15 degrees of margin, and gains of 5 and 2 on the bare taps are
+       unstable.
+     - serious
+     - No gain of 1 is offered (codes 10 and 11 give 2). Each tap has its own lead capacitor
+       across the string above it, the Miller capacitor is 7.2 pF and the nulling resistor
+       about 25 kohm. Worst margins 112.6, 97.1 and 80.5 degrees at gains 10, 5 and 2.
+     - rows pm_preamp, pm_preamp_g5 and pm_preamp_g2 at every corner
+   * - The plan's power-down fault (a switch left out of one branch) moves idd_pd by at most
+       1 uA, within its limit.
+     - moderate
+     - The fault drives the power-down pull-up of the preamplifier's bias gate with the wrong
+       phase of PD, so that the preamplifier is unbiased in normal operation.
+     - fault pd_pullup_inverted, caught by gain_typ (4.07 at tt)
+   * - Lesser cases: minimum-length tap switches leak several millivolts through a tap of
+       hundreds of kohm when hot; plain_pad takes no layout key; the bias resistor's length
+       and the feedback network's area were understated.
+     - minor
+     - The tap switches are L = 1 um transmission gates. The rest belongs to the drawing of
+       the remaining leaves.
+     - rows gain_5 and gain_2 at every corner
+   * - A new user and integrator cannot find the pins, the instantiation or VREF's
+       requirement, three figures differ between the README and the datasheet, and a
+       mistyped CORNER or SAMPLES empties earlier results.
+     - serious
+     - Open. The datasheet now has the control pins and a modes section; the README as a
+       user guide, the datasheet's VREF and physical sections and the Makefile's checks are
+       not done yet.
+     - not covered yet
+   * - A kind-analog row of the gain on both preamplifier leaves together would pass an OTA
+       drawn with its Miller capacitor open.
+     - moderate
+     - The locked limits of preamp_feedback (feedback_dc.gain) and preamp_ota
+       (ota_loop.pm_deg) are copied, and their rows wait in signoff/pending until the two
+       leaves are drawn.
+     - not covered yet; signoff/pending rows feedback_gain and ota_pm
