@@ -5,13 +5,15 @@ SKY130. The electrode lands on a pad protected by two-diode ESD strings. A unity
 buffer follows the protected input and drives the centre of every string, so the pad-side
 diodes see only the buffer's tracking error and the pad leaks femtoamperes where a plain
 double-diode pad leaks picoamperes when hot. The same buffer drives an off-chip guard pad
-for the board's guard trace. A two-stage preamplifier with a gain of 10 amplifies the
-protected input about a 0.5 V reference, and a beta-multiplier bias feeds both amplifiers.
-Because that reference is fixed, the preamplifier is linear only for a pad between 0.458 and
-0.625 V at tt (gain within 10 % of its value at 0.5 V, in the sign-off run named under
-Results), and its output rails
-across the rest of the 0.3 to 0.7 V input range. The guard buffer and the pad's leakage hold
-over the whole range. The channel is continuous-time and always on. It has no logic, so the project has no logic
+for the board's guard trace. A two-stage preamplifier amplifies the protected input about a
+0.5 V reference, and a beta-multiplier bias feeds both amplifiers. Two core-side CMOS inputs,
+G0 and G1, select a gain of 10 (00, the specification's channel), 5 (01) or 2 (10 and 11),
+and PD powers the preamplifier down while the guard keeps running. At a gain of 10 the
+preamplifier is linear only for a pad within about -40 and +110 mV of the reference, while at
+a gain of 2 it is linear over the whole 0.3 to 0.7 V input range (see Modes). The guard
+buffer and the pad's leakage hold over the whole range in every mode. The channel is
+continuous-time. Its only logic is the gain decoder of six static CMOS gates inside the
+feedback network, simulated as transistors in every bench, so the project has no logic
 bench, reset test or OpenROAD flow. phalanxpad_array places four channels side by side on a
 shared supply and a shared 0.5 V reference (see The array).
 
@@ -372,14 +374,14 @@ current changes sign near 0.45 V, so its magnitude dips there.
 | Deep-N-well junctions (level above) | spice/esd_wells.spice | CPL CSL VSS | schematic, sized from the drawing |
 | Guard OTA (drawn leaf) | spice/guard_ota.spice | INP INN OUT IB VDD VSS | extracted layout |
 | Guard buffer (level above) | spice/guard_buffer.spice | IN GUARD IB VDD VSS | joins OUT to INN |
-| Preamplifier OTA | spice/preamp_ota.spice | INP INN OUT IB VDD VSS | schematic |
-| Preamplifier feedback | spice/preamp_feedback.spice | OUT FB VREF VSS | schematic |
-| Preamplifier (level above) | spice/preamp.spice | IN VREF OUT IB VDD VSS | joins the OTA and its feedback |
-| Bias | spice/bias.spice | IB_GUARD IB_PRE VDD VSS | schematic |
+| Preamplifier OTA | spice/preamp_ota.spice | INP INN OUT IB PD VDD VSS | schematic |
+| Preamplifier feedback, with the tap switches and the gain decoder | spice/preamp_feedback.spice | OUT FB VREF G0 G1 VDD VSS | schematic |
+| Preamplifier (level above) | spice/preamp.spice | IN VREF OUT IB G0 G1 PD VDD VSS | joins the OTA and its feedback |
+| Bias | spice/bias.spice | IB_GUARD IB_PRE PD VDD VSS | schematic |
 | Rail clamp | spice/rail_clamp.spice | VDD VSS | schematic |
 | Plain pad (reference) | spice/plain_pad.spice | PAD IN VDD VSS | schematic |
-| Channel | spice/phalanxpad.spice | PAD GPAD VREF OUT VDD VSS | a level above, never a cell |
-| Array of four channels | spice/phalanxpad_array.spice | PAD1-4 GPAD1-4 VREF OUT1-4 VDD VSS | top level, never a cell |
+| Channel | spice/phalanxpad.spice | PAD GPAD VREF OUT G0 G1 PD VDD VSS | a level above, never a cell |
+| Array of four channels | spice/phalanxpad_array.spice | PAD1-4 GPAD1-4 VREF OUT1-4 G0 G1 PD1-4 VDD VSS | top level, never a cell |
 
 The sign-off lists only the leaves as cells, because a listed parent hides its children's
 layout. The benches include the leaves through benches/blocks.inc, the levels above through
@@ -402,11 +404,14 @@ smallest (the failure it avoids is in doc/design_notes.rst).
 
 | Bench | Configuration | Analysis | Figures |
 |---|---|---|---|
-| dc | phalanxpad | electrode swept from 0.3 to 0.7 V in 5 mV steps | leak_max_fa, leak_mean_fa, offset_mv, track_mv, track_low_mv, track_high_mv, gain, linear_low_v, linear_high_v |
+| dc | phalanxpad | electrode swept from 0.28 to 0.72 V in 5 mV steps at the gain code set by gain_code, leakage and tracking read over 0.3 to 0.7 V | leak_max_fa, leak_mean_fa, offset_mv, track_mv, track_low_mv, track_high_mv, gain, preamp_offset_mv, linear_low_v, linear_high_v |
+| dc_pd | phalanxpad | as dc from 0.3 to 0.7 V with PD high | leak_max_fa, leak_mean_fa, offset_mv, track_mv, track_low_mv, track_high_mv, pd_out_mv |
+| wake | phalanxpad | transient from the operating point, electrode at 0.52 V: PD falls (event 0), G1 rises (event 1) or G0 rises (event 2) at 0.5 ms | settle_ms, idd_before_ua, out_before_mv |
+| response | phalanxpad | .ac of the closed loop from the electrode and from the supply, at the gain code set by gain_code | gain_10hz, bw_khz, psrr_db |
 | noise | phalanxpad | .noise at 0.5 V, 0.5 to 100 Hz | vn_uvrms |
 | loop | phalanxpad | .ac with each loop broken at its OTA's inverting input, read by Tian's double injection (a voltage and a current injection at the break, each its own run, one loop at a time), at the gain code set by gain_code | pm_guard_deg, pm_guard_open_deg (guard pad left open), pm_preamp_deg, dc_gain_guard_db, dc_gain_preamp_db, ugf_guard_hz, ugf_open_hz, ugf_preamp_hz |
 | response | phalanxpad | .ac from the electrode to OUT, 10 Hz to 100 MHz, then the electrode and the supply source each driven alone at 50 Hz, at the gain code set by gain_code | gain_10hz, bw_khz (-3 dB against the 10 Hz gain), psrr_db (input-referred, 50 Hz) |
-| startup | phalanxpad | supply ramp from zero (1 ms unless ramp is set), bias core held off until the supply passes 90 %, electrode charged, 10 us step limit | ready_ms, bias_ready_ms, idd_ua, guard_settled, pad_droop_mv, pad_recovery_s, and the pad's fitted return (pad_final_v, pad_offset_mv, pad_offset_at_s, pad_tau_s, pad_fit_from_s) |
+| startup | phalanxpad | supply ramp from zero (1 ms unless ramp is set), bias core held off until the supply passes 90 %, electrode charged, 10 us step limit; with pd_release set, PD rises with the supply and falls at that time, and wake_ms is printed | ready_ms, bias_ready_ms, idd_ua, guard_settled, pad_droop_mv, pad_recovery_s, and the pad's fitted return (pad_final_v, pad_offset_mv, pad_offset_at_s, pad_tau_s, pad_fit_from_s) |
 | compare | phalanxpad | plain pad and phalanxpad on one sweep | plain_mean_fa, pad_mean_fa, ratio |
 | strings_noise | phalanxpad | .noise of the strings alone with the guard held at the pad (no row, so the sign-off does not run it) | strings_uvrms |
 | input | phalanxpad | .ac at 10 Hz with the guard following and then held, and a load at GPAD ramped over 2 ms each way | cpad_ff, cpad_held_ff, gpad_source_ua, gpad_sink_ua |
@@ -415,7 +420,8 @@ smallest (the failure it avoids is in doc/design_notes.rst).
 | hbm | phalanxpad | the unpowered channel, a 2 kV HBM zap into a short and then eleven pad cases, each its own run | source_peak_a, source_rise_ns, oxide_v, reverse_v, junction_ma_um, resistor_ma_um |
 | hbm_rails | phalanxpad | the unpowered channel, VDD zapped positive and negative against VSS | oxide_v, reverse_v, junction_ma_um, resistor_ma_um |
 | array_dc | phalanxpad | the array, all four electrodes swept together from 0.3 to 0.7 V in 10 mV steps, then electrode 1 alone beside the others at 0.3, 0.7 and 0.5 V | array_leak_max_fa, array_track_mv, array_gain_min, array_gain_max, array_shift_uv |
-| array_ac | phalanxpad | the array, .ac at 10 Hz with electrode 1 driven alone | array_crosstalk_db |
+| array_ac | phalanxpad | the array, .ac at 10 Hz with electrode 1 driven alone, with VREF's source at 100 ohm, 1 kohm and 10 kohm | array_crosstalk_db, array_crosstalk_1k_db, array_crosstalk_10k_db |
+| array_pd | phalanxpad | the array from its operating point with tile 1 powered down, electrode 1 at 0.55 V and the others at 0.5 V, then PD1 falling | array_pd_shift_uv, array_pd_glitch_uv |
 | array_noise | phalanxpad | the array, .noise at OUT2 with every electrode at 0.5 V, 0.5 to 100 Hz | array_noise_uvrms |
 | array_startup | phalanxpad | the array, as startup with the electrodes charged to 0.3, 0.5, 0.7 and 0.5 V | array_ready_ms, array_idd_ua |
 | array_hbm | phalanxpad | the unpowered array, PAD1 zapped positive and negative against PAD2 and positive against VSS | oxide_v, reverse_v, junction_ma_um, resistor_ma_um |
