@@ -12,12 +12,6 @@ phalanxpad array HBM stress between pads
 * PAD1 sits on the tester's pad node and PAD2 on its pad2 node. Each open pin sees the socket's
 * 1 pF to the tester's ground, as in the channel's deck.
 xarray pad pad2 pad3 pad4 gpad gpad2 gpad3 gpad4 vref out1 out2 out3 out4 g0 g1 pd1 pd2 pd3 pd4 vdd vss phalanxpad_array
-cstray_g0 g0 bench 1p
-cstray_g1 g1 bench 1p
-cstray_pd1 pd1 bench 1p
-cstray_pd2 pd2 bench 1p
-cstray_pd3 pd3 bench 1p
-cstray_pd4 pd4 bench 1p
 cstray_pad3 pad3 bench 1p
 cstray_pad4 pad4 bench 1p
 cstray_gpad2 gpad2 bench 1p
@@ -28,6 +22,19 @@ cstray_out1 out1 bench 1p
 cstray_out2 out2 bench 1p
 cstray_out3 out3 bench 1p
 cstray_out4 out4 bench 1p
+
+* control inputs held at VSS through 1 kohm
+* G0, G1 and PD never reach a bond pad, so the socket cannot reach them. On the chip, core logic
+* on the same rails drives them, so they are tied to VSS as the operating fixture ties them.
+* With the socket's 1 pF to the tester's ground instead, they stayed near 0 V while the unpowered
+* rails swung, and the power-down inverters' gates read 8.4 V in the array deck (array_hbm at
+* tt, 2026-12-24).
+rtie_g0 g0 vss 1k
+rtie_g1 g1 vss 1k
+rtie_pd1 pd1 vss 1k
+rtie_pd2 pd2 vss 1k
+rtie_pd3 pd3 vss 1k
+rtie_pd4 pd4 vss 1k
 
 * relaxed tolerances for the zap alone, as in the channel's HBM decks
 .option reltol=1e-3 abstol=1e-6 gmin=1e-15 method=gear savecurrents

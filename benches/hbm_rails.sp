@@ -11,9 +11,16 @@ phalanxpad HBM stress between the supply pins
 xchip pad gpad vref out g0 g1 pd vdd vss phalanxpad
 cstray_vref vref bench 1p
 cstray_out out bench 1p
-cstray_g0 g0 bench 1p
-cstray_g1 g1 bench 1p
-cstray_pd pd bench 1p
+
+* control inputs held at VSS through 1 kohm
+* G0, G1 and PD never reach a bond pad, so the socket cannot reach them. On the chip, core logic
+* on the same rails drives them, so they are tied to VSS as the operating fixture ties them.
+* With the socket's 1 pF to the tester's ground instead, they stayed near 0 V while the unpowered
+* rails swung, and the power-down inverters' gates read 8.4 V in the array deck (array_hbm at
+* tt, 2026-12-24).
+rtie_g0 g0 vss 1k
+rtie_g1 g1 vss 1k
+rtie_pd pd vss 1k
 
 * relaxed tolerances for the zap alone
 * The stress currents are amperes and the voltages volts, so reltol 1e-3 and abstol 1 uA still
