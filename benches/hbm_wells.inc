@@ -8,8 +8,10 @@
 * capacitance at 0.27 V of forward bias, and the transient stops there with a time step too
 * small. At fc = 0.1 the step is 0.0008 V times that capacitance. The copy differs from the
 * kit's card in fc alone, and the junctions, their sizes and their nodes are those of
-* spice/esd_wells.spice. The cases that finish with either card move by less than 1 % (design
-* notes, Deep N-well card in the HBM decks).
+* spice/esd_wells.spice. On the cases that finish with either card, no stress figure moved by
+* more than 0.22 % (the oxide figure of PAD negative against GPAD), and none of the other cases
+* by more than 0.001 % (signoff sim of the hbm and hbm_rails decks and of copies with the kit's
+* cards, tt, 2026-12-23, in the design notes under Deep N-well card in the HBM decks).
 .subckt esd_wells CPL CSL VSS
 XDpri_lo1 VSS CPL ps2dn_fc area=82.9244 perim=36.48
 XDpri_lo2 VSS CPL ps2dn_fc area=82.9244 perim=36.48

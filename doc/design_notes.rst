@@ -545,16 +545,19 @@ on 2026-12-23.
    * - VDD positive against VSS
      - 0.0000 %
 
-MOSFET junction currents read as zero
--------------------------------------
+MOSFET junction currents missing from the raw files
+---------------------------------------------------
 
 The junction-density figure took the guard OTA's drains on GUARD at the MOSFET's bulk current.
-ngspice reports that current as exactly zero for every MOSFET in the HBM decks' raw files,
-whose cards set rbodymod = 1, even for a clamp drain carrying milliamperes forward. The
-measurement now takes each drain and source junction's current from the drops across the two
-50 ohm body resistors that leave its internal body node. In a DC sweep of one clamp finger
-with its drain pulled below VSS, that reading matched the drain source's current within 0.04 %
-from 1.2 uA to 8.8 mA. `signoff sim` of a one-device deck at tt, 2026-12-23.
+Under savecurrents ngspice leaves the [ib] vector empty for every MOSFET in the HBM decks,
+whose cards set rbodymod = 1, although @m[ibd] and @m[ibs] exist, so the bulk current could
+not be read even for a clamp drain carrying milliamperes forward. The measurement now takes
+each drain and source junction's current from the drops across the two 50 ohm body resistors
+that leave its internal body node. In a DC sweep of one clamp finger with its drain pulled
+below VSS, that reading matched the drain source's current within 0.04 % from 1.2 uA to
+8.8 mA (`signoff sim` of a one-device deck at tt, 2026-12-23). In a one-device deck of a
+20 um nfet_01v8 finger with gate and drain at -0.8 V, the reading, @m[ibd] and the drain
+source's current agreed at 339.3 uA (`ngspice -b` at tt, 2026-12-24).
 
 pw2nd sidewall charge in the HBM decks
 --------------------------------------

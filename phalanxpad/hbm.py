@@ -29,8 +29,11 @@ RESISTOR_WIDTH_UM = {"res_high_po_0p35": 0.35, "res_high_po_0p69": 0.69, "res_hi
                      "res_high_po_2p85": 2.85, "res_high_po_5p73": 5.73}
 
 # Every MOSFET card of the kit sets rbodymod = 1 with 50 ohm in each of its five body resistors.
-# ngspice reports a zero bulk current for such a device, so each junction's current is taken from
-# the drops across the two resistors that leave its internal body node.
+# Under savecurrents ngspice leaves such a device's [ib] vector empty, although @m[ibd] and
+# @m[ibs] exist, so each junction's current is taken from the drops across the two resistors
+# that leave its internal body node. In a one-device deck (a 20 um nfet_01v8 finger with gate and
+# drain at -0.8 V, ngspice -b at tt, 2026-12-24) this reading, @m[ibd] and the drain source's
+# current agreed at 339.3 uA.
 BODY_OHM = 50.0
 
 def _number(text, where):
