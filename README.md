@@ -133,6 +133,12 @@ own final value because at 0.3 V and 0.7 V the guard's steady tracking error is 
 A guard that still moves by more than 1 mV in the last 1 ms, or ends more than 10 mV from the
 pad, has not settled. The guard then settles within 0.014 ms at every corner and electrode level. Without the
 start-up injector the core stays off at ss_cold, which is how the planted fault is caught.
+The core's own start-up is read from the supply current, which must stay within 5 % of its
+settled value within 0.02 ms of the supply passing 90 % (bias_ready, electrode at 0.5 V). The
+core meets it in 0.0010 to 0.0013 ms at every corner, and without the injector it misses at
+every corner: 3.65 ms at tt, 5.77 ms at ss_cold (where the core never starts), 0.096 ms at
+ff_hot and 0.067 ms at fs_hot (`signoff sim signoff/phalanxpad.toml startup --samples 0` in
+the project and in a copy with the fault's patch, 2026-12-24).
 
 While the supply ramps, the unpowered guard lets the pad-side junctions pull the pad off the
 electrode's level, and the pad then returns through the electrode's 1 Gohm and 1 nF, a time
@@ -156,9 +162,10 @@ that pull the pad while the guard is low leak most there.
 ## ESD stress
 
 The pad is zapped by a human-body-model tester in ngspice: 100 pF charged to 2 kV, 1500 ohm
-and 5 uH, closed by a bench switch (benches/hbm_tester.inc). The chip is unpowered, the pins
-that a case does not name are open with 1 pF to the tester's ground, and the strings are their
-extracted layout. Each case is its own run from a fresh state. benches/hbm.sp first zaps a
+and 5 uH, closed by a bench switch (benches/hbm_tester.inc). The chip is unpowered, the bonded
+pins that a case does not name are open with 1 pF to the tester's ground, the core-side control
+inputs (G0, G1, PD) are held at VSS through 1 kohm as on-chip logic holds them, and the strings
+are their extracted layout. Each case is its own run from a fresh state. benches/hbm.sp first zaps a
 short, which checks the tester, and then PAD and GPAD, each positive and negative against VSS
 and against VDD, and PAD against GPAD both ways. benches/hbm_rails.sp zaps VDD positive and
 negative against VSS, benches/array_hbm.sp zaps the array's PAD1 against PAD2 both ways and
@@ -192,18 +199,18 @@ a rating.
 | clamp_hold | VDD - VSS of the clamp alone under the zap | at most 4.0 V | the oxide limit, which the supply must meet while IN and GUARD ride above it |
 
 At 2 kV on the extracted strings at tt every case meets its rows. The table gives the
-figures of `make hbm` (build/signoff/sim/hbm, 2026-12-23) with the case and device that set
+figures of `make hbm` (build/signoff/sim/hbm, 2026-12-24) with the case and device that set
 each at 2 kV, as its post log names them.
 
 | Row | 2 kV | Set by | 0.5 kV | 1 kV | 4 kV | 5 kV |
 |---|---|---|---|---|---|---|
 | hbm_source_peak | 1.247 A | short | | | | |
 | hbm_source_rise | 6.06 ns | short | | | | |
-| hbm_oxide | 3.47 V | PAD positive against GPAD, the preamplifier's input device, gate to drain | 2.54 V | 2.98 V | 4.37 V | 4.86 V |
-| hbm_rails_oxide | 2.03 V | VDD positive against VSS, the rail clamp's nfet, gate to bulk | 1.50 V | 1.67 V | 3.40 V | 4.21 V |
-| hbm_reverse | 6.85 V | PAD positive against GPAD, a primary npn cell, emitter to base | 3.16 V | 4.30 V | 12.06 V | 14.73 V |
+| hbm_oxide | 3.87 V | PAD negative against VDD, the preamplifier's input device, gate to bulk | 2.71 V | 3.10 V | 5.78 V | 6.91 V |
+| hbm_rails_oxide | 2.34 V | VDD negative against VSS, the preamplifier's input device, gate to source | 1.81 V | 2.10 V | 3.40 V | 4.21 V |
+| hbm_reverse | 6.87 V | PAD positive against GPAD, a primary npn cell, emitter to base | 3.17 V | 4.31 V | 12.11 V | 14.82 V |
 | hbm_junction | 11.1 mA/um | GPAD negative against VSS, the guard pad's pw2nd | 2.77 mA/um | 5.56 mA/um | 22.3 mA/um | 27.8 mA/um |
-| hbm_resistor | 1.84 mA/um | PAD positive against VDD, a 5.73 um res_high_po | 0.98 mA/um | 1.12 mA/um | 3.65 mA/um | 4.56 mA/um |
+| hbm_resistor | 1.84 mA/um | PAD positive against VDD, a 5.73 um res_high_po | 0.97 mA/um | 1.11 mA/um | 3.65 mA/um | 4.56 mA/um |
 
 The highest level that meets every stress row is 2 kV: 0.5, 1 and 2 kV meet them, 4 kV
 misses the oxide, reverse, junction and resistor rows of the pad deck, and 5 kV also misses
@@ -211,6 +218,10 @@ hbm_rails_oxide. The source rows hold the tester at 2 kV only, so `make hbm` doe
 them at other levels. The rail clamp alone, zapped into VDD by the same tester, holds the
 supply to 2.16 V or less at every corner (clamp_hold). The array's figures at 2 kV are under
 The array.
+
+The preamplifier's input pair has its N-well on VDD, so PAD zapped negative against VDD
+puts the clamp's voltage, the secondary string's drop and any rail drop between the strings
+and the clamp across that device's gate and bulk. With ideal rails it reads 3.80 V there.
 
 The zap once pulled the bias block's start-up chain 23 V below VSS, because the chain's
 channels form within a nanosecond and drain nodes of 0.7 fF. Each of S1 to S3 now has about
@@ -224,6 +235,48 @@ noise row at 85 C. The outer upper devices are W3p40L3p40 cells, the lower pad-s
 npn cells with their base and collector on the centre, and every 500 ohm resistor is
 5.73 um wide. A drawn pd2nw or pw2nd would drop less, but the extracted pd2nw put the
 channel's operating point off and a pw2nd on the pad leaks far too much (doc/strings.rst).
+
+### Rails inside a tile
+
+spice/phalanxpad.spice joins the strings, the rail clamp and the core through rail
+resistances estimated from a floorplan, which the netlist states beside them. The clamp sits
+beside the strings' rail column at the PAD end, VDD and VSS enter the tile at the clamp, and
+straps of met4 (VDD) and met5 (VSS) above the clamp join the column where the GPAD strings do.
+From the strings to the clamp this gives 0.055 ohm on VDD and 0.061 ohm on VSS, and from the
+clamp to the core 0.59 ohm on each rail. The table compares the 2 kV figures at tt with ideal
+rails and with these (`signoff sim signoff/phalanxpad.toml hbm hbm_rails array_hbm clamp_zap
+--corner tt --samples 0`, 2026-12-24, the ideal rails in a copy of the project with the
+netlist before the rails).
+
+| Row | Ideal rails | Estimated rails | Set by, estimated rails |
+|---|---|---|---|
+| hbm_source_peak, hbm_source_rise | 1.247 A, 6.06 ns | 1.247 A, 6.06 ns | short |
+| hbm_oxide | 3.798 V | 3.873 V | PAD negative against VDD, the preamplifier's input device, gate to bulk |
+| hbm_reverse | 6.850 V | 6.872 V | PAD positive against GPAD, a primary npn cell, emitter to base |
+| hbm_junction | 11.13 mA/um | 11.13 mA/um | GPAD negative against VSS, the guard pad's pw2nd |
+| hbm_resistor | 1.835 mA/um | 1.835 mA/um | PAD positive against VDD, a 5.73 um res_high_po |
+| hbm_rails_oxide | 2.341 V | 2.344 V | VDD negative against VSS, the preamplifier's input device, gate to source |
+| hbm_rails reverse, junction, resistor (printed) | 2.062 V, 0.241 mA/um, 0.210 mA/um | 2.062 V, 0.242 mA/um, 0.210 mA/um | VDD against VSS |
+| array_hbm_oxide | 3.245 V | 3.277 V | PAD1 positive against PAD2, tile 1's preamplifier input device, gate to drain |
+| array_hbm_reverse | 5.796 V | 5.796 V | PAD1 positive against VSS, a primary npn cell of tile 1 |
+| array_hbm_junction | 5.134 mA/um | 5.134 mA/um | PAD1 negative against PAD2, a primary npn cell of tile 1 |
+| array_hbm_resistor | 1.767 mA/um | 1.767 mA/um | PAD1 positive against VSS, a 5.73 um res_high_po of tile 1 |
+| clamp_hold (the clamp alone) | 2.034 V | 2.034 V | VDD positive against VSS |
+
+On the column alone, without the straps above the clamp (0.20 and 0.76 ohm from the strings
+to the clamp), hbm_oxide read 4.74 V. With every rail resistance scaled by the deck
+parameter rail_scale, hbm_oxide stays within 4.0 V up to 2.6 (3.994 V, 0.14 ohm on VDD and
+0.16 ohm on VSS from the strings to the clamp) and reads 4.002 V at 2.7. With one value in
+every segment it reads 3.984 V at 0.15 ohm and 4.008 V at 0.17 ohm. Each time PAD negative
+against VDD sets it at the preamplifier's input device, gate to bulk, and the clamp-to-core
+resistances play no part: 0.3 ohm there moved no case by more than 1 mV. The array deck reads
+3.33 V at rail_scale 2.6. The dc, noise and startup benches at tt give the same figures with
+and without the rails, within 0.002 mV of tracking, 0.001 uVrms of noise and 0.02 us of
+start-up (`signoff sim` at tt, 2026-12-24).
+
+Before the control inputs were held at VSS, they stayed near the tester's ground through the
+socket's 1 pF while the unpowered rails swung, and the array deck read 8.35 V on a power-down
+inverter's gate (array_hbm at tt, 2026-12-24).
 
 ## The array
 

@@ -198,9 +198,10 @@ At 0 C and 27 C the leakage benches resolve better than 0.001 fA, so every leaka
 ## ESD stress
 
 The pad is zapped by a human-body-model tester in ngspice (100 pF charged to 2 kV, 1500 ohm
-and 5 uH, 1.33 A peak into a short) with the chip unpowered, the pins that a case does not
-name left open and the strings taken from their extracted layout. Each case is its own run
-from a fresh state: PAD and GPAD each zapped positive and negative against VSS and against
+and 5 uH, 1.33 A peak into a short) with the chip unpowered, the bonded pins that a case does
+not name left open, the core-side control inputs (G0, G1, PD) held at VSS through 1 kohm as
+on-chip logic holds them, and the strings taken from their extracted layout. Each case is
+its own run from a fresh state: PAD and GPAD each zapped positive and negative against VSS and against
 VDD, PAD against GPAD both ways, and VDD against VSS both ways. In the array PAD1 is zapped
 against PAD2 both ways and positive against VSS with all four rail clamps. The rail clamp
 alone is also zapped into VDD. The limits are the project's own, because the kit publishes no
@@ -214,6 +215,16 @@ forward-bias capacitance coefficient (fc) of 0.1 in these decks alone, because t
 card stops a transient once such a junction is forward biased. On the cases that finish with
 either card, no figure moves by more than 0.22 %. `make hbm` runs the channel's decks at
 0.5, 1, 2, 4 and 5 kV, and 2 kV is the highest level at which every row is met.
+
+Inside a tile the zap crosses metal between the strings, the rail clamp and the core. The
+channel's netlist carries an estimate from its floorplan (the clamp beside the strings' rail
+column at the PAD end, VDD and VSS entering at the clamp): 0.055 ohm on VDD and 0.061 ohm on
+VSS from the strings to the clamp, and 0.59 ohm on each rail from the clamp to the core. The
+oxide row holds with these resistances scaled up to 2.6 times (0.14 ohm on VDD and 0.16 ohm
+on VSS from the strings to the clamp). Past that, PAD zapped negative against VDD sets the
+oxide figure at the preamplifier's input device (gate to bulk), because the clamp's current
+pulls the strings' VSS, and IN with it, further below the core's rails. The drawn metal from
+the strings to the clamp must therefore stay below these values.
 
 | Parameter | Value at tt | Unit | Limit | Status |
 |---|---|---|---|---|
