@@ -744,3 +744,36 @@ start-up, and the guard loop read -6 dB of DC gain. The deck now takes every loo
 channel in turn, and `optran 1 1 1 0 10u 0` turns the fallback off in the loop, response and
 noise decks, so that an operating point that fails stops the run. That run was made before
 the decoder above was changed. `signoff sim loop`, 2026-12-24.
+
+Control inputs left on the socket's stray in the stress decks
+-------------------------------------------------------------
+
+Once G0, G1 and PD existed, the HBM decks left them open with only the socket's 1 pF to the
+tester's ground, as they leave VREF and OUT. They then stayed near 0 V while the unpowered
+rails swung, and array_hbm_oxide read 8.35 V, set by PAD1 negative against PAD2 at a
+power-down inverter's gate; the channel's PAD negative against GPAD read 3.67 V at a decoder
+gate. On a chip these inputs come from logic on the same rails, never from a bond pad, so the
+stress decks now tie them to VSS through 1 kohm, as the operating benches do. The array then
+read 3.245 V and the channel case 3.297 V. `signoff sim hbm array_hbm --corner tt`,
+2026-12-24.
+
+The pair's N-well on VDD costs oxide margin under a zap
+-------------------------------------------------------
+
+Moving the preamplifier pair's N-well from TAIL to VDD put the pair's gate-to-bulk oxide
+between IN and VDD. With ideal rails hbm_oxide rose from 3.47 to 3.798 V, now set by PAD
+negative against VDD at the input device, gate to bulk, and hbm_rails_oxide from 2.03 to
+2.341 V. The rows still hold, but the tile's rail resistance had less room than the earlier
+estimate of 0.6 ohm. `signoff sim hbm hbm_rails --corner tt`, 2026-12-24.
+
+Rails inside a tile on the strings' own column
+----------------------------------------------
+
+The first floorplan joined the strings to the clamp by the strings' own 13.3 um rail column
+alone, 0.20 ohm on VDD (met3 and met4) and 0.76 ohm on VSS (met1 and met2), and hbm_oxide read
+4.74 V. A 70 um strap of met4 for VDD and one of met5 for VSS above the clamp, joined to the
+column where the GPAD strings enter it, bring the runs to 0.055 and 0.061 ohm, and the row
+reads 3.873 V. The circuit is unchanged. With every rail segment scaled together the row holds
+up to 2.6 times the estimate (3.994 V; 4.002 V at 2.7), and with one value in every segment up
+to about 0.16 ohm (3.984 V at 0.15 ohm, 4.008 V at 0.17). `signoff sim hbm --corner tt --at
+rail_scale=...`, 2026-12-24.

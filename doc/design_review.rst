@@ -352,3 +352,26 @@ the run or test that now covers it. No limit of the specification was eased.
        (ota_loop.pm_deg) are copied, and their rows wait in signoff/pending until the two
        leaves are drawn.
      - not covered yet; signoff/pending rows feedback_gain and ota_pm
+   * - The channel joined the strings, the clamp and the core on ideal rails; 0.6 ohm a rail
+       lifts the worst oxide figure from 3.47 to 3.87 V and 1.0 ohm past the 4.0 V row.
+     - serious
+     - spice/phalanxpad.spice carries estimated rail resistances from a stated floorplan with
+       the clamp beside the strings and straps of met4 and met5 above it (0.055 and 0.061 ohm
+       from the strings to the clamp). hbm_oxide reads 3.873 V on them, and the row holds up
+       to about 0.16 ohm a segment (design notes, Rails inside a tile on the strings' own
+       column).
+     - rows hbm_oxide, hbm_rails_oxide and array_hbm_oxide at tt
+   * - The planted start-up fault was caught at ss_cold only: without the injector the core
+       starts on its own leakage elsewhere.
+     - minor
+     - A project row on the bias's own settling, bias_ready (at most 0.02 ms, electrode at
+       0.5 V), with a second fault entry of the same patch. With the fault it reads 3.6 ms at
+       tt, 5.8 ms at ss_cold, 0.096 ms at ff_hot and 0.067 ms at fs_hot, and 0.0010 to
+       0.0013 ms without it.
+     - row bias_ready; fault startup_injector_removed_bias
+   * - Two stated reasons were wrong: ngspice does not report zero bulk current for the kit's
+       MOSFETs (the [ib] vectors are empty while @m[ibd] and @m[ibs] exist), and the deep
+       N-well card's effect was quoted as under 1 % where it was at most 0.22 %.
+     - minor
+     - Both texts corrected in phalanxpad/hbm.py, benches/hbm_wells.inc and the design notes.
+     - the texts
