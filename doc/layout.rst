@@ -145,3 +145,18 @@ pair runs near gm/ID of 10, where a width ratio shifts VSG by about ln(ratio) / 
 The smallest narrowing that crosses the limit is therefore 2 um of the side's 24 um. With
 the fault applied, the extracted follower testbench reads 11.68 mV at ss_cold, and the
 patched layout still passes DRC and matches the patched schematic.
+
+Tile floorplan and rails
+------------------------
+
+The tile is not drawn yet, but its rail resistances are estimated from a floorplan, which the
+channel's netlist (spice/phalanxpad.spice) states beside them. The strings sit at the pad
+ring, the rail clamp beside their rail column at the PAD end, and the core beyond the strings.
+VDD and VSS enter the tile at the clamp. Straps of met4 (VDD) and met5 (VSS) above the clamp
+join the column where the GPAD strings enter it, which brings the strings-to-clamp runs to
+0.055 ohm on VDD and 0.061 ohm on VSS; the column alone would give 0.20 and 0.76 ohm, and
+hbm_oxide then read 4.74 V. The oxide row holds up to about 0.16 ohm in each segment (2.6
+times the estimate, 3.994 V), set by PAD zapped negative against VDD at the preamplifier's
+input device, gate to bulk (`signoff sim hbm --corner tt --at rail_scale=...`, 2026-12-24).
+The drawn straps must stay below these values, and Magic extracts no resistance, so the
+drawing of the tile must compute them from its widths.
