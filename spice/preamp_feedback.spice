@@ -89,7 +89,13 @@ XMtap5_p T8 EN5B FB VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XMtap2_n T20 EN2 FB VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtap2_p T20 G1B FB VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* lead capacitors
+* lead capacitors, one across the string above each tap
+* Each cancels the pole that its tap's resistance (360 kohm, 640 kohm and 1 Mohm) makes with the
+* pair's 1.7 pF, and acts on the loop only through its own tap's gate. A capacitor switched in
+* series with its own gate left a node with no DC path while off (design notes). 0.29, 0.51 and
+* 0.80 pF give 112.6, 97.1 and 80.5 degrees at worst (ff_hot) by Tian's method, and 1.8 pF at the
+* tap of 2, the value that matches the divider, gave less in a one-off Tian deck of the OTA and
+* string (signoff sim loop and that deck, 2026-12-24).
 XClead10 OUT T4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XClead5 OUT T8 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XClead2 OUT T20 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
