@@ -732,8 +732,8 @@ needed gmin stepping, and the wake transient stopped at tt and ss_cold at 30 to 
 time step too small on the PD source's branch. Any small change to the deck, even a 1e12 ohm
 resistor elsewhere, let it finish, so the failure was fragile rather than a setting to tune.
 TAIL and D1 are now pulled to VSS by PD as well. The trapezoidal rule still stopped once at
-ss_cold (75 ns), so the wake deck runs with gear integration, with which every corner
-finishes. `signoff sim wake`, 2026-12-24.
+ss_cold (75 ns), and gear integration then finished every corner. `signoff sim wake`,
+2026-12-24. The deck's integration changed again with the tile's rails (below).
 
 A loop deck with one channel a loop at gain code 10
 ---------------------------------------------------
@@ -777,3 +777,28 @@ reads 3.873 V. The circuit is unchanged. With every rail segment scaled together
 up to 2.6 times the estimate (3.994 V; 4.002 V at 2.7), and with one value in every segment up
 to about 0.16 ohm (3.984 V at 0.15 ohm, 4.008 V at 0.17). `signoff sim hbm --corner tt --at
 rail_scale=...`, 2026-12-24.
+
+Transients from the operating point crawled with the tile's rails
+-----------------------------------------------------------------
+
+Once the channel's netlist carried the tile's rail resistors, the input and wake benches no
+longer finished: the first whole sign-off run stopped there after 20 minutes, and the
+transient from the operating point advanced about 1e-13 s a step near 10 ns at the
+configuration's reltol of 1e-6. Shorting each resistor in turn located it at the 0.061 ohm
+between the strings' VSS and the clamp; with it shorted, or with the deep N-well junctions
+tied to VSS instead of the strings' VSS, the input bench finished in 14 s. abstol, gmin,
+vntol, chgtol, trtol and gear integration did not help the input bench, and reltol 1e-4 set
+only before its transient did not either. Both decks now run at reltol 1e-4 for the whole
+deck, with the trapezoidal rule for the wake, which finished every corner and event in
+copies of the project. Their figures are microseconds, microamperes, millivolts and an ac
+capacitance. The failure is fragile in the way of the powered-down OTA's above, so a later
+change to the strings' VSS should be rerun through both decks. ngspice on the decks that the
+sign-off wrote and `signoff sim wake input` in copies of the project, 2026-12-24.
+
+Pad capacitance with the pair's N-well on VDD
+---------------------------------------------
+
+With its N-well on TAIL the preamplifier pair's gate-to-bulk capacitance followed IN, and the
+pad read 269 to 293 fF with the guard following. On VDD it no longer follows, and the pad
+reads 517 to 559 fF over the corners (`signoff sim input` in a copy of the project,
+2026-12-24). The row has no limit; the datasheet prints it.
