@@ -111,13 +111,15 @@ crosses the pad.
 
 The sign-off's 30-sample rows use its own fixed seeds, and `make mc` draws the set that SEED
 names, so the two differ by the spread between sets of samples. `make mc VDD=1.62 SEED=7`,
-run on 2026-12-23 on the present strings, feedback network and bias block, gives an offset
+run on 2026-12-23 on the present strings and guard buffer, before the gain select and
+power-down were added (they change neither, and these runs were not repeated since), gives an offset
 sigma of 1.08 mV at tt and 1.04 mV at ss_cold and a worst tracking error of 4.62 mV at tt and
 4.29 mV at ss_cold over 30 samples each. `make mc VDD=1.62 SEED=7 SAMPLES=200 CORNER=ss_cold`,
 run the same day, gives a worst tracking error of 5.93 mV and an offset sigma of 1.29 mV over
 200 samples. That sigma is the one that the model's yield draws from (see Model).
 
-`make crossings`, run on 2026-12-23 on the present design, runs each block's shortest bench at
+`make crossings`, run on 2026-12-23 before the gain select and power-down were added and not
+repeated since, runs each block's shortest bench at
 sf and fs at 0 C, ff and ss at 85 C and 1.62 V, and tt with resistors and capacitors high and
 then low, the startup bench with 10 us and 100 ms supply ramps at each of them, and the rail
 clamp with a 10 us ramp. Every figure is met there: the worst are 542 fA of pad leakage and
@@ -500,12 +502,13 @@ cells at -V_os and the npn cells at +V_os, with their transport, diffusion and
 recombination terms, and the input noise as the electrode's, the preamplifier's, the pnp
 cells' base-current flicker and shot noise and the guard's through the junctions. The model
 bench fits the junctions on the same parse as the channel run, so model and transistors
-share each mismatch draw. In `make model` (2026-12-23, seed 7) the two means agree within
-0.002 % at 85 C (364.6 fA against 364.5 fA over 30 samples), and the model's noise agrees with
-the noise bench within 0.03 % at every corner. The same run draws 10,000 offsets with the
+share each mismatch draw. In `make model` (2026-12-24, seed 7, on the design with the gain
+select and power-down) the two means agree within 0.002 % at 85 C (363.62 fA against
+363.61 fA over 30 samples), and the model's noise agrees with the noise bench at gain 10
+within 0.05 % at every corner (6.7895 against 6.7901 uVrms at ff_hot). The same run draws 10,000 offsets with the
 sigma of the 200-sample `make mc` run, 1.29 mV, which the Makefile passes to the report as
-MC_SIGMA_MV with the run that measured it. The model's worst leakage at 85 C is then 708.5 fA
-at the 99th percentile, and every draw meets the 2 pA limit, as every draw also does with the
+MC_SIGMA_MV with the run that measured it (a run of the guard buffer, which the modes did not
+change). The model's worst leakage at 85 C is then 708.5 fA at the 99th percentile, and every draw meets the 2 pA limit, as every draw also does with the
 specification's largest sigma of 2.5 mV. The equations, the fit, the faults that the model sees and
 the figures over temperature are in doc/model.rst.
 
