@@ -4,6 +4,13 @@
 .include levels.inc
 .include ../spice/phalanxpad_array.spice
 
+* tile rails at a thousandth of their estimate
+* The rails inside a tile carry about 25 uA in operation and drop about 15 uV, so they matter
+* under a zap alone, and the stress decks take them at the estimate. At the estimate, ngspice
+* crawled at about 1e-13 s a step in transients from the operating point and in the fallback of
+* a dc point that failed its operating point (design notes).
+.param rail_scale=1e-3
+
 * supply through its source resistance
 vsupply supply vss dc {vdd}
 rsupply supply vdd 1

@@ -4,6 +4,9 @@ phalanxpad array with tile 1 waking from power-down
 .include levels.inc
 .include ../spice/phalanxpad_array.spice
 
+* tile rails at a thousandth of their estimate, as in the array's fixture
+.param rail_scale=1e-3
+
 * supply through its source resistance
 * Ground is the chip's VSS. No pad current is read here, and the figures are output levels
 * against the chip's ground, so the dc bench's reason to put node 0 at an electrode is absent.

@@ -4,6 +4,13 @@ phalanxpad array power-up
 .include levels.inc
 .include ../spice/phalanxpad_array.spice
 
+* tile rails at a thousandth of their estimate
+* The rails inside a tile carry about 25 uA in operation and drop about 15 uV, so they matter
+* under a zap alone, and the stress decks take them at the estimate. At the estimate, ngspice
+* crawled at about 1e-13 s a step in transients from the operating point and in the fallback of
+* a dc point that failed its operating point (design notes).
+.param rail_scale=1e-3
+
 * supply ramp through its source resistance
 * Ground is the chip's VSS, not an electrode, because uic starts every node at zero.
 .param ramp=1m

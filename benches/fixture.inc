@@ -1,6 +1,13 @@
 * channel surroundings
 * Elements only: the model bench places this after the sign-off's own netlist of the leaves.
 
+* tile rails at a thousandth of their estimate
+* The rails inside a tile carry about 25 uA in operation and drop about 15 uV, so they matter
+* under a zap alone, and the stress decks take them at the estimate. At the estimate, ngspice
+* crawled at about 1e-13 s a step in transients from the operating point and in the fallback of
+* a dc point that failed its operating point (design notes).
+.param rail_scale=1e-3
+
 * supply through its source resistance
 vsupply supply vss dc {vdd}
 rsupply supply vdd 1

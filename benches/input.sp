@@ -9,16 +9,6 @@ phalanxpad pad capacitance and guard pad drive
 igpad gpad vss dc 0 pwl(0 0 2m {load_ua * 1u})
 .option noinit
 
-* reltol 1e-4 for the whole deck
-* With the tile's resistor between the strings' VSS and the clamp, the transient from the
-* operating point advanced about 1e-13 s a step at the configuration's 1e-6 and had not reached
-* 10 ns after 20 minutes at tt. The run finished with that resistor shorted, or with reltol 1e-4
-* in 14 s, while abstol, gmin, vntol and gear integration changed nothing, and 1e-4 set only
-* before the transient still crawled (ngspice on the deck that signoff sim wrote, and signoff
-* sim input in a copy of the project, 2026-12-24). The figures are femtofarads from an ac run
-* and microamperes read at a 10 mV error.
-.option reltol=1e-4
-
 * guard held at its operating point for the second ac run
 * At 10 Hz 1 F is a short beside the buffer's output impedance, and it is open at dc.
 chold xchip.guard vss 1e-30

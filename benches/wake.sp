@@ -13,14 +13,11 @@ phalanxpad wake from power-down and settling after a gain change
 .csparam switch_at={switch_at}
 
 * The preamplifier slews about 0.8 V/us and settles in tens of microseconds, so a 2 us step
-* limit resolves it and 2 ms after the step shows OUT at rest.
-* reltol 1e-4, because with the tile's resistor between the strings' VSS and the clamp the
-* transient from the operating point crawled at about 1e-13 s a step at the configuration's 1e-6
-* with gear integration, as it had stopped at ss_cold with the trapezoidal rule before that
-* resistor existed. The trapezoidal rule at 1e-4 finished every corner and event, while gear at
-* 1e-4 still crawled at tt, and gmin 1e-12 moved OUT by 1.2 mV (signoff sim wake in copies of the
-* project, 2026-12-24). The figures are microseconds, microamperes and millivolts.
-.option reltol=1e-4
+* limit resolves it and 2 ms after the step shows OUT at rest. Gear integration, because with
+* the trapezoidal rule and PD high at the start the run stopped at 75 ns at ss_cold with a time
+* step too small on vpd's branch, while gear finished at every corner (signoff sim wake,
+* 2026-12-24).
+.option method=gear
 .tran 1u {switch_at + 2m} 0 2u
 
 .control

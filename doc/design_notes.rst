@@ -787,13 +787,15 @@ transient from the operating point advanced about 1e-13 s a step near 10 ns at t
 configuration's reltol of 1e-6. Shorting each resistor in turn located it at the 0.061 ohm
 between the strings' VSS and the clamp; with it shorted, or with the deep N-well junctions
 tied to VSS instead of the strings' VSS, the input bench finished in 14 s. abstol, gmin,
-vntol, chgtol, trtol and gear integration did not help the input bench, and reltol 1e-4 set
-only before its transient did not either. Both decks now run at reltol 1e-4 for the whole
-deck, with the trapezoidal rule for the wake, which finished every corner and event in
-copies of the project. Their figures are microseconds, microamperes, millivolts and an ac
-capacitance. The failure is fragile in the way of the powered-down OTA's above, so a later
-change to the strings' VSS should be rerun through both decks. ngspice on the decks that the
-sign-off wrote and `signoff sim wake input` in copies of the project, 2026-12-24.
+vntol, chgtol, trtol and gear integration did not help, and reltol 1e-4 helped one deck but
+not the other at every corner. With reltol 1e-4 in both decks, the second whole run then
+stopped in array_dc at ff_hot, where one point of a sweep failed every operating-point method
+and its transient fallback crawled in the same way. The rails carry about 25 uA in operation
+and drop about 15 uV, so they matter under a zap alone. The stress decks take them at the
+estimate, and every operating bench sets rail_scale to 1e-3, with which wake, input and
+array_dc finish at every corner with the configuration's own tolerances. The failure is a
+numerical one of ngspice's that was not explained further. ngspice on the decks that the
+sign-off wrote and `signoff sim` of wake, input and array_dc, 2026-12-24.
 
 Pad capacitance with the pair's N-well on VDD
 ---------------------------------------------

@@ -276,7 +276,11 @@ against VDD sets it at the preamplifier's input device, gate to bulk, and the cl
 resistances play no part: 0.3 ohm there moved no case by more than 1 mV. The array deck reads
 3.33 V at rail_scale 2.6. The dc, noise and startup benches at tt give the same figures with
 and without the rails, within 0.002 mV of tracking, 0.001 uVrms of noise and 0.02 us of
-start-up (`signoff sim` at tt, 2026-12-24).
+start-up (`signoff sim` at tt, 2026-12-24). The operating benches nevertheless take the rails
+at a thousandth of the estimate (rail_scale 1e-3), because at the estimate ngspice crawled in
+transients from the operating point and in the transient fallback of a failed dc point; the
+stress decks take the estimate (doc/design_notes.rst, Transients from the operating point
+crawled with the tile's rails).
 
 Before the control inputs were held at VSS, they stayed near the tester's ground through the
 socket's 1 pF while the unpowered rails swung, and the array deck read 8.35 V on a power-down
