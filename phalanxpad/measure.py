@@ -397,7 +397,18 @@ def startup_figures(table, vdd):
         ready = float(time[-1])
 
     # average the settled supply current and time its last exit from its band
-    idd, bias_ready = _settled_current(time, current, after)
+    # A dead core draws tens of pA, which may wander by more than 5 %. Behind a guard that never
+    # settled, that current is averaged as it is and the core reads the whole run, so that both
+    # start-up rows fail with a figure. A running channel must still draw a steady current.
+    try:
+        idd, bias_ready = _settled_current(time, current, after)
+    except ExtractionError:
+        if settled:
+            raise
+        print("the supply current never settled behind an unsettled guard, so the core reads the whole run",
+              file=sys.stderr)
+        idd = _window_mean(time, current, time >= time[-1] - FINAL_WINDOW_S)
+        bias_ready = float(time[-1])
 
     # take the pad's largest excursion from the electrode's level, either way
     # The electrode is charged to its source's level, and the pad's first sample already sits

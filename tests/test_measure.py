@@ -634,3 +634,23 @@ def test_power_down_without_its_output_column_fails(tmp_path):
     names = ["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)"]
     np.savetxt(path, np.column_stack([table[name] for name in names]), header=" ".join(names), comments="")
     assert measure.main(["dc_pd", str(path)]) == 1
+
+
+def test_a_dead_core_behind_an_unsettled_guard_reads_the_whole_run():
+    # the injector's fault at ss_cold: the guard never settles and the core's pA wander
+    table = measure.read_table(CASES / "startup_dead.txt", STARTUP_COLUMNS)
+    table["i(vsupply)"] = -30e-12 * (1 + 0.3 * np.sin(2 * np.pi * 2e3 * table["time"]))
+    table["i(vsupply)"][-1] *= 1.3
+    figures = measure.startup_figures(table, 1.8)
+    assert figures["guard_settled"] == 0.0
+    assert figures["bias_ready_ms"] > 2 * 5.0
+    assert figures["ready_ms"] == pytest.approx(figures["bias_ready_ms"], rel=1e-12)
+    assert figures["idd_ua"] == pytest.approx(30e-6, rel=0.1)
+
+
+def test_a_settled_guard_with_a_wandering_supply_fails():
+    table = exponential_startup()
+    table["i(vsupply)"] = -24e-6 * (1 + 0.02 * np.sin(2 * np.pi * 2e3 * table["time"]))
+    table["i(vsupply)"][-1] *= 1.2
+    with pytest.raises(measure.ExtractionError, match="supply current"):
+        measure.startup_figures(table, 1.8)

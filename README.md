@@ -39,7 +39,7 @@ build/signoff/ci_run, and from `make model` of the same day.
 ## Results
 
 Every channel and array figure below comes from one run of `bash .ci/run` (its `make check`)
-on commit 5b2e1bc, in a fresh clone with an empty HOME on 2026-12-23, whose
+on commit 8eb9a8d, in a fresh clone with an empty HOME on 2026-12-24, whose
 `signoff run signoff/phalanxpad.toml` wrote spec/table.md. That run takes the two drawn
 leaves, esd_strings and guard_ota, from their extracted layouts, and the bias block, the
 preamplifier and the rail clamp from their schematics with estimated wire loads. The
@@ -52,31 +52,32 @@ SIGNOFF PASS, signoff/pending was empty, and the whole of `.ci/run` took 930 s.
 | Row | Limit | Worst | Where | Corners | Status |
 |---|---|---|---|---|---|
 | Pad leakage over 0.3 to 0.7 V, 85 C | at most 2000 fA | 609 fA | ff_hot | all four | met, drawn leaves extracted |
-| Pad leakage over 0.3 to 0.7 V, 30 mismatch samples, 27 C | at most 100 fA | 4.11 fA | tt | tt | met, drawn leaves extracted |
+| Pad leakage over 0.3 to 0.7 V, 30 mismatch samples, 27 C | at most 100 fA | 4.12 fA | tt | tt | met, drawn leaves extracted |
 | Guard buffer offset sigma, 30 samples, untrimmed | at most 2.5 mV | 1.45 mV | tt | tt | met, drawn leaves extracted |
-| Guard tracking error at 0.3 and 0.7 V, every sample | at most 10 mV | 5.55 mV | ss_cold | ss_cold | met, drawn leaves extracted |
+| Guard tracking error at 0.3 and 0.7 V, every sample | at most 10 mV | 5.50 mV | ss_cold | ss_cold | met, drawn leaves extracted |
 | Guard tracking error at 0.3 V (project row) | at most 10 mV | 3.91 mV | fs_hot | fs_hot, ff_hot | met, drawn leaves extracted |
-| Input-referred noise, 0.5 to 100 Hz (.noise estimate) | at most 8 uVrms | 6.98 uVrms | ff_hot | all four | met, drawn leaves extracted |
-| Guard buffer phase margin, 20 pF guard pad | at least 60 deg | 89.8 deg | ss_cold | all four | met, drawn leaves extracted |
-| Preamplifier phase margin, gain 10, 10 pF | at least 60 deg | 116.0 deg | ss_cold | all four | met, drawn leaves extracted |
+| Input-referred noise, 0.5 to 100 Hz (.noise estimate) | at most 8 uVrms | 6.79 uVrms | fs_hot | all four | met, drawn leaves extracted |
+| Guard buffer phase margin, 20 pF guard pad, Tian's double injection | at least 60 deg | 89.1 deg | ss_cold | all four | met, drawn leaves extracted |
+| Preamplifier phase margin, gain 10, 10 pF, Tian's double injection | at least 60 deg | 112.6 deg | ff_hot | all four | met, drawn leaves extracted |
 | Start-up after the supply passes 90 %, electrode at 0.5 V | at most 5 ms | 0.0117 ms | ss_cold | all four | met, drawn leaves extracted |
-| Start-up, electrode at 0.3 V and 0.7 V (project row) | at most 5 ms | 0.0133 ms | ss_cold | all four | met, drawn leaves extracted |
-| Supply current | at most 50 uA | 24.6 uA | tt | tt | met, drawn leaves extracted |
+| Start-up, electrode at 0.3 V and 0.7 V (project row) | at most 5 ms | 0.0132 ms | ss_cold | all four | met, drawn leaves extracted |
+| Bias core's own start-up, supply current within 5 % (project row) | at most 0.02 ms | 0.00134 ms | ss_cold | all four | met, drawn leaves extracted |
+| Supply current | at most 50 uA | 24.5 uA | tt | tt | met, drawn leaves extracted |
 | Rail clamp idle current (project row) | at most 1 uA | 0.0068 uA | ff_hot | all four | met, schematic clamp |
-| Gain within 30 mV of the reference, typical | 9.9 to 10.1 | 9.990 | tt | tt | met, drawn leaves extracted |
-| Gain within 30 mV of the reference | 9.8 to 10.2 | 9.965 | fs_hot | all four | met, drawn leaves extracted |
+| Gain within 30 mV of the reference, typical | 9.9 to 10.1 | 9.991 | tt | tt | met, drawn leaves extracted |
+| Gain within 30 mV of the reference | 9.8 to 10.2 | 9.988 | fs_hot | all four | met, drawn leaves extracted |
 | Plain pad over phalanxpad, mean leakage, 27 C (stretch) | at least 7.5 | 303 | tt | tt | met, drawn leaves extracted |
-| Model against transistors, mean leakage over 30 paired samples, 85 C (goal) | within 25 % | 0.002 % (408.81 fA against 408.80 fA) | tt | tt | met, drawn leaves extracted |
-| Model against transistors, part set by the guard error, mean of \|I - I_T\| (project goal) | within 25 % | 0.15 % (120.74 fA against 120.92 fA) | tt | tt | met, drawn leaves extracted |
-| Model's mean leakage, 30 samples, 85 C (project row) | at most 2000 fA | 408.81 fA | tt | tt | met, drawn leaves extracted |
+| Model against transistors, mean leakage over 30 paired samples, 85 C (goal) | within 25 % | 0.002 % (408.86 fA against 408.86 fA) | tt | tt | met, drawn leaves extracted |
+| Model against transistors, part set by the guard error, mean of \|I - I_T\| (project goal) | within 25 % | 0.15 % (120.86 fA against 121.04 fA) | tt | tt | met, drawn leaves extracted |
+| Model's mean leakage, 30 samples, 85 C (project row) | at most 2000 fA | 408.86 fA | tt | tt | met, drawn leaves extracted |
 
-The array's rows and the HBM rows of the same run are under The array and ESD stress. The
+The rows of the gain modes and the power-down, the array's rows and the HBM rows of the same run are under Modes, The array and ESD stress. The
 run also prints the datasheet's own figures as project rows with no limit: the pad
-capacitance with the guard following (269 to 293 fF) and with it held (3607 to 3805 fF), the
+capacitance with the guard following (517 to 559 fF) and with it held (3870 to 4054 fF), the
 DC current that GPAD sources (0.180 to 0.205 uA) and sinks (0.190 to 0.242 uA) within 10 mV
-of the pad, the linear input range (0.457 to 0.463 V at the bottom, 0.606 to 0.641 V at the
-top), and the pad's droop at power-up (1.50 to 40.5 mV with the electrode at 0.5 V, 30.5 to
-163.3 mV at 0.7 V). They are in the datasheet with the rest. The leakage figures leave out
+of the pad, the linear input range at gain 10 (0.457 to 0.459 V at the bottom, 0.606 to 0.642 V
+at the top), and the pad's droop at power-up (1.65 to 40.5 mV with the electrode at 0.5 V, 30.0
+to 163.3 mV at 0.7 V). They are in the datasheet with the rest. The leakage figures leave out
 gate tunnelling, which the kit's models do not have (the datasheet gives the gate area on
 IN).
 
@@ -87,7 +88,7 @@ SIGNOFF PASS in the same run, with no DRC error in Magic or KLayout and an LVS m
 | Configuration | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
 | signoff/esd_strings.toml | Strings leakage, centres forced 10 mV above and below the pad, 85 C | at most 2000 fA | 1099 fA | ff_hot | met on the extracted layout |
-| signoff/guard_buffer.toml | Drawn buffer tracking error, 30 samples, ss_cold | at most 10 mV | 5.45 mV | ss_cold | met on the extracted layout |
+| signoff/guard_buffer.toml | Drawn buffer tracking error, 30 samples, ss_cold | at most 10 mV | 5.05 mV | ss_cold | met on the extracted layout |
 
 Because the channel runs both drawn leaves extracted and the strings' own row is met on their
 extracted layout, the pad leakage at 85 C counts as met on the extracted layout. The same run
@@ -163,6 +164,51 @@ so with the electrode at 0.3 or 0.7 V it never does, as in steady operation.
 The droop is largest hot and with the electrode at 0.7 V, because the 170 pad-side pnp cells
 that pull the pad while the guard is low leak most there.
 
+## Modes
+
+G1 and G0 select the tap of the 40-unit feedback string that the preamplifier's inverting
+input takes, through transmission gates of L = 1 um driven by a decoder of static CMOS gates
+inside preamp_feedback: 4 units above VREF for a gain of 10 (00), 8 for 5 (01) and 20 for 2
+(10 and 11). The gain is forty units over the tap's units, whatever the sheet resistance.
+Each tap has its own lead capacitor across the string above it (0.29, 0.51 and 0.80 pF), and
+the OTA's Miller capacitor is 7.2 pF with a nulling resistor of about 25 kohm, so that the
+loop keeps its margin at the gain of 2's five times larger feedback factor. The input pair's
+N-well sits on VDD, which raises its VSG by about 0.15 V and keeps it saturated at a gain of 2
+with the pad at 0.3 V at fs_hot. PD high pulls the OTA's bias gate to VDD and its TAIL, D1 and
+second-stage gate to VSS, and opens the bias block's branch that feeds the preamplifier. The
+guard buffer, the bias core and the rail clamp keep running, so the pad's leakage holds, and
+OUT is left to the string, which takes it towards VREF. The design failures met on the way
+are in the design notes.
+
+The figures are from the sign-off run named under Results, at every corner unless the row
+names tt.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| gain_5, gain at code 01 | 4.9 to 5.1 | 4.9972 to 4.9981 | fs_hot, ss_cold |
+| gain_2, gain at code 10 | 1.96 to 2.04 | 1.9995 to 1.9998 | fs_hot, ss_cold |
+| linear_g2_low, bottom of the linear range at code 10 | at most 0.3 V | 0.2856 V | fs_hot |
+| linear_g2_high, top of the linear range at code 10 | at least 0.7 V | 0.7194 V | ff_hot |
+| pm_preamp_g5, Tian's double injection | at least 60 deg | 97.1 deg | ff_hot |
+| pm_preamp_g2, Tian's double injection | at least 60 deg | 80.5 deg | ff_hot |
+| noise_g5 and noise_g2 (printed) | no limit | 6.83 and 6.89 uVrms | fs_hot |
+| bw_g10, bw_g5 and bw_g2, closed-loop -3 dB (printed) | no limit | 31.3, 48.6 and 371 kHz | ss_cold |
+| psrr_50hz at gain 10 (printed) | no limit | 71.0 dB | tt |
+| preamp_offset_sigma, 30 mismatch samples (printed) | no limit | 0.99 mV | tt |
+| gain_settle_g2 and gain_settle_g5, OUT within 10 mV after a gain change (printed) | no limit | 4.0 and 7.7 us | ss_cold |
+| idd_pd, supply with PD high | at most 10 uA | 7.19 uA | tt |
+| leak_hot_pd, pad leakage with PD high, 85 C | at most 2000 fA | 609 fA | ff_hot |
+| pd_out, OUT - VREF with PD high (printed) | no limit | -0.001 to 71.0 mV | ss_cold, fs_hot |
+| wake_ms, PD falling until OUT is within 10 mV, electrode at 0.52 V | at most 1 ms | 0.0099 ms | ss_cold |
+| startup_pd, the guard's start-up with PD high from power-up | at most 5 ms | 0.0120 ms | ss_cold |
+| wake_powerup, the wake in that run, PD released 5 ms after the ramp | at most 1 ms | 0.0152 ms | fs_hot |
+
+With PD high the output devices' leakage holds OUT above VREF when hot (18.6 mV at ff_hot and
+71.0 mV at fs_hot, where the lvt load's leakage wins), and that current, up to about 18 nA,
+flows through the string into VREF. The pad capacitance with the guard following rose from
+269 to 293 fF to 517 to 559 fF, because the pair's gate-to-bulk capacitance no longer follows
+IN with its N-well on VDD.
+
 ## ESD stress
 
 The pad is zapped by a human-body-model tester in ngspice: 100 pF charged to 2 kV, 1500 ohm
@@ -215,6 +261,12 @@ each at 2 kV, as its post log names them.
 | hbm_reverse | 6.87 V | PAD positive against GPAD, a primary npn cell, emitter to base | 3.17 V | 4.31 V | 12.11 V | 14.82 V |
 | hbm_junction | 11.1 mA/um | GPAD negative against VSS, the guard pad's pw2nd | 2.77 mA/um | 5.56 mA/um | 22.3 mA/um | 27.8 mA/um |
 | hbm_resistor | 1.84 mA/um | PAD positive against VDD, a 5.73 um res_high_po | 0.97 mA/um | 1.11 mA/um | 3.65 mA/um | 4.56 mA/um |
+
+The `make hbm` table and the rails table above were taken on the netlist before the decoder's
+shared device and the power-down pull-downs on TAIL and D1 were added. In the sign-off run
+named under Results, on the final netlist, hbm_oxide reads the same 3.873 V and
+hbm_rails_oxide 2.027 V, set by VDD positive against VSS at the PMOS of the gain-10 tap
+switch, gate to bulk, and array_hbm_oxide 3.277 V.
 
 The highest level that meets every stress row is 2 kV: 0.5, 1 and 2 kV meet them, 4 kV
 misses the oxide, reverse, junction and resistor rows of the pad deck, and 5 kV also misses
@@ -279,7 +331,7 @@ and without the rails, within 0.002 mV of tracking, 0.001 uVrms of noise and 0.0
 start-up (`signoff sim` at tt, 2026-12-24). The operating benches nevertheless take the rails
 at a thousandth of the estimate (rail_scale 1e-3), because at the estimate ngspice crawled in
 transients from the operating point and in the transient fallback of a failed dc point; the
-stress decks take the estimate (doc/design_notes.rst, Transients from the operating point
+stress decks take the estimate (design notes, Transients from the operating point
 crawled with the tile's rails).
 
 Before the control inputs were held at VSS, they stayed near the tester's ground through the
@@ -307,13 +359,15 @@ The figures are from the sign-off run named under Results.
 |---|---|---|---|---|
 | array_leak_hot, any tile at any point of the sweeps, 85 C | at most 2000 fA | 615 fA | ff_hot | all four |
 | array_track, any tile at 0.3 and 0.7 V | at most 10 mV | 4.26 mV | fs_hot | all four |
-| array_gain and array_gain_high, lowest and highest tile | 9.8 to 10.2 | 9.956 to 9.985 | fs_hot, ss_cold | all four |
+| array_gain and array_gain_high, lowest and highest tile | 9.8 to 10.2 | 9.981 to 9.985 | fs_hot, ss_cold | all four |
 | array_crosstalk_db, OUT2 to OUT4 over OUT1 at 10 Hz | at most -70 dB | -71.95 dB | ff_hot | all four |
-| array_noise, tile 2 with all four running | at most 8 uVrms | 6.98 uVrms | ff_hot | all four |
-| array_ready, slowest tile | at most 5 ms | 0.0132 ms | ss_cold | all four |
-| array_idd | at most 200 uA | 88.5 uA | tt | tt |
-| array_shift_uv, a neighbour's input while electrode 1 sweeps (stretch) | no limit | 47.1 uV | ff_hot | all four |
-| array_hbm_oxide, 2 kV | at most 4.0 V | 3.31 V | PAD1 positive against PAD2, tile 1's preamplifier input device | tt |
+| array_noise, tile 2 with all four running | at most 8 uVrms | 6.79 uVrms | fs_hot | all four |
+| array_ready, slowest tile | at most 5 ms | 0.0134 ms | ss_cold | all four |
+| array_idd | at most 200 uA | 88.2 uA | tt | tt |
+| array_shift_uv, a neighbour's input while electrode 1 sweeps (stretch) | no limit | 47.9 uV | ff_hot | all four |
+| array_pd_shift_uv and array_pd_glitch_uv, a neighbour's input when tile 1 wakes with electrode 1 at 0.55 V (stretch) | no limit | 12.1 uV | ff_hot | all four |
+| array_crosstalk_1k_db and array_crosstalk_10k_db, VREF's source at 1 and 10 kohm (stretch) | no limit | -52.0 and -32.7 dB | ff_hot | all four |
+| array_hbm_oxide, 2 kV | at most 4.0 V | 3.28 V | PAD1 positive against PAD2, tile 1's preamplifier input device | tt |
 | array_hbm_reverse, 2 kV | at most 10 V | 5.80 V | PAD1 positive against VSS, a primary npn cell of tile 1 | tt |
 | array_hbm_junction, 2 kV | at most 20 mA/um | 5.13 mA/um | PAD1 negative against PAD2, the emitter of a primary npn cell of tile 1 | tt |
 | array_hbm_resistor, 2 kV | at most 2 mA/um | 1.77 mA/um | PAD1 positive against VSS, a 5.73 um res_high_po of tile 1 | tt |
@@ -519,8 +573,10 @@ the figures over temperature are in doc/model.rst.
 ## Open items
 
 signoff/pending lists, with reasons, every row, block and fault of the specification that
-is not met or not built yet. With the array built and the supply pins' zap measured it holds
-no row. `make check` prints it. The design review's cases and their
+is not met or not built yet. It holds the three locked block-alone rows of the leaves that are
+not drawn yet: bias_start (the bias block), feedback_gain (the preamplifier's feedback
+network) and ota_pm (the preamplifier OTA). Their limits are copied into signoff/, and they
+leave the list when their leaves are drawn and get configurations of their own. `make check` prints it. The design review's cases and their
 coverage are kept in doc/design_review.rst, the failures met while the circuits were built
 and drawn in doc/design_notes.rst, the strings' own figures in doc/strings.rst, the drawings
 in doc/layout.rst, the crossings in doc/crossings.rst and the model in doc/model.rst.
