@@ -636,6 +636,9 @@ def power_up(config, spec_folder, values):
     points = []
     for log in logs:
         folder = log.parent.name
+        # leave out the runs that power up with PD high, whose OUT is undriven until PD falls
+        if "pd_release" in folder:
+            continue
         corner = next((name for name in corners if folder == name or folder.startswith(name + "_")), None)
         if corner is None:
             _fail(f"{log}: the run {folder} is at no corner of the configuration")

@@ -329,3 +329,14 @@ def test_power_up_without_startup_runs_fails(inputs, capsys):
     assert generate(inputs) == 1
     assert "no startup run" in capsys.readouterr().err
 
+
+
+def test_power_up_leaves_out_the_runs_started_with_pd_high(inputs):
+    # a run powered up with PD high has OUT undriven until PD falls, so it gives no power-up row
+    source = inputs["spec"] / "startup" / "tt"
+    target = inputs["spec"] / "startup" / "tt_pd_release_0.006_vpad_0.52"
+    shutil.copytree(source, target)
+    log = target / "post.log"
+    log.write_text(log.read_text().replace("pad_final_v = 0.5", "pad_final_v = 0.52"))
+    assert generate(inputs) == 0
+    assert "| 0.52 V |" not in inputs["output"].read_text()

@@ -156,10 +156,14 @@ so with the electrode at 0.3 or 0.7 V it never does, as in steady operation.
 
 | Electrode | Corner | Pad droop | Pad within 1 mV after | OUT linear after |
 |---|---|---|---|---|
-| 0.3 V | ss_cold | 1.57 mV | 0.45 s | never |
-| 0.5 V | tt | 4.81 mV | 1.02 s | 0.9 ms |
-| 0.5 V | fs_hot | 40.5 mV | 3.70 s | 46.7 ms |
-| 0.7 V | fs_hot | 163.3 mV | 5.10 s | never |
+| 0.3 V | ss_cold | 1.71 mV | 0.54 s | never at gain 10 |
+| 0.5 V | tt | 4.31 mV | 0.94 s | 0.9 ms |
+| 0.5 V | fs_hot | 40.5 mV | 3.70 s | 0.9 ms |
+| 0.7 V | fs_hot | 163.3 mV | 5.10 s | never at gain 10 |
+
+"OUT linear" is read against the linear range at gain 10. At gain 2 the linear range covers
+the whole 0.3 to 0.7 V, so OUT is linear once the preamplifier has started. The runs that
+power up with PD high are left out of this table.
 
 The droop is largest hot and with the electrode at 0.7 V, because the 170 pad-side pnp cells
 that pull the pad while the guard is low leak most there.

@@ -9,7 +9,9 @@ diodes see only the buffer's tracking error and the pad leaks femtoamperes where
 double-diode pad leaks picoamperes when hot. The same buffer drives the guard pad GPAD, which
 you connect to the board's guard trace around the electrode's input. A two-stage
 preamplifier amplifies the protected input by 10 about the reference VREF, and a
-beta-multiplier biases both amplifiers. The channel is continuous-time and always on.
+beta-multiplier biases both amplifiers. The channel is continuous-time. Two static modes
+make it usable over the whole input range and let you switch off a channel you do not use:
+a gain select (G0, G1) and a power-down of the preamplifier (PD).
 
 ## Pins
 
@@ -18,14 +20,40 @@ beta-multiplier biases both amplifiers. The channel is continuous-time and alway
 | PAD | input | 0.3 to 0.7 V in operation, protected to VDD and VSS by the ESD strings | Electrode input | may be bonded |
 | GPAD | output | follows PAD, 20 pF load, drive as in the table below | Guard pad for the board's guard trace, 500 ohm from the guard buffer | may be bonded |
 | VREF | input | 0.5 V from a buffered reference | Reference of the preamplifier | must not be bonded |
-| OUT | output | 0.2 to 0.8 V with PAD within 30 mV of VREF, 10 pF load | Preamplifier output, 10 x (PAD - VREF) + VREF | must not be bonded |
+| OUT | output | 0.1 to 1.7 V, 10 pF load | Preamplifier output, G x (PAD - VREF) + VREF with G set by G0 and G1 | must not be bonded |
+| G0 | input | CMOS, VSS or VDD | Gain select, low bit | must not be bonded |
+| G1 | input | CMOS, VSS or VDD | Gain select, high bit | must not be bonded |
+| PD | input | CMOS, VSS or VDD | Power-down of the preamplifier, asserted high | must not be bonded |
 | VDD | supply | 1.62 to 1.98 V | Supply | may be bonded |
 | VSS | ground | 0 V | Ground and substrate | may be bonded |
 
 Only PAD, GPAD, VDD and VSS have ESD protection, so only they may reach a bond pad. VREF and
-OUT are core-side ports for the chip's own reference buffer and converter. VREF reaches the
+OUT are core-side ports for the chip's own reference buffer and converter, and G0, G1 and PD
+are core-side CMOS inputs from the chip's own logic at VDD levels. VREF reaches the
 preamplifier's gates through its feedback resistors alone, and OUT has only its drains'
 junctions, so a zap on either pin would reach thin oxide unclamped. Route both on chip.
+
+## Modes
+
+| G1 | G0 | Gain | Tap of the feedback string | Use |
+|---|---|---|---|---|
+| 0 | 0 | 10 | 4 of 40 units above VREF | the specification's channel, pad within about -40 and +110 mV of VREF |
+| 0 | 1 | 5 | 8 units | pad within about -90 and +220 mV of VREF |
+| 1 | 0 | 2 | 20 units | the whole 0.3 to 0.7 V |
+| 1 | 1 | 2 | 20 units | as 10 |
+
+The gain is forty units of the feedback string over the selected tap's units, whatever the
+sheet resistance. Each tap has its own lead capacitor across the string above it, so the
+compensation changes with the tap. You may change G0 and G1 while the channel runs, and OUT
+settles as in the table under Gain modes. Tie G0, G1 and PD low for the specification's
+channel. Every figure outside the Gain modes and Power-down tables is at gain 10 with PD low.
+
+PD high turns off the preamplifier and the bias block's branch that feeds it. The guard
+buffer, the bias core and the rail clamp keep running, because the guard supplies the
+strings' centres, so the pad's leakage and the guard's tracking hold while the channel is
+powered down. OUT is then undriven and settles towards VREF through the feedback string, a few
+tens of microseconds. At 85 C the output devices' leakage holds OUT up to about 71 mV above
+VREF (Power-down table). The preamplifier wakes within microseconds of PD falling.
 
 ## Array
 
@@ -43,6 +71,8 @@ parallel.
 | GPAD1 to GPAD4 | guard pads, one a tile, as GPAD | may be bonded |
 | VREF | shared 0.5 V reference | must not be bonded |
 | OUT1 to OUT4 | preamplifier outputs, as OUT | must not be bonded |
+| G0, G1 | gain select shared by the four tiles | must not be bonded |
+| PD1 to PD4 | power-down of each tile's preamplifier | must not be bonded |
 | VDD, VSS | shared supply and ground | may be bonded |
 
 ## Operating conditions
@@ -57,10 +87,11 @@ parallel.
 | GPAD load | 20 pF |
 | OUT load | 10 pF |
 | VREF source | 0.5 V through 100 ohm |
+| G0, G1, PD | driven through 1 kohm with 1 ns edges, low unless a table says otherwise |
 
 ## Linear input range
 
-The preamplifier amplifies about the fixed 0.5 V of VREF, so its output leaves the linear region well inside the pad's 0.3 to 0.7 V. The gain dOUT/dPAD stays within 10 % of its value at 0.5 V for a pad from 0.458 to 0.625 V at tt, and from 0.463 to 0.606 V at every corner (run A, dc bench in 5 mV steps). Outside that range the output rails and the channel's gain and noise figures no longer apply. The guard buffer and the pad's leakage figures hold over the whole 0.3 to 0.7 V.
+The preamplifier amplifies about the fixed 0.5 V of VREF, so its output leaves the linear region well inside the pad's 0.3 to 0.7 V. The gain dOUT/dPAD stays within 10 % of its value at 0.5 V for a pad from 0.458 to 0.625 V at tt, and from 0.459 to 0.606 V at every corner (run A, dc bench in 5 mV steps). Outside that range the output rails and the channel's gain and noise figures no longer apply. The guard buffer and the pad's leakage figures hold over the whole 0.3 to 0.7 V.
 
 ## Power-up
 
@@ -75,17 +106,17 @@ exponential fitted to each run's last 5 ms once the pad is beyond the run.
 
 | Electrode | Corner | Pad droop (mV) | Pad within 1 mV after (s) | OUT linear after (s) |
 |---|---|---|---|---|
-| 0.3 V | tt | 1.496 | 0.4053 | never |
-| 0.3 V | ss_cold | 1.565 | 0.4483 | never |
-| 0.3 V | ff_hot | 1.023 | 0.0009012 | never |
-| 0.3 V | fs_hot | 1.354 | 0.09213 | never |
-| 0.5 V | tt | 4.81 | 1.023 | 0.0009052 |
-| 0.5 V | ss_cold | 1.503 | 0.4068 | 0.0009066 |
-| 0.5 V | ff_hot | 39.94 | 3.699 | 0.000902 |
-| 0.5 V | fs_hot | 40.5 | 3.702 | 0.04667 |
-| 0.7 V | tt | 54.84 | 3.967 | never |
-| 0.7 V | ss_cold | 30.48 | 3.337 | never |
-| 0.7 V | ff_hot | 123.9 | 4.832 | never |
+| 0.3 V | tt | 1.716 | 0.5405 | never |
+| 0.3 V | ss_cold | 1.714 | 0.539 | never |
+| 0.3 V | ff_hot | 1.085 | 0.06687 | never |
+| 0.3 V | fs_hot | 1.344 | 0.2652 | never |
+| 0.5 V | tt | 4.314 | 0.9424 | 0.0009062 |
+| 0.5 V | ss_cold | 1.647 | 0.5001 | 0.0009077 |
+| 0.5 V | ff_hot | 39.76 | 3.693 | 0.0009029 |
+| 0.5 V | fs_hot | 40.49 | 3.696 | 0.0009008 |
+| 0.7 V | tt | 54.31 | 3.964 | never |
+| 0.7 V | ss_cold | 29.98 | 3.333 | never |
+| 0.7 V | ff_hot | 123.7 | 4.831 | never |
 | 0.7 V | fs_hot | 163.3 | 5.102 | never |
 
 ## Electrical characteristics
@@ -101,28 +132,28 @@ The sign-off figures are taken at the corners below. Min and Max are the least a
 
 | Run | Command | Date | Tables |
 |---|---|---|---|
-| A | `signoff run signoff/phalanxpad.toml` | 2026-12-23 | build/signoff/ci_run/spec/table.md, values.csv |
-| B | `python3 -m phalanxpad.model_report build/signoff/model.temperature/spec/model build/signoff/model.mismatch/spec/model build/signoff/model.corners/spec --offset-sigma 1.29 --offset-sigma-run make mc VDD=1.62 SEED=7 SAMPLES=200 CORNER=ss_cold, 2026-12-23 --output build/model` | make model, 2026-12-23 | build/model/summary.json |
+| A | `signoff run signoff/phalanxpad.toml` | 2026-12-24 | build/signoff/ci_run/spec/table.md, values.csv |
+| B | `python3 -m phalanxpad.model_report build/signoff/model.temperature/spec/model build/signoff/model.mismatch/spec/model build/signoff/model.corners/spec --offset-sigma 1.29 --offset-sigma-run make mc VDD=1.62 SEED=7 SAMPLES=200 CORNER=ss_cold, 2026-12-23 --output build/model` | make model, 2026-12-24 | build/model/summary.json |
 
 ### Pad
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|---|
 | Pad leakage | worst over 0.3 to 0.7 V, 85 C with the process and supply of every corner, gate tunnelling not modelled | 448.6 | 515.7 | 609 | fA | at most 2000 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Pad leakage | worst over 0.3 to 0.7 V, 27 C, gate tunnelling not modelled, at tt over 30 mismatch samples, Typ is their mean | 1.647 | 2.593 | 4.114 | fA | at most 100 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad leakage | worst over 0.3 to 0.7 V, 27 C, gate tunnelling not modelled, at tt over 30 mismatch samples, Typ is their mean | 1.679 | 2.598 | 4.123 | fA | at most 100 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 | Plain pad over phalanxpad, mean leakage | 27 C, plain pad of equal diode area, gate tunnelling not modelled, at tt | – | 303 | – | x | at least 7.5 (stretch) | A | extracted esd_strings and guard_ota, schematic bias, preamp, the rail clamp and the plain pad |
-| Pad capacitance, guard following | 10 Hz, electrode at 0.5 V, at every corner | 268.7 | 268.7 | 292.8 | fF | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Pad capacitance, guard held (for reference) | 10 Hz, electrode at 0.5 V, at every corner | 3607 | 3610 | 3805 | fF | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Input-referred noise | 0.5 to 100 Hz, electrode and ESD network included, .noise estimate, at every corner | 3.365 | 3.637 | 6.985 | uVrms | at most 8 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad capacitance, guard following | 10 Hz, electrode at 0.5 V, at every corner | 516.6 | 535.6 | 558.7 | fF | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad capacitance, guard held (for reference) | 10 Hz, electrode at 0.5 V, at every corner | 3870 | 3877 | 4054 | fF | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Input-referred noise | 0.5 to 100 Hz, electrode and ESD network included, .noise estimate, at every corner | 3.257 | 3.432 | 6.793 | uVrms | at most 8 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 
 ### Guard buffer
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|---|
-| Offset, standard deviation | GUARD - PAD at 0.5 V, untrimmed, at tt over 30 mismatch samples | – | 1.449 | – | mV | at most 2.5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Tracking error | GUARD - PAD, magnitude at 0.3 V and 0.7 V, at ss_cold over 30 mismatch samples | 2.176 | – | 5.553 | mV | at most 10 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Offset, standard deviation | GUARD - PAD at 0.5 V, untrimmed, at tt over 30 mismatch samples | – | 1.454 | – | mV | at most 2.5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Tracking error | GUARD - PAD, magnitude at 0.3 V and 0.7 V, at ss_cold over 30 mismatch samples | 2.25 | – | 5.505 | mV | at most 10 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 | Tracking error | GUARD - PAD, magnitude at 0.3 V, at fs_hot and ff_hot | 2.029 | – | 3.91 | mV | at most 10 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Phase margin | 20 pF guard pad load, at every corner | 89.82 | 89.94 | 90.23 | deg | at least 60 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Phase margin | 20 pF guard pad load, at every corner | 89.12 | 89.13 | 89.36 | deg | at least 60 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 | Guard pad drive, sourced | DC current out of GPAD with GPAD within 10 mV of the pad at 0.5 V, at every corner | 0.1797 | 0.1991 | 0.2051 | uA | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 | Guard pad drive, sunk | DC current into GPAD with GPAD within 10 mV of the pad at 0.5 V, at every corner | 0.19 | 0.2129 | 0.2424 | uA | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 
@@ -130,36 +161,71 @@ The sign-off figures are taken at the corners below. Min and Max are the least a
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|---|
-| Gain | pad within 30 mV of the 0.5 V reference, at tt | – | 9.99 | – | V/V | at least 9.9, at most 10.1 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Gain | pad within 30 mV of the 0.5 V reference, at every corner | 9.965 | 9.99 | 9.991 | V/V | at least 9.8, at most 10.2 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Linear input range, bottom | pad voltage below 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V, at every corner | 0.457 | 0.4579 | 0.4626 | V | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Linear input range, top | pad voltage above 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V, at every corner | 0.6056 | 0.6251 | 0.6415 | V | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Phase margin | closed-loop gain of 10, 10 pF load, at every corner | 116 | 121.1 | 129.6 | deg | at least 60 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Gain | pad within 30 mV of the 0.5 V reference, at tt | – | 9.991 | – | V/V | at least 9.9, at most 10.1 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Gain | pad within 30 mV of the 0.5 V reference, at every corner | 9.988 | 9.991 | 9.991 | V/V | at least 9.8, at most 10.2 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Linear input range, bottom | pad voltage below 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V, at every corner | 0.4568 | 0.4576 | 0.4591 | V | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Linear input range, top | pad voltage above 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V, at every corner | 0.6056 | 0.6251 | 0.6416 | V | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Phase margin | closed-loop gain of 10, 10 pF load, Tian's double injection, at every corner | 112.6 | 116.6 | 119.6 | deg | at least 60 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Input offset, standard deviation | at the 0.5 V reference, gain 10, at tt over 30 mismatch samples | – | 0.9922 | – | mV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Closed-loop bandwidth | -3 dB from the electrode to OUT, gain 10, at every corner | 31.27 | 39.26 | 49.73 | kHz | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Supply rejection | 50 Hz, referred to the input, gain 10, at every corner | 71.01 | 71.01 | 71.87 | dB | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+
+### Gain modes
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | Source |
+|---|---|---|---|---|---|---|---|---|
+| Gain | G1 G0 = 01, pad within 30 mV of the 0.5 V reference, at every corner | 4.997 | 4.998 | 4.998 | V/V | at least 4.9, at most 5.1 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Gain | G1 G0 = 10, pad within 30 mV of the 0.5 V reference, at every corner | 2 | 2 | 2 | V/V | at least 1.96, at most 2.04 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Linear input range, bottom | G1 G0 = 10, pad voltage below 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V, at every corner | 0.2798 | 0.28 | 0.2856 | V | at most 0.3 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Linear input range, top | G1 G0 = 10, as above, above 0.5 V, at every corner | 0.7194 | 0.72 | 0.72 | V | at least 0.7 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Phase margin | G1 G0 = 01, 10 pF load, Tian's double injection, at every corner | 97.07 | 101.4 | 104.8 | deg | at least 60 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Phase margin | G1 G0 = 10, 10 pF load, Tian's double injection, at every corner | 80.48 | 84.82 | 87.75 | deg | at least 60 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Closed-loop bandwidth | -3 dB, G1 G0 = 01, at every corner | 48.6 | 60.47 | 75.85 | kHz | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Closed-loop bandwidth | -3 dB, G1 G0 = 10, at every corner | 371.4 | 487.5 | 643.8 | kHz | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Input-referred noise | 0.5 to 100 Hz, G1 G0 = 01, .noise estimate, at every corner | 3.328 | 3.498 | 6.834 | uVrms | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Input-referred noise | 0.5 to 100 Hz, G1 G0 = 10, .noise estimate, at every corner | 3.416 | 3.582 | 6.888 | uVrms | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Settling after a gain change | G0 rising while running, OUT within 10 mV of its final value, electrode at 0.52 V, at every corner | 0.004702 | 0.006094 | 0.00769 | ms | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Settling after a gain change | G1 rising while running, as above, at every corner | 0.002455 | 0.003188 | 0.004002 | ms | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+
+### Power-down
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | Source |
+|---|---|---|---|---|---|---|---|---|
+| Supply current | PD high, from a transient, at tt | – | 7.193 | – | uA | at most 10 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad leakage | PD high, worst over 0.3 to 0.7 V, 85 C with the process and supply of every corner, gate tunnelling not modelled | 448.6 | 515.7 | 609 | fA | at most 2000 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| OUT - VREF | PD high, electrode at 0.5 V, at every corner | -0.0008798 | 0.06613 | 70.97 | mV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Wake time | PD falling until OUT stays within 10 mV of its final value, gain 10, electrode at 0.52 V, at every corner | 0.005689 | 0.009539 | 0.009934 | ms | at most 1 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Start-up time | powered up with PD high, PD released 5 ms after the ramp, electrode at 0.52 V, at every corner | 0.005192 | 0.009902 | 0.01198 | ms | at most 5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Wake time | in the same run, from PD falling, at every corner | 0.006611 | 0.006611 | 0.01518 | ms | at most 1 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 
 ### Supply and start-up
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|---|
-| Supply current | whole channel, settled after start-up, at tt | – | 24.6 | – | uA | at most 50 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Start-up time | supply passing 90 % until the guard's offset from the pad stays within 1 mV of its final value, 1 ms ramp, electrode at 0.5 V, at every corner | 0.005248 | 0.00976 | 0.01171 | ms | at most 5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Start-up time | as above, electrode at 0.3 V and at 0.7 V, at every corner | 0.004339 | 0.009309 | 0.0133 | ms | at most 5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Pad droop at power-up | largest excursion of the pad from its starting level, 1 ms ramp, electrode charged to 0.5 V, at every corner | 1.503 | 4.81 | 40.5 | mV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Pad droop at power-up | as above, electrode charged to 0.7 V, at every corner | 30.48 | 54.84 | 163.3 | mV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Pad recovery after power-up | from the start of the ramp until the pad stays within 1 mV of its starting level, electrode charged to 0.7 V, extrapolated with the electrode's 1 s time constant, at every corner | 3.337 | 3.967 | 5.102 | s | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Supply current | whole channel, settled after start-up, at tt | – | 24.51 | – | uA | at most 50 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Start-up time | supply passing 90 % until the guard's offset from the pad stays within 1 mV of its final value, 1 ms ramp, electrode at 0.5 V, at every corner | 0.005193 | 0.009893 | 0.01175 | ms | at most 5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Start-up time | as above, electrode at 0.3 V and at 0.7 V, at every corner | 0.004473 | 0.009269 | 0.0132 | ms | at most 5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad droop at power-up | largest excursion of the pad from its starting level, 1 ms ramp, electrode charged to 0.5 V, at every corner | 1.647 | 4.314 | 40.49 | mV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad droop at power-up | as above, electrode charged to 0.7 V, at every corner | 29.98 | 54.31 | 163.3 | mV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad recovery after power-up | from the start of the ramp until the pad stays within 1 mV of its starting level, electrode charged to 0.7 V, extrapolated with the electrode's 1 s time constant, at every corner | 3.333 | 3.964 | 5.102 | s | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 
 ### Array of four channels
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|---|
-| Pad leakage, any tile | worst over 0.3 to 0.7 V, electrodes together and electrode 1 alone beside neighbours at 0.3, 0.5 and 0.7 V, 85 C with the process and supply of every corner, gate tunnelling not modelled | 449.9 | 520.1 | 614.9 | fA | at most 2000 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Tracking error, any tile | GUARD - PAD, magnitude at 0.3 V and 0.7 V, in the same sweeps, at every corner | 2.184 | 2.462 | 4.257 | mV | at most 10 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Gain, lowest tile | electrodes together, pad within 30 mV of the 0.5 V reference, at every corner | 9.956 | 9.983 | 9.984 | V/V | at least 9.8, at most 10.2 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Gain, highest tile | electrodes together, pad within 30 mV of the 0.5 V reference, at every corner | 9.958 | 9.983 | 9.984 | V/V | at least 9.8, at most 10.2 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad leakage, any tile | worst over 0.3 to 0.7 V, electrodes together and electrode 1 alone beside neighbours at 0.3, 0.5 and 0.7 V, 85 C with the process and supply of every corner, gate tunnelling not modelled | 450.2 | 520.1 | 614.9 | fA | at most 2000 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Tracking error, any tile | GUARD - PAD, magnitude at 0.3 V and 0.7 V, in the same sweeps, at every corner | 2.186 | 2.463 | 4.264 | mV | at most 10 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Gain, lowest tile | electrodes together, pad within 30 mV of the 0.5 V reference, at every corner | 9.981 | 9.984 | 9.985 | V/V | at least 9.8, at most 10.2 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Gain, highest tile | electrodes together, pad within 30 mV of the 0.5 V reference, at every corner | 9.981 | 9.984 | 9.985 | V/V | at least 9.8, at most 10.2 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 | Crosstalk | 10 Hz, worst of OUT2 to OUT4 over OUT1, electrode 1 driven alone, at every corner | -73.87 | -72.95 | -71.95 | dB | at most -70 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Input shift of a neighbour | largest change of OUT/10 of tiles 2 to 4 at 0.5 V while electrode 1 sweeps 0.3 to 0.7 V, at every corner | 29.62 | 40.43 | 47.13 | uV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Input-referred noise, tile 2 | 0.5 to 100 Hz, all four tiles running, .noise estimate, at every corner | 3.365 | 3.637 | 6.985 | uVrms | at most 8 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Start-up time, slowest tile | as the channel's, electrodes charged to 0.3, 0.5, 0.7 and 0.5 V, at every corner | 0.005058 | 0.009838 | 0.01319 | ms | at most 5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Supply current | whole array, settled after start-up, at tt | – | 88.54 | – | uA | at most 200 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Crosstalk | as above, VREF's source 1 kohm, at every corner | -53.92 | -53.01 | -52.01 | dB | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Crosstalk | as above, VREF's source 10 kohm, at every corner | -34.45 | -33.59 | -32.66 | dB | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Input shift of a neighbour | largest change of OUT/10 of tiles 2 to 4 at 0.5 V while electrode 1 sweeps 0.3 to 0.7 V, at every corner | 29.65 | 40.49 | 47.87 | uV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Input-referred noise, tile 2 | 0.5 to 100 Hz, all four tiles running, .noise estimate, at every corner | 3.257 | 3.432 | 6.793 | uVrms | at most 8 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Start-up time, slowest tile | as the channel's, electrodes charged to 0.3, 0.5, 0.7 and 0.5 V, at every corner | 0.004947 | 0.009752 | 0.01338 | ms | at most 5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Supply current | whole array, settled after start-up, at tt | – | 88.2 | – | uA | at most 200 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Input shift of a neighbour when a tile wakes | settled change of OUT/10 of tiles 2 to 4 when PD1 falls, electrode 1 at 0.55 V, the others at 0.5 V, at every corner | 9.28 | 11.27 | 12.06 | uV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Input glitch of a neighbour when a tile wakes | largest excursion of OUT/10 of tiles 2 to 4 in the same run, at every corner | 9.28 | 11.27 | 12.06 | uV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 
 The mismatch rows of run A use the sign-off's own fixed seeds. `make mc SEED=7` draws another set of samples, so its figures differ from these rows by the spread between sets of 30 samples.
 
@@ -169,8 +235,8 @@ The model is paired with the transistors sample by sample over 30 mismatch sampl
 
 | Parameter | Model | Transistors | Agreement | Limit | Unit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| Mean pad leakage over 0.3 to 0.7 V, gate tunnelling not modelled | 408.8 | 408.8 | 0.001802 % | within 25 % | fA | A | model against the transistors |
-| Part of the mean leakage that depends on the offset | 120.7 | 120.9 | 0.145 % | within 25 % | fA | A | model against the transistors |
+| Mean pad leakage over 0.3 to 0.7 V, gate tunnelling not modelled | 408.9 | 408.9 | 0.001932 % | within 25 % | fA | A | model against the transistors |
+| Part of the mean leakage that depends on the offset | 120.9 | 121 | 0.1454 % | within 25 % | fA | A | model against the transistors |
 
 At 85 C the model draws 10000 channels (run B). With the offset sigma of 1.29 mV measured by make mc VDD=1.62 SEED=7 SAMPLES=200 CORNER=ss_cold, 2026-12-23, 100 % of them leak at most 2000 fA over the input range. With the specification's largest sigma of 2.5 mV, 100 % do.
 
@@ -181,17 +247,17 @@ At 85 C the model draws 10000 channels (run B). With the offset sigma of 1.29 mV
 | 20 | 0.582 | 1.2 | 2.155 | B | model |
 | 27 | 1.092 | 2.236 | 4.043 | B | model |
 | 40 | 3.437 | 6.873 | 12.52 | B | model |
-| 50 | 8.576 | 16.52 | 29.75 | B | model |
+| 50 | 8.575 | 16.52 | 29.75 | B | model |
 | 60 | 23.37 | 42.48 | 71.48 | B | model |
 | 70 | 70.02 | 114.1 | 175.7 | B | model |
 | 85 | 376.1 | 516.3 | 708.5 | B | model |
 
 | Corner | Noise, model (uVrms) | Noise, .noise bench (uVrms) | Run | Source |
 |---|---|---|---|---|
-| ff_hot | 6.984 | 6.985 | B | model |
-| fs_hot | 6.945 | 6.946 | B | model |
-| ss_cold | 3.364 | 3.365 | B | model |
-| tt | 3.635 | 3.637 | B | model |
+| ff_hot | 6.789 | 6.79 | B | model |
+| fs_hot | 6.792 | 6.793 | B | model |
+| ss_cold | 3.256 | 3.257 | B | model |
+| tt | 3.43 | 3.432 | B | model |
 
 At 0 C and 27 C the leakage benches resolve better than 0.001 fA, so every leakage figure there is the pad's own.
 
@@ -231,12 +297,12 @@ the strings to the clamp must therefore stay below these values.
 | Rail clamp alone, highest VDD - VSS under a 2 kV HBM zap into VDD (project row) | 2.034 | V | at most 4 | met on the schematic |
 | HBM tester's peak current into a short, 2 kV (project row) | 1.247 | A | at least 1.2, at most 1.46 | met on the schematic |
 | HBM tester's 10 to 90 % current rise into a short, 2 kV (project row) | 6.056 | ns | at least 2, at most 10 | met on the schematic |
-| Largest gate-oxide voltage of any MOSFET (gate to source, drain and bulk) or MIM capacitor of the flattened channel, every pad case, 2 kV (project row) | 3.471 | V | at most 4 | met on the schematic |
-| Largest reverse voltage across any junction of the flattened channel (source and drain to bulk, diodes, bipolar junctions), every pad case, 2 kV (project row) | 6.85 | V | at most 10 | met on the schematic |
+| Largest gate-oxide voltage of any MOSFET (gate to source, drain and bulk) or MIM capacitor of the flattened channel, every pad case, 2 kV (project row) | 3.873 | V | at most 4 | met on the schematic |
+| Largest reverse voltage across any junction of the flattened channel (source and drain to bulk, diodes, bipolar junctions), every pad case, 2 kV (project row) | 6.872 | V | at most 10 | met on the schematic |
 | Largest peak junction current per um of perimeter of any diode, bipolar cell or MOSFET drain and source of the flattened channel, every pad case, 2 kV (project row) | 11.13 | mA/um | at most 20 | met on the schematic |
 | Largest peak current per um of width in a res_high_po, every pad case, 2 kV (project row) | 1.835 | mA/um | at most 2 | met on the schematic |
 | Largest gate-oxide voltage of any MOSFET or MIM capacitor of the flattened channel, VDD zapped positive and negative against VSS, 2 kV (project row) | 2.027 | V | at most 4 | met on the schematic |
-| Largest gate-oxide voltage of any MOSFET or MIM capacitor of the four tiles, PAD1 zapped positive and negative against PAD2 and positive against VSS, 2 kV (project row) | 3.312 | V | at most 4 | met on the schematic |
+| Largest gate-oxide voltage of any MOSFET or MIM capacitor of the four tiles, PAD1 zapped positive and negative against PAD2 and positive against VSS, 2 kV (project row) | 3.277 | V | at most 4 | met on the schematic |
 | Largest reverse voltage across any junction of the four tiles, PAD1 zapped positive and negative against PAD2 and positive against VSS, 2 kV (project row) | 5.796 | V | at most 10 | met on the schematic |
 | Largest peak junction current per um of perimeter of any device of the four tiles, PAD1 zapped positive and negative against PAD2 and positive against VSS, 2 kV (project row) | 5.134 | mA/um | at most 20 | met on the schematic |
 | Largest peak current per um of width in any res_high_po of the four tiles, PAD1 zapped positive and negative against PAD2 and positive against VSS, 2 kV (project row) | 1.767 | mA/um | at most 2 | met on the schematic |
