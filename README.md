@@ -39,7 +39,7 @@ build/signoff/ci_run, and from `make model` of the same day.
 ## Results
 
 Every channel and array figure below comes from one run of `bash .ci/run` (its `make check`)
-on commit 8eb9a8d, in a fresh clone with an empty HOME on 2026-12-24, whose
+on commit a62471a, in a fresh clone with an empty HOME on 2026-12-24, whose
 `signoff run signoff/phalanxpad.toml` wrote spec/table.md. That run takes the two drawn
 leaves, esd_strings and guard_ota, from their extracted layouts, and the bias block, the
 preamplifier and the rail clamp from their schematics with estimated wire loads. The
@@ -47,7 +47,8 @@ sign-off therefore labels each channel row "on the schematic", as it does while 
 a bench is schematic. Each row is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, low) and fs_hot (fs,
 1.62 V, 85 C) unless its Corners column names fewer. All three configurations ended in
-SIGNOFF PASS, signoff/pending was empty, and the whole of `.ci/run` took 930 s.
+SIGNOFF PASS, signoff/pending held only the three block-alone rows of the leaves not drawn yet
+(see Open items), and the whole of `.ci/run` took 2242 s.
 
 | Row | Limit | Worst | Where | Corners | Status |
 |---|---|---|---|---|---|
@@ -92,16 +93,19 @@ SIGNOFF PASS in the same run, with no DRC error in Magic or KLayout and an LVS m
 
 Because the channel runs both drawn leaves extracted and the strings' own row is met on their
 extracted layout, the pad leakage at 85 C counts as met on the extracted layout. The same run
-planted six faults in copies of the project, and each was caught by the row it names:
+planted nine faults in copies of the project, and each was caught by the row it names:
 
 | Fault | Caught by | Figure |
 |---|---|---|
-| Pad-side pnp cells with emitter and base swapped | leak_hot | 1.05e8 fA at ff_hot, 85 C |
-| The same, read by the model | model_leak_hot | 3.87e8 fA |
-| Start-up injector removed | startup | 13.1 ms at ss_cold (the core starts on its own leakage at the other corners) |
-| Guard input pair drawn unequal | track_slow_cold | 12.9 mV |
-| Rail clamp's trigger capacitor left out | clamp_hold | 15.2 to 17.9 V |
-| One tile's VREF left open in the array | array_gain | 0.999 at every corner |
+| Pad-side pnp cells with emitter and base swapped | leak_hot | 5.645e+05 fA at ss_cold temp=85 |
+| The same, read by the model | model_leak_hot | 7.936e+08 fA at tt temp=85, mean of 30 samples |
+| Start-up injector removed | startup | 13.1 ms at ss_cold |
+| The same, read by the bias core's own start-up | bias_ready | 13.1 ms at ss_cold |
+| Guard input pair drawn unequal | track_slow_cold | 12.85 mV at ss_cold sample 22 |
+| Rail clamp's trigger capacitor left out | clamp_hold | 17.92 V at ss_cold |
+| One tile's VREF left open in the array | array_gain | 0.9999 V/V at fs_hot |
+| Taps of gains 5 and 2 exchanged at the decoder | gain_5 | 2 V/V at fs_hot gain_code=1 |
+| Power-down pull-up of the preamplifier's bias gate driven by PD instead of its complement | gain_typ | 4.067 V/V at tt |
 | A guard resistor of the strings left open (signoff/esd_strings.toml) | LVS | mismatch |
 
 At 27 C and 0 C the channel benches resolve the pad's own current (the resolution is in the
@@ -141,7 +145,7 @@ start-up injector the core stays off at ss_cold, which is how the planted fault 
 The core's own start-up is read from the supply current, which must stay within 5 % of its
 settled value within 0.02 ms of the supply passing 90 % (bias_ready, electrode at 0.5 V). The
 core meets it in 0.0010 to 0.0013 ms at every corner, and without the injector it misses at
-every corner: 3.65 ms at tt, 5.77 ms at ss_cold (where the core never starts), 0.096 ms at
+every corner: 3.65 ms at tt, 13.1 ms at ss_cold (the whole run, where the core never starts), 0.096 ms at
 ff_hot and 0.067 ms at fs_hot (`signoff sim signoff/phalanxpad.toml startup --samples 0` in
 the project and in a copy with the fault's patch, 2026-12-24).
 
@@ -445,36 +449,45 @@ simulates or draws stops at once when $PDK_ROOT/sky130A is missing.
 The table gives each bench's runs and the simulator's seconds in the `.ci/run` named under
 Results, from the sign-off's own run folders (`make timing`, phalanxpad/timing.py, run on
 that clone's build/signoff). The sign-off runs its benches in parallel on 8 cores, so the
-whole of `.ci/run`, from the package installs to the open items, took 930 s: the channel's
-rows 310 s and its planted faults 577 s.
+whole of `.ci/run`, from the package installs to the open items, took 2242 s: the channel's
+rows 749 s and its planted faults 1432 s. That is over the 30 minutes that CI aims at.
+The fault pnp_emitter_base_swapped_model reruns the model bench's 30 samples, and the sign-off
+ran them one after another at about 45 s each.
 
 | Configuration | Group | Bench | Runs | Seconds, total | Seconds, longest run |
 |---|---|---|---|---|---|
-| esd_strings | rows | strings | 4 | 6 | 2 |
-| guard_buffer | rows | follower | 30 | 71 | 4 |
-| phalanxpad | rows | dc | 68 | 505 | 10 |
-| phalanxpad | rows | model | 30 | 848 | 33 |
-| phalanxpad | rows | startup | 12 | 73 | 7 |
-| phalanxpad | rows | input | 4 | 39 | 11 |
-| phalanxpad | rows | compare | 1 | 11 | 11 |
-| phalanxpad | rows | loop | 4 | 8 | 2 |
-| phalanxpad | rows | noise | 4 | 3 | 1 |
-| phalanxpad | rows | clamp | 4 | 5 | 1 |
-| phalanxpad | rows | clamp_zap | 4 | 4 | 1 |
-| phalanxpad | rows | hbm | 1 | 40 | 40 |
-| phalanxpad | rows | hbm_rails | 1 | 8 | 8 |
-| phalanxpad | rows | array_dc | 8 | 206 | 30 |
-| phalanxpad | rows | array_ac | 4 | 13 | 4 |
-| phalanxpad | rows | array_noise | 4 | 19 | 5 |
-| phalanxpad | rows | array_startup | 4 | 135 | 38 |
-| phalanxpad | rows | array_hbm | 1 | 78 | 78 |
-| phalanxpad | fault pnp_emitter_base_swapped | dc | 4 | 48 | 19 |
-| phalanxpad | fault pnp_emitter_base_swapped_model | model | 30 | 1122 | 47 |
-| phalanxpad | fault startup_injector_removed | startup | 4 | 39 | 17 |
-| phalanxpad | fault guard_pair_unequal | dc | 30 | 259 | 16 |
-| phalanxpad | fault clamp_trigger_capacitor_missing | clamp_zap | 4 | 7 | 2 |
-| phalanxpad | fault array_vref_open | array_dc | 4 | 128 | 58 |
-| all | | | 264 | 3677 | |
+| esd_strings | spec | strings | 4 | 7 | 2 |
+| guard_buffer | spec | follower | 30 | 93 | 6 |
+| phalanxpad | faults/array_vref_open/run/spec | array_dc | 4 | 244 | 109 |
+| phalanxpad | faults/clamp_trigger_capacitor_missing/run/spec | clamp_zap | 4 | 10 | 3 |
+| phalanxpad | faults/gain_taps_exchanged/run/spec | dc | 4 | 106 | 36 |
+| phalanxpad | faults/guard_pair_unequal/run/spec | dc | 30 | 524 | 32 |
+| phalanxpad | faults/pd_pullup_inverted/run/spec | dc | 1 | 32 | 32 |
+| phalanxpad | faults/pnp_emitter_base_swapped/run/spec | dc | 4 | 128 | 45 |
+| phalanxpad | faults/pnp_emitter_base_swapped_model/run/spec | model | 30 | 2793 | 112 |
+| phalanxpad | faults/startup_injector_removed/run/spec | startup | 4 | 221 | 114 |
+| phalanxpad | faults/startup_injector_removed_bias/run/spec | startup | 4 | 219 | 105 |
+| phalanxpad | spec | array_ac | 4 | 36 | 10 |
+| phalanxpad | spec | array_dc | 8 | 410 | 56 |
+| phalanxpad | spec | array_hbm | 1 | 141 | 141 |
+| phalanxpad | spec | array_noise | 4 | 31 | 9 |
+| phalanxpad | spec | array_pd | 4 | 230 | 83 |
+| phalanxpad | spec | array_startup | 4 | 257 | 69 |
+| phalanxpad | spec | clamp | 4 | 7 | 2 |
+| phalanxpad | spec | clamp_zap | 4 | 5 | 2 |
+| phalanxpad | spec | compare | 1 | 26 | 26 |
+| phalanxpad | spec | dc | 76 | 1314 | 25 |
+| phalanxpad | spec | dc_pd | 8 | 89 | 16 |
+| phalanxpad | spec | hbm | 1 | 74 | 74 |
+| phalanxpad | spec | hbm_rails | 1 | 10 | 10 |
+| phalanxpad | spec | input | 4 | 56 | 15 |
+| phalanxpad | spec | loop | 12 | 48 | 4 |
+| phalanxpad | spec | model | 30 | 1808 | 74 |
+| phalanxpad | spec | noise | 12 | 17 | 2 |
+| phalanxpad | spec | response | 12 | 23 | 2 |
+| phalanxpad | spec | startup | 16 | 363 | 93 |
+| phalanxpad | spec | wake | 12 | 161 | 20 |
+| all | | | 337 | 9483 | |
 
 ![Pad leakage at tt, 27 C and 85 C](doc/leakage_tt.png)
 
