@@ -140,17 +140,11 @@ def linear_range(pad, out):
 
 
 def dc_figures(table):
-    source, pad, current = table["v-sweep"], table["v(pad)"], table["i(vleak)"]
+    source, pad = table["v-sweep"], table["v(pad)"]
     guard, out = table["v(xchip.guard)"], table["v(out)"]
-    leak_max, leak_mean = leakage(source, current)
     low, high = GAIN_WINDOW_V
     gain = (_at(source, out, high) - _at(source, out, low)) / (_at(source, pad, high) - _at(source, pad, low))
-    figures = {
-        "leak_max_fa": leak_max,
-        "leak_mean_fa": leak_mean,
-        **tracking(source, guard - pad),
-        "gain": gain,
-    }
+    figures = {**leak_figures(table), **tracking(source, guard - pad), "gain": gain}
 
     # leave the offset and the linear range out of a preamplifier with no gain
     # An unbiased or inverted preamplifier still has its gain printed, so that the gain rows
@@ -174,10 +168,8 @@ def dc_figures(table):
 
 def power_down_figures(table):
     """Leakage, tracking and OUT's level about the reference with the preamplifier powered down."""
-    source, pad, current = table["v-sweep"], table["v(pad)"], table["i(vleak)"]
-    leak_max, leak_mean = leakage(source, current)
-    figures = {"leak_max_fa": leak_max, "leak_mean_fa": leak_mean,
-               **tracking(source, table["v(xchip.guard)"] - pad)}
+    source, pad = table["v-sweep"], table["v(pad)"]
+    figures = {**leak_figures(table), **tracking(source, table["v(xchip.guard)"] - pad)}
     figures["pd_out_mv"] = (_at(source, table["v(out)"], OFFSET_AT_V) - REFERENCE_V) * 1e3
     return figures
 
