@@ -16,5 +16,5 @@ run
 let v(pad) = v(pad) - v(vss)
 let v(xchip.guard) = v(xchip.guard) - v(vss)
 let v(out) = v(out) - v(vss)
-wrdata dc.txt v(pad) i(vleak) v(xchip.guard) v(out)
+wrdata dc.txt v(pad) i(vleak) v(xchip.guard) v(out) i(vref_source)
 .endc

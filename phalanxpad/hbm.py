@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from phalanxpad.measure import ExtractionError, spice_number
+from phalanxpad.extraction import ExtractionError, spice_number
 
 CASES = {
     "hbm": ["short", "pad_pos_vss", "pad_neg_vss", "pad_pos_vdd", "pad_neg_vdd", "gpad_pos_vss", "gpad_neg_vss",

@@ -3,10 +3,13 @@
 import argparse
 import math
 import os
-import re
 import sys
 
 import numpy as np
+
+from phalanxpad import hbm
+# shared readers, still exposed here to the modules that take them from measure
+from phalanxpad.extraction import ExtractionError, read_table, spice_number
 
 FEMTO = 1e15
 BAND_V = 1e-3
@@ -18,54 +21,6 @@ REFERENCE_V = 0.5
 EDGE_TOLERANCE_V = 1e-6
 LINEAR_AT_V = 0.5
 LINEAR_TOLERANCE = 0.1
-
-
-class ExtractionError(Exception):
-    pass
-
-
-SPICE_SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-                  "p": 1e-12, "f": 1e-15}
-SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*")
-
-
-def spice_number(word):
-    """A SPICE value such as 1g, 1n or 4.7meg."""
-    match = SPICE_NUMBER.fullmatch(str(word).strip().lower())
-    if not match:
-        raise ExtractionError(f"'{word}' is not a SPICE number")
-    return float(match[1]) * SPICE_SUFFIXES.get(match[2], 1.0)
-
-
-def read_table(path, columns):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    if not os.path.isfile(path):
-        raise ExtractionError(f"{path}: no such waveform file")
-    header, rows = None, []
-    with open(path) as stream:
-        for number, line in enumerate(stream, 1):
-            words = line.split()
-            if not words or words[0].startswith("#"):
-                continue
-            if header is None:
-                header = [word.lower() for word in words]
-                continue
-            if len(words) != len(header):
-                raise ExtractionError(f"{path}:{number}: {len(words)} values where the header names {len(header)}")
-            try:
-                rows.append([float(word) for word in words])
-            except ValueError:
-                raise ExtractionError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-    if header is None or len(rows) < 2:
-        raise ExtractionError(f"{path}: fewer than two rows of data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ExtractionError(f"{path}: a value is not finite")
-    table = dict(zip(header, data.T))
-    missing = [name for name in columns if name.lower() not in table]
-    if missing:
-        raise ExtractionError(f"{path}: no column {', '.join(missing)} (found {', '.join(header)})")
-    return {name: table[name.lower()] for name in columns}
 
 
 def _at(x, y, point):
@@ -146,6 +101,9 @@ def dc_figures(table):
     gain = (_at(source, out, high) - _at(source, out, low)) / (_at(source, pad, high) - _at(source, pad, low))
     figures = {**leak_figures(table), **tracking(source, guard - pad), "gain": gain}
 
+    # current that the tile draws from VREF, largest over the input range
+    figures["vref_ua"] = float(np.abs(table["i(vref_source)"][in_range(source)]).max()) * 1e6
+
     # leave the offset and the linear range out of a preamplifier with no gain
     # An unbiased or inverted preamplifier still has its gain printed, so that the gain rows
     # read it and fail, rather than the post stopping with no figure at all.
@@ -163,6 +121,11 @@ def dc_figures(table):
               file=sys.stderr)
         return figures
     figures["linear_low_v"], figures["linear_high_v"] = linear_range(pad, out)
+
+    # OUT at each edge of the linear range, its linear swing
+    order = np.argsort(pad)
+    figures["out_low_v"], figures["out_high_v"] = (float(np.interp(figures[edge], pad[order], out[order]))
+                                                   for edge in ("linear_low_v", "linear_high_v"))
     return figures
 
 
@@ -461,7 +424,7 @@ def array_startup_figures(table, vdd):
 
 BENCHES = {
     "leak": (["v-sweep", "i(vleak)"], leak_figures),
-    "dc": (["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)", "v(out)"], dc_figures),
+    "dc": (["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)", "v(out)", "i(vref_source)"], dc_figures),
     "dc_pd": (["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)", "v(out)"], power_down_figures),
     "compare": (["v-sweep", "i(vleak_plain)", "i(vleak)"], compare_figures),
     "follower": (["v-sweep", "v(pad)", "v(guard)"], follower_figures),
@@ -472,9 +435,6 @@ BENCHES = {
 
 
 def main(argv=None):
-    # hbm reads ExtractionError from this module, so it is imported once this module is loaded
-    from phalanxpad import hbm
-
     parser = argparse.ArgumentParser(description="Figures of a phalanxpad bench from its waveform file.")
     parser.add_argument("bench", choices=sorted([*BENCHES, *hbm.CASES]))
     parser.add_argument("path")

@@ -17,7 +17,8 @@ class StatisticsError(Exception):
 GAIN_TARGET = 10.0
 
 # worst case of each figure: the value furthest from this centre, and the figure's unit
-# The linear range's edges are worst furthest from the ends of the input range that they should reach.
+# The linear range's edges are worst furthest from the ends of the input range that they should reach,
+# and OUT's edges furthest from the rail that they should reach (the top of the supply range for the upper).
 FIGURES = {
     "leak_max_fa": (0.0, "fA"),
     "leak_mean_fa": (0.0, "fA"),
@@ -29,6 +30,9 @@ FIGURES = {
     "preamp_offset_mv": (0.0, "mV"),
     "linear_low_v": (measure.RANGE_V[0], "V"),
     "linear_high_v": (measure.RANGE_V[1], "V"),
+    "out_low_v": (0.0, "V"),
+    "out_high_v": (1.98, "V"),
+    "vref_ua": (0.0, "uA"),
 }
 
 
@@ -74,9 +78,9 @@ def main(argv=None):
         return 1
     for corner, table in tables.items():
         print(f"\n{corner}, {table['offset_mv']['count']} samples")
-        print(f"{'figure':<16}{'unit':<6}{'mean':>12}{'sigma':>12}{'worst':>12}")
+        print(f"{'figure':<18}{'unit':<6}{'mean':>12}{'sigma':>12}{'worst':>12}")
         for name, row in table.items():
-            print(f"{name:<16}{FIGURES[name][1]:<6}{row['mean']:>12.5g}{row['sigma']:>12.5g}{row['worst']:>12.5g}")
+            print(f"{name:<18}{FIGURES[name][1]:<6}{row['mean']:>12.5g}{row['sigma']:>12.5g}{row['worst']:>12.5g}")
     return 0
 
 

@@ -594,7 +594,7 @@ def _channel_table(offset_v, gain=10.0):
     pad = source + 1e-6
     out = 0.5 + gain * (pad - 0.5 + offset_v)
     return {"v-sweep": source, "v(pad)": pad, "i(vleak)": np.full_like(source, 1e-15),
-            "v(xchip.guard)": pad + 1e-3, "v(out)": out}
+            "v(xchip.guard)": pad + 1e-3, "v(out)": out, "i(vref_source)": (pad - 0.5) / 400e3}
 
 
 @pytest.mark.parametrize("offset_mv", [2.0, -3.5])
@@ -654,3 +654,27 @@ def test_a_settled_guard_with_a_wandering_supply_fails():
     table["i(vsupply)"][-1] *= 1.2
     with pytest.raises(measure.ExtractionError, match="supply current"):
         measure.startup_figures(table, 1.8)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_reference_current_is_the_largest_magnitude_over_the_input_range(sign):
+    # 0.5 uA at one end of the range, and 3 uA at 0.72 V outside it, which must not count
+    source = np.append(np.linspace(0.3, 0.7, 81), 0.72)
+    pad = source + 1e-6
+    current = sign * (pad - 0.5) / 400e3
+    current[-1] = 3e-6
+    table = {"v-sweep": source, "v(pad)": pad, "i(vleak)": np.full_like(source, 1e-15), "v(xchip.guard)": pad + 1e-3,
+             "v(out)": 0.5 + 10 * (pad - 0.5), "i(vref_source)": current}
+    figures = measure.dc_figures(table)
+    assert figures["vref_ua"] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_out_edges_are_read_at_the_linear_range():
+    # a tanh output leaves 10 % of its slope where tanh reaches sqrt(0.1), so OUT sits near
+    # 0.5 - 0.45 * 0.3162 = 0.3577 V below and 0.5 + 1.3 * 0.3162 = 0.9111 V above
+    figures = dc("dc_linear.txt")
+    assert figures["out_low_v"] == pytest.approx(0.3577, abs=5e-3)
+    assert figures["out_high_v"] == pytest.approx(0.9111, abs=5e-3)
+    mirrored = dc("dc_linear_mirrored.txt")
+    assert mirrored["out_low_v"] == pytest.approx(0.5 - 1.3 * 0.3162, abs=5e-3)
+    assert mirrored["out_high_v"] == pytest.approx(0.5 + 0.45 * 0.3162, abs=5e-3)

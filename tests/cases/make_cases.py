@@ -10,6 +10,9 @@ HERE = Path(__file__).resolve().parent
 THERMAL_V = 0.025852  # kT/q at 27 C
 SATURATION_A = 10e-15
 DIODE_OFFSET_V = 20e-3
+# R1 of the gain-10 tap, which carries (PAD - VREF) / R1 into VREF's source
+R1_OHM = 400e3
+DC_COLUMNS = ["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)", "v(out)", "i(vref_source)"]
 
 
 def write(name, columns, data):
@@ -26,7 +29,11 @@ def sweep():
 def dc_case(name, current, offset):
     pad = sweep()
     out = np.clip(0.5 + 10 * (pad - 0.5), 0.05, 1.75)
-    write(name, ["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)", "v(out)"], [pad, pad, current(pad), pad + offset(pad), out])
+    write(name, DC_COLUMNS, [pad, pad, current(pad), pad + offset(pad), out, reference_current(pad)])
+
+
+def reference_current(pad):
+    return (pad - 0.5) / R1_OHM
 
 
 def soft_out(pad, low_swing, high_swing):
@@ -46,11 +53,11 @@ def main():
     forward = SATURATION_A * (math.exp(DIODE_OFFSET_V / THERMAL_V) - 1)
     reverse = SATURATION_A * (1 - math.exp(-DIODE_OFFSET_V / THERMAL_V))
     out = 0.5 + 10 * (pad - 0.5)
-    columns = ["v-sweep", "v(pad)", "i(vleak)", "v(xchip.guard)", "v(out)"]
+    columns = DC_COLUMNS
     # P+ on the pad, N-well on the guard: reverse biased, current leaves the pad
-    write("diode_p_on_pad.txt", columns, [pad, pad, np.full_like(pad, -reverse), guard, out])
+    write("diode_p_on_pad.txt", columns, [pad, pad, np.full_like(pad, -reverse), guard, out, reference_current(pad)])
     # the same junction turned round: forward biased, current enters the pad
-    write("diode_n_on_pad.txt", columns, [pad, pad, np.full_like(pad, forward), guard, out])
+    write("diode_n_on_pad.txt", columns, [pad, pad, np.full_like(pad, forward), guard, out, reference_current(pad)])
 
     # power-up: supply ramp of 1 ms, guard settles 1.5 ms after the supply passes 90 %
     time = np.round(np.arange(0, 14e-3 + 1e-9, 1e-5), 9)
@@ -81,7 +88,8 @@ def main():
 
     # 20 pA of leakage pulls the pad 20 mV under the electrode's source
     source = sweep()
-    write("dc_pad_pulled.txt", columns, [source, source - 20e-3, np.full_like(source, 20e-12), source - 20e-3, 0.5 + 10 * (source - 20e-3 - 0.5)])
+    write("dc_pad_pulled.txt", columns, [source, source - 20e-3, np.full_like(source, 20e-12), source - 20e-3,
+                                         0.5 + 10 * (source - 20e-3 - 0.5), reference_current(source - 20e-3)])
 
     # follower: guard above the pad at one end and further below it at the other, in both orders
     follower_columns = ["v-sweep", "v(pad)", "i(vleak)", "v(guard)"]
@@ -93,7 +101,8 @@ def main():
     # preamplifier that saturates softly, sooner below 0.5 V and then above it
     pad = sweep()
     for name, low_swing, high_swing in [("dc_linear.txt", 0.45, 1.3), ("dc_linear_mirrored.txt", 1.3, 0.45)]:
-        write(name, columns, [pad, pad, np.full_like(pad, 1e-15), pad, soft_out(pad, low_swing, high_swing)])
+        write(name, columns, [pad, pad, np.full_like(pad, 1e-15), pad, soft_out(pad, low_swing, high_swing),
+                              reference_current(pad)])
 
     # plain pad against the guarded pad
     pad = sweep()
