@@ -59,11 +59,34 @@ def table(times):
     return "\n".join(lines)
 
 
+def list_table(runs):
+    """One reStructuredText list-table over several configurations' runs, {name: times}."""
+    header = ["Configuration", "Group", "Bench", "Runs", "Seconds, total", "Seconds, longest run"]
+    rows, count, total = [], 0, 0.0
+    for name, times in runs.items():
+        for (group, bench), seconds in sorted(times.items()):
+            rows.append([name, group, bench, f"{len(seconds)}", f"{sum(seconds):.0f}", f"{max(seconds):.0f}"])
+            count, total = count + len(seconds), total + sum(seconds)
+    rows.append(["all", "", "", f"{count}", f"{total:.0f}", ""])
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}".rstrip() for cell in row[1:]]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Runs and simulator seconds of each bench of a sign-off run.")
     parser.add_argument("folder", nargs="+", help="run folders, such as build/signoff/phalanxpad")
+    parser.add_argument("--rst", action="store_true", help="print one reStructuredText list-table over every folder")
     args = parser.parse_args(argv)
     try:
+        if args.rst:
+            runs = {}
+            for folder in args.folder:
+                print(f"reading {folder}", file=sys.stderr)
+                runs[Path(folder).name] = bench_times(folder)
+            print(list_table(runs))
+            return 0
         for folder in args.folder:
             print(f"reading {folder}", file=sys.stderr)
             print(f"{folder}\n")

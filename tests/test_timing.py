@@ -46,3 +46,17 @@ def test_a_folder_without_runs_fails(tmp_path):
     with pytest.raises(timing.TimingError, match="no run folder"):
         timing.bench_times(tmp_path)
     assert timing.main([str(tmp_path / "missing")]) == 1
+
+
+def test_list_table_sums_every_configuration(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    make_run(first, "spec", "dc", "tt", 10)
+    make_run(first, "spec", "dc", "ff_hot", 30)
+    make_run(second, "spec", "strings", "tt", 5)
+    text = timing.list_table({"first": timing.bench_times(first), "second": timing.bench_times(second)})
+    print(text)
+    lines = text.splitlines()
+    assert lines[:3] == [".. list-table::", "   :header-rows: 1", ""]
+    assert "   * - first\n     - spec\n     - dc\n     - 2\n     - 40\n     - 30" in text
+    assert "   * - second\n     - spec\n     - strings\n     - 1\n     - 5\n     - 5" in text
+    assert text.endswith("   * - all\n     -\n     -\n     - 3\n     - 45\n     -")

@@ -1,0 +1,5 @@
+# Configuration whose corner table is never closed
+include = "signoff/phalanxpad.limits.toml"
+
+[[corner]
+name = "tt"
