@@ -110,8 +110,8 @@ RESOLUTION_A = 1e-19
 def fit_junction(bias_v, forward_a, transport_a, temp_c, p_on_pad):
     """Fit I_S (1 + 1/beta), n, I_SE and n_E to the forward current less the transport.
 
-    bias_v must reach forward bias where the diffusion term dominates and hold points within a
-    few millivolts of zero, where the recombination term does.
+    bias_v must reach forward bias where the diffusion term dominates and hold points within
+    about 10 mV of zero, where the recombination term does.
     """
     bias_v = np.asarray(bias_v, dtype=float)
     excess = np.asarray(forward_a, dtype=float) - transport_a

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from phalanxpad import measure
-from phalanxpad.measure import ExtractionError, read_table
+from phalanxpad import extraction
+from phalanxpad.extraction import ExtractionError, read_table
 from phalanxpad.model import ModelError
 
 SWEEP = "dec 50 0.4 125"
@@ -30,7 +30,7 @@ class NoiseModelError(ModelError):
 def spice_number(word):
     """A SPICE value such as 1g, 1n or 4.7meg."""
     try:
-        return measure.spice_number(word)
+        return extraction.spice_number(word)
     except ExtractionError as error:
         raise NoiseModelError(str(error)) from None
 
