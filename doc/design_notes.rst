@@ -335,7 +335,8 @@ than about 45 mV below or 120 mV above it. The dc bench at tt shows dOUT/dPAD wi
 its value at 0.5 V only from 0.458 to 0.623 V, and at 1.62 V supply the top edge falls to
 0.605 V. The gain and noise rows are taken at 0.5 V and within 30 mV of it, as specified,
 so they were met while the channel read as working over the whole range. The dc bench now
-prints the range as linear_low_v and linear_high_v, and the datasheet and README state it.
+prints the range as linear_low_v and linear_high_v, and the datasheet states it (section Linear
+input range).
 `signoff sim signoff/phalanxpad.toml dc --corner tt,ss_cold,ff_hot,fs_hot --samples 0`.
 
 Mirror noise comment against the noise run
@@ -364,9 +365,10 @@ Model yield drawn from the short run's sigma
 --------------------------------------------
 
 The model's yield drew offsets with the sigma of its own 30-sample run at 85 C, 1.02 mV,
-while the offset row reads 1.28 mV and the 200-sample `make mc` run 1.29 mV. The yield now
-draws from the sigma of the longest mismatch run, given to the report with the run that
-measured it, and is also stated at the specification's 2.5 mV. `make model`.
+while the offset row reads 1.28 mV and the longest mismatch run about the same (Verification,
+section Long mismatch runs). The yield now draws from the sigma of the longest mismatch run,
+given to the report with the run that measured it, and is also stated at the specification's
+2.5 mV. `make model`.
 
 Drawn pw2nd at the pad
 ----------------------
@@ -508,42 +510,18 @@ own (`signoff sim signoff/phalanxpad.toml startup`, tt and ss_cold, 2026-12-23).
 Deep N-well card in the HBM decks
 ---------------------------------
 
-VDD zapped negative against VSS stopped with a time step too small at 5.64 ns. In the present
-channel GPAD zapped negative stopped as well, at 3.39 ns against VSS and at 4.57 ns against
-VDD, the latter also before the start-up capacitors were added. Each of these zaps pulls the
-string centres below VSS and forward-biases the deep N-well junctions of esd_wells. In the
-ngspice source read for this, the forward branch of a diode's sidewall charge starts from the
-bottom junction's constant. The kit's ps2dn card has mj = 0.49 and mjsw = 0.20, so at its fc
-of 0.5 the charge steps by 0.028 V times the sidewall capacitance where the forward bias
-crosses 0.27 V. A copy of the card with fc = 0.5 stopped at the same 5.6392 ns as the kit's
-card, a copy with fc = 0.9 at 5.63 ns, and copies with fc of 0.05, 0.1 and 0.2 finished. The
-HBM decks now include benches/hbm_wells.inc, which holds esd_wells on a copy of the card that
-differs only in fc = 0.1 (a step of 0.0008 V times the sidewall capacitance). VDD zapped
-negative then reads the same 1.173 V of oxide stress with fc of 0.05, 0.1 and 0.2.
-
-The table compares the kit's cards with the decks' representation (this card and the pw2nd
-fingers at fc = 0.1, see pw2nd sidewall charge in the HBM decks) on every case that finishes
-with both, each row the largest change of the four stress figures. The runs are `signoff sim`
-of the hbm and hbm_rails decks at hbm_kv=2 and of copies of them with the kit's cards, at tt
-on 2026-12-23.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Largest change
-   * - Tester into a short
-     - 0.0000 % (peak and rise)
-   * - PAD positive and negative against VSS and VDD
-     - 0.0006 %
-   * - GPAD positive against VSS and VDD
-     - 0.0000 %
-   * - PAD positive against GPAD
-     - 0.0009 %
-   * - PAD negative against GPAD
-     - 0.22 % (oxide, 2.4515 V to 2.4569 V)
-   * - VDD positive against VSS
-     - 0.0000 %
+VDD zapped negative against VSS stopped with a time step too small at 5.64 ns. GPAD zapped
+negative stopped as well, at 3.39 ns against VSS and at 4.57 ns against VDD, the latter also
+before the start-up capacitors were added. Each of these zaps pulls the string centres below VSS
+and forward-biases the deep N-well junctions of esd_wells. In the ngspice source read for this,
+the forward branch of a diode's sidewall charge starts from the bottom junction's constant. The
+kit's ps2dn card has mj = 0.49 and mjsw = 0.20, so at its fc of 0.5 the charge steps by 0.028 V
+times the sidewall capacitance where the forward bias crosses 0.27 V. A copy of the card with
+fc = 0.5 stopped at the same 5.6392 ns as the kit's card, a copy with fc = 0.9 at 5.63 ns, and
+copies with fc of 0.05, 0.1 and 0.2 finished. VDD zapped negative then read the same 1.173 V of
+oxide stress with each of the three. The HBM decks therefore take esd_wells on a copy of the card
+with a smaller fc, which Verification describes with its check against the kit's card (section
+Deep N-well card of the HBM decks).
 
 MOSFET junction currents missing from the raw files
 ---------------------------------------------------
@@ -572,12 +550,12 @@ that `make hbm` runs met it as well: VDD zapped negative against VSS stopped at 
 forward bias.
 
 Every HBM deck therefore sets fc = 0.1 on each pw2nd finger of the extracted strings with
-altermod before each case, which makes the step six times smaller, and every case then
-finishes at 0.5, 1, 2, 4 and 5 kV, and in the array deck. Over the first 98.7 ns of the array
-case, the part that both runs cover, the four stress figures agree within 0.01 % with and
-without the change, and the channel's cases at 2 kV move as the table under Deep N-well card
-in the HBM decks shows. Single-case copies of the array deck and `signoff sim` of the hbm and
-hbm_rails decks with `--at hbm_kv=0.5,1,2,4,5`, at tt on 2026-12-23.
+altermod before each case, which makes the step six times smaller, and every case then finishes
+at 0.5, 1, 2, 4 and 5 kV, and in the array deck. Over the first 98.7 ns of the array case, the
+part that both runs cover, the four stress figures agree within 0.01 % with and without the
+change, and the channel's cases at 2 kV move as Verification shows (section Deep N-well card of
+the HBM decks). Single-case copies of the array deck and `signoff sim` of the hbm and hbm_rails
+decks with `--at hbm_kv=0.5,1,2,4,5`, at tt on 2026-12-23.
 
 .. list-table:: Stress figures at tt from that run and the array deck
    :header-rows: 1
@@ -804,3 +782,15 @@ With its N-well on TAIL the preamplifier pair's gate-to-bulk capacitance followe
 pad read 269 to 293 fF with the guard following. On VDD it no longer follows, and the pad
 reads 517 to 559 fF over the corners (`signoff sim input` in a copy of the project,
 2026-12-24). The row has no limit; the datasheet prints it.
+
+CI run over its 30 minutes
+--------------------------
+
+The sign-off run of `bash .ci/run` on commit a62471a (2026-12-24) took 2242 s in all, over the 30
+minutes that CI aims at, and its planted faults took 1432 s of that. The fault
+pnp_emitter_base_swapped_model reruns the model bench's 30 samples with one job, and each
+sample swept the channel and the forced strings in 5 mV steps. The model bench steps both of
+its sweeps by 10 mV instead, which halves the points of each. At 5 mV the paired means were
+within 0.03 % of those at 10 mV and the fit error was the same (`signoff sim model` at tt,
+85 C, 2026-12-24). The `.ci/run` of 1154a36 then took 1241 s, with 692 s for the faults.
+Verification gives its bench times (section Bench timing).

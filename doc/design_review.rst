@@ -94,14 +94,14 @@ the run or test that now covers it. No limit of the specification was eased.
        CORNER=ss_cold` (worst tracking 6.85 mV, offset sigma 1.38 mV)
    * - The CI time left out the planted faults and rested on an unmeasured time a run.
      - minor
-     - One whole-channel dc run is timed and the whole CI run is quoted in the README.
-     - README (one dc run and the whole CI run are timed there)
+     - One whole-channel dc run is timed and the whole CI run is quoted in Verification.
+     - Verification, section Bench timing
    * - A row reads "met on the schematic" while any cell of its bench is schematic, and bias
        and preamp stay schematic, so leak_hot could never read as met on the layout.
      - serious
      - leak_hot counts as met on the extracted layout when signoff/phalanxpad.toml takes
        esd_strings and guard_ota from their layouts and strings_leak_hot is met on the drawn
-       strings. The README names the blocks that each run took from the layout.
+       strings. Verification names the blocks that each run takes from the layout.
      - rows leak_hot (phalanxpad) and strings_leak_hot (esd_strings); the sign-off's note of
        schematic cells
    * - A fault is planted in a copy of the project. The layout key points at a built GDS, so a
@@ -210,7 +210,7 @@ the run or test that now covers it. No limit of the specification was eased.
        channel as working over the whole electrode range.
      - serious (product)
      - The linear input range is measured from the dc bench at every corner and stated in
-       the README and the datasheet. An offset servo belongs to the array phase.
+       the datasheet. An offset servo belongs to the array phase.
      - rows linear_low and linear_high
    * - Start-up could only pass at 0.5 V, because the guard's steady error of about 2 mV at
        0.3 and 0.7 V exceeds a 1 mV band around the pad.
@@ -279,7 +279,7 @@ the run or test that now covers it. No limit of the specification was eased.
      - moderate
      - The start-up decks take a 10 us step limit with the ramp and the bias release as
        breakpoints.
-     - CI time and the timing table in the README
+     - CI time and the timing table in Verification
    * - After power-up the pad droops up to 158 mV and recovers within 1 mV only after
        seconds, while the start-up row reads microseconds.
      - minor
@@ -291,10 +291,10 @@ the run or test that now covers it. No limit of the specification was eased.
        an unfinished fault run and figures from before the strings' resize, and the locked
        start-up row's text was out of date.
      - minor
-     - The clamp runs at a 10 us ramp among the crossings; every figure in the README names
-       its finished run; `make mc`, `make crossings` and `make model` rerun; the lock's text
+     - The clamp runs at a 10 us ramp among the crossings; every figure in the documents
+       names its finished run; `make mc`, `make crossings` and `make model` rerun; the lock's text
        copied.
-     - `make crossings`; README
+     - `make crossings`; Verification
    * - The array's crosstalk and noise rows hold only for the benches' 100 ohm VREF source:
        -52 dB at 1 kohm and -21 dB behind a follower, and VREF's noise reaches each input at
        0.90 V/V, while the datasheet gave only the benches' source as a condition.
@@ -341,10 +341,16 @@ the run or test that now covers it. No limit of the specification was eased.
        requirement, three figures differ between the README and the datasheet, and a
        mistyped CORNER or SAMPLES empties earlier results.
      - serious
-     - Open. The datasheet now has the control pins and a modes section; the README as a
-       user guide, the datasheet's VREF and physical sections and the Makefile's checks are
-       not done yet.
-     - not covered yet
+     - The README is a user guide (what the IP is, its pins in port order, instantiation,
+       modes, quick start, results), and the verification detail is in Verification. The
+       datasheet is written from a Jinja2 template and gains the reference input, physical
+       data, OUT's linear swing at each gain, the supply current at every corner and VREF's
+       current. `make datasheet` writes the README's pin, mode and results tables from the
+       same run as the datasheet. The Makefile refuses an unknown CORNER and a SAMPLES under
+       2 before any folder is emptied, and warns of a VDD outside 1.62 to 1.98 V.
+     - tests of the datasheet generator (both documents from one run, byte-identical when
+       regenerated) and of the Makefile's argument check; rows vref_current, idd_corners,
+       linear_g5_low and linear_g5_high, and OUT's edges at each gain
    * - A kind-analog row of the gain on both preamplifier leaves together would pass an OTA
        drawn with its Miller capacitor open.
      - moderate

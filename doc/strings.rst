@@ -29,7 +29,8 @@ Devices
      - diode_pw2nd_05v5, anode VSS, 1 finger of 2 x 10 um (20 um2, 24 um)
 
 The primary pad-side count went from 120 to 140 cells and the secondary lower string from
-one npn cell to four after the HBM benches ran on the first redrawing (see the design notes).
+one npn cell to four after the HBM benches ran on the first redrawing (Design notes, section
+Strings sized by current density alone).
 
 Rs and the five guard resistors are res_high_po, 5.73 um wide and 7.54 um long, which is
 499.8 ohm at 27 C in a one-point .op at tt. The guard pad has 24 pnp_05v5_W3p40L3p40 cells to
@@ -59,12 +60,12 @@ bias, a pw2nd of 84 um2 and 112 um conducts 22.9 pA, and even one of 1 um2 and 4
 
 The upper outer devices are W3p40L3p40 cells rather than a drawn diode_pd2nw_05v5. The
 extracted pd2nw diodes carry the kit's internal series resistance (about 1e-11 ohm), which
-Magic's netlist cannot set to zero, and with their anodes on CPU, CSU and GPAD the channel's
-dc sweep fell onto a false solution, as described in the design notes. The base of each
-W3p40L3p40 cell is an N-well on VDD, so its N-well-to-substrate junction lies across the
-supply and carries supply current only. Here the pnp card models it as the collector
-junction. For a drawn pd2nw on VDD, the combined library has no card for that junction
-other than a pnp collector.
+Magic's netlist cannot set to zero, and with their anodes on CPU, CSU and GPAD the channel's dc
+sweep fell onto a false solution (Design notes, section Extracted pd2nw diodes on the centres).
+The base of each W3p40L3p40 cell is an N-well on VDD, so its N-well-to-substrate junction lies
+across the supply and carries supply current only. Here the pnp card models it as the collector
+junction. For a drawn pd2nw on VDD, the combined library has no card for that junction other
+than a pnp collector.
 
 The outer pw2nd diodes keep rs_int=0 in the schematic, because the kit's series resistance
 loses their junction current in rounding whenever the anode is off 0 V. The extracted diodes
@@ -88,7 +89,8 @@ gives 0.98 uVrms at 85 C and 0.90 uVrms at 27 C.
    * - ss_cold, 0 C
      - 0.86 uVrms
    * - ff_hot, 85 C
-     - 0.064 uVrms, not valid (solver failure, see the design notes)
+     - 0.064 uVrms, not valid (solver failure, Design notes, section Sparse solver on the
+       strings' noise at ff_hot)
    * - fs_hot, 85 C
      - 5.35 uVrms
 
@@ -97,7 +99,7 @@ cells for the 2 kV zap. At fs_hot the cells give nearly all of it, close to the 
 cell in quadrature. With the present 170 cells and the feedback network of four and
 thirty-six units, the channel's noise row reads 6.98 uVrms at ff_hot and 6.95 uVrms at
 fs_hot against the specification's 8 uVrms, in the sign-off run of `bash .ci/run` on
-2026-12-23 that the README names.
+2026-12-23.
 
 Leakage
 -------
@@ -123,13 +125,16 @@ Its figures a cell at ff, 1.98 V, 85 C are in the table.
 The drawn strings with their centres forced 10 mV above and below the pad leak 1099 fA at
 ff_hot in `signoff run signoff/esd_strings.toml`, against the specification's 2 pA. In the
 channel, whose guard tracks within 3.9 mV, the pad leaks 609 fA at ff_hot and 85 C. Both
-figures come from the sign-off run that the README names.
+figures come from the sign-off run of `bash .ci/run` on commit 1154a36 (2026-12-24), which
+Verification describes (section Drawn leaves).
 
 Capacitance
 -----------
 
 The input bench puts 269 fF on PAD at tt with the guard following and 3610 fF with the guard
-held at its operating point (269 to 294 fF and 3607 to 3806 fF over the four corners), in
-the sign-off run that the README names. The deep N-well capacitance of each npn cell is counted twice,
-once in the npn model and once in its ps2dn diode, which errs on the heavy side for the guard
-buffer's load.
+held at its operating point (269 to 294 fF and 3607 to 3806 fF over the four corners), in the
+sign-off run of `bash .ci/run` on 2026-12-23, while the preamplifier pair's N-well sat on TAIL.
+With the N-well on VDD the pad carries more (the datasheet, section Pad, and Design notes,
+section Pad capacitance with the pair's N-well on VDD). The deep N-well capacitance of each npn
+cell is counted twice, once in the npn model and once in its ps2dn diode, which errs on the
+heavy side for the guard buffer's load.

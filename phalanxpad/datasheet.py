@@ -6,11 +6,14 @@ import datetime
 import json
 import math
 import re
+import shlex
 import shutil
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+import jinja2
 
 from phalanxpad.measure import ExtractionError, fit_from_figures, time_to_band
 
@@ -29,6 +32,29 @@ BLOCK_WORDS = {"preamp_ota": "preamp", "preamp_feedback": "preamp", "plain_pad":
 
 
 NO_TUNNELLING = "gate tunnelling not modelled"
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+README_BLOCKS = ("pins", "modes", "results")
+
+# area budgets of the leaves not drawn yet, from the plan's table (Architecture, Drawing the remaining leaves)
+AREA_BUDGETS_UM2 = {"bias": 3500, "preamp_ota": 9000, "preamp_feedback": 20000, "rail_clamp": 7000}
+LEAF_NAMES = {"esd_strings": "ESD strings", "guard_ota": "Guard OTA", "bias": "Bias", "preamp_ota": "Preamplifier OTA",
+              "preamp_feedback": "Preamplifier feedback, switches and decoder", "rail_clamp": "Rail clamp"}
+
+# the gain codes, their tap and the rows of each
+GAIN_MODES = [
+    {"g1": 0, "g0": 0, "gain": 10, "tap": "4 of 40 units above VREF", "gain_row": "gain_typ", "noise_row": "noise",
+     "linear": ("linear_low", "linear_high"), "out": ("out_low_g10", "out_high_g10")},
+    {"g1": 0, "g0": 1, "gain": 5, "tap": "8 units", "gain_row": "gain_5", "noise_row": "noise_g5",
+     "linear": ("linear_g5_low", "linear_g5_high"), "out": ("out_low_g5", "out_high_g5")},
+    {"g1": 1, "g0": 0, "gain": 2, "tap": "20 units", "gain_row": "gain_2", "noise_row": "noise_g2",
+     "linear": ("linear_g2_low", "linear_g2_high"), "out": ("out_low_g2", "out_high_g2")},
+]
+# VREF's source resistance behind each crosstalk row of the array
+CROSSTALK_ROWS = [("array_crosstalk_db", "100 ohm"), ("array_crosstalk_1k_db", "1 kohm"), ("array_crosstalk_10k_db", "10 kohm")]
+# words of the specification's goals in the README's results
+GOAL_WORDS = {"model_agreement_pct": "Model against the transistors, mean pad leakage over the paired mismatch samples, 85 C (goal)"}
+# ends of the dc bench's sweep, which an edge of the linear range reads where the gain never leaves its band
+SWEEP_V = (0.28, 0.72)
 
 
 @dataclass
@@ -62,10 +88,13 @@ SECTIONS = [
         Entry("gain", "Gain", "pad within 30 mV of the 0.5 V reference"),
         Entry("linear_low", "Linear input range, bottom", "pad voltage below 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V"),
         Entry("linear_high", "Linear input range, top", "pad voltage above 0.5 V where dOUT/dPAD leaves 10 % of its value at 0.5 V"),
+        Entry("out_low_g10", "OUT at the bottom of the linear range", "gain 10"),
+        Entry("out_high_g10", "OUT at the top of the linear range", "gain 10"),
         Entry("pm_preamp", "Phase margin", "closed-loop gain of 10, 10 pF load, Tian's double injection"),
         Entry("preamp_offset_sigma", "Input offset, standard deviation", "at the 0.5 V reference, gain 10"),
         Entry("bw_g10", "Closed-loop bandwidth", "-3 dB from the electrode to OUT, gain 10"),
         Entry("psrr_50hz", "Supply rejection", "50 Hz, referred to the input, gain 10"),
+        Entry("vref_current", "Current drawn from VREF", "largest magnitude over 0.3 to 0.7 V, gain 10"),
     ]),
     ("Gain modes", [
         Entry("gain_5", "Gain", "G1 G0 = 01, pad within 30 mV of the 0.5 V reference"),
@@ -73,6 +102,12 @@ SECTIONS = [
         Entry("linear_g2_low", "Linear input range, bottom", "G1 G0 = 10, pad voltage below 0.5 V where dOUT/dPAD leaves 10 % "
               "of its value at 0.5 V"),
         Entry("linear_g2_high", "Linear input range, top", "G1 G0 = 10, as above, above 0.5 V"),
+        Entry("linear_g5_low", "Linear input range, bottom", "G1 G0 = 01, as above, below 0.5 V"),
+        Entry("linear_g5_high", "Linear input range, top", "G1 G0 = 01, as above, above 0.5 V"),
+        Entry("out_low_g5", "OUT at the bottom of the linear range", "G1 G0 = 01"),
+        Entry("out_high_g5", "OUT at the top of the linear range", "G1 G0 = 01"),
+        Entry("out_low_g2", "OUT at the bottom of the linear range", "G1 G0 = 10"),
+        Entry("out_high_g2", "OUT at the top of the linear range", "G1 G0 = 10"),
         Entry("pm_preamp_g5", "Phase margin", "G1 G0 = 01, 10 pF load, Tian's double injection"),
         Entry("pm_preamp_g2", "Phase margin", "G1 G0 = 10, 10 pF load, Tian's double injection"),
         Entry("bw_g5", "Closed-loop bandwidth", "-3 dB, G1 G0 = 01"),
@@ -94,9 +129,13 @@ SECTIONS = [
     ]),
     ("Supply and start-up", [
         Entry("idd", "Supply current", "whole channel, settled after start-up"),
+        Entry("idd_corners", "Supply current", "whole channel, settled after start-up"),
+        Entry("clamp_idle", "Rail clamp idle current", "settled after a 1 ms supply ramp, included in the supply current"),
         Entry("startup", "Start-up time", "supply passing 90 % until the guard's offset from the pad stays within 1 mV "
               "of its final value, 1 ms ramp, electrode at 0.5 V"),
         Entry("startup_ends", "Start-up time", "as above, electrode at 0.3 V and at 0.7 V"),
+        Entry("bias_ready", "Bias start-up time", "supply passing 90 % until the supply current stays within 5 % of its settled "
+              "value, electrode at 0.5 V"),
         Entry("pad_droop", "Pad droop at power-up", "largest excursion of the pad from its starting level, 1 ms ramp, electrode charged to 0.5 V"),
         Entry("pad_droop_high", "Pad droop at power-up", "as above, electrode charged to 0.7 V"),
         Entry("pad_recovery_high", "Pad recovery after power-up", "from the start of the ramp until the pad stays within 1 mV of its "
@@ -126,7 +165,7 @@ SECTIONS = [
 PLOTS = [
     ("leakage_tt.png", "Pad leakage of phalanxpad and of the plain pad against the electrode voltage, tt, 27 C and 85 C"),
     ("leakage_temperature.png", "Mean pad leakage of phalanxpad and of the plain pad, and their ratio, against temperature, tt"),
-    ("noise_spectrum.png", "Input-referred noise density of the channel at each corner (.noise estimate)"),
+    ("noise_spectrum.png", "Input-referred noise density of the channel at each corner and gain code (.noise estimate)"),
     ("guard_loop.png", "Guard loop gain and phase at each corner, with the 20 pF guard pad and with GPAD open"),
     ("esd_strings_layout.png", "Layout of esd_strings"),
     ("guard_ota_layout.png", "Layout of guard_ota"),
@@ -136,114 +175,20 @@ MODEL_PLOTS = {
     "noise": ("model_noise_spectrum.png", "Noise spectrum from the model"),
 }
 
-DESCRIPTION = """\
-# phalanxpad datasheet
-
-phalanxpad is the input pad and electrode channel of a dry-electrode biopotential chip on
-SKY130. The electrode lands on a pad protected by two-diode ESD strings. A unity-gain guard
-buffer follows the protected input and drives the centre of every string, so the pad-side
-diodes see only the buffer's tracking error and the pad leaks femtoamperes where a plain
-double-diode pad leaks picoamperes when hot. The same buffer drives the guard pad GPAD, which
-you connect to the board's guard trace around the electrode's input. A two-stage
-preamplifier amplifies the protected input by 10 about the reference VREF, and a
-beta-multiplier biases both amplifiers. The channel is continuous-time. Two static modes
-make it usable over the whole input range and let you switch off a channel you do not use:
-a gain select (G0, G1) and a power-down of the preamplifier (PD).
-
-## Pins
-
-| Pin | Direction | Range | Function | Bond pad |
-|---|---|---|---|---|
-| PAD | input | 0.3 to 0.7 V in operation, protected to VDD and VSS by the ESD strings | Electrode input | may be bonded |
-| GPAD | output | follows PAD, 20 pF load, drive as in the table below | Guard pad for the board's guard trace, 500 ohm from the guard buffer | may be bonded |
-| VREF | input | 0.5 V from a buffered reference | Reference of the preamplifier | must not be bonded |
-| OUT | output | 0.1 to 1.7 V, 10 pF load | Preamplifier output, G x (PAD - VREF) + VREF with G set by G0 and G1 | must not be bonded |
-| G0 | input | CMOS, VSS or VDD | Gain select, low bit | must not be bonded |
-| G1 | input | CMOS, VSS or VDD | Gain select, high bit | must not be bonded |
-| PD | input | CMOS, VSS or VDD | Power-down of the preamplifier, asserted high | must not be bonded |
-| VDD | supply | 1.62 to 1.98 V | Supply | may be bonded |
-| VSS | ground | 0 V | Ground and substrate | may be bonded |
-
-Only PAD, GPAD, VDD and VSS have ESD protection, so only they may reach a bond pad. VREF and
-OUT are core-side ports for the chip's own reference buffer and converter, and G0, G1 and PD
-are core-side CMOS inputs from the chip's own logic at VDD levels. VREF reaches the
-preamplifier's gates through its feedback resistors alone, and OUT has only its drains'
-junctions, so a zap on either pin would reach thin oxide unclamped. Route both on chip.
-
-## Modes
-
-| G1 | G0 | Gain | Tap of the feedback string | Use |
-|---|---|---|---|---|
-| 0 | 0 | 10 | 4 of 40 units above VREF | the specification's channel, pad within about -40 and +110 mV of VREF |
-| 0 | 1 | 5 | 8 units | pad within about -90 and +220 mV of VREF |
-| 1 | 0 | 2 | 20 units | the whole 0.3 to 0.7 V |
-| 1 | 1 | 2 | 20 units | as 10 |
-
-The gain is forty units of the feedback string over the selected tap's units, whatever the
-sheet resistance. Each tap has its own lead capacitor across the string above it, so the
-compensation changes with the tap. You may change G0 and G1 while the channel runs, and OUT
-settles as in the table under Gain modes. Tie G0, G1 and PD low for the specification's
-channel. Every figure outside the Gain modes and Power-down tables is at gain 10 with PD low.
-
-PD high turns off the preamplifier and the bias block's branch that feeds it. The guard
-buffer, the bias core and the rail clamp keep running, because the guard supplies the
-strings' centres, so the pad's leakage and the guard's tracking hold while the channel is
-powered down. OUT is then undriven and settles towards VREF through the feedback string, a few
-tens of microseconds. At 85 C the output devices' leakage holds OUT up to about 71 mV above
-VREF (Power-down table). The preamplifier wakes within microseconds of PD falling.
-
-## Array
-
-phalanxpad_array places four channel tiles side by side. Each tile has its own strings,
-guard buffer, preamplifier, bias and rail clamp, and only VDD, VSS and VREF cross from tile
-to tile, so a tile starts and guards on its own. VREF is routed as a star from its pin, so
-that no tile's return current flows in another tile's wire. Each preamplifier returns its
-signal current into VREF through R1, so the reference's source resistance sets the
-crosstalk between tiles (100 ohm for the figures below). The four rail clamps are in
-parallel.
-
-| Pin | Function | Bond pad |
-|---|---|---|
-| PAD1 to PAD4 | electrode inputs, as PAD | may be bonded |
-| GPAD1 to GPAD4 | guard pads, one a tile, as GPAD | may be bonded |
-| VREF | shared 0.5 V reference | must not be bonded |
-| OUT1 to OUT4 | preamplifier outputs, as OUT | must not be bonded |
-| G0, G1 | gain select shared by the four tiles | must not be bonded |
-| PD1 to PD4 | power-down of each tile's preamplifier | must not be bonded |
-| VDD, VSS | shared supply and ground | may be bonded |
-
-## Operating conditions
-
-| Condition | Range |
-|---|---|
-| Supply VDD | 1.62 to 1.98 V |
-| Temperature | 0 to 85 C |
-| Electrode | 1 Gohm in parallel with 1 nF |
-| PAD, signal range | 0.3 to 0.7 V |
-| PAD, range of the gain figures | within 30 mV of VREF |
-| GPAD load | 20 pF |
-| OUT load | 10 pF |
-| VREF source | 0.5 V through 100 ohm |
-| G0, G1, PD | driven through 1 kohm with 1 ns edges, low unless a table says otherwise |
-"""
-
-NOT_MODELLED = """\
-## What the figures do not include
-
-- Gate tunnelling current. About 400 um2 of 1.8 V gate oxide sits on IN, the inputs of the
-  guard buffer and of the preamplifier. The kit's 1.8 V MOSFET models have no tunnelling
-  current (igcmod = igbmod = 0), so no leakage or input-current figure here includes it.
-- Failure under ESD. The stress figures above are voltages and current densities under the
-  kit's cards, which have no breakdown for the bipolar cells, are stated for 0 to 5 V for the
-  diodes and model no failure current, so they are an indication, not a rating.
-- The board's own leakage. Every figure is the chip's, with the electrode as its only
-  source. Leakage across the board's surface, and the guard trace's own leakage to other
-  nets, which GPAD must supply within its drive, are yours to add.
-"""
-
-
 def _fail(message):
     raise DatasheetError(message)
+
+
+def _included(path, config):
+    """The files that a configuration includes, each checked to exist, relative to the project's root."""
+    included = config.get("include")
+    parts = []
+    for name in [included] if isinstance(included, str) else included or []:
+        part = Path(path).resolve().parent.parent / name
+        if not part.is_file():
+            _fail(f"{path}: included {name} is missing")
+        parts.append(part)
+    return parts
 
 
 def read_config(path):
@@ -251,13 +196,10 @@ def read_config(path):
     path = Path(path)
     if not path.is_file():
         _fail(f"{path}: no configuration")
-    root = path.resolve().parent.parent
     config = tomllib.loads(path.read_text())
-    included = config.pop("include", None)
-    for name in [included] if isinstance(included, str) else included or []:
-        part = root / name
-        if not part.is_file():
-            _fail(f"{path}: included {name} is missing")
+    parts = _included(path, config)
+    config.pop("include", None)
+    for part in parts:
         for key, value in tomllib.loads(part.read_text()).items():
             if isinstance(value, list) and isinstance(config.get(key), list):
                 config[key] = value + config[key]
@@ -349,17 +291,23 @@ def _records(data, key, where, fields, texts=()):
     return value
 
 
-def read_summary(path):
-    """build/model/summary.json, every key checked."""
+def _read_json(path, missing):
+    """A JSON object from path, with missing as the reason when there is no such file."""
     path = Path(path)
     if not path.is_file():
-        _fail(f"{path}: no model summary (make model writes it)")
+        _fail(f"{path}: {missing}")
     try:
-        summary = json.loads(path.read_text())
+        data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         _fail(f"{path}: not JSON ({error})")
-    if not isinstance(summary, dict):
+    if not isinstance(data, dict):
         _fail(f"{path}: not a JSON object")
+    return data
+
+
+def read_summary(path):
+    """build/model/summary.json, every key checked."""
+    summary = _read_json(path, "no model summary (make model writes it)")
     where = str(path)
     _text(summary, "generator", where)
     _text(summary, "run", where)
@@ -469,137 +417,233 @@ def _join_blocks(cells):
     return ", ".join(words[:-1]) + " and " + words[-1]
 
 
+
+def _row_cells(config, table, values, entry, specs):
+    spec = specs.get(entry.row)
+    if spec is None:
+        _fail(f"the configuration has no row {entry.row}")
+    row = table.get(spec["about"])
+    if row is None:
+        _fail(f"the sign-off table has no row '{spec['about']}' ({entry.row})")
+    records = _records_of(values, entry.row)
+    unit = spec.get("unit", "")
+    for record in records:
+        if record["unit"] != unit:
+            _fail(f"row {entry.row} is in {record['unit']} in the values file and in {unit} in the configuration")
+    if row["Unit"] != unit:
+        _fail(f"row {entry.row} is in {row['Unit']} in the sign-off table and in {unit} in the configuration")
+    if len({record["netlist"] for record in records}) != 1:
+        _fail(f"row {entry.row} mixes netlists")
+    least, typical, greatest = spread(records)
+    corners = list(dict.fromkeys(_corner_of(record["where"]) for record in records))
+    conditions = entry.conditions.format(corners=_corner_words(corners))
+    if "{corners}" not in entry.conditions:
+        conditions += f", at {_corner_words(corners)}"
+    if "samples" in spec:
+        conditions += f" over {sample_count(entry.row, records)} mismatch samples"
+        if typical is not None and len(records) > 1:
+            conditions += ", Typ is their mean"
+    limit = _limit(row)
+    if spec.get("stretch") and limit != "none":
+        limit += " (stretch)"
+    status = row["Status"]
+    if not (status.startswith("met") or status.startswith("measured")):
+        limit += f" ({status})"
+    bench = spec["figure"].split(".")[0]
+    return [entry.parameter, conditions, _format(least), _format(typical), _format(greatest), unit, limit, "A",
+            views(config, bench, records[0]["netlist"])]
+
+
 def characteristics(config, table, values):
-    """Lines of the electrical characteristics, one table a section."""
+    """The electrical characteristics, one table a section."""
     specs = {spec["name"]: spec for spec in config.get("spec", [])}
+    return [{"title": title, "rows": [_row_cells(config, table, values, entry, specs) for entry in entries]}
+            for title, entries in SECTIONS]
+
+
+def _limit(row):
+    return "none" if row["Limit"] == "no limit" else row["Limit"]
+
+
+def _records_of(values, row):
+    records = values.get(row)
+    if not records:
+        _fail(f"the values file has no value of row {row}")
+    return records
+
+
+def _at_corners(values, row, corners):
+    """The value of a row at each corner, where the row holds one value a corner."""
+    found = {}
+    for record in _records_of(values, row):
+        corner = _corner_of(record["where"])
+        if corner not in corners:
+            _fail(f"row {row} has a value at {record['where']}, which is no corner of the configuration")
+        found[corner] = record["value"]
+    return found
+
+
+def _worst(table, config, row):
+    """The worst value, unit and place of a row, as the sign-off's table gives them."""
+    spec = next((spec for spec in config.get("spec", []) if spec["name"] == row), None)
+    if spec is None:
+        _fail(f"the configuration has no row {row}")
+    line = table.get(spec["about"])
+    if line is None:
+        _fail(f"the sign-off table has no row '{spec['about']}' ({row})")
+    try:
+        value = float(line["Worst"])
+    except ValueError:
+        _fail(f"row {row}: the worst value '{line['Worst']}' is not a number")
+    return value, line
+
+
+def _largest(values, row):
+    """The largest value of a row over its corners and samples, with where it was taken.
+
+    The sign-off's table gives a row without a limit its typical value as the worst, so the
+    figures that are worst when largest (crosstalk, noise, currents) are read from the values.
+    """
+    record = max(_records_of(values, row), key=lambda record: record["value"])
+    return record["value"], record["where"]
+
+
+def _corner_names(config):
+    return [corner["name"] for corner in config.get("corner", [])]
+
+
+def modes(config, values):
+    """Each gain code with its linear input range at tt and the narrowest over the corners."""
+    corners = _corner_names(config)
     lines = []
-    for title, entries in SECTIONS:
-        lines += [f"### {title}", "",
-                  "| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | Source |",
-                  "|---|---|---|---|---|---|---|---|---|"]
-        for entry in entries:
-            spec = specs.get(entry.row)
-            if spec is None:
-                _fail(f"the configuration has no row {entry.row}")
-            row = table.get(spec["about"])
-            if row is None:
-                _fail(f"the sign-off table has no row '{spec['about']}' ({entry.row})")
-            records = values.get(entry.row)
-            if not records:
-                _fail(f"the values file has no value of row {entry.row}")
-            unit = spec.get("unit", "")
-            for record in records:
-                if record["unit"] != unit:
-                    _fail(f"row {entry.row} is in {record['unit']} in the values file and in {unit} in the configuration")
-            if row["Unit"] != unit:
-                _fail(f"row {entry.row} is in {row['Unit']} in the sign-off table and in {unit} in the configuration")
-            if len({record["netlist"] for record in records}) != 1:
-                _fail(f"row {entry.row} mixes netlists")
-            least, typical, greatest = spread(records)
-            corners = list(dict.fromkeys(_corner_of(record["where"]) for record in records))
-            conditions = entry.conditions.format(corners=_corner_words(corners))
-            if "{corners}" not in entry.conditions:
-                conditions += f", at {_corner_words(corners)}"
-            if "samples" in spec:
-                conditions += f" over {sample_count(entry.row, records)} mismatch samples"
-                if typical is not None and len(records) > 1:
-                    conditions += ", Typ is their mean"
-            limit = "none" if row["Limit"] == "no limit" else row["Limit"]
-            if spec.get("stretch") and limit != "none":
-                limit += " (stretch)"
-            status = row["Status"]
-            if not (status.startswith("met") or status.startswith("measured")):
-                limit += f" ({status})"
-            bench = spec["figure"].split(".")[0]
-            lines.append(f"| {entry.parameter} | {conditions} | {_format(least)} | {_format(typical)} | "
-                         f"{_format(greatest)} | {unit} | {limit} | A | {views(config, bench, records[0]['netlist'])} |")
-        lines.append("")
+    for mode in GAIN_MODES:
+        low_row, high_row = mode["linear"]
+        lows, highs = _at_corners(values, low_row, corners), _at_corners(values, high_row, corners)
+        if "tt" not in lows or "tt" not in highs:
+            _fail(f"the values file has no linear range at tt for gain {mode['gain']}")
+        entries = [{**mode, "typical": _span(lows["tt"], highs["tt"]), "narrowest": _span(max(lows.values()), min(highs.values()))}]
+        if mode["gain"] == 2:
+            entries.append({**entries[0], "g0": 1})
+        lines += entries
     return lines
 
 
-ESD_TEXT = """\
-## ESD stress
-
-The pad is zapped by a human-body-model tester in ngspice (100 pF charged to 2 kV, 1500 ohm
-and 5 uH, 1.33 A peak into a short) with the chip unpowered, the bonded pins that a case does
-not name left open, the core-side control inputs (G0, G1, PD) held at VSS through 1 kohm as
-on-chip logic holds them, and the strings taken from their extracted layout. Each case is
-its own run from a fresh state: PAD and GPAD each zapped positive and negative against VSS and against
-VDD, PAD against GPAD both ways, and VDD against VSS both ways. In the array PAD1 is zapped
-against PAD2 both ways and positive against VSS with all four rail clamps. The rail clamp
-alone is also zapped into VDD. The limits are the project's own, because the kit publishes no
-pulse breakdown, failure current or pulse rating, and every figure is an indication. The
-figures are read at every device of the flattened netlist: the oxide figure is the largest
-voltage from gate to source, drain or bulk of any MOSFET and across any MIM capacitor, the
-reverse figure the largest reverse bias of any junction, the junction figure the peak current
-per um of junction perimeter and the resistor figure the peak current per um of width of
-every res_high_po. The deep N-well and pw2nd junctions take a copy of the kit's card with a
-forward-bias capacitance coefficient (fc) of 0.1 in these decks alone, because the kit's
-card stops a transient once such a junction is forward biased. On the cases that finish with
-either card, no figure moves by more than 0.22 %. `make hbm` runs the channel's decks at
-0.5, 1, 2, 4 and 5 kV, and 2 kV is the highest level at which every row is met.
-
-Inside a tile the zap crosses metal between the strings, the rail clamp and the core. The
-channel's netlist carries an estimate from its floorplan (the clamp beside the strings' rail
-column at the PAD end, VDD and VSS entering at the clamp): 0.055 ohm on VDD and 0.061 ohm on
-VSS from the strings to the clamp, and 0.59 ohm on each rail from the clamp to the core. The
-oxide row holds with these resistances scaled up to 2.6 times (0.14 ohm on VDD and 0.16 ohm
-on VSS from the strings to the clamp). Past that, PAD zapped negative against VDD sets the
-oxide figure at the preamplifier's input device (gate to bulk), because the clamp's current
-pulls the strings' VSS, and IN with it, further below the core's rails. The drawn metal from
-the strings to the clamp must therefore stay below these values.
-"""
+def _span(low, high):
+    return f"{low:.3f} to {high:.3f} V"
 
 
-def esd_section(config, table, values):
+def linear_ranges(config, values):
+    """Pad and OUT at each edge of the linear range, at tt and at the narrowest corner, for every gain."""
+    corners = _corner_names(config)
+    rows = []
+    for mode in GAIN_MODES:
+        (low_row, high_row), (out_low_row, out_high_row) = mode["linear"], mode["out"]
+        lows, highs = _at_corners(values, low_row, corners), _at_corners(values, high_row, corners)
+        out_lows, out_highs = _at_corners(values, out_low_row, corners), _at_corners(values, out_high_row, corners)
+        if set(lows) != set(highs) or set(lows) != set(out_lows) or set(lows) != set(out_highs) or "tt" not in lows:
+            _fail(f"the linear range and OUT's edges at gain {mode['gain']} are not at the same corners")
+        narrow_low = max(lows, key=lows.get)
+        narrow_high = min(highs, key=highs.get)
+        rows.append({"gain": mode["gain"], "low": f"{lows['tt']:.3f}", "high": f"{highs['tt']:.3f}",
+                     "out_low": f"{out_lows['tt']:.3f}", "out_high": f"{out_highs['tt']:.3f}", "where": "tt"})
+        rows.append({"gain": mode["gain"], "low": f"{lows[narrow_low]:.3f}", "high": f"{highs[narrow_high]:.3f}",
+                     "out_low": f"{out_lows[narrow_low]:.3f}", "out_high": f"{out_highs[narrow_high]:.3f}",
+                     "where": f"narrowest: bottom at {narrow_low}, top at {narrow_high}"})
+    return {"sweep_low": f"{SWEEP_V[0]:g}", "sweep_high": f"{SWEEP_V[1]:g}", "rows": rows}
+
+
+def out_range(config, values):
+    """OUT's linear swing at gain 10 and tt, for the pin table."""
+    lows, highs = (_at_corners(values, row, _corner_names(config)) for row in ("out_low_g10", "out_high_g10"))
+    if "tt" not in lows or "tt" not in highs:
+        _fail("the values file has no OUT edge at tt")
+    return f"linear from {lows['tt']:.2f} to {highs['tt']:.2f} V at gain 10 and tt"
+
+
+def reference(config, table, values):
+    """VREF's crosstalk against its source, its noise budget and the current a tile draws from it."""
+    crosstalk = []
+    for row, source in CROSSTALK_ROWS:
+        _, line = _worst(table, config, row)
+        worst, where = _largest(values, row)
+        crosstalk.append({"source": source, "worst": _format(worst), "where": where, "limit": _limit(line)})
+    noise_limit = next((spec.get("max") for spec in config.get("spec", []) if spec["name"] == "noise"), None)
+    if noise_limit is None:
+        _fail("the configuration has no noise row with a max")
+    noise = []
+    for mode in GAIN_MODES:
+        gains = _at_corners(values, mode["gain_row"], _corner_names(config))
+        if "tt" not in gains:
+            _fail(f"row {mode['gain_row']} has no value at tt")
+        factor = (gains["tt"] - 1) / gains["tt"]
+        channel, _ = _largest(values, mode["noise_row"])
+        allowed = math.sqrt(noise_limit ** 2 - channel ** 2) / factor if channel < noise_limit else 0.0
+        noise.append({"gain": mode["gain"], "factor": f"{factor:.3f}", "channel": _format(channel), "allowed": _format(allowed)})
+    current, where = _largest(values, "vref_current")
+    return {"crosstalk": crosstalk, "noise_limit": f"{noise_limit:g}", "noise": noise, "current_ua": _format(current),
+            "current_where": where, "array_current_ua": _format(4 * current)}
+
+
+def read_reports(config_path, runs):
+    """Verdict and figures of every configuration beside config_path, from its run under runs."""
+    reports = {}
+    for path in sorted(Path(config_path).parent.glob("*.toml")):
+        if path.name.endswith(".limits.toml"):
+            continue
+        report = Path(runs) / path.stem / "report.json"
+        data = _read_json(report, f"no sign-off report of {path.stem} (make check or make signoff writes it)")
+        if not isinstance(data.get("figures"), dict) or not isinstance(data.get("checks"), dict):
+            _fail(f"{report}: no figures or checks")
+        _text(data, "verdict", str(report))
+        reports[path.stem] = data
+    if not reports:
+        _fail(f"{Path(config_path).parent}: no configuration")
+    return reports
+
+
+def physical(config, reports):
+    """Area of each leaf: the sign-off's figure for a drawn one, the plan's budget for a schematic one."""
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    blocks, total = [], 0.0
+    for cell in CHANNEL_CELLS:
+        if cell in drawn:
+            found = [(name, report["figures"][f"{cell}.area_um2"]) for name, report in reports.items()
+                     if f"{cell}.area_um2" in report["figures"]]
+            if len(found) != 1:
+                _fail(f"{len(found)} sign-off reports give the area of the drawn {cell}, not one")
+            configuration, area = found[0]
+            _number({"area": area}, "area", f"{configuration} report")
+            blocks.append({"name": LEAF_NAMES[cell], "view": "extracted layout", "area": f"{area:,.0f}",
+                           "source": f"drawn, signoff/{configuration}.toml"})
+        else:
+            if cell not in AREA_BUDGETS_UM2:
+                _fail(f"{cell} is neither drawn nor given an area budget")
+            area = AREA_BUDGETS_UM2[cell]
+            blocks.append({"name": LEAF_NAMES[cell], "view": "schematic", "area": f"{area:,.0f}", "source": "budget, not drawn"})
+        total += area
+    return {"blocks": blocks, "tile_um2": f"{total:,.0f}"}
+
+
+def esd_rows(config, table, values):
     """The stress rows of run A, each stated as not measured where the run gave no value."""
-    lines = [ESD_TEXT, "| Parameter | Value at tt | Unit | Limit | Status |", "|---|---|---|---|---|"]
+    rows = []
     for spec in config.get("spec", []):
         if not spec["figure"].startswith(("hbm.", "hbm_rails.", "array_hbm.", "clamp_zap.")):
             continue
-        row = table.get(spec["about"])
-        records = values.get(spec["name"], [])
+        line = table.get(spec["about"])
         about = spec["about"].replace("|", "\\|")
-        if row is None or not records:
-            lines.append(f"| {about} | not measured | {spec.get('unit', '')} | - | not measured in run A |")
+        if line is None or not values.get(spec["name"]):
+            rows.append([about, "not measured", spec.get("unit", ""), "-", "-", "not measured in run A"])
             continue
-        typical = [float(record["value"]) for record in records if _corner_of(record["where"]) == "tt"]
-        value = _format(typical[0]) if typical else "-"
-        limit = "none" if row["Limit"] == "no limit" else row["Limit"]
-        lines.append(f"| {about} | {value} | {spec.get('unit', '')} | {limit} | {row['Status']} |")
-    return lines + [""]
+        rows.append([about, line["Worst"], spec.get("unit", ""), line["Where"], _limit(line), line["Status"]])
+    return rows
 
 
-def linear_range(values):
-    """The preamplifier's linear input range at tt and the narrowest over the corners, from run A."""
-    lows, highs = values.get("linear_low"), values.get("linear_high")
-    if not lows or not highs:
-        _fail("the values file has no linear_low or linear_high row")
-    typical = [(low["value"], high["value"]) for low, high in zip(lows, highs) if _corner_of(low["where"]) == "tt"]
-    if not typical:
-        _fail("the values file has no linear range at tt")
-    narrowest = (max(low["value"] for low in lows), min(high["value"] for high in highs))
-    return ["## Linear input range", "",
-            "The preamplifier amplifies about the fixed 0.5 V of VREF, so its output leaves the linear region "
-            f"well inside the pad's 0.3 to 0.7 V. The gain dOUT/dPAD stays within 10 % of its value at 0.5 V for a "
-            f"pad from {typical[0][0]:.3f} to {typical[0][1]:.3f} V at tt, and from {narrowest[0]:.3f} to "
-            f"{narrowest[1]:.3f} V at every corner (run A, dc bench in 5 mV steps). Outside that range the output "
-            "rails and the channel's gain and noise figures no longer apply. The guard buffer and the pad's leakage "
-            "figures hold over the whole 0.3 to 0.7 V.", ""]
-
-
-POWER_UP_TEXT = """\
-## Power-up
-
-The guard is ready within microseconds of the supply passing 90 % (Start-up time below). The
-pad takes far longer. While the supply ramps, the unpowered guard lets the pad-side junctions
-pull the pad off the electrode's level, and it returns through the electrode's own 1 Gohm and
-1 nF, a time constant of about 1 s. OUT is inside its linear range once the pad is inside the
-linear input range of its corner. With the electrode at 0.3 or 0.7 V the pad never enters
-that range, so OUT stays at a rail, as it does in steady operation. Each time is taken from
-the start of the 1 ms supply ramp, in the startup runs of run A, and is extrapolated from the
-exponential fitted to each run's last 5 ms once the pad is beyond the run.
-"""
+def source_figures(table, config):
+    """The tester's peak current and rise into a short, for the ESD text."""
+    peak, _ = _worst(table, config, "hbm_source_peak")
+    rise, _ = _worst(table, config, "hbm_source_rise")
+    return {"peak": f"{peak:.3g}", "rise": f"{rise:.3g}"}
 
 
 def read_printed(path):
@@ -624,7 +668,7 @@ def _seconds(value):
 
 def power_up(config, spec_folder, values):
     """Pad recovery and the time until OUT is linear, from every startup run of run A."""
-    corners = [corner["name"] for corner in config.get("corner", [])]
+    corners = _corner_names(config)
     edges = {}
     for row in ("linear_low", "linear_high"):
         for record in values.get(row, []):
@@ -658,15 +702,8 @@ def power_up(config, spec_folder, values):
                 _fail(f"{log}: no pad fit for a pad that recovers after {figures['pad_recovery_s']:g} s")
             linear = 0.0 if low < level < high else math.inf
         points.append((level, corners.index(corner), corner, figures["pad_droop_mv"], figures["pad_recovery_s"], linear))
-    lines = [POWER_UP_TEXT, "| Electrode | Corner | Pad droop (mV) | Pad within 1 mV after (s) | OUT linear after (s) |",
-             "|---|---|---|---|---|"]
-    for level, _, corner, droop, recovery, linear in sorted(points):
-        lines.append(f"| {level:g} V | {corner} | {_format(droop)} | {_seconds(recovery)} | {_seconds(linear)} |")
-    return lines + [""]
-
-
-MISMATCH_SEEDS = ("The mismatch rows of run A use the sign-off's own fixed seeds. `make mc SEED=7` draws another set "
-                  "of samples, so its figures differ from these rows by the spread between sets of 30 samples.")
+    return [{"level": f"{level:g}", "corner": corner, "droop": _format(droop), "recovery": _seconds(recovery),
+             "linear": _seconds(linear)} for level, _, corner, droop, recovery, linear in sorted(points)]
 
 
 def agreement_limit(config, figure="model_agreement_pct"):
@@ -684,40 +721,34 @@ def _paired_value(values, row):
     return records[0]["value"], sample_count(row, records)
 
 
-def model_section(summary, values, limit_pct, offset_limit_pct):
+def _paired_value(values, row):
+    records = values.get(row)
+    if not records or len(records) != 1:
+        _fail(f"the values file needs one value of row {row}, the mean over the paired samples")
+    return records[0]["value"], sample_count(row, records)
+
+
+def model_figures(summary, values, limit_pct, offset_limit_pct):
     expected = summary["yield"]
     model_mean, samples = _paired_value(values, "model_leak")
     spice_mean, _ = _paired_value(values, "spice_leak")
     model_part, _ = _paired_value(values, "model_offset_leak")
     spice_part, _ = _paired_value(values, "spice_offset_leak")
-    lines = [
-        "### Model of leakage and noise", "",
-        f"The model is paired with the transistors sample by sample over {samples} mismatch samples at tt, 85 C, "
-        f"in run A. The figures over temperature and the noise come from run B. Every leakage figure of the "
-        f"model leaves out gate tunnelling, as the transistors do.", "",
-        "| Parameter | Model | Transistors | Agreement | Limit | Unit | Run | Source |",
-        "|---|---|---|---|---|---|---|---|",
-        f"| Mean pad leakage over 0.3 to 0.7 V, {NO_TUNNELLING} | {_format(model_mean)} | {_format(spice_mean)} | "
-        f"{_format(abs(model_mean / spice_mean - 1) * 100)} % | within {limit_pct:g} % | fA | A | model against the transistors |",
-        f"| Part of the mean leakage that depends on the offset | {_format(model_part)} | {_format(spice_part)} | "
-        f"{_format(abs(model_part / spice_part - 1) * 100)} % | within {offset_limit_pct:g} % | fA | A | "
-        "model against the transistors |",
-        "",
-        f"At {expected['temp_c']:g} C the model draws {expected['draws']:g} channels (run B). With the offset sigma of "
-        f"{_format(expected['offset_sigma_mv'])} mV measured by {expected['offset_sigma_run']}, "
-        f"{_format(expected['yield_pct'])} % of them leak at most {expected['limit_fa']:g} fA over the input range. "
-        f"With the specification's largest sigma of {_format(expected['spec_offset_sigma_mv'])} mV, "
-        f"{_format(expected['spec_yield_pct'])} % do.", "",
-        "| Temperature (C) | Mean leakage (fA) | Worst over the range, median (fA) | Worst over the range, 99th percentile (fA) | Run | Source |",
-        "|---|---|---|---|---|---|",
+    paired = [
+        [f"Mean pad leakage over 0.3 to 0.7 V, {NO_TUNNELLING}", _format(model_mean), _format(spice_mean),
+         f"{_format(abs(model_mean / spice_mean - 1) * 100)} %", f"within {limit_pct:g} %", "fA", "A", "model against the transistors"],
+        ["Part of the mean leakage that depends on the offset", _format(model_part), _format(spice_part),
+         f"{_format(abs(model_part / spice_part - 1) * 100)} %", f"within {offset_limit_pct:g} %", "fA", "A",
+         "model against the transistors"],
     ]
-    for point in summary["temperature"]:
-        lines.append(f"| {point['temp_c']:g} | {_format(point['mean_fa'])} | {_format(point['max_fa_median'])} | "
-                     f"{_format(point['max_fa_p99'])} | B | model |")
-    lines += ["", "| Corner | Noise, model (uVrms) | Noise, .noise bench (uVrms) | Run | Source |", "|---|---|---|---|---|"]
-    for point in summary["noise"]:
-        lines.append(f"| {point['corner']} | {_format(point['model_uvrms'])} | {_format(point['bench_uvrms'])} | B | model |")
-    return lines + [""]
+    return {
+        "samples": samples, "paired": paired, "yield_temp": f"{expected['temp_c']:g}", "draws": f"{expected['draws']:g}",
+        "yield_pct": _format(expected["yield_pct"]), "limit_fa": f"{expected['limit_fa']:g}",
+        "spec_sigma": _format(expected["spec_offset_sigma_mv"]), "spec_yield_pct": _format(expected["spec_yield_pct"]),
+        "temperature": [[f"{point['temp_c']:g}", _format(point["mean_fa"]), _format(point["max_fa_median"]),
+                         _format(point["max_fa_p99"])] for point in summary["temperature"]],
+        "noise": [[point["corner"], _format(point["model_uvrms"]), _format(point["bench_uvrms"])] for point in summary["noise"]],
+    }
 
 
 def run_date(path):
@@ -726,19 +757,88 @@ def run_date(path):
 
 
 def corners_table(config):
-    lines = ["| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |", "|---|---|---|---|---|"]
-    for corner in config.get("corner", []):
-        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
-                     f"{corner.get('res', 'typical')} |")
-    return lines
+    return [{"name": corner["name"], "process": corner["process"], "vdd": f"{corner['vdd']:g}", "temp": f"{corner['temp']:g}",
+             "res": corner.get("res", "typical")} for corner in config.get("corner", [])]
 
 
-def write_datasheet(config_path, spec_folder, summary_path, output, command, floor_fa=None):
+def specification_rows(config_path):
+    """Names of the rows and goals that the configuration's locked limits file holds."""
+    parts = _included(config_path, tomllib.loads(Path(config_path).read_text()))
+    limits = [part for part in parts if part.name.endswith(".limits.toml")]
+    if len(limits) != 1:
+        _fail(f"{config_path}: includes {len(limits)} limits files, not one")
+    locked = tomllib.loads(limits[0].read_text())
+    rows = [spec["name"] for spec in locked.get("spec", []) if "min" in spec or "max" in spec]
+    return rows, [goal["figure"] for goal in locked.get("goal", [])]
+
+
+def results(config_path, config, table, reports, run_name):
+    """The specification's rows of run A with the verdicts of every configuration, for the README."""
+    rows, goals = specification_rows(config_path)
+    lines = []
+    for name in rows:
+        _, line = _worst(table, config, name)
+        lines.append({"about": line["Row"], "limit": _limit(line), "worst": line["Worst"], "unit": line["Unit"],
+                      "where": line["Where"], "status": line["Status"]})
+    channel = reports.get(Path(config_path).stem)
+    if channel is None:
+        _fail(f"no sign-off report of {Path(config_path).stem}")
+    items = {item.get("name"): item for item in channel["checks"].get("goals", {}).get("items", [])}
+    figures = channel["checks"].get("goals", {}).get("figures", {})
+    for goal in goals:
+        item, figure = items.get(goal), figures.get(goal, {}).get("value")
+        if item is None or figure is None:
+            _fail(f"the sign-off report has no goal {goal} with its figure")
+        if goal not in GOAL_WORDS:
+            _fail(f"the goal {goal} has no words for the README")
+        lines.append({"about": GOAL_WORDS[goal], "limit": f"within {agreement_limit(config, goal):g} %",
+                      "worst": _format(_number({"value": figure}, "value", goal)), "unit": "%", "where": "tt",
+                      "status": "met" if item.get("status") == "pass" else f"not met ({item.get('status')})"})
+    verdicts = ", ".join(f"{name} SIGNOFF {report['verdict']}" for name, report in sorted(reports.items()))
+    statuses = [line["Status"] for line in table.values()]
+    # the sign-off judges the rows with a limit that are not stretch rows
+    limited = [status for status in statuses if not status.startswith("measured") and "(stretch)" not in status]
+    faults = channel["checks"].get("faults", {}).get("items", [])
+    caught = sum(item.get("status") == "pass" for item in faults)
+    run_sentence = (f"Every figure below and in the datasheet comes from run A, {run_name}. Its verdicts were {verdicts}.")
+    count_sentence = (f"In run A, {sum(status.startswith('met') for status in limited)} of the {len(limited)} rows of "
+                      f"{Path(config_path).stem} that the sign-off judges were met, {len(statuses) - len(limited)} more were printed as "
+                      f"stretch rows or without a limit, and {caught} of its {len(faults)} planted faults were caught. The datasheet gives every "
+                      "row, at every corner.")
+    return {"results": lines, "run_sentence": run_sentence, "count_sentence": count_sentence}
+
+
+def render(name, context):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    try:
+        return environment.get_template(name).render(**context)
+    except jinja2.TemplateError as error:
+        _fail(f"template {name}: {error}")
+
+
+def replace_blocks(text, blocks, where):
+    """The README with each generated block replaced, every block's markers required once."""
+    for name, content in blocks.items():
+        begin, end = f"<!-- generated by make datasheet: {name} -->", f"<!-- end of generated {name} -->"
+        if text.count(begin) != 1 or text.count(end) != 1:
+            _fail(f"{where}: the markers of the generated block '{name}' must stand once each")
+        head, rest = text.split(begin)
+        _, tail = rest.split(end)
+        text = f"{head}{begin}\n{content.strip()}\n{end}{tail}"
+    return text
+
+
+def write_datasheet(config_path, runs, summary_path, output, command, floor_fa=None, readme=None, run_name=None):
     config = read_config(config_path)
-    spec_folder = Path(spec_folder)
+    run_folder = Path(runs) / Path(config_path).stem
+    spec_folder = run_folder / "spec"
+    if not (spec_folder / "table.md").is_file():
+        _fail(f"{spec_folder / 'table.md'}: no sign-off run of {Path(config_path).stem} yet; `make check` or `make signoff` makes one")
     table = read_table(spec_folder / "table.md")
     values = read_values(spec_folder / "values.csv")
-    check_run_views(config, spec_folder.parent)
+    check_run_views(config, run_folder)
+    reports = read_reports(config_path, runs)
     summary = read_summary(summary_path)
     output = Path(output)
     folder = output.parent
@@ -750,54 +850,63 @@ def write_datasheet(config_path, spec_folder, summary_path, output, command, flo
         _fail(f"no plot {', '.join(missing)}")
 
     date = run_date(spec_folder / "values.csv")
-    signoff_command = f"signoff run {config_path}"
-    lines = [f"<!-- Generated by {command}. Do not edit: run make datasheet again. -->", "", DESCRIPTION]
-    lines += linear_range(values)
-    lines += power_up(config, spec_folder, values)
-    lines += ["## Electrical characteristics", "",
-              "The sign-off figures are taken at the corners below. Min and Max are the least and greatest "
-              "value over the corners or mismatch samples of a row, and Typ is the value at tt. A dash stands "
-              "where a row has no such value, for example a row held at a single corner. The Source column "
-              "names the blocks that the row's runs took from the extracted layout and those taken from the "
-              "schematic with estimated wire loads.", ""]
-    lines += corners_table(config) + [""]
-    lines += ["| Run | Command | Date | Tables |", "|---|---|---|---|",
-              f"| A | `{signoff_command}` | {date} | {spec_folder}/table.md, values.csv |",
-              f"| B | `{summary['generator']}` | {summary['run']} | {summary_path} |", ""]
-    lines += characteristics(config, table, values)
-    lines += [MISMATCH_SEEDS, ""]
-    lines += model_section(summary, values, agreement_limit(config), agreement_limit(config, "model_offset_agreement_pct"))
-    if floor_fa:
-        lines += [f"At 0 C and 27 C the leakage benches resolve better than {floor_fa:g} fA, so every leakage "
-                  "figure there is the pad's own.", ""]
-    lines += esd_section(config, table, values)
-    lines += [NOT_MODELLED, "## Plots", ""]
-    lines += ["The plots in this folder are made by `make plots` from its own runs of the benches, with the same "
-              "blocks extracted as in run A. The model's plots are copied from run B.", ""]
-    for name, caption in PLOTS:
-        lines += [f"![{caption}]({name})", "", f"*{caption}.*", ""]
+    run_name = run_name or f"`make check` of {date}"
+    pd_out, _ = _largest(values, "pd_out")
+    context = {
+        "command": command,
+        "out_range": out_range(config, values),
+        "modes": modes(config, values),
+        "pd_out_mv": f"{pd_out:.0f}",
+        "reference": reference(config, table, values),
+        "physical": physical(config, reports),
+        "linear": linear_ranges(config, values),
+        "power_up": power_up(config, spec_folder, values),
+        "corners": corners_table(config),
+        "runs": [{"name": "A", "command": f"signoff run {config_path}", "date": date,
+                  "tables": f"{spec_folder}/table.md, values.csv; {run_name}"},
+                 {"name": "B", "command": summary["generator"], "date": summary["run"], "tables": str(summary_path)}],
+        "characteristics": characteristics(config, table, values),
+        "model": model_figures(summary, values, agreement_limit(config), agreement_limit(config, "model_offset_agreement_pct")),
+        "floor_fa": f"{floor_fa:g}" if floor_fa else None,
+        "esd": {**source_figures(table, config), "rows": esd_rows(config, table, values)},
+        "plots": [{"name": name, "caption": caption, "suffix": ""} for name, caption in PLOTS]
+        + [{"name": name, "caption": caption, "suffix": " (run B)"} for name, caption in MODEL_PLOTS.values()],
+        **results(config_path, config, table, reports, run_name),
+    }
+    text = render("datasheet.md.j2", context)
+    readme_text = None
+    if readme:
+        readme = Path(readme)
+        if not readme.is_file():
+            _fail(f"{readme}: no README")
+        blocks = {name: render(f"{name}.md.j2", context) for name in README_BLOCKS}
+        readme_text = replace_blocks(readme.read_text(), blocks, readme)
 
-    # copy the model's plots beside the datasheet
-    for key, (name, caption) in MODEL_PLOTS.items():
+    # copy the model's plots beside the datasheet, then write
+    for key, (name, _) in MODEL_PLOTS.items():
         shutil.copyfile(summary["plots"][key], folder / name)
         print(f"copied {summary['plots'][key]} to {folder / name}")
-        lines += [f"![{caption}]({name})", "", f"*{caption} (run B).*", ""]
-    output.write_text("\n".join(lines).rstrip() + "\n")
+    output.write_text(text)
     print(f"wrote {output} from run A of {date} and run B ({summary['run']})")
+    if readme_text is not None:
+        readme.write_text(readme_text)
+        print(f"wrote the generated blocks of {readme}")
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(description="Datasheet of phalanxpad from the latest sign-off and model runs.")
+    parser = argparse.ArgumentParser(description="Datasheet of phalanxpad and the README's generated blocks, from one sign-off run.")
     parser.add_argument("--config", default="signoff/phalanxpad.toml")
-    parser.add_argument("--spec", default="build/signoff/phalanxpad/spec", help="spec folder of the sign-off run")
+    parser.add_argument("--runs", default="build/signoff", help="folder of the sign-off's runs, one folder a configuration")
+    parser.add_argument("--run-name", default=None, help="the run's name as the documents give it, for example the CI run's commit")
     parser.add_argument("--summary", default="build/model/summary.json")
     parser.add_argument("--floor", type=float, default=None, help="resolution of the leakage benches, in fA")
     parser.add_argument("--output", default="doc/datasheet.md")
+    parser.add_argument("--readme", default=None, help="README whose generated blocks are written from the same run")
     args = parser.parse_args(argv)
-    command = "make datasheet (python3 -m phalanxpad.datasheet " + " ".join(argv) + ")"
+    command = "make datasheet (python3 -m phalanxpad.datasheet " + shlex.join(argv) + ")"
     try:
-        write_datasheet(args.config, args.spec, args.summary, args.output, command, args.floor)
+        write_datasheet(args.config, args.runs, args.summary, args.output, command, args.floor, args.readme, args.run_name)
     except (DatasheetError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

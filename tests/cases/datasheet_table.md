@@ -61,3 +61,17 @@
 | Crosstalk at 10 Hz as array_crosstalk_db, VREF from a 10 kohm source (project row) | no limit | -32.7 | dB | ff_hot | -34.5 | -32.7 | measured on the schematic (stretch) |
 | Largest settled change of OUT2, OUT3 or OUT4 over 10 when tile 1 wakes from power-down, electrode 1 at 0.55 V, electrodes 2 to 4 at 0.5 V (project row) | no limit | 12.1 | uV | ff_hot | 9.3 | 12.1 | measured on the schematic (stretch) |
 | Largest peak excursion of OUT2, OUT3 or OUT4 from its starting level over 10 while tile 1 wakes from power-down, electrode 1 at 0.55 V, electrodes 2 to 4 at 0.5 V (project row) | no limit | 12.1 | uV | ff_hot | 9.3 | 12.1 | measured on the schematic (stretch) |
+| Time after the supply passes 90 % until the supply current stays within 5 % of its settled value, bias core held off until then, electrode charged to 0.5 V, 1 ms supply ramp (project row) | at most 0.02 | 0.0013 | ms | ss_cold | 0.001 | 0.0013 | met on the schematic |
+| Rail clamp idle current, settled after a 1 ms supply ramp (project row) | at most 1 | 0.0068 | uA | ff_hot | 0.0001 | 0.0068 | met on the schematic |
+| Supply current, whole channel, settled after start-up, at every corner (project row) | at most 50 | 34.2 | uA | ff_hot | 19 | 34.2 | met on the schematic |
+| Current that the tile draws from VREF, largest magnitude over 0.3 to 0.7 V, gain code 00 (project row) | no limit | 0.35 | uA | ff_hot | 0.3 | 0.35 | measured on the schematic (stretch) |
+| Bottom of the linear input range at gain code 01, as linear_g2_low (project row) | no limit | 0.42 | V | fs_hot gain_code=1 | 0.405 | 0.42 | measured on the schematic (stretch) |
+| Top of the linear input range at gain code 01, as linear_g2_high (project row) | no limit | 0.72 | V | tt gain_code=1 | 0.7 | 0.72 | measured on the schematic (stretch) |
+| OUT at the bottom of the linear input range, gain code 00 (project row) | no limit | 0.1 | V | fs_hot | 0.07 | 0.1 | measured on the schematic (stretch) |
+| OUT at the top of the linear input range, gain code 00 (project row) | no limit | 1.9 | V | ff_hot | 1.58 | 1.9 | measured on the schematic (stretch) |
+| OUT at the bottom of the linear input range, gain code 01 (project row) | no limit | 0.08 | V | fs_hot gain_code=1 | 0.05 | 0.08 | measured on the schematic (stretch) |
+| OUT at the top of the linear input range, gain code 01 (project row) | no limit | 1.6 | V | tt gain_code=1 | 1.45 | 1.6 | measured on the schematic (stretch) |
+| OUT at the bottom of the linear input range, gain code 10 (project row) | no limit | 0.071 | V | fs_hot gain_code=2 | 0.06 | 0.071 | measured on the schematic (stretch) |
+| OUT at the top of the linear input range, gain code 10 (project row) | no limit | 0.94 | V | tt gain_code=2 | 0.938 | 0.94 | measured on the schematic (stretch) |
+| HBM tester's peak current into a short, 2 kV (project row) | at least 1.2, at most 1.46 | 1.247 | A | tt | 1.247 | 1.247 | met on the schematic |
+| HBM tester's 10 to 90 % current rise into a short, 2 kV (project row) | at least 2, at most 10 | 6.06 | ns | tt | 6.06 | 6.06 | met on the schematic |
