@@ -792,5 +792,5 @@ pnp_emitter_base_swapped_model reruns the model bench's 30 samples with one job,
 sample swept the channel and the forced strings in 5 mV steps. The model bench steps both of
 its sweeps by 10 mV instead, which halves the points of each. At 5 mV the paired means were
 within 0.03 % of those at 10 mV and the fit error was the same (`signoff sim model` at tt,
-85 C, 2026-12-24). The `.ci/run` of 1154a36 then took 1241 s, with 692 s for the faults.
+85 C, 2026-12-24). The `.ci/run` of fe456ee then took 1257 s, with 699 s for the faults.
 Verification gives its bench times (section Bench timing).

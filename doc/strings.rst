@@ -125,7 +125,7 @@ Its figures a cell at ff, 1.98 V, 85 C are in the table.
 The drawn strings with their centres forced 10 mV above and below the pad leak 1099 fA at
 ff_hot in `signoff run signoff/esd_strings.toml`, against the specification's 2 pA. In the
 channel, whose guard tracks within 3.9 mV, the pad leaks 609 fA at ff_hot and 85 C. Both
-figures come from the sign-off run of `bash .ci/run` on commit 1154a36 (2026-12-24), which
+figures come from the sign-off run of `bash .ci/run` on commit fe456ee (2026-12-24), which
 Verification describes (section Drawn leaves).
 
 Capacitance

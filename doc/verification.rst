@@ -9,7 +9,7 @@ draws the layouts, runs the sign-off on every configuration in signoff/ and then
 open items.
 
 The sign-off run quoted in this document is that of `bash .ci/run` (its `make check`) on
-commit 1154a36, in a fresh clone with an empty HOME on 2026-12-24, the run A of the datasheet.
+commit fe456ee, in a fresh clone with an empty HOME on 2026-12-24, the run A of the datasheet.
 All three configurations ended in SIGNOFF PASS, and signoff/pending held only the three
 block-alone rows of the leaves that are not drawn yet.
 
@@ -160,7 +160,7 @@ Drawn leaves
 
 Each drawn leaf is also signed off on its own, in a configuration of kind analog that simulates
 only its extracted layout with schematic neighbours. Both end in SIGNOFF PASS in the sign-off
-run of 1154a36, with no DRC error in Magic or KLayout and an LVS match in netgen.
+run of fe456ee, with no DRC error in Magic or KLayout and an LVS match in netgen.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +217,7 @@ its own.
 Planted faults
 --------------
 
-The sign-off run of 1154a36 planted ten faults in copies of the project, nine in the channel's
+The sign-off run of fe456ee planted ten faults in copies of the project, nine in the channel's
 configuration and one in the strings', and each was caught by the row that it names. A fault
 that touches a layout script rebuilds the layouts in its copy before it is simulated.
 
@@ -616,7 +616,7 @@ the case and device that set each at 2 kV, as its post log names them.
      - 3.65 mA/um
      - 4.56 mA/um
 
-The sign-off run of 1154a36 reads the same figures at 2 kV, with array_hbm_oxide at 3.277 V.
+The sign-off run of fe456ee reads the same figures at 2 kV, with array_hbm_oxide at 3.277 V.
 The rails run below was taken on the netlist before the decoder's shared device and the
 power-down pull-downs on TAIL and D1, which moved hbm_rails_oxide from 2.34 V to 2.03 V and
 none of the pad deck's figures.
@@ -625,7 +625,7 @@ The highest level that meets every stress row is 2 kV. 0.5, 1 and 2 kV meet them
 the oxide, reverse, junction and resistor rows of the pad deck, and 5 kV also misses
 hbm_rails_oxide. The source rows hold the tester at 2 kV only, so `make hbm` does not judge them
 at other levels. The rail clamp alone, zapped into VDD by the same tester, holds the supply to
-2.02 to 2.16 V over the four corners (clamp_hold) in the sign-off run of 1154a36.
+2.02 to 2.16 V over the four corners (clamp_hold) in the sign-off run of fe456ee.
 
 The preamplifier's input pair has its N-well on VDD, so PAD zapped negative against VDD puts the
 clamp's voltage, the secondary string's drop and any rail drop between the strings and the
@@ -804,20 +804,20 @@ outside 1.62 to 1.98 V is warned of. Every target that simulates or draws stops 
 $PDK_ROOT/sky130A is missing.
 
 The committed datasheet and the README's generated tables were made by one `make datasheet`
-from the sign-off run of 1154a36, its three configurations' folders copied to build/signoff_ci,
+from the sign-off run of fe456ee, its three configurations' folders copied to build/signoff_ci,
 and from `make model` of 2026-12-24. The datasheet's first line names the command. The
 committed plots in doc/ are made by `make plots` (phalanxpad/plots.py), last run on 2026-12-24.
 
 Bench timing
 ------------
 
-The sign-off runs its benches in parallel on 8 cores. The whole of `.ci/run` of 1154a36, from
-the package installs to the open items, took 1241 s (20 min 41 s), of which the channel's rows
-took 497 s and its planted faults 692 s. The fault pnp_emitter_base_swapped_model reruns the
+The sign-off runs its benches in parallel on 8 cores. The whole of `.ci/run` of fe456ee, from
+the package installs to the open items, took 1257 s (20 min 57 s), of which the channel's rows
+took 503 s and its planted faults 699 s. The fault pnp_emitter_base_swapped_model reruns the
 model bench's 30 samples with one job, and it alone sets the faults' time (Design notes,
 section CI run over its 30 minutes). The table gives each bench's runs and the simulator's
 seconds in that run, from the sign-off's own run folders. It is the list-table that
-`make timing RUNS=build/signoff` (phalanxpad/timing.py) printed in that clone.
+`make timing` (phalanxpad/timing.py) printed with RUNS set to that clone's build/signoff.
 
 .. list-table::
    :header-rows: 1
@@ -832,134 +832,134 @@ seconds in that run, from the sign-off's own run folders. It is the list-table t
      - spec
      - strings
      - 4
-     - 6
-     - 2
+     - 5
+     - 1
    * - guard_buffer
      - spec
      - follower
      - 30
-     - 72
-     - 4
+     - 77
+     - 5
    * - phalanxpad
      - faults/array_vref_open/run/spec
      - array_dc
      - 4
-     - 267
-     - 89
+     - 190
+     - 85
    * - phalanxpad
      - faults/clamp_trigger_capacitor_missing/run/spec
      - clamp_zap
      - 4
-     - 8
-     - 2
+     - 9
+     - 3
    * - phalanxpad
      - faults/gain_taps_exchanged/run/spec
      - dc
      - 4
-     - 93
-     - 33
+     - 100
+     - 38
    * - phalanxpad
      - faults/guard_pair_unequal/run/spec
      - dc
      - 30
-     - 411
-     - 29
+     - 416
+     - 26
    * - phalanxpad
      - faults/pd_pullup_inverted/run/spec
      - dc
      - 1
-     - 31
-     - 31
+     - 34
+     - 34
    * - phalanxpad
      - faults/pnp_emitter_base_swapped/run/spec
      - dc
      - 4
-     - 109
-     - 35
+     - 119
+     - 41
    * - phalanxpad
      - faults/pnp_emitter_base_swapped_model/run/spec
      - model
      - 30
-     - 1341
+     - 1356
      - 60
    * - phalanxpad
      - faults/startup_injector_removed/run/spec
      - startup
      - 4
-     - 168
-     - 88
+     - 169
+     - 94
    * - phalanxpad
      - faults/startup_injector_removed_bias/run/spec
      - startup
      - 4
-     - 182
-     - 91
+     - 188
+     - 93
    * - phalanxpad
      - spec
      - array_ac
      - 4
-     - 35
+     - 32
      - 10
    * - phalanxpad
      - spec
      - array_dc
      - 8
-     - 319
-     - 47
+     - 311
+     - 44
    * - phalanxpad
      - spec
      - array_hbm
      - 1
-     - 115
-     - 115
+     - 110
+     - 110
    * - phalanxpad
      - spec
      - array_noise
      - 4
-     - 23
+     - 25
      - 7
    * - phalanxpad
      - spec
      - array_pd
      - 4
-     - 148
+     - 147
      - 54
    * - phalanxpad
      - spec
      - array_startup
      - 4
-     - 198
-     - 54
+     - 173
+     - 49
    * - phalanxpad
      - spec
      - clamp
      - 4
      - 6
-     - 2
+     - 1
    * - phalanxpad
      - spec
      - clamp_zap
      - 4
-     - 5
-     - 2
+     - 4
+     - 1
    * - phalanxpad
      - spec
      - compare
      - 1
-     - 15
-     - 15
+     - 16
+     - 16
    * - phalanxpad
      - spec
      - dc
      - 76
-     - 1028
-     - 20
+     - 1070
+     - 21
    * - phalanxpad
      - spec
      - dc_pd
      - 8
-     - 65
-     - 12
+     - 70
+     - 13
    * - phalanxpad
      - spec
      - hbm
@@ -976,47 +976,47 @@ seconds in that run, from the sign-off's own run folders. It is the list-table t
      - spec
      - input
      - 4
-     - 52
-     - 14
+     - 53
+     - 16
    * - phalanxpad
      - spec
      - loop
      - 12
-     - 42
-     - 5
+     - 38
+     - 4
    * - phalanxpad
      - spec
      - model
      - 30
-     - 738
-     - 29
+     - 775
+     - 35
    * - phalanxpad
      - spec
      - noise
      - 12
-     - 13
-     - 1
+     - 14
+     - 2
    * - phalanxpad
      - spec
      - response
      - 12
-     - 22
+     - 16
      - 2
    * - phalanxpad
      - spec
      - startup
      - 16
-     - 265
-     - 57
+     - 298
+     - 63
    * - phalanxpad
      - spec
      - wake
      - 12
-     - 113
+     - 122
      - 12
    * - all
      -
      -
      - 337
-     - 5959
+     - 6007
      -
