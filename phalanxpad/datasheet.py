@@ -418,13 +418,19 @@ def _join_blocks(cells):
 
 
 
-def _row_cells(config, table, values, entry, specs):
-    spec = specs.get(entry.row)
+def _spec_line(config, table, row):
+    """A row's entry in the configuration and its line in the sign-off's table."""
+    spec = next((spec for spec in config.get("spec", []) if spec["name"] == row), None)
     if spec is None:
-        _fail(f"the configuration has no row {entry.row}")
-    row = table.get(spec["about"])
-    if row is None:
-        _fail(f"the sign-off table has no row '{spec['about']}' ({entry.row})")
+        _fail(f"the configuration has no row {row}")
+    line = table.get(spec["about"])
+    if line is None:
+        _fail(f"the sign-off table has no row '{spec['about']}' ({row})")
+    return spec, line
+
+
+def _row_cells(config, table, values, entry):
+    spec, row = _spec_line(config, table, entry.row)
     records = _records_of(values, entry.row)
     unit = spec.get("unit", "")
     for record in records:
@@ -456,8 +462,7 @@ def _row_cells(config, table, values, entry, specs):
 
 def characteristics(config, table, values):
     """The electrical characteristics, one table a section."""
-    specs = {spec["name"]: spec for spec in config.get("spec", [])}
-    return [{"title": title, "rows": [_row_cells(config, table, values, entry, specs) for entry in entries]}
+    return [{"title": title, "rows": [_row_cells(config, table, values, entry) for entry in entries]}
             for title, entries in SECTIONS]
 
 
@@ -485,12 +490,7 @@ def _at_corners(values, row, corners):
 
 def _worst(table, config, row):
     """The worst value, unit and place of a row, as the sign-off's table gives them."""
-    spec = next((spec for spec in config.get("spec", []) if spec["name"] == row), None)
-    if spec is None:
-        _fail(f"the configuration has no row {row}")
-    line = table.get(spec["about"])
-    if line is None:
-        _fail(f"the sign-off table has no row '{spec['about']}' ({row})")
+    _, line = _spec_line(config, table, row)
     try:
         value = float(line["Worst"])
     except ValueError:
@@ -712,13 +712,6 @@ def agreement_limit(config, figure="model_agreement_pct"):
         if goal.get("figure") == figure and "max" in goal:
             return goal["max"]
     _fail(f"the configuration has no goal {figure} with a max")
-
-
-def _paired_value(values, row):
-    records = values.get(row)
-    if not records or len(records) != 1:
-        _fail(f"the values file needs one value of row {row}, the mean over the paired samples")
-    return records[0]["value"], sample_count(row, records)
 
 
 def _paired_value(values, row):

@@ -80,17 +80,16 @@ def main(argv=None):
     parser.add_argument("--rst", action="store_true", help="print one reStructuredText list-table over every folder")
     args = parser.parse_args(argv)
     try:
-        if args.rst:
-            runs = {}
-            for folder in args.folder:
-                print(f"reading {folder}", file=sys.stderr)
-                runs[Path(folder).name] = bench_times(folder)
-            print(list_table(runs))
-            return 0
+        runs = {}
         for folder in args.folder:
             print(f"reading {folder}", file=sys.stderr)
+            runs[folder] = bench_times(folder)
+        if args.rst:
+            print(list_table({Path(folder).name: times for folder, times in runs.items()}))
+            return 0
+        for folder, times in runs.items():
             print(f"{folder}\n")
-            print(table(bench_times(folder)))
+            print(table(times))
             print()
     except (TimingError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
