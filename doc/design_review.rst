@@ -381,3 +381,8 @@ the run or test that now covers it. No limit of the specification was eased.
      - minor
      - Both texts corrected in phalanxpad/hbm.py, benches/hbm_wells.inc and the design notes.
      - the texts
+   * - The power-up times read as if they held for any power-up. They start with the
+       electrode at its own level, and one left on the unpowered chip starts far off.
+     - minor
+     - The datasheet and Verification state the start.
+     - the texts

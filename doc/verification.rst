@@ -424,11 +424,14 @@ at ss_cold (the whole run, where the core never starts), 0.096 ms at ff_hot and 
 fs_hot (`signoff sim signoff/phalanxpad.toml startup --samples 0` in the project and in a copy
 with the fault's patch, 2026-12-24).
 
-While the supply ramps, the unpowered guard lets the pad-side junctions pull the pad off the
-electrode's level, and the pad then returns through the electrode's 1 Gohm and 1 nF, a time
-constant of 1 s. The startup post fits that return over each run's last 5 ms and extrapolates
-it, to give the time until the pad is back within 1 mV of the electrode's level and the time
-until OUT is inside its linear range. OUT becomes linear once the pad is inside the linear input
+While the chip is unpowered, the pad-side junctions pull the pad off the electrode's level, and
+the pad then returns through the electrode's 1 Gohm and 1 nF, a time constant of 1 s. The
+startup bench starts with the electrode at its own level as the supply ramps, as when the
+electrode is connected at power-up. An electrode that has sat on the unpowered chip starts
+further off, far more when hot, and OUT at gain 10 can then stay at a rail for seconds. The
+startup post fits that return over each run's last 5 ms and extrapolates it, to give the time
+until the pad is back within 1 mV of the electrode's level and the time until OUT is inside its
+linear range. OUT becomes linear once the pad is inside the linear input
 range of its corner, so with the electrode at 0.3 or 0.7 V it never does at gain 10, as in
 steady operation. At gain 2 the linear range covers the whole 0.3 to 0.7 V, so OUT is linear
 once the preamplifier has started. The datasheet, section Power-up, gives both times at 0.3, 0.5

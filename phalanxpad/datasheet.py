@@ -136,10 +136,12 @@ SECTIONS = [
         Entry("startup_ends", "Start-up time", "as above, electrode at 0.3 V and at 0.7 V"),
         Entry("bias_ready", "Bias start-up time", "supply passing 90 % until the supply current stays within 5 % of its settled "
               "value, electrode at 0.5 V"),
-        Entry("pad_droop", "Pad droop at power-up", "largest excursion of the pad from its starting level, 1 ms ramp, electrode charged to 0.5 V"),
-        Entry("pad_droop_high", "Pad droop at power-up", "as above, electrode charged to 0.7 V"),
+        Entry("pad_droop", "Pad droop at power-up", "largest excursion of the pad from its starting level, 1 ms ramp, "
+              "electrode at its own level of 0.5 V when the ramp starts"),
+        Entry("pad_droop_high", "Pad droop at power-up", "as above, electrode at its own level of 0.7 V when the ramp starts"),
         Entry("pad_recovery_high", "Pad recovery after power-up", "from the start of the ramp until the pad stays within 1 mV of its "
-              "starting level, electrode charged to 0.7 V, extrapolated with the electrode's 1 s time constant"),
+              "starting level, electrode at its own level of 0.7 V when the ramp starts, extrapolated with the "
+              "electrode's 1 s time constant"),
     ]),
     ("Array of four channels", [
         Entry("array_leak_hot", "Pad leakage, any tile", "worst over 0.3 to 0.7 V, electrodes together and electrode 1 alone beside "

@@ -92,7 +92,7 @@ def test_datasheet_from_small_tables(inputs):
     assert row_of(text, "Pad droop at power-up", "largest")[2:6] == ["0.75", "1.75", "16.25", "mV"]
     assert row_of(text, "Start-up time", "supply")[2:5] == ["0.0042", "0.008", "0.0095"]
     assert row_of(text, "Start-up time", "as above, electrode at 0.3 V and at 0.7 V")[2:5] == ["0.0037", "0.0075", "0.0105"]
-    assert row_of(text, "Pad droop at power-up", "as above, electrode charged to 0.7 V")[2:6] == ["19.75", "37.75", "103.5", "mV"]
+    assert row_of(text, "Pad droop at power-up", "as above, electrode at its own level of 0.7 V")[2:6] == ["19.75", "37.75", "103.5", "mV"]
     assert row_of(text, "Pad recovery after power-up", "from the start")[2:6] == ["2.875", "3.5", "4.5", "s"]
     assert row_of(text, "Linear input range, bottom", "pad voltage")[2:6] == ["0.457", "0.458", "0.4625", "V"]
     assert row_of(text, "Linear input range, top", "pad voltage")[2:6] == ["0.605", "0.6225", "0.64", "V"]

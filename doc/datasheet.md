@@ -167,10 +167,12 @@ edge at either end of the sweep means that the gain holds at least that far.
 ## Power-up
 
 The guard is ready within microseconds of the supply passing 90 % (Start-up time below). The
-pad takes far longer. While the supply ramps, the unpowered guard lets the pad-side junctions
-pull the pad off the electrode's level, and it returns through the electrode's own 1 Gohm and
-1 nF, a time constant of about 1 s. OUT is inside its linear range once the pad is inside the
-linear input range of its corner at gain 10. With the electrode at 0.3 or 0.7 V the pad never
+pad takes far longer. While the chip is unpowered, the pad-side junctions pull the pad off the
+electrode's level, and it returns through the electrode's own 1 Gohm and 1 nF, a time constant
+of about 1 s. The table starts with the electrode at its own level as the supply ramps, as when
+the electrode is connected at power-up. An electrode that has sat on the unpowered chip starts
+further off, far more when hot, and OUT at gain 10 can then stay at a rail for seconds. OUT is
+inside its linear range once the pad is inside the linear input range of its corner at gain 10. With the electrode at 0.3 or 0.7 V the pad never
 enters that range at gain 10, so OUT stays at a rail there, as it does in steady operation,
 and at gain 2 OUT is linear once the preamplifier has started. Each time is taken from the
 start of the 1 ms supply ramp, in the startup runs of run A with PD low, and is extrapolated
@@ -293,9 +295,9 @@ schematic with estimated wire loads.
 | Start-up time | supply passing 90 % until the guard's offset from the pad stays within 1 mV of its final value, 1 ms ramp, electrode at 0.5 V, at every corner | 0.005193 | 0.009893 | 0.01175 | ms | at most 5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 | Start-up time | as above, electrode at 0.3 V and at 0.7 V, at every corner | 0.004473 | 0.009269 | 0.0132 | ms | at most 5 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 | Bias start-up time | supply passing 90 % until the supply current stays within 5 % of its settled value, electrode at 0.5 V, at every corner | 0.0009841 | 0.001106 | 0.001335 | ms | at most 0.02 | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Pad droop at power-up | largest excursion of the pad from its starting level, 1 ms ramp, electrode charged to 0.5 V, at every corner | 1.647 | 4.314 | 40.49 | mV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Pad droop at power-up | as above, electrode charged to 0.7 V, at every corner | 29.98 | 54.31 | 163.3 | mV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
-| Pad recovery after power-up | from the start of the ramp until the pad stays within 1 mV of its starting level, electrode charged to 0.7 V, extrapolated with the electrode's 1 s time constant, at every corner | 3.333 | 3.964 | 5.102 | s | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad droop at power-up | largest excursion of the pad from its starting level, 1 ms ramp, electrode at its own level of 0.5 V when the ramp starts, at every corner | 1.647 | 4.314 | 40.49 | mV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad droop at power-up | as above, electrode at its own level of 0.7 V when the ramp starts, at every corner | 29.98 | 54.31 | 163.3 | mV | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
+| Pad recovery after power-up | from the start of the ramp until the pad stays within 1 mV of its starting level, electrode at its own level of 0.7 V when the ramp starts, extrapolated with the electrode's 1 s time constant, at every corner | 3.333 | 3.964 | 5.102 | s | none | A | extracted esd_strings and guard_ota, schematic bias, preamp and the rail clamp |
 
 ### Array of four channels
 
