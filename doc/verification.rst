@@ -431,9 +431,8 @@ electrode is connected at power-up. An electrode that has sat on the unpowered c
 further off, far more when hot, and OUT at gain 10 can then stay at a rail for seconds. The
 startup post fits that return over each run's last 5 ms and extrapolates it, to give the time
 until the pad is back within 1 mV of the electrode's level and the time until OUT is inside its
-linear range. OUT becomes linear once the pad is inside the linear input
-range of its corner, so with the electrode at 0.3 or 0.7 V it never does at gain 10, as in
-steady operation. At gain 2 the linear range covers the whole 0.3 to 0.7 V, so OUT is linear
+linear range. OUT becomes linear once the pad is inside the linear input range of its corner,
+so with the electrode at 0.3 or 0.7 V it never does at gain 10, as in steady operation. At gain 2 the linear range covers the whole 0.3 to 0.7 V, so OUT is linear
 once the preamplifier has started. The datasheet, section Power-up, gives both times at 0.3, 0.5
 and 0.7 V and every corner, and leaves out the runs that power up with PD high.
 The droop is largest hot and with the electrode at 0.7 V, because the 170 pad-side pnp cells

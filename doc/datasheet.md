@@ -172,9 +172,10 @@ electrode's level, and it returns through the electrode's own 1 Gohm and 1 nF, a
 of about 1 s. The table starts with the electrode at its own level as the supply ramps, as when
 the electrode is connected at power-up. An electrode that has sat on the unpowered chip starts
 further off, far more when hot, and OUT at gain 10 can then stay at a rail for seconds. OUT is
-inside its linear range once the pad is inside the linear input range of its corner at gain 10. With the electrode at 0.3 or 0.7 V the pad never
-enters that range at gain 10, so OUT stays at a rail there, as it does in steady operation,
-and at gain 2 OUT is linear once the preamplifier has started. Each time is taken from the
+inside its linear range once the pad is inside the linear input range of its corner at gain 10.
+With the electrode at 0.3 or 0.7 V the pad never enters that range at gain 10, so OUT stays at
+a rail there, as it does in steady operation, and at gain 2 OUT is linear once the
+preamplifier has started. Each time is taken from the
 start of the 1 ms supply ramp, in the startup runs of run A with PD low, and is extrapolated
 from the exponential fitted to each run's last 5 ms once the pad is beyond the run.
 
