@@ -793,4 +793,8 @@ sample swept the channel and the forced strings in 5 mV steps. The model bench s
 its sweeps by 10 mV instead, which halves the points of each. At 5 mV the paired means were
 within 0.03 % of those at 10 mV and the fit error was the same (`signoff sim model` at tt,
 85 C, 2026-12-24). The `.ci/run` of fe456ee then took 1257 s, with 699 s for the faults.
+On 8 cores of an Intel Xeon at 2.0 GHz the `.ci/run` of c94b910, with the same decks, took
+2832 s, over the 30 minutes again, with 1455 s for the faults, because its benches together
+took 2.6 times the simulator's seconds. The one-job model fault still sets the faults' time
+there, and it is not mended.
 Verification gives its bench times (section Bench timing).

@@ -813,13 +813,18 @@ committed plots in doc/ are made by `make plots` (phalanxpad/plots.py), last run
 Bench timing
 ------------
 
-The sign-off runs its benches in parallel on 8 cores. The whole of `.ci/run` of fe456ee, from
-the package installs to the open items, took 1257 s (20 min 57 s), of which the channel's rows
-took 503 s and its planted faults 699 s. The fault pnp_emitter_base_swapped_model reruns the
-model bench's 30 samples with one job, and it alone sets the faults' time (Design notes,
-section CI run over its 30 minutes). The table gives each bench's runs and the simulator's
-seconds in that run, from the sign-off's own run folders. It is the list-table that
-`make timing` (phalanxpad/timing.py) printed with RUNS set to that clone's build/signoff.
+The sign-off runs its benches in parallel on 8 cores. The whole of `.ci/run` of c94b910, in a
+fresh clone with an empty HOME on 8 cores of an Intel Xeon at 2.0 GHz, took 2832 s
+(47 min 12 s) from the package installs to the open items, of which the channel's rows took
+1262 s and its planted faults 1455 s. That is over the 30 minutes that CI aims at. The same
+decks took 1257 s in the `.ci/run` of fe456ee (run A), and the simulator's seconds of all
+benches together were 2.6 times those of run A (15387 s against 6007 s). `make datasheet` from
+the c94b910 run's folders wrote the committed datasheet and the README's generated tables byte
+for byte. The fault pnp_emitter_base_swapped_model reruns the model bench's 30 samples with one
+job, and it alone sets the faults' time (Design notes, section CI run over its 30 minutes). The
+table gives each bench's runs and the simulator's seconds in the run of c94b910, from the
+sign-off's own run folders. It is the list-table that `make timing` (phalanxpad/timing.py)
+printed with RUNS set to that clone's build/signoff.
 
 .. list-table::
    :header-rows: 1
@@ -834,191 +839,191 @@ seconds in that run, from the sign-off's own run folders. It is the list-table t
      - spec
      - strings
      - 4
-     - 5
-     - 1
+     - 11
+     - 3
    * - guard_buffer
      - spec
      - follower
      - 30
-     - 77
-     - 5
+     - 175
+     - 11
    * - phalanxpad
      - faults/array_vref_open/run/spec
      - array_dc
      - 4
-     - 190
-     - 85
+     - 704
+     - 253
    * - phalanxpad
      - faults/clamp_trigger_capacitor_missing/run/spec
      - clamp_zap
      - 4
-     - 9
+     - 11
      - 3
    * - phalanxpad
      - faults/gain_taps_exchanged/run/spec
      - dc
      - 4
-     - 100
-     - 38
+     - 217
+     - 82
    * - phalanxpad
      - faults/guard_pair_unequal/run/spec
      - dc
      - 30
-     - 416
-     - 26
+     - 1099
+     - 71
    * - phalanxpad
      - faults/pd_pullup_inverted/run/spec
      - dc
      - 1
-     - 34
-     - 34
+     - 79
+     - 79
    * - phalanxpad
      - faults/pnp_emitter_base_swapped/run/spec
      - dc
      - 4
-     - 119
-     - 41
+     - 306
+     - 95
    * - phalanxpad
      - faults/pnp_emitter_base_swapped_model/run/spec
      - model
      - 30
-     - 1356
-     - 60
+     - 2838
+     - 137
    * - phalanxpad
      - faults/startup_injector_removed/run/spec
      - startup
      - 4
-     - 169
-     - 94
+     - 555
+     - 260
    * - phalanxpad
      - faults/startup_injector_removed_bias/run/spec
      - startup
      - 4
-     - 188
-     - 93
+     - 535
+     - 265
    * - phalanxpad
      - spec
      - array_ac
      - 4
-     - 32
-     - 10
+     - 86
+     - 24
    * - phalanxpad
      - spec
      - array_dc
      - 8
-     - 311
-     - 44
+     - 915
+     - 136
    * - phalanxpad
      - spec
      - array_hbm
      - 1
-     - 110
-     - 110
+     - 216
+     - 216
    * - phalanxpad
      - spec
      - array_noise
      - 4
-     - 25
-     - 7
+     - 60
+     - 17
    * - phalanxpad
      - spec
      - array_pd
      - 4
-     - 147
-     - 54
+     - 430
+     - 158
    * - phalanxpad
      - spec
      - array_startup
      - 4
-     - 173
-     - 49
+     - 502
+     - 137
    * - phalanxpad
      - spec
      - clamp
      - 4
-     - 6
-     - 1
+     - 10
+     - 3
    * - phalanxpad
      - spec
      - clamp_zap
      - 4
-     - 4
-     - 1
+     - 8
+     - 2
    * - phalanxpad
      - spec
      - compare
      - 1
-     - 16
-     - 16
+     - 29
+     - 29
    * - phalanxpad
      - spec
      - dc
      - 76
-     - 1070
-     - 21
+     - 2830
+     - 58
    * - phalanxpad
      - spec
      - dc_pd
      - 8
-     - 70
-     - 13
+     - 164
+     - 29
    * - phalanxpad
      - spec
      - hbm
      - 1
-     - 57
-     - 57
+     - 160
+     - 160
    * - phalanxpad
      - spec
      - hbm_rails
      - 1
-     - 9
-     - 9
+     - 23
+     - 23
    * - phalanxpad
      - spec
      - input
      - 4
-     - 53
-     - 16
+     - 159
+     - 41
    * - phalanxpad
      - spec
      - loop
      - 12
-     - 38
-     - 4
+     - 70
+     - 7
    * - phalanxpad
      - spec
      - model
      - 30
-     - 775
-     - 35
+     - 2013
+     - 82
    * - phalanxpad
      - spec
      - noise
      - 12
-     - 14
-     - 2
+     - 26
+     - 3
    * - phalanxpad
      - spec
      - response
      - 12
-     - 16
-     - 2
+     - 33
+     - 3
    * - phalanxpad
      - spec
      - startup
      - 16
-     - 298
-     - 63
+     - 803
+     - 197
    * - phalanxpad
      - spec
      - wake
      - 12
-     - 122
-     - 12
+     - 322
+     - 33
    * - all
      -
      -
      - 337
-     - 6007
+     - 15387
      -

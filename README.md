@@ -132,14 +132,16 @@ off.
 
 Draw the two layouts, run the channel's dc bench at tt (at 27 C and 85 C, and at the gains of 5
 and 2), print its rows and write the leakage plot build/typ_leakage.png. This takes about 30 s
-on a machine of 8 cores (AMD EPYC):
+on a machine of 8 cores (AMD EPYC) and 66 s on 8 cores of an Intel Xeon at 2.0 GHz (in a fresh
+clone of e962378, before any other target):
 
     make typ
 
 Run the project's test command, which `.ci/run` calls. It runs the unit tests, draws the
 layouts, signs off every configuration in signoff/ and then prints the open items, whatever the
 sign-off ends in, and it keeps the sign-off's status. It took 21 minutes on 8 cores in the run
-that the results name:
+that the results name, and 47 minutes on 8 cores of an Intel Xeon at 2.0 GHz in the run of
+c94b910, whose bench times Verification gives (section Bench timing):
 
     make check
 
